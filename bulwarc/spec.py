@@ -1,0 +1,296 @@
+"""Cell specs (cells/CELL.yaml): topology, device sizes and pins, checked before anything is drawn."""
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from . import ROOT, BuildError
+from . import rules as rule_table
+
+CELLS = ROOT / "cells"
+
+KINDS = ("tap", "fill", "logic", "esd", "clamp", "antenna", "railbreak")
+DIRECTIONS = ("input", "output", "inout")
+USES = ("signal", "analog", "clock", "power", "ground")
+TOP_KEYS = ("cell", "kind", "sites", "pins", "devices")
+SUPPLIES = {"VDD": "power", "VSS": "ground"}
+
+
+@dataclass(frozen=True)
+class DeviceKind:
+    terminals: tuple
+    minimums: dict                  # size -> rule name, generator key, or least count
+    optional: dict = field(default_factory=dict)
+
+
+# Device kinds, terminals in the kit's netlist order
+MOS = ("d", "g", "s", "b")
+
+DEVICES = {
+    "sg13_lv_nmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a", "nf": 1}),
+    "sg13_lv_pmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a", "nf": 1}),
+    "sg13_hv_nmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a3", "nf": 1}),
+    "sg13_hv_pmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a4", "nf": 1}),
+    "rppd": DeviceKind(("plus", "minus", "bn"), {"w": "Rppd.a", "l": "Rppd.e", "b": 0},
+                       optional={"b": 0}),
+    "dantenna": DeviceKind(("anode", "cathode"), {"w": "dantenna_minW", "l": "dantenna_minL"}),
+    "ntap1": DeviceKind(("tie", "well"), {"w": "ntap1_minLW", "l": "ntap1_minLW"}),
+    "ptap1": DeviceKind(("tie", "sub"), {"w": "ptap1_minLW", "l": "ptap1_minLW"}),
+}
+
+# Generator minimums where the rule table has no rule. Values (um) are the techParams of
+# libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json, which dantenna_code.py,
+# ntap1_code.py and ptap1_code.py clamp to. Magic's dantenna_defaults in
+# libs.tech/magic/ihp-sg13g2-dio.tcl allow 0.45 um; we keep the larger KLayout value so
+# that both generators accept the device.
+GENERATOR_MINIMUMS = {
+    "dantenna_minW": 0.48,
+    "dantenna_minL": 0.48,
+    "ntap1_minLW": 0.78,
+    "ptap1_minLW": 0.78,
+}
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    use: str = "signal"
+
+
+@dataclass
+class Device:
+    name: str
+    device: str
+    terminals: dict
+    sizes: dict
+
+    @property
+    def total_width(self):
+        """Width over all fingers (the kit's own w), in um."""
+        return self.sizes["w"] * self.sizes.get("nf", 1)
+
+
+@dataclass
+class Spec:
+    path: Path
+    name: str
+    kind: str
+    sites: int
+    pins: list
+    nets: list
+    devices: list
+
+    def pin(self, name):
+        for pin in self.pins:
+            if pin.name == name:
+                return pin
+        raise KeyError(name)
+
+
+def _shown(path):
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+class _Checker:
+    def __init__(self, path, rules):
+        self.path = path
+        self.rules = rules
+
+    def fail(self, key, reason):
+        where = f"{key}: " if key else ""
+        raise BuildError(f"{_shown(self.path)}: {where}{reason}")
+
+    def name(self, key, value, what):
+        # YAML reads unquoted ON, off, yes, 1 and the like as booleans or numbers
+        if not isinstance(value, str) or not value:
+            self.fail(key, f"{value!r} is not a {what} name (quote it if YAML read it as another type)")
+        return value
+
+    def mapping(self, key, value):
+        if not isinstance(value, dict):
+            self.fail(key, f"expected a mapping, found {type(value).__name__}")
+        return value
+
+    def sequence(self, key, value):
+        if not isinstance(value, list):
+            self.fail(key, f"expected a list, found {type(value).__name__}")
+        return value
+
+    def unknown_keys(self, prefix, entry, allowed):
+        for name in entry:
+            if name not in allowed:
+                key = f"{prefix}.{name}" if prefix else str(name)
+                self.fail(key, f"unknown key (allowed: {', '.join(allowed)})")
+
+    def minimum(self, source):
+        if source in GENERATOR_MINIMUMS:
+            return GENERATOR_MINIMUMS[source], f"{source} of the KLayout PCell"
+        return self.rules[source], source
+
+    def size(self, key, value, device, source):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            self.fail(key, f"{value!r} is not a number")
+
+        if isinstance(source, int):
+            if not isinstance(value, int) or value < source:
+                least = "a positive" if source == 1 else "a non-negative"
+                self.fail(key, f"{value!r} is not {least} integer")
+            return value
+
+        minimum, origin = self.minimum(source)
+        if value < minimum - 1e-9:
+            self.fail(key, f"{value:g} um is below {origin} ({minimum:g} um) for {device}")
+        grid = rule_table.to_nm(self.rules.grid)
+        if abs(value * 1000 - rule_table.to_nm(value)) > 1e-6 or rule_table.to_nm(value) % grid:
+            self.fail(key, f"{value:g} um is off the {self.rules.grid:g} um grid")
+        return float(value)
+
+
+def load(path, rules=None):
+    path = Path(path)
+    if not path.is_file():
+        raise BuildError(f"{_shown(path)}: the spec does not exist")
+    try:
+        data = rule_table.read_yaml(path.read_text())
+    except yaml.YAMLError as error:
+        mark = getattr(error, "problem_mark", None)
+        where = f" at line {mark.line + 1}" if mark else ""
+        problem = getattr(error, "problem", None) or str(error)
+        raise BuildError(f"{_shown(path)}: not valid YAML{where}: {problem}") from None
+    if rules is None:
+        rules = rule_table.load()
+    return _check(path, data, _Checker(path, rules))
+
+
+def _check(path, data, check):
+    if data is None:
+        check.fail(None, "the spec is empty")
+    if not isinstance(data, dict):
+        check.fail(None, f"the spec is a {type(data).__name__}, not a mapping of keys")
+
+    # Top level
+    for key in TOP_KEYS:
+        if key not in data:
+            check.fail(key, "missing")
+    check.unknown_keys(None, data, TOP_KEYS + ("nets",))
+
+    name = check.name("cell", data["cell"], "cell")
+    if name != path.stem:
+        check.fail("cell", f"{name} does not match the file name {path.name}")
+
+    kind = data["kind"]
+    if kind not in KINDS:
+        check.fail("kind", f"{kind!r} is not one of {', '.join(KINDS)}")
+
+    sites = data["sites"]
+    if isinstance(sites, bool) or not isinstance(sites, int) or sites <= 0:
+        check.fail("sites", f"{sites!r} is not a positive integer")
+
+    # Pins
+    pins = []
+    names = {}
+    for index, entry in enumerate(check.sequence("pins", data["pins"])):
+        key = f"pins[{index}]"
+        check.mapping(key, entry)
+        check.unknown_keys(key, entry, ("name", "direction", "use"))
+        if "name" not in entry:
+            check.fail(f"{key}.name", "missing")
+        pin_name = check.name(f"{key}.name", entry["name"], "pin")
+        if pin_name in names:
+            check.fail(f"{key}.name", f"{pin_name} is already {names[pin_name]}")
+        names[pin_name] = key
+        if "direction" not in entry:
+            check.fail(f"{key}.direction", "missing")
+        direction = entry["direction"]
+        if direction not in DIRECTIONS:
+            check.fail(f"{key}.direction", f"{direction!r} is not one of {', '.join(DIRECTIONS)}")
+        use = entry.get("use", "signal")
+        if use not in USES:
+            check.fail(f"{key}.use", f"{use!r} is not one of {', '.join(USES)}")
+        pins.append(Pin(pin_name, direction, use))
+
+    for supply, use in SUPPLIES.items():
+        found = [pin for pin in pins if pin.name == supply]
+        if not found:
+            check.fail("pins", f"no {supply} pin (every cell needs {supply} with use {use})")
+        if found[0].use != use:
+            check.fail(f"{names[supply]}.use", f"{supply} must have use {use}, not {found[0].use}")
+
+    # Internal nets
+    nets = []
+    raw_nets = data.get("nets")
+    for index, net in enumerate(check.sequence("nets", [] if raw_nets is None else raw_nets)):
+        key = f"nets[{index}]"
+        net = check.name(key, net, "net")
+        if net in names:
+            check.fail(key, f"{net} is already {names[net]}")
+        names[net] = key
+        nets.append(net)
+
+    # Devices
+    devices = []
+    device_names = {}
+    used = set()
+    for index, entry in enumerate(check.sequence("devices", data["devices"])):
+        key = f"devices[{index}]"
+        check.mapping(key, entry)
+        for part in ("name", "device"):
+            if part not in entry:
+                check.fail(f"{key}.{part}", "missing")
+        device_name = check.name(f"{key}.name", entry["name"], "device")
+        if device_name in device_names:
+            check.fail(f"{key}.name", f"{device_name} is already {device_names[device_name]}")
+        device_names[device_name] = key
+
+        model = entry["device"]
+        if not isinstance(model, str) or model not in DEVICES:
+            check.fail(f"{key}.device", f"{model!r} is not a kit device we draw "
+                       f"({', '.join(DEVICES)})")
+        device_kind = DEVICES[model]
+        check.unknown_keys(key, entry, ("name", "device") + device_kind.terminals + tuple(device_kind.minimums))
+
+        terminals = {}
+        for terminal in device_kind.terminals:
+            if terminal not in entry:
+                check.fail(f"{key}.{terminal}", f"missing ({model} has terminals {' '.join(device_kind.terminals)})")
+            net = check.name(f"{key}.{terminal}", entry[terminal], "net")
+            if net not in names:
+                check.fail(f"{key}.{terminal}", f"{net} is neither a pin nor in nets")
+            terminals[terminal] = net
+            used.add(net)
+
+        sizes = {}
+        for size, source in device_kind.minimums.items():
+            if size not in entry:
+                if size in device_kind.optional:
+                    sizes[size] = device_kind.optional[size]
+                    continue
+                check.fail(f"{key}.{size}", "missing")
+            sizes[size] = check.size(f"{key}.{size}", entry[size], model, source)
+
+        devices.append(Device(device_name, model, terminals, sizes))
+
+    for index, net in enumerate(nets):
+        if net not in used:
+            check.fail(f"nets[{index}]", f"{net} is on no device terminal")
+
+    return Spec(path, name, kind, sites, pins, nets, devices)
+
+
+def load_all(folder=CELLS, rules=None):
+    """Every spec in folder, by cell name."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise BuildError(f"{_shown(folder)}: the spec folder does not exist")
+    paths = sorted(folder.glob("*.yaml"))
+    if not paths:
+        raise BuildError(f"{_shown(folder)}: the spec folder holds no .yaml spec")
+    if rules is None:
+        rules = rule_table.load()
+    return {path.stem: load(path, rules) for path in paths}

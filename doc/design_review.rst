@@ -1,0 +1,142 @@
+Design review
+=============
+
+The Bulwarc architecture plan went through three independent reviews, each made by reading the requirements and the plan alone and each looking for one kind of fault (ordinary operation, limits and errors, budgets).
+The reviews worked concrete cases with small probes in OpenROAD, Yosys, ngspice, Magic and KLayout, and the plan was changed for every finding below without easing any requirement.
+
+Findings
+--------
+
+Only finding 7 is covered so far.
+Every other row is open under the pending key in its last column until the test or run named for it exists and passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 33 7 23 24 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+     - Pending key
+   * - 1
+     - The plan assumed Metal1 tracks at 0.42 um, but the platform lays them every 0.48 um in x and y.
+       A Metal1 pin 0.26 um tall centred on y = 2.10 meets a track in only one of the two row classes, so it has no access point in half the rows.
+       A drain output made of two 0.16 um Metal2 stripes 1.02 um apart has a column offset with no Metal2 track on either stripe.
+     - high
+     - Every signal pin is at least the smallest pin shape recorded in the template, which is a Metal1 bar 0.48 um tall or a Metal2 bar 0.84 um wide, each with its via landing.
+     - Not covered yet.
+       The access check will count access points at all seven Metal2 column offsets, in both Metal1 row classes and both orientations, with the two shapes above as failing cases.
+     - ``plan:review:1``
+   * - 2
+     - OpenSTA takes bw_esd_sec (CORE = PAD) for a buffer.
+       In a probe with toy views the flow's default resizer removed it (remove_buffers) and inserted it on four ports (buffer_ports), and routed LVS cannot see this because its reference is the routed netlist.
+       With bw_esd_sec dont_use and no other buffer in the library, repair_design stops with RSZ-0022.
+     - high
+     - bw_buf_8 is built early, bw_esd_sec and bw_tiehilo are dont_use, ports are not buffered (DONT_BUFFER_PORTS) and a pre-floorplan hook makes every strip instance dont_touch.
+       Our strip netlist check compares the routed block with bw_strip.v.
+     - Not covered yet.
+       The strip netlist check on the routed strip, and a planted fault that drops the dont_touch hook and must fail that check.
+     - ``plan:review:2``
+   * - 3
+     - The flow's synthesis (read_liberty -lib, synth -run :fine, opt_clean -purge) dropped bw_clamp_rc, which has only supply pins, and bw_antenna, which has one input, from a probe strip.
+     - high
+     - The flow takes bw_strip.v unchanged as its netlist (SYNTH_NETLIST_FILES).
+     - Not covered yet.
+       The strip netlist check, which must find all ten cells in the routed block.
+     - ``plan:review:3``
+   * - 4
+     - create_voltage_domain always leaves a gap (it refuses 0 and leaves one site when asked for 0.005 um), so bw_railbreak can never abut both sections.
+       A one-row section also puts the flipped row above on VDDH through the shared rail, and the platform's followpins with its ^VDD$ pin match short VDDH to VDD.
+     - high
+     - The 3.3 V domain is made of whole row pairs with a gap of at least NW.b1 (four sites).
+       bw_railbreak is the endcap at the gap, and our own PDN script connects supply pins by instance.
+     - Not covered yet.
+       Floorplan row extents, routed DRC (NW.b1) and LVS with VDD kept apart from VDDH, and a one-row domain that must fail LVS.
+     - ``plan:review:4``
+   * - 5
+     - Asked for an sg13_hv_nmos with l = 0.445 um, Magic warned "Mos length must be >= 0.45 um" and drew a gate of 0.45 by 1.0 um.
+       The planted Gat.a3 fault would then pass drc, or the spec validator would stop the build first, which is a crash and not a catch.
+       The same device drawn with klayout.db at 0.445 um gave one Gat.a3 marker.
+     - high
+     - case_tgo_gate is drawn with klayout.db, and every device that Magic draws is read back from its GDS and compared with its spec.
+     - Not covered yet.
+       The cases drc and faults runs, and a unit test that asks Magic for l = 0.445 um and expects the read-back to stop the build.
+     - ``plan:review:5``
+   * - 6
+     - The maximal deck merges contacts with a sizing of 0.095 um.
+       5x5 arrays at 0.20 um and 0.195 um give no marker and arrays at 0.19 um and 0.18 um give one each, so a fault one grid step under Cnt.b1 goes unseen.
+     - high
+     - The fault is planted at 0.19 um and 0.20 um is the inside case.
+       The 0.195 um array is kept as a listed miss with the deck's tolerance as the reason.
+     - Not covered yet.
+       The cases drc and faults runs.
+     - ``plan:review:6``
+   * - 7
+     - The kit has no one place that states every value.
+       The JSON tables lack LU.c1, LU.d1 and M2.c1 and spell M2.d and Slt.c.M1 in their own way (Mn_d, Slt_c), 19 of the maximal deck's 272 output lines carry no value, and 103 messages of the main deck are Ruby interpolations.
+       A check that parses everything would stop every build.
+     - high
+     - rules/kit_sources.yaml maps each rule to one deck output or one JSON key, and the check parses only the mapped items.
+     - Covered by the kit check's tests (tests/test_kitcheck.py).
+       The check stops on copies of the kit files with a renamed rule, a changed Cnt.b1 value or a deleted Mn_d key, and passes on the installed kit.
+     - none
+   * - 8
+     - Held off, a 300 um sg13_hv_nmos drain junction turns resistive above about 0.1 mA (-0.86 V at 100 uA, -1.65 V at 1 mA, -9 V at 10 mA), and most reverse current flows through the channel.
+       At 50 mA and the slow corner a 20 um device sat at -7.4 to -8.0 V and a 300 um device in the ng form at -1.93 V.
+       Separate fingers gave 0.45 mA/um at -2.0 V (about 111 um), and a diode hand calculation is off by 2 to 2.5 times.
+     - medium
+     - The width comes from one-finger runs in the drawn form (110 to 400 um, budgeted at about 130 sites).
+       The hand calculation is reverse-mode MOS current plus junction current.
+     - Not covered yet.
+       clamp_gghv_pulse at the slow corner on the extracted cell, and a 20 um case that must fail it.
+     - ``plan:review:8``
+   * - 9
+     - The locked ESD pulse rows load CORE with a bw_buf_8 input, and the plan built bw_buf_8 only in step 5.
+     - medium
+     - bw_buf_8 is built in step 2 together with bw_inv_8.
+     - Not covered yet.
+       The first-release signoff run, with both pulse rows judged.
+     - ``plan:review:9``
+   * - 10
+     - At 1.2 V the off current of sg13_lv_nmos is 12.6 nA/um at the fast process and 125 C against 0.46 nA/um at the slow corner, and no locked corner pairs the fast process with 125 C.
+     - medium
+     - Hot leakage rows run every process at 125 C (``at = {temp = [125]}``).
+     - Not covered yet.
+       The hot rows in every signoff run.
+     - ``plan:review:10``
+   * - 11
+     - In a probe, P+Activ 22.5 um and 26.7 um from the tie along a diagonal passed the deck, while a tie 20.005 um away along one axis failed.
+       The deck grows squares inside the NWell and does not measure straight-line distance.
+     - medium
+     - Our latchup check measures LU.a the way the deck does, and case_lu_diag is added.
+     - Not covered yet.
+       case_lu_diag, on which our check must agree with the deck.
+     - ``plan:review:11``
+
+Second review
+-------------
+
+A later review read only the plan and the specification, and nothing was simulated for it.
+It found one case that holds for the plan as written (the plan, section Protection strip).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 45 27 25
+
+   * - Case
+     - Failing case
+     - Fix in the design
+     - Status
+   * - 1
+     - No check sees a clamp on the wrong supply in the strip.
+       bw_clamp_gghv has only supply pins, and those are connected by instance in the PDN script, not through bw_strip.v.
+       If the 3.3 V domain's instance list misses the clamp, it is placed in a 1.2 V row with its VDD pin on VDD.
+       Routed LVS still passes because its reference is the routed netlist.
+       The strip netlist check passes because the instance and its master are there and bw_strip.v carries no supply connections, and the cell's own spec rows pass because they simulate the cell alone.
+       The opposite slip, bw_clamp_rc in the 3.3 V domain, puts thin-oxide devices on 3.3 V and passes in the same way.
+     - A table that the PDN script does not write gives the expected supply nets of every strip instance (for example block/supplies.yaml next to bw_strip.v).
+       The strip netlist check compares the routed supply pins with it.
+     - Not built yet, because the strip comes in a later step.
+       Pending key ``plan:strip:supply_nets``.
