@@ -168,4 +168,12 @@ def template_page(rules):
              "Heights are in um in cell coordinates, with VSS at y = 0.", "",
              "| Feature | Value | From |", "| --- | --- | --- |"]
     lines += [f"| {feature} | {value} | {source} |" for feature, value, source in rows]
+    lines += ["",
+              "Both rings are closed in every cell. Their side walls are centred on the cell's left and right edges, "
+              "so abutted cells share one wall, and a ring with a hole needs the wall width plus Act.b "
+              f"({microns(template.ring_width + rules.nm('Act.b'))} um). A one-site cell is therefore solid tap (bw_fill).",
+              "",
+              "Note that the walls' Activ, pSD, Metal1 and NWell reach past the cell's side edges "
+              f"(the NWell by {microns(-nwell.left)} um). Abutted cells cover the same ground, but a row end that faces "
+              "another NWell net, as at the 3.3 V section, needs the railbreak cell, whose NWell stops short of its outer edge."]
     return "\n".join(lines) + "\n"

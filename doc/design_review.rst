@@ -1,8 +1,9 @@
 Design review
 =============
 
-The Bulwarc architecture plan went through three independent reviews, each made by reading the requirements and the plan alone and each looking for one kind of fault (ordinary operation, limits and errors, budgets).
+The plan went through three independent reviews before any code was written, each made by reading the requirements and the plan alone and each looking for one kind of fault (ordinary operation, limits and errors, budgets).
 The reviews worked concrete cases with small probes in OpenROAD, Yosys, ngspice, Magic and KLayout, and the plan was changed for every finding below without easing any requirement.
+The numbers in the table are the reviews' own, as recorded with the plan; none of their probes was run again in this repository.
 
 Findings
 --------
@@ -139,4 +140,5 @@ It found one case that holds for the plan as written (the plan, section Protecti
      - A table that the PDN script does not write gives the expected supply nets of every strip instance (for example block/supplies.yaml next to bw_strip.v).
        The strip netlist check compares the routed supply pins with it.
      - Not built yet, because the strip comes in a later step.
+       The rule stands in the strip's design note (Protection strip, section Supply nets), and nothing was simulated for it here.
        Pending key ``plan:strip:supply_nets``.

@@ -16,3 +16,7 @@ Heights are in um in cell coordinates, with VSS at y = 0.
 | pSD over the ptap ring | ring grown by 0.03 um, up to y = 3.15 | pSD.c1 |
 | ring contacts | one a site along the segments, 0.34 um or more apart up the walls | Cnt.a, Cnt.b |
 | smallest signal pin | Metal1 0.48 um tall, or Metal2 0.84 um wide | template |
+
+Both rings are closed in every cell. Their side walls are centred on the cell's left and right edges, so abutted cells share one wall, and a ring with a hole needs the wall width plus Act.b (0.51 um). A one-site cell is therefore solid tap (bw_fill).
+
+Note that the walls' Activ, pSD, Metal1 and NWell reach past the cell's side edges (the NWell by 0.39 um). Abutted cells cover the same ground, but a row end that faces another NWell net, as at the 3.3 V section, needs the railbreak cell, whose NWell stops short of its outer edge.
