@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import ROOT, BuildError
+from . import BuildError
 from .template import Template
 
 # GDS numbers from the kit's layer map
@@ -23,8 +23,6 @@ LAYERS = {
     "pSD": (14, 0),
     "prBoundary": (189, 4),
 }
-
-BUILD = ROOT / "build" / "gds"
 
 
 class Drawing:
