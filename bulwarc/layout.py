@@ -5,24 +5,9 @@ from pathlib import Path
 import klayout.db as db
 
 from . import BuildError
+from .layers import LAYERS
+from .rules import to_um
 from .template import Template
-
-# GDS numbers from the kit's layer map
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25),
-    "NWell": (31, 0),
-    "pSD": (14, 0),
-    "prBoundary": (189, 4),
-}
 
 
 class Drawing:
@@ -51,6 +36,12 @@ class Drawing:
         box = db.Box(min(start[0], end[0]) - half, min(start[1], end[1]) - half,
                      max(start[0], end[0]) + half, max(start[1], end[1]) + half)
         self.add("Metal1", box)
+
+    def via1(self, x, y):
+        half = self.rules.nm("V1.a") // 2
+        box = db.Box(x - half, y - half, x + half, y + half)
+        self.add("Via1", box)
+        return box
 
     def to_layout(self):
         layout = db.Layout()
@@ -108,14 +99,266 @@ def draw_template(drawing, solid=False):
     drawing.add("prBoundary", db.Box(0, 0, template.width, template.height))
 
 
-def build(spec, rules):
-    """The layout of one cell from its spec."""
+class Part:
+    """One generated device, with its shapes by layer, moved as it is placed."""
+
+    def __init__(self, device, shapes):
+        self.device = device
+        self.shapes = {layer: region.dup() for layer, region in shapes.items()}
+
+    def region(self, layer):
+        return self.shapes.get(layer, db.Region())
+
+    def box(self, layer):
+        box = self.region(layer).bbox()
+        if box.empty():
+            raise BuildError(f"{self.device.name}: the generated {self.device.device} has no {layer}")
+        return box
+
+    def gates(self):
+        return (self.region("GatPoly") & self.region("Activ")).merged().bbox()
+
+    def stripes(self):
+        """Metal1 over the diffusion contacts, left to right: source, drain, source and so on."""
+        found = sorted((polygon.bbox() for polygon in self.region("Metal1").interacting(self.region("Activ")).each()),
+                       key=lambda box: box.left)
+        if len(found) != self.device.sizes["nf"] + 1:
+            raise BuildError(f"{self.device.name}: {len(found)} diffusion contact stripes for "
+                             f"{self.device.sizes['nf']} fingers")
+        return found
+
+    def pads(self):
+        """Metal1 over the gate contacts."""
+        return self.region("Metal1").not_interacting(self.region("Activ")).bbox()
+
+    def move(self, dx, dy):
+        for region in self.shapes.values():
+            region.move(dx, dy)
+
+
+NMOS = ("sg13_lv_nmos", "sg13_hv_nmos")
+PMOS = ("sg13_lv_pmos", "sg13_hv_pmos")
+
+
+def generate(spec, run_dir=None, magic="magic"):
+    """Every device of the spec through Magic, gate contacts facing the middle of the row."""
+    from . import ROOT, magic as generator
+
+    requests = []
+    for device in spec.devices:
+        if device.device not in NMOS + PMOS:
+            raise BuildError(f"{spec.name}: {device.name} is a {device.device}, which logic cells do not place")
+        requests.append(generator.Request(device, "top" if device.device in NMOS else "bottom"))
+    if run_dir is None:
+        run_dir = ROOT / "build" / "magic" / spec.name
+    shapes = generator.run(requests, run_dir, magic)
+    return [Part(device, shapes[device.name]) for device in spec.devices]
+
+
+def snap_up(value, grid):
+    return -(-value // grid) * grid
+
+
+def shift_within(name, lower, upper, grid, start=None):
+    """The least shift that meets every lower bound, or start when given, checked against every bound.
+
+    Bounds are (edge, limit, rule): a lower bound asks edge + shift >= limit, an upper one edge + shift <= limit.
+    """
+    shift = snap_up(max(limit - edge for edge, limit, _ in lower), grid) if start is None else start
+    for edge, limit, rule in lower:
+        if edge + shift < limit:
+            raise BuildError(f"{name} does not fit: {rule} is short by {to_um(limit - edge - shift):g} um")
+    for edge, limit, rule in upper:
+        if edge + shift > limit:
+            raise BuildError(f"{name} does not fit: {rule} is short by {to_um(edge + shift - limit):g} um")
+    return shift
+
+
+def gate_strap(part, side, height):
+    """Metal1 over the gate pads, tall enough for a Via1 with its endcap enclosure."""
+    pads = part.pads()
+    if side == "top":
+        return db.Box(pads.left, pads.bottom, pads.right, max(pads.top, pads.bottom + height))
+    return db.Box(pads.left, min(pads.bottom, pads.top - height), pads.right, pads.top)
+
+
+def place_stage(drawing, nmos, pmos):
+    """Move the NMOS into the ptap ring and the PMOS into the ntap ring, centred in x; return both gate straps."""
+    template, rules = drawing.template, drawing.rules
+    nm = rules.nm
+    grid = rules.grid_nm
+    ring_metal = nm("Cnt.a") // 2 + nm("M1.c1")
+    rail_half = template.rail_width // 2
+    strap_height = nm("V1.a") + 2 * nm("V1.c1")
+    middle = template.width // 2
+
+    # NMOS, gate contacts on top, below the ptap ring's upper segment
+    ring = template.ptap()
+    inner = ring.inner
+    # the ring's pSD reaches pSD.c1 into the hole
+    hole = inner.enlarged(-nm("pSD.c1"), -nm("pSD.c1"))
+    implant_low, implant_high, implant_left, implant_right = hole.bottom, hole.top, hole.left, hole.right
+    strap = gate_strap(nmos, "top", strap_height)
+    poly, activ, gate, metal = nmos.box("GatPoly"), nmos.box("Activ"), nmos.gates(), nmos.box("Metal1")
+    name = f"{nmos.device.name} in the ptap ring"
+    dy = shift_within(name, [
+        (poly.bottom, inner.bottom + nm("Gat.d"), "Gat.d"),
+        (activ.bottom, inner.bottom + nm("Act.b"), "Act.b"),
+        (activ.bottom, implant_low + nm("pSD.d"), "pSD.d"),
+        (gate.bottom, implant_low + nm("pSD.j"), "pSD.j"),
+        (metal.bottom, rail_half + nm("M1.b"), "M1.b"),
+    ], [
+        (poly.top, inner.top - nm("Gat.d"), "Gat.d"),
+        (activ.top, inner.top - nm("Act.b"), "Act.b"),
+        (activ.top, implant_high - nm("pSD.d"), "pSD.d"),
+        (gate.top, implant_high - nm("pSD.j"), "pSD.j"),
+        (strap.top, ring.top - ring_metal - nm("M1.b"), "M1.b"),
+    ], grid)
+    dx = shift_within(name, [
+        (poly.left, inner.left + nm("Gat.d"), "Gat.d"),
+        (activ.left, inner.left + nm("Act.b"), "Act.b"),
+        (activ.left, implant_left + nm("pSD.d"), "pSD.d"),
+        (gate.left, implant_left + nm("pSD.j"), "pSD.j"),
+        (metal.left, ring_metal + nm("M1.b"), "M1.b"),
+    ], [
+        (poly.right, inner.right - nm("Gat.d"), "Gat.d"),
+        (activ.right, inner.right - nm("Act.b"), "Act.b"),
+        (activ.right, implant_right - nm("pSD.d"), "pSD.d"),
+        (gate.right, implant_right - nm("pSD.j"), "pSD.j"),
+        (metal.right, template.width - ring_metal - nm("M1.b"), "M1.b"),
+    ], grid, snap_up(middle - activ.center().x, grid))
+    nmos.move(dx, dy)
+    nmos_strap = strap.moved(dx, dy)
+
+    # PMOS, gate contacts below, above the ntap ring's lower segment
+    ring = template.ntap()
+    inner = ring.inner
+    well = template.nwell()
+    strap = gate_strap(pmos, "bottom", strap_height)
+    poly, activ, metal = pmos.box("GatPoly"), pmos.box("Activ"), pmos.box("Metal1")
+    implant, nwell = pmos.box("pSD"), pmos.box("NWell")
+    name = f"{pmos.device.name} in the ntap ring"
+    dy = shift_within(name, [
+        (strap.bottom, ring.bottom + ring_metal + nm("M1.b"), "M1.b"),
+        (poly.bottom, inner.bottom + nm("Gat.d"), "Gat.d"),
+        (activ.bottom, inner.bottom + nm("Act.b"), "Act.b"),
+        (implant.bottom, inner.bottom + nm("pSD.d1"), "pSD.d1"),
+        (nwell.bottom, well.bottom, "the template's NWell"),
+    ], [
+        (metal.top, template.height - rail_half - nm("M1.b"), "M1.b"),
+        (poly.top, inner.top - nm("Gat.d"), "Gat.d"),
+        (activ.top, inner.top - nm("Act.b"), "Act.b"),
+        (implant.top, inner.top - nm("pSD.d1"), "pSD.d1"),
+        (nwell.top, well.top, "the template's NWell"),
+    ], grid)
+    dx = shift_within(name, [
+        (poly.left, inner.left + nm("Gat.d"), "Gat.d"),
+        (activ.left, inner.left + nm("Act.b"), "Act.b"),
+        (implant.left, inner.left + nm("pSD.d1"), "pSD.d1"),
+        (metal.left, ring_metal + nm("M1.b"), "M1.b"),
+    ], [
+        (poly.right, inner.right - nm("Gat.d"), "Gat.d"),
+        (activ.right, inner.right - nm("Act.b"), "Act.b"),
+        (implant.right, inner.right - nm("pSD.d1"), "pSD.d1"),
+        (metal.right, template.width - ring_metal - nm("M1.b"), "M1.b"),
+    ], grid, snap_up(middle - activ.center().x, grid))
+    pmos.move(dx, dy)
+    return nmos_strap, strap.moved(dx, dy)
+
+
+def draw_stage(drawing, spec, parts):
+    """One inverting stage: the NMOS and PMOS share gate and drain, each on a Metal2 bar across the rings."""
+    template, rules = drawing.template, drawing.rules
+    nm = rules.nm
+    grid = rules.grid_nm
+
+    nmos = [part for part in parts if part.device.device in NMOS]
+    pmos = [part for part in parts if part.device.device in PMOS]
+    if len(nmos) != 1 or len(pmos) != 1:
+        raise BuildError(f"{spec.name}: the logic generator draws one NMOS and one PMOS (an inverting stage) so far")
+    nmos, pmos = nmos[0], pmos[0]
+    low, high = nmos.device.terminals, pmos.device.terminals
+    if low["g"] != high["g"] or low["d"] != high["d"]:
+        raise BuildError(f"{spec.name}: {nmos.device.name} and {pmos.device.name} must share gate and drain nets")
+    for part, supply in ((nmos, "VSS"), (pmos, "VDD")):
+        for terminal in ("s", "b"):
+            if part.device.terminals[terminal] != supply:
+                raise BuildError(f"{spec.name}: {part.device.name}.{terminal} must be on {supply}, "
+                                 f"the rail whose ring holds it")
+
+    straps = place_stage(drawing, nmos, pmos)
+
+    # pin bars: half the wide-metal space from each cell edge, wide enough for two
+    # access points with their via landing at every placement offset
+    via_half = nm("V1.a") // 2
+    bar_width = snap_up(rules.tpl_nm("pin_metal2_width") + nm("V1.a") + 2 * nm("M2.c1"), grid)
+    edge = snap_up(nm("M2.e") // 2, grid)
+    gate_left, gate_right = edge, edge + bar_width
+    drain_left, drain_right = template.width - edge - bar_width, template.width - edge
+    if gate_right + nm("M2.e") > drain_left:
+        raise BuildError(f"{spec.name}: {spec.sites} sites cannot hold two pin bars {to_um(bar_width):g} um wide "
+                         "with M2.e between them")
+
+    # gate: a Via1 on each strap, under the gate bar
+    gate_vias = []
+    for strap in straps:
+        least = max(strap.left + nm("V1.c1"), gate_left + nm("M2.c1")) + via_half
+        most = min(strap.right - nm("V1.c1"), gate_right - nm("M2.c1")) - via_half
+        if least > most:
+            raise BuildError(f"{spec.name}: a gate strap does not reach under the gate bar")
+        x = snap_up(min(max((gate_left + gate_right) // 2, least), most), grid)
+        drawing.add("Metal1", strap)
+        gate_vias.append(drawing.via1(x, strap.center().y))
+    gate_bar = db.Box(gate_left, min(via.bottom for via in gate_vias) - nm("M2.c1"),
+                      gate_right, max(via.top for via in gate_vias) + nm("M2.c1"))
+
+    # drain: a Via1 on every drain stripe, joined on Metal2 at the middle of the diffusion
+    drain_straps = []
+    for part in (nmos, pmos):
+        y = snap_up(part.box("Activ").center().y, grid)
+        vias = []
+        for stripe in part.stripes()[1::2]:
+            if stripe.width() < nm("V1.a") + 2 * nm("V1.c"):
+                raise BuildError(f"{spec.name}: a drain stripe of {part.device.name} is too narrow for Via1")
+            vias.append(drawing.via1(stripe.center().x, y))
+        margin = nm("M2.c1")
+        drain_straps.append(db.Box(min(min(via.left for via in vias) - margin, drain_left), y - via_half - margin,
+                                   max(max(via.right for via in vias) + margin, drain_right), y + via_half + margin))
+    drain_bar = db.Box(drain_left, drain_straps[0].bottom, drain_right, drain_straps[1].top)
+    if drain_straps[0].top + nm("M2.b") > gate_bar.bottom or gate_bar.top + nm("M2.b") > drain_straps[1].bottom:
+        raise BuildError(f"{spec.name}: the drain straps come within M2.b of the gate bar")
+    for box in drain_straps + [gate_bar, drain_bar]:
+        drawing.add("Metal2", box)
+
+    # sources to their rails
+    for stripe in nmos.stripes()[0::2]:
+        drawing.add("Metal1", db.Box(stripe.left, 0, stripe.right, stripe.bottom))
+    for stripe in pmos.stripes()[0::2]:
+        drawing.add("Metal1", db.Box(stripe.left, stripe.top, stripe.right, template.height))
+
+    for part in parts:
+        for layer, region in part.shapes.items():
+            drawing.regions[layer] += region
+
+    # pins
+    pins = {pin.name for pin in spec.pins}
+    for net, bar in ((low["g"], gate_bar), (low["d"], drain_bar)):
+        if net in pins:
+            drawing.add("Metal2.pin", bar)
+            drawing.label(net, "Metal2.text", bar.center())
+
+
+def build(spec, rules, run_dir=None, magic="magic"):
+    """The layout of one cell from its spec. Devices come from Magic, run in run_dir."""
     template = Template(rules, spec.sites)
     drawing = Drawing(spec.name, rules, template)
     if spec.kind == "tap":
         draw_template(drawing)
     elif spec.kind == "fill":
         draw_template(drawing, solid=True)
+    elif spec.kind == "logic":
+        draw_template(drawing)
+        draw_stage(drawing, spec, generate(spec, run_dir, magic))
     else:
         raise BuildError(f"{spec.name}: the generator draws no cell of kind {spec.kind} yet")
     return drawing.to_layout()

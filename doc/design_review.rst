@@ -8,7 +8,7 @@ The numbers in the table are the reviews' own, as recorded with the plan; none o
 Findings
 --------
 
-Only finding 7 is covered so far.
+Only finding 7 is covered in full so far, and findings 1 and 5 in part.
 Every other row is open under the pending key in its last column until the test or run named for it exists and passes.
 
 .. list-table::
@@ -27,8 +27,9 @@ Every other row is open under the pending key in its last column until the test 
        A drain output made of two 0.16 um Metal2 stripes 1.02 um apart has a column offset with no Metal2 track on either stripe.
      - high
      - Every signal pin is at least the smallest pin shape recorded in the template, which is a Metal1 bar 0.48 um tall or a Metal2 bar 0.84 um wide, each with its via landing.
-     - Not covered yet.
-       The access check will count access points at all seven Metal2 column offsets, in both Metal1 row classes and both orientations, with the two shapes above as failing cases.
+     - Half covered.
+       bw_inv_8 has its signal pins on Metal2 bars 1.13 um wide, which is 0.84 um plus a Via1 landing with M2.c1 on each side, and a test in tests/test_layout.py counts two or more Metal2 tracks inside each bar at all seven column offsets in both x orientations.
+       The access check itself, with the two shapes above as failing cases, is not built yet.
      - ``plan:review:1``
    * - 2
      - OpenSTA takes bw_esd_sec (CORE = PAD) for a buffer.
@@ -62,8 +63,9 @@ Every other row is open under the pending key in its last column until the test 
        The same device drawn with klayout.db at 0.445 um gave one Gat.a3 marker.
      - high
      - case_tgo_gate is drawn with klayout.db, and every device that Magic draws is read back from its GDS and compared with its spec.
-     - Not covered yet.
-       The cases drc and faults runs, and a unit test that asks Magic for l = 0.445 um and expects the read-back to stop the build.
+     - Half covered.
+       The read-back runs on every generated device, and tests/test_magic.py asks Magic for an sg13_hv_nmos of l = 0.445 um and expects the read-back to stop, naming the device and both lengths (it passes).
+       The cases drc and faults runs with case_tgo_gate are not built yet.
      - ``plan:review:5``
    * - 6
      - The maximal deck merges contacts with a sizing of 0.095 um.

@@ -1,4 +1,7 @@
 import ast
+import math
+import os
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -139,8 +142,8 @@ def test_no_sites_stops():
 def test_unknown_kind_stops():
     table = rules.load()
     one = spec.load(ROOT / "cells" / "bw_tap.yaml", table)
-    one.kind = "logic"
-    with pytest.raises(BuildError, match="no cell of kind logic"):
+    one.kind = "esd"
+    with pytest.raises(BuildError, match="no cell of kind esd"):
         layout.build(one, table)
 
 
@@ -168,3 +171,125 @@ def test_repeated_rule_stops(tmp_path):
     path.write_text(Path(rules.TABLE).read_text().replace("  NW.e: 0.24\n", "  NW.e: 0.24\n  NW.e: 0.25\n"))
     with pytest.raises(BuildError, match="appears twice"):
         rules.load(path)
+
+
+# logic cells through Magic
+
+@pytest.fixture(scope="module")
+def inverter(tmp_path_factory):
+    table = rules.load()
+    return layout.build(spec.load(ROOT / "cells" / "bw_inv_8.yaml", table), table,
+                        run_dir=tmp_path_factory.mktemp("magic"))
+
+
+def build_inverter(table, run_dir, sites=None):
+    one = spec.load(ROOT / "cells" / "bw_inv_8.yaml", table)
+    if sites is not None:
+        one.sites = sites
+    return layout.build(one, table, run_dir=run_dir)
+
+
+@pytest.mark.parametrize("rule, layers", [
+    ("pSD.j", {layout.LAYERS["GatPoly"], layout.LAYERS["Activ"]}),
+    ("V1.c1", {layout.LAYERS["GatPoly"], layout.LAYERS["Via1"]}),
+    ("NW.e", {layout.LAYERS["NWell"], layout.LAYERS["GatPoly"]}),
+])
+def test_edited_rule_moves_inverter(tmp_path, inverter, rule, layers):
+    path = table_copy(tmp_path, lambda data: data["rules"].__setitem__(rule, data["rules"][rule] + 0.05))
+    changed = differing_layers(inverter, build_inverter(rules.load(path), tmp_path / "magic"))
+    assert layers <= changed
+
+
+def test_same_inverter_twice(tmp_path, inverter):
+    first = layout.write(inverter, tmp_path / "a.gds").read_bytes()
+    second = layout.write(build_inverter(rules.load(), tmp_path / "magic"), tmp_path / "b.gds").read_bytes()
+    assert first == second
+
+
+def test_inverter_pins_are_labelled_bars(inverter):
+    found = regions(inverter)
+    texts = {shape.text.string for shape in inverter.top_cell().shapes(inverter.layer(*layout.LAYERS["Metal2.text"])).each()}
+    assert texts == {"A", "Y"}
+    bars = found[layout.LAYERS["Metal2.pin"]]
+    assert bars.count() == 2
+    assert (bars - found[layout.LAYERS["Metal2"]]).is_empty()
+
+
+def metal2_x_pitch():
+    tracks = Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2" / "make_tracks.tcl"
+    found = re.search(r"^make_tracks Metal2 .*-x_pitch (\S+)", tracks.read_text(), re.M)
+    assert found, f"{tracks} has no Metal2 x pitch"
+    return round(float(found.group(1)) * 1000)
+
+
+def test_inverter_pins_hold_two_metal2_tracks_at_every_offset(inverter):
+    """Every x offset of the site against the 0.42 um Metal2 tracks, in both x orientations."""
+    table = rules.load()
+    bars = regions(inverter)[layout.LAYERS["Metal2.pin"]]
+    template = Template(table, 7)
+    pitch = metal2_x_pitch()
+    landing = table.nm("V1.a") // 2 + table.nm("M2.c1")
+    for box in (polygon.bbox() for polygon in bars.each()):
+        for mirrored in (False, True):
+            left, right = (template.width - box.right, template.width - box.left) if mirrored else (box.left, box.right)
+            for site in range(pitch // math.gcd(pitch, template.pitch)):
+                offset = site * template.pitch
+                tracks = [x for x in range(0, template.width + offset + pitch, pitch)
+                          if left + landing <= x - offset <= right - landing]
+                assert len(tracks) >= 2, (box, mirrored, site)
+
+
+def test_no_poly_crosses_a_ring(inverter):
+    found = regions(inverter)
+    template = Template(rules.load(), 7)
+    for ring in (template.ptap(), template.ntap()):
+        walls = db.Region(ring.outer) - db.Region(ring.inner)
+        assert (found[layout.LAYERS["GatPoly"]] & walls).is_empty()
+
+
+def test_inverter_one_site_short_stops(tmp_path):
+    with pytest.raises(BuildError, match=r"MN in the ptap ring does not fit: Act\.b is short by"):
+        build_inverter(rules.load(), tmp_path, sites=6)
+
+
+def test_stage_with_source_off_its_rail_stops(tmp_path):
+    table = rules.load()
+    one = spec.load(ROOT / "cells" / "bw_inv_8.yaml", table)
+    one.devices[0].terminals["s"] = "Y"
+    with pytest.raises(BuildError, match=r"MN\.s must be on VSS"):
+        layout.build(one, table, run_dir=tmp_path)
+
+
+def test_stage_with_split_gates_stops(tmp_path):
+    table = rules.load()
+    one = spec.load(ROOT / "cells" / "bw_inv_8.yaml", table)
+    one.devices[1].terminals["g"] = "Y"
+    with pytest.raises(BuildError, match="must share gate and drain nets"):
+        layout.build(one, table, run_dir=tmp_path)
+
+
+@pytest.mark.parametrize("lower", [
+    [(0, 100, "Act.b"), (10, 200, "Gat.d")],
+    [(10, 200, "Gat.d"), (0, 100, "Act.b")],
+])
+def test_shift_meets_the_greatest_lower_bound(lower):
+    assert layout.shift_within("MN", lower, [(50, 300, "M1.b")], 5) == 190
+
+
+def test_shift_snaps_up_to_the_grid():
+    assert layout.shift_within("MN", [(0, 101, "Act.b")], [], 5) == 105
+
+
+@pytest.mark.parametrize("upper, rule", [
+    ([(60, 250, "M1.b"), (0, 300, "Gat.d")], "M1.b"),
+    ([(0, 300, "Gat.d"), (60, 250, "M1.b")], "M1.b"),
+])
+def test_shift_past_an_upper_bound_stops(upper, rule):
+    with pytest.raises(BuildError, match=rf"MN does not fit: {re.escape(rule)} is short by 0\.01 um"):
+        layout.shift_within("MN", [(0, 200, "Act.b")], upper, 5)
+
+
+def test_given_shift_is_checked_against_lower_bounds():
+    with pytest.raises(BuildError, match=r"Act\.b is short by 0\.005 um"):
+        layout.shift_within("MN", [(0, 200, "Act.b")], [], 5, start=195)
+    assert layout.shift_within("MN", [(0, 200, "Act.b")], [], 5, start=200) == 200

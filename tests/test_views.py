@@ -16,7 +16,8 @@ def cell(name, table):
 
 
 def built(tmp_path, name, table):
-    return layout.write(layout.build(cell(name, table), table), tmp_path / f"{name}.gds")
+    drawn = layout.build(cell(name, table), table, run_dir=tmp_path / "magic" / name)
+    return layout.write(drawn, tmp_path / f"{name}.gds")
 
 
 # CDL
@@ -28,7 +29,61 @@ def test_cdl_ports_in_spec_order(table):
     assert text.rstrip().endswith(".ENDS bw_tap")
 
 
+def test_cdl_of_inverter_in_kit_form(table):
+    lines = views.cdl(cell("bw_inv_8", table), "cells/bw_inv_8.yaml").splitlines()
+    assert lines[1] == ".SUBCKT bw_inv_8 A Y VDD VSS"
+    assert lines[2] == "MN Y A VSS VSS sg13_lv_nmos w=5.92u l=0.13u ng=4 m=1"
+    assert lines[3] == "MP Y A VDD VDD sg13_lv_pmos w=8.96u l=0.13u ng=4 m=1"
+
+
+def test_cdl_names_a_mos_with_m(table):
+    one = cell("bw_inv_8", table)
+    one.devices[0].name = "N1"
+    assert "\nMN1 Y A VSS VSS sg13_lv_nmos" in views.cdl(one, "cells/bw_inv_8.yaml")
+
+
+def test_cdl_of_unknown_form_stops(table):
+    one = cell("bw_inv_8", table)
+    one.devices[0].device = "rppd"
+    with pytest.raises(BuildError, match="no form for rppd"):
+        views.cdl(one, "cells/bw_inv_8.yaml")
+
+
 # LEF
+
+def lef_rects(text, start, end):
+    """Rectangles by layer between two lines of a LEF text."""
+    found, layer = {}, None
+    block = text[text.index(start):text.index(end, text.index(start))]
+    for line in block.splitlines():
+        words = line.split()
+        if words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"]:
+            found.setdefault(layer, db.Region()).insert(db.Box(*(round(float(value) * 1000) for value in words[1:5])))
+    return found
+
+
+def test_inverter_lef_pins_and_obstructions_cover_all_metal(tmp_path, table):
+    path = built(tmp_path, "bw_inv_8", table)
+    text = views.lef(cell("bw_inv_8", table), table, path)
+    assert re.findall(r"^  PIN (\S+)", text, re.M) == ["A", "Y", "VDD", "VSS"]
+    assert "SIZE 3.36 BY 7.56 ;" in text
+
+    covered = {}
+    for start, end in (("PIN A", "END A"), ("PIN Y", "END Y"), ("PIN VDD", "END VDD"), ("PIN VSS", "END VSS"),
+                       ("  OBS", "  END\n")):
+        for layer, shapes in lef_rects(text, start, end).items():
+            covered[layer] = covered.get(layer, db.Region()) + shapes
+    assert set(lef_rects(text, "PIN A", "END A")) == {"Metal2"}
+    assert set(lef_rects(text, "PIN Y", "END Y")) == {"Metal2"}
+
+    found = db.Layout()
+    found.read(str(path))
+    for name in ("Metal1", "Metal2"):
+        metal = db.Region(found.top_cell().shapes(found.layer(*layout.LAYERS[name])))
+        assert (metal ^ covered[name]).is_empty()
+
 
 def test_lef_pins_cover_all_metal(tmp_path, table):
     for name in ("bw_tap", "bw_fill"):
