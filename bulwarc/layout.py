@@ -4,7 +4,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import BuildError
+from . import ROOT, BuildError
+from . import magic as generator
 from .layers import LAYERS
 from .rules import to_um
 from .template import Template
@@ -142,8 +143,6 @@ PMOS = ("sg13_lv_pmos", "sg13_hv_pmos")
 
 def generate(spec, run_dir=None, magic="magic"):
     """Every device of the spec through Magic, gate contacts facing the middle of the row."""
-    from . import ROOT, magic as generator
-
     requests = []
     for device in spec.devices:
         if device.device not in NMOS + PMOS:
@@ -172,6 +171,12 @@ def shift_within(name, lower, upper, grid, start=None):
         if edge + shift > limit:
             raise BuildError(f"{name} does not fit: {rule} is short by {to_um(edge + shift - limit):g} um")
     return shift
+
+
+def centred(name, bounds, shift, grid):
+    """Shift in x, snapped to the grid, checked against bounds that hold on both sides: (box, least x, greatest x, rule)."""
+    return shift_within(name, [(box.left, least, rule) for box, least, _, rule in bounds],
+                        [(box.right, most, rule) for box, _, most, rule in bounds], grid, snap_up(shift, grid))
 
 
 def gate_strap(part, side, height):
@@ -214,19 +219,13 @@ def place_stage(drawing, nmos, pmos):
         (gate.top, implant_high - nm("pSD.j"), "pSD.j"),
         (strap.top, ring.top - ring_metal - nm("M1.b"), "M1.b"),
     ], grid)
-    dx = shift_within(name, [
-        (poly.left, inner.left + nm("Gat.d"), "Gat.d"),
-        (activ.left, inner.left + nm("Act.b"), "Act.b"),
-        (activ.left, implant_left + nm("pSD.d"), "pSD.d"),
-        (gate.left, implant_left + nm("pSD.j"), "pSD.j"),
-        (metal.left, ring_metal + nm("M1.b"), "M1.b"),
-    ], [
-        (poly.right, inner.right - nm("Gat.d"), "Gat.d"),
-        (activ.right, inner.right - nm("Act.b"), "Act.b"),
-        (activ.right, implant_right - nm("pSD.d"), "pSD.d"),
-        (gate.right, implant_right - nm("pSD.j"), "pSD.j"),
-        (metal.right, template.width - ring_metal - nm("M1.b"), "M1.b"),
-    ], grid, snap_up(middle - activ.center().x, grid))
+    dx = centred(name, [
+        (poly, inner.left + nm("Gat.d"), inner.right - nm("Gat.d"), "Gat.d"),
+        (activ, inner.left + nm("Act.b"), inner.right - nm("Act.b"), "Act.b"),
+        (activ, implant_left + nm("pSD.d"), implant_right - nm("pSD.d"), "pSD.d"),
+        (gate, implant_left + nm("pSD.j"), implant_right - nm("pSD.j"), "pSD.j"),
+        (metal, ring_metal + nm("M1.b"), template.width - ring_metal - nm("M1.b"), "M1.b"),
+    ], middle - activ.center().x, grid)
     nmos.move(dx, dy)
     nmos_strap = strap.moved(dx, dy)
 
@@ -251,17 +250,12 @@ def place_stage(drawing, nmos, pmos):
         (implant.top, inner.top - nm("pSD.d1"), "pSD.d1"),
         (nwell.top, well.top, "the template's NWell"),
     ], grid)
-    dx = shift_within(name, [
-        (poly.left, inner.left + nm("Gat.d"), "Gat.d"),
-        (activ.left, inner.left + nm("Act.b"), "Act.b"),
-        (implant.left, inner.left + nm("pSD.d1"), "pSD.d1"),
-        (metal.left, ring_metal + nm("M1.b"), "M1.b"),
-    ], [
-        (poly.right, inner.right - nm("Gat.d"), "Gat.d"),
-        (activ.right, inner.right - nm("Act.b"), "Act.b"),
-        (implant.right, inner.right - nm("pSD.d1"), "pSD.d1"),
-        (metal.right, template.width - ring_metal - nm("M1.b"), "M1.b"),
-    ], grid, snap_up(middle - activ.center().x, grid))
+    dx = centred(name, [
+        (poly, inner.left + nm("Gat.d"), inner.right - nm("Gat.d"), "Gat.d"),
+        (activ, inner.left + nm("Act.b"), inner.right - nm("Act.b"), "Act.b"),
+        (implant, inner.left + nm("pSD.d1"), inner.right - nm("pSD.d1"), "pSD.d1"),
+        (metal, ring_metal + nm("M1.b"), template.width - ring_metal - nm("M1.b"), "M1.b"),
+    ], middle - activ.center().x, grid)
     pmos.move(dx, dy)
     return nmos_strap, strap.moved(dx, dy)
 

@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import BuildError
+from .kitcheck import pdk_root
 from .layers import LAYERS
 from .rules import to_nm, to_um
 
@@ -45,13 +46,6 @@ class Request:
 
     device: object
     gate_side: str  # "top" or "bottom"
-
-
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BuildError("PDK_ROOT is not set, so the kit's Magic set-up cannot be found")
-    return Path(root)
 
 
 def tcl_number(value):

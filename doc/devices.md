@@ -60,4 +60,4 @@ Each bar is a pin when its net is a pin, with Metal2.pin over the bar and the la
 | --- | --- | --- | --- | --- |
 | bw_inv_8 | 7 | 4 fingers of 1.48 by 0.13 um | 4 fingers of 2.24 by 0.13 um | 25.40 um2 |
 
-The area is the signoff figure `bw_inv_8.area_um2`. The kit's sg13g2_inv_8, with the same total widths in eight fingers on a 3.78 um row, takes 18.14 um2, so bw_inv_8 takes 1.4 times the kit's area for its two full guard rings.
+The area is the figure `bw_inv_8.area_um2` of `signoff run signoff/bulwarc.toml` as `make check` runs it, which also passes drc, lvs, pex, lef, abutment and original for the cell. The kit's sg13g2_inv_8, with the same total widths in eight fingers on a 3.78 um row, takes 18.14 um2, so bw_inv_8 takes 1.4 times the kit's area for its two full guard rings.
