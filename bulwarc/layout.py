@@ -8,6 +8,7 @@ from . import ROOT, BuildError
 from . import magic as generator
 from .layers import LAYERS
 from .rules import to_um
+from .spec import NMOS, PMOS, TRANSISTORS
 from .template import Template
 
 
@@ -33,7 +34,7 @@ class Drawing:
 
     def contact_line(self, start, end):
         """Metal1 over a straight run of contacts, with the endcap enclosure on every side."""
-        half = self.rules.nm("Cnt.a") // 2 + self.rules.nm("M1.c1")
+        half = self.template.contact_metal_half
         box = db.Box(min(start[0], end[0]) - half, min(start[1], end[1]) - half,
                      max(start[0], end[0]) + half, max(start[1], end[1]) + half)
         self.add("Metal1", box)
@@ -137,15 +138,11 @@ class Part:
             region.move(dx, dy)
 
 
-NMOS = ("sg13_lv_nmos", "sg13_hv_nmos")
-PMOS = ("sg13_lv_pmos", "sg13_hv_pmos")
-
-
 def generate(spec, run_dir=None, magic="magic"):
     """Every device of the spec through Magic, gate contacts facing the middle of the row."""
     requests = []
     for device in spec.devices:
-        if device.device not in NMOS + PMOS:
+        if device.device not in TRANSISTORS:
             raise BuildError(f"{spec.name}: {device.name} is a {device.device}, which logic cells do not place")
         requests.append(generator.Request(device, "top" if device.device in NMOS else "bottom"))
     if run_dir is None:
@@ -192,7 +189,7 @@ def place_stage(drawing, nmos, pmos):
     template, rules = drawing.template, drawing.rules
     nm = rules.nm
     grid = rules.grid_nm
-    ring_metal = nm("Cnt.a") // 2 + nm("M1.c1")
+    ring_metal = template.contact_metal_half
     rail_half = template.rail_width // 2
     strap_height = nm("V1.a") + 2 * nm("V1.c1")
     middle = template.width // 2
@@ -202,28 +199,27 @@ def place_stage(drawing, nmos, pmos):
     inner = ring.inner
     # the ring's pSD reaches pSD.c1 into the hole
     hole = inner.enlarged(-nm("pSD.c1"), -nm("pSD.c1"))
-    implant_low, implant_high, implant_left, implant_right = hole.bottom, hole.top, hole.left, hole.right
     strap = gate_strap(nmos, "top", strap_height)
     poly, activ, gate, metal = nmos.box("GatPoly"), nmos.box("Activ"), nmos.gates(), nmos.box("Metal1")
     name = f"{nmos.device.name} in the ptap ring"
     dy = shift_within(name, [
         (poly.bottom, inner.bottom + nm("Gat.d"), "Gat.d"),
         (activ.bottom, inner.bottom + nm("Act.b"), "Act.b"),
-        (activ.bottom, implant_low + nm("pSD.d"), "pSD.d"),
-        (gate.bottom, implant_low + nm("pSD.j"), "pSD.j"),
+        (activ.bottom, hole.bottom + nm("pSD.d"), "pSD.d"),
+        (gate.bottom, hole.bottom + nm("pSD.j"), "pSD.j"),
         (metal.bottom, rail_half + nm("M1.b"), "M1.b"),
     ], [
         (poly.top, inner.top - nm("Gat.d"), "Gat.d"),
         (activ.top, inner.top - nm("Act.b"), "Act.b"),
-        (activ.top, implant_high - nm("pSD.d"), "pSD.d"),
-        (gate.top, implant_high - nm("pSD.j"), "pSD.j"),
+        (activ.top, hole.top - nm("pSD.d"), "pSD.d"),
+        (gate.top, hole.top - nm("pSD.j"), "pSD.j"),
         (strap.top, ring.top - ring_metal - nm("M1.b"), "M1.b"),
     ], grid)
     dx = centred(name, [
         (poly, inner.left + nm("Gat.d"), inner.right - nm("Gat.d"), "Gat.d"),
         (activ, inner.left + nm("Act.b"), inner.right - nm("Act.b"), "Act.b"),
-        (activ, implant_left + nm("pSD.d"), implant_right - nm("pSD.d"), "pSD.d"),
-        (gate, implant_left + nm("pSD.j"), implant_right - nm("pSD.j"), "pSD.j"),
+        (activ, hole.left + nm("pSD.d"), hole.right - nm("pSD.d"), "pSD.d"),
+        (gate, hole.left + nm("pSD.j"), hole.right - nm("pSD.j"), "pSD.j"),
         (metal, ring_metal + nm("M1.b"), template.width - ring_metal - nm("M1.b"), "M1.b"),
     ], middle - activ.center().x, grid)
     nmos.move(dx, dy)
@@ -300,7 +296,7 @@ def draw_stage(drawing, spec, parts):
         most = min(strap.right - nm("V1.c1"), gate_right - nm("M2.c1")) - via_half
         if least > most:
             raise BuildError(f"{spec.name}: a gate strap does not reach under the gate bar")
-        x = snap_up(min(max((gate_left + gate_right) // 2, least), most), grid)
+        x = min(max(snap_up((gate_left + gate_right) // 2, grid), least), most)
         drawing.add("Metal1", strap)
         gate_vias.append(drawing.via1(x, strap.center().y))
     gate_bar = db.Box(gate_left, min(via.bottom for via in gate_vias) - nm("M2.c1"),

@@ -40,6 +40,12 @@ DEVICES = {
     "ptap1": DeviceKind(("tie", "sub"), {"w": "ptap1_minLW", "l": "ptap1_minLW"}),
 }
 
+# transistor groups
+NMOS = ("sg13_lv_nmos", "sg13_hv_nmos")
+PMOS = ("sg13_lv_pmos", "sg13_hv_pmos")
+THICK_OXIDE = ("sg13_hv_nmos", "sg13_hv_pmos")
+TRANSISTORS = NMOS + PMOS
+
 # Generator minimums where the rule table has no rule. Values (um) are the techParams of
 # libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json, which dantenna_code.py,
 # ntap1_code.py and ptap1_code.py clamp to. Magic's dantenna_defaults in

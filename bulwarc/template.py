@@ -35,6 +35,11 @@ class Template:
     # rings
 
     @property
+    def contact_metal_half(self):
+        """Half the width of the Metal1 over a line of contacts, with the endcap enclosure."""
+        return self.rules.nm("Cnt.a") // 2 + self.rules.nm("M1.c1")
+
+    @property
     def half_ring(self):
         return self.ring_width // 2
 

@@ -6,6 +6,7 @@ import klayout.db as db
 
 from . import BuildError
 from .layout import LAYERS
+from .spec import DEVICES, TRANSISTORS
 
 LEF_CLASS = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "railbreak": "ENDCAP PRE"}
 ROUTING = ["Metal1", "Metal2"]
@@ -32,15 +33,12 @@ def cdl(spec, source):
     return "\n".join(lines)
 
 
-MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-
-
 def device_line(device):
     """One device in the kit's CDL form, with the total width and the finger count as ng."""
-    if device.device not in MOS:
+    if device.device not in TRANSISTORS:
         raise BuildError(f"{device.name}: the CDL writer has no form for {device.device} yet")
     name = device.name if device.name.upper().startswith("M") else f"M{device.name}"
-    nets = " ".join(device.terminals[terminal] for terminal in ("d", "g", "s", "b"))
+    nets = " ".join(device.terminals[terminal] for terminal in DEVICES[device.device].terminals)
     return (f"{name} {nets} {device.device} w={device.total_width:g}u l={device.sizes['l']:g}u "
             f"ng={device.sizes['nf']} m=1")
 
