@@ -1,5 +1,7 @@
 """Cell layout in klayout.db: the row template around whatever the cell's kind places inside it."""
 
+import itertools
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -184,158 +186,289 @@ def gate_strap(part, side, height):
     return db.Box(pads.left, min(pads.bottom, pads.top - height), pads.right, pads.top)
 
 
-def place_stage(drawing, nmos, pmos):
-    """Move the NMOS into the ptap ring and the PMOS into the ntap ring, centred in x; return both gate straps."""
-    template, rules = drawing.template, drawing.rules
-    nm = rules.nm
-    grid = rules.grid_nm
-    ring_metal = template.contact_metal_half
-    rail_half = template.rail_width // 2
-    strap_height = nm("V1.a") + 2 * nm("V1.c1")
-    middle = template.width // 2
+def union(parts, layer):
+    box = db.Box()
+    for part in parts:
+        box += part.box(layer)
+    return box
 
-    # NMOS, gate contacts on top, below the ptap ring's upper segment
+
+@dataclass
+class Column:
+    """An NMOS under a PMOS, their gates and drains on the Metal2 bars to either side."""
+
+    nmos: Part
+    pmos: Part
+    left: str
+    right: str
+
+    def net(self, part, terminal):
+        return part.device.terminals[terminal]
+
+    def side(self, net):
+        return "left" if net == self.left else "right"
+
+
+def logic_columns(spec, parts):
+    """Pair the devices in spec order into columns, each an inverting stage or a cross-coupled pair."""
+    nmos = [part for part in parts if part.device.device in NMOS]
+    pmos = [part for part in parts if part.device.device in PMOS]
+    if not nmos or len(nmos) != len(pmos):
+        raise BuildError(f"{spec.name}: the logic generator draws columns of one NMOS and one PMOS, "
+                         f"not {len(nmos)} NMOS and {len(pmos)} PMOS")
+
+    columns = []
+    for low, high in zip(nmos, pmos):
+        for part, supply in ((low, "VSS"), (high, "VDD")):
+            for terminal in ("s", "b"):
+                if part.device.terminals[terminal] != supply:
+                    raise BuildError(f"{spec.name}: {part.device.name}.{terminal} must be on {supply}, "
+                                     f"the rail whose ring holds it")
+        gate, drain = low.device.terminals["g"], low.device.terminals["d"]
+        if gate == drain or {high.device.terminals["g"], high.device.terminals["d"]} != {gate, drain}:
+            raise BuildError(f"{spec.name}: {low.device.name} and {high.device.name} must share gate and drain nets, "
+                             "either straight (a stage) or crossed (a tie pair)")
+        columns.append(Column(low, high, gate, drain))
+
+    for one, two in zip(columns, columns[1:]):
+        if one.right != two.left:
+            raise BuildError(f"{spec.name}: {one.nmos.device.name} drives {one.right}, "
+                             f"but {two.nmos.device.name} beside it takes {two.left}")
+    return columns
+
+
+def place_nmos(drawing, part, strap_height):
+    """Move an NMOS up into the ptap ring, gate contacts on top."""
+    template, nm = drawing.template, drawing.rules.nm
     ring = template.ptap()
     inner = ring.inner
     # the ring's pSD reaches pSD.c1 into the hole
     hole = inner.enlarged(-nm("pSD.c1"), -nm("pSD.c1"))
-    strap = gate_strap(nmos, "top", strap_height)
-    poly, activ, gate, metal = nmos.box("GatPoly"), nmos.box("Activ"), nmos.gates(), nmos.box("Metal1")
-    name = f"{nmos.device.name} in the ptap ring"
-    dy = shift_within(name, [
+    strap = gate_strap(part, "top", strap_height)
+    poly, activ, gate, metal = part.box("GatPoly"), part.box("Activ"), part.gates(), part.box("Metal1")
+    dy = shift_within(f"{part.device.name} in the ptap ring", [
         (poly.bottom, inner.bottom + nm("Gat.d"), "Gat.d"),
         (activ.bottom, inner.bottom + nm("Act.b"), "Act.b"),
         (activ.bottom, hole.bottom + nm("pSD.d"), "pSD.d"),
         (gate.bottom, hole.bottom + nm("pSD.j"), "pSD.j"),
-        (metal.bottom, rail_half + nm("M1.b"), "M1.b"),
+        (metal.bottom, template.rail_width // 2 + nm("M1.b"), "M1.b"),
     ], [
         (poly.top, inner.top - nm("Gat.d"), "Gat.d"),
         (activ.top, inner.top - nm("Act.b"), "Act.b"),
         (activ.top, hole.top - nm("pSD.d"), "pSD.d"),
         (gate.top, hole.top - nm("pSD.j"), "pSD.j"),
-        (strap.top, ring.top - ring_metal - nm("M1.b"), "M1.b"),
-    ], grid)
-    dx = centred(name, [
-        (poly, inner.left + nm("Gat.d"), inner.right - nm("Gat.d"), "Gat.d"),
-        (activ, inner.left + nm("Act.b"), inner.right - nm("Act.b"), "Act.b"),
-        (activ, hole.left + nm("pSD.d"), hole.right - nm("pSD.d"), "pSD.d"),
-        (gate, hole.left + nm("pSD.j"), hole.right - nm("pSD.j"), "pSD.j"),
-        (metal, ring_metal + nm("M1.b"), template.width - ring_metal - nm("M1.b"), "M1.b"),
-    ], middle - activ.center().x, grid)
-    nmos.move(dx, dy)
-    nmos_strap = strap.moved(dx, dy)
+        (strap.top, ring.top - template.contact_metal_half - nm("M1.b"), "M1.b"),
+    ], drawing.rules.grid_nm)
+    part.move(0, dy)
 
-    # PMOS, gate contacts below, above the ntap ring's lower segment
+
+def place_pmos(drawing, part, strap_height):
+    """Move a PMOS into the ntap ring, gate contacts below."""
+    template, nm = drawing.template, drawing.rules.nm
     ring = template.ntap()
     inner = ring.inner
     well = template.nwell()
-    strap = gate_strap(pmos, "bottom", strap_height)
-    poly, activ, metal = pmos.box("GatPoly"), pmos.box("Activ"), pmos.box("Metal1")
-    implant, nwell = pmos.box("pSD"), pmos.box("NWell")
-    name = f"{pmos.device.name} in the ntap ring"
-    dy = shift_within(name, [
-        (strap.bottom, ring.bottom + ring_metal + nm("M1.b"), "M1.b"),
+    strap = gate_strap(part, "bottom", strap_height)
+    poly, activ, metal = part.box("GatPoly"), part.box("Activ"), part.box("Metal1")
+    implant, nwell = part.box("pSD"), part.box("NWell")
+    dy = shift_within(f"{part.device.name} in the ntap ring", [
+        (strap.bottom, ring.bottom + template.contact_metal_half + nm("M1.b"), "M1.b"),
         (poly.bottom, inner.bottom + nm("Gat.d"), "Gat.d"),
         (activ.bottom, inner.bottom + nm("Act.b"), "Act.b"),
         (implant.bottom, inner.bottom + nm("pSD.d1"), "pSD.d1"),
         (nwell.bottom, well.bottom, "the template's NWell"),
     ], [
-        (metal.top, template.height - rail_half - nm("M1.b"), "M1.b"),
+        (metal.top, template.height - template.rail_width // 2 - nm("M1.b"), "M1.b"),
         (poly.top, inner.top - nm("Gat.d"), "Gat.d"),
         (activ.top, inner.top - nm("Act.b"), "Act.b"),
         (implant.top, inner.top - nm("pSD.d1"), "pSD.d1"),
         (nwell.top, well.top, "the template's NWell"),
-    ], grid)
-    dx = centred(name, [
-        (poly, inner.left + nm("Gat.d"), inner.right - nm("Gat.d"), "Gat.d"),
-        (activ, inner.left + nm("Act.b"), inner.right - nm("Act.b"), "Act.b"),
-        (implant, inner.left + nm("pSD.d1"), inner.right - nm("pSD.d1"), "pSD.d1"),
-        (metal, ring_metal + nm("M1.b"), template.width - ring_metal - nm("M1.b"), "M1.b"),
-    ], middle - activ.center().x, grid)
-    pmos.move(dx, dy)
-    return nmos_strap, strap.moved(dx, dy)
+    ], drawing.rules.grid_nm)
+    part.move(0, dy)
 
 
-def draw_stage(drawing, spec, parts):
-    """One inverting stage: the NMOS and PMOS share gate and drain, each on a Metal2 bar across the rings."""
+def place_columns(drawing, columns, gap):
+    """Columns side by side, gap apart in Activ, the whole group centred in the rings."""
     template, rules = drawing.template, drawing.rules
-    nm = rules.nm
-    grid = rules.grid_nm
+    nm, grid = rules.nm, rules.grid_nm
+    strap_height = nm("V1.a") + 2 * nm("V1.c1")
 
-    nmos = [part for part in parts if part.device.device in NMOS]
-    pmos = [part for part in parts if part.device.device in PMOS]
-    if len(nmos) != 1 or len(pmos) != 1:
-        raise BuildError(f"{spec.name}: the logic generator draws one NMOS and one PMOS (an inverting stage) so far")
-    nmos, pmos = nmos[0], pmos[0]
-    low, high = nmos.device.terminals, pmos.device.terminals
-    if low["g"] != high["g"] or low["d"] != high["d"]:
-        raise BuildError(f"{spec.name}: {nmos.device.name} and {pmos.device.name} must share gate and drain nets")
-    for part, supply in ((nmos, "VSS"), (pmos, "VDD")):
-        for terminal in ("s", "b"):
-            if part.device.terminals[terminal] != supply:
-                raise BuildError(f"{spec.name}: {part.device.name}.{terminal} must be on {supply}, "
-                                 f"the rail whose ring holds it")
+    x = 0
+    for column in columns:
+        place_nmos(drawing, column.nmos, strap_height)
+        place_pmos(drawing, column.pmos, strap_height)
+        activ = column.nmos.box("Activ")
+        column.nmos.move(x - activ.left, 0)
+        column.pmos.move(column.nmos.box("Activ").center().x - column.pmos.box("Activ").center().x, 0)
+        x = column.nmos.box("Activ").right + gap
 
-    straps = place_stage(drawing, nmos, pmos)
+    nmos, pmos = [column.nmos for column in columns], [column.pmos for column in columns]
+    low, high = template.ptap().inner, template.ntap().inner
+    hole = low.enlarged(-nm("pSD.c1"), -nm("pSD.c1"))
+    gates = db.Box()
+    for part in nmos:
+        gates += part.gates()
+    ring_metal = template.contact_metal_half + nm("M1.b")
+    names = "/".join(part.device.name for part in nmos + pmos)
+    shift = centred(f"{names} in the rings", [
+        (union(nmos, "GatPoly"), low.left + nm("Gat.d"), low.right - nm("Gat.d"), "Gat.d"),
+        (union(nmos, "Activ"), low.left + nm("Act.b"), low.right - nm("Act.b"), "Act.b"),
+        (union(nmos, "Activ"), hole.left + nm("pSD.d"), hole.right - nm("pSD.d"), "pSD.d"),
+        (gates, hole.left + nm("pSD.j"), hole.right - nm("pSD.j"), "pSD.j"),
+        (union(nmos, "Metal1"), ring_metal, template.width - ring_metal, "M1.b"),
+        (union(pmos, "GatPoly"), high.left + nm("Gat.d"), high.right - nm("Gat.d"), "Gat.d"),
+        (union(pmos, "Activ"), high.left + nm("Act.b"), high.right - nm("Act.b"), "Act.b"),
+        (union(pmos, "pSD"), high.left + nm("pSD.d1"), high.right - nm("pSD.d1"), "pSD.d1"),
+        (union(pmos, "Metal1"), ring_metal, template.width - ring_metal, "M1.b"),
+    ], template.width // 2 - union(nmos, "Activ").center().x, grid)
+    for part in nmos + pmos:
+        part.move(shift, 0)
 
-    # pin bars: half the wide-metal space from each cell edge, wide enough for two
-    # access points with their via landing at every placement offset
+
+class Nets:
+    """Metal by net, so that the generator can stop on a short or a spacing before DRC does."""
+
+    def __init__(self):
+        self.metal = {}
+
+    def add(self, layer, net, shape):
+        self.metal.setdefault(layer, {}).setdefault(net, db.Region()).insert(shape)
+
+    def check(self, name, layer, rule, space):
+        found = sorted(self.metal.get(layer, {}).items())
+        for index, (one, first) in enumerate(found):
+            for two, second in found[index + 1:]:
+                if not (first & second).is_empty():
+                    raise BuildError(f"{name}: {one} and {two} touch on {layer}")
+                if not first.merged().separation_check(second.merged(), space, False, db.Metrics.Euclidian).is_empty():
+                    raise BuildError(f"{name}: {one} and {two} come closer than {rule} on {layer}")
+
+
+def wire_columns(drawing, spec, columns):
+    """Metal2 bars between and beside the columns, gates and drains strapped to them, sources to the rails."""
+    template, rules = drawing.template, drawing.rules
+    nm, grid = rules.nm, rules.grid_nm
+    nets = Nets()
     via_half = nm("V1.a") // 2
-    bar_width = snap_up(rules.tpl_nm("pin_metal2_width") + nm("V1.a") + 2 * nm("M2.c1"), grid)
-    edge = snap_up(nm("M2.e") // 2, grid)
-    gate_left, gate_right = edge, edge + bar_width
-    drain_left, drain_right = template.width - edge - bar_width, template.width - edge
-    if gate_right + nm("M2.e") > drain_left:
-        raise BuildError(f"{spec.name}: {spec.sites} sites cannot hold two pin bars {to_um(bar_width):g} um wide "
-                         "with M2.e between them")
-
-    # gate: a Via1 on each strap, under the gate bar
-    gate_vias = []
-    for strap in straps:
-        least = max(strap.left + nm("V1.c1"), gate_left + nm("M2.c1")) + via_half
-        most = min(strap.right - nm("V1.c1"), gate_right - nm("M2.c1")) - via_half
-        if least > most:
-            raise BuildError(f"{spec.name}: a gate strap does not reach under the gate bar")
-        x = min(max(snap_up((gate_left + gate_right) // 2, grid), least), most)
-        drawing.add("Metal1", strap)
-        gate_vias.append(drawing.via1(x, strap.center().y))
-    gate_bar = db.Box(gate_left, min(via.bottom for via in gate_vias) - nm("M2.c1"),
-                      gate_right, max(via.top for via in gate_vias) + nm("M2.c1"))
-
-    # drain: a Via1 on every drain stripe, joined on Metal2 at the middle of the diffusion
-    drain_straps = []
-    for part in (nmos, pmos):
-        y = snap_up(part.box("Activ").center().y, grid)
-        vias = []
-        for stripe in part.stripes()[1::2]:
-            if stripe.width() < nm("V1.a") + 2 * nm("V1.c"):
-                raise BuildError(f"{spec.name}: a drain stripe of {part.device.name} is too narrow for Via1")
-            vias.append(drawing.via1(stripe.center().x, y))
-        margin = nm("M2.c1")
-        drain_straps.append(db.Box(min(min(via.left for via in vias) - margin, drain_left), y - via_half - margin,
-                                   max(max(via.right for via in vias) + margin, drain_right), y + via_half + margin))
-    drain_bar = db.Box(drain_left, drain_straps[0].bottom, drain_right, drain_straps[1].top)
-    if drain_straps[0].top + nm("M2.b") > gate_bar.bottom or gate_bar.top + nm("M2.b") > drain_straps[1].bottom:
-        raise BuildError(f"{spec.name}: the drain straps come within M2.b of the gate bar")
-    for box in drain_straps + [gate_bar, drain_bar]:
-        drawing.add("Metal2", box)
-
-    # sources to their rails
-    for stripe in nmos.stripes()[0::2]:
-        drawing.add("Metal1", db.Box(stripe.left, 0, stripe.right, stripe.bottom))
-    for stripe in pmos.stripes()[0::2]:
-        drawing.add("Metal1", db.Box(stripe.left, stripe.top, stripe.right, template.height))
-
-    for part in parts:
-        for layer, region in part.shapes.items():
-            drawing.regions[layer] += region
-
-    # pins
+    landing = nm("V1.a") + 2 * nm("M2.c1")
     pins = {pin.name for pin in spec.pins}
-    for net, bar in ((low["g"], gate_bar), (low["d"], drain_bar)):
+
+    # template metal
+    for polygon in drawing.regions["Metal1"].merged().each():
+        nets.add("Metal1", "VSS" if polygon.bbox().center().y < template.nwell_bottom else "VDD", polygon)
+
+    # bars: pins wide enough for two access points with their via landing at every placement
+    # offset, inner nets one via wide; the outer bars stand half the wide-metal space from the edges
+    slots = [columns[0].left] + [column.right for column in columns]
+    edge = snap_up(nm("M2.e") // 2, grid)
+    bars = []
+    for index, net in enumerate(slots):
+        width = snap_up(rules.tpl_nm("pin_metal2_width") + landing, grid) if net in pins else snap_up(max(nm("M2.a"), landing), grid)
+        if index == 0:
+            left = edge
+        elif index == len(slots) - 1:
+            left = template.width - edge - width
+        else:
+            between = columns[index - 1].nmos.box("Activ").right + columns[index].nmos.box("Activ").left
+            left = (between - width) // 2 // grid * grid
+        bars.append([left, left + width])
+    for (net, one), two in zip(zip(slots, bars), bars[1:]):
+        if one[1] + nm("M2.e") > two[0]:
+            raise BuildError(f"{spec.name}: {spec.sites} sites cannot hold the Metal2 bar of {net} "
+                             f"and the next {to_um(nm('M2.e')):g} um apart")
+    spans = [[] for _ in slots]
+
+    for index, column in enumerate(columns):
+        def slot(net):
+            return index if column.side(net) == "left" else index + 1
+
+        # gates: a Via1 on each strap under its bar, the strap run out to it where needed
+        for part, side in ((column.nmos, "top"), (column.pmos, "bottom")):
+            net = column.net(part, "g")
+            left, right = bars[slot(net)]
+            strap = gate_strap(part, side, nm("V1.a") + 2 * nm("V1.c1"))
+            least = left + nm("M2.c1") + via_half
+            most = right - nm("M2.c1") - via_half
+            x = min(max(snap_up((left + right) // 2, grid), least), most)
+            x = min(max(x, strap.left + nm("V1.c1") + via_half), strap.right - nm("V1.c1") - via_half)
+            x = min(max(x, least), most)
+            reach = via_half + nm("V1.c1")
+            strap = db.Box(min(strap.left, x - reach), strap.bottom, max(strap.right, x + reach), strap.top)
+            drawing.add("Metal1", strap)
+            nets.add("Metal1", net, strap)
+            via = drawing.via1(x, strap.center().y)
+            spans[slot(net)].append(via.enlarged(nm("M2.c1"), nm("M2.c1")))
+            for polygon in part.region("Metal1").not_interacting(part.region("Activ")).each():
+                nets.add("Metal1", net, polygon)
+
+        # drains: a Via1 on every drain stripe, joined on Metal2 at the middle of the diffusion
+        for part in (column.nmos, column.pmos):
+            net = column.net(part, "d")
+            left, right = bars[slot(net)]
+            y = snap_up(part.box("Activ").center().y, grid)
+            vias = []
+            for stripe in part.stripes()[1::2]:
+                if stripe.width() < nm("V1.a") + 2 * nm("V1.c"):
+                    raise BuildError(f"{spec.name}: a drain stripe of {part.device.name} is too narrow for Via1")
+                vias.append(drawing.via1(stripe.center().x, y))
+                nets.add("Metal1", net, stripe)
+            margin = nm("M2.c1")
+            strap = db.Box(min(min(via.left for via in vias) - margin, left), y - via_half - margin,
+                           max(max(via.right for via in vias) + margin, right), y + via_half + margin)
+            spans[slot(net)].append(strap)
+            drawing.add("Metal2", strap)
+            nets.add("Metal2", net, strap)
+
+        # sources to their rails
+        for stripe in column.nmos.stripes()[0::2]:
+            drawing.add("Metal1", db.Box(stripe.left, 0, stripe.right, stripe.bottom))
+            nets.add("Metal1", "VSS", stripe)
+        for stripe in column.pmos.stripes()[0::2]:
+            drawing.add("Metal1", db.Box(stripe.left, stripe.top, stripe.right, template.height))
+            nets.add("Metal1", "VDD", stripe)
+
+    for net, (left, right), joined in zip(slots, bars, spans):
+        bar = db.Box(left, min(box.bottom for box in joined), right, max(box.top for box in joined))
+        drawing.add("Metal2", bar)
+        nets.add("Metal2", net, bar)
         if net in pins:
             drawing.add("Metal2.pin", bar)
             drawing.label(net, "Metal2.text", bar.center())
+
+    nets.check(spec.name, "Metal1", "M1.b", nm("M1.b"))
+    nets.check(spec.name, "Metal2", "M2.b", nm("M2.b"))
+
+    for column in columns:
+        for part in (column.nmos, column.pmos):
+            for layer, region in part.shapes.items():
+                drawing.regions[layer] += region
+
+    # one implant over every PMOS, so that PMOS of different widths leave no pSD notch
+    drawing.add("pSD", union([column.pmos for column in columns], "pSD"))
+
+
+def draw_logic(drawing, spec, parts):
+    """Place and wire the columns, widening the gap between them until the wiring clears every net.
+
+    A wider gap only moves the devices closer to the ring walls, so the search ends where placement fails.
+    """
+    columns = logic_columns(spec, parts)
+    rules = drawing.rules
+    for attempt in itertools.count():
+        trial = Drawing(drawing.name, rules, drawing.template)
+        trial.regions = {layer: region.dup() for layer, region in drawing.regions.items()}
+        trial.labels = list(drawing.labels)
+        placed = [Column(Part(column.nmos.device, column.nmos.shapes), Part(column.pmos.device, column.pmos.shapes),
+                         column.left, column.right) for column in columns]
+        place_columns(trial, placed, rules.nm("Act.b") + attempt * rules.grid_nm)
+        try:
+            wire_columns(trial, spec, placed)
+        except BuildError:
+            if len(columns) == 1:
+                raise
+            continue
+        drawing.regions, drawing.labels = trial.regions, trial.labels
+        return
 
 
 def build(spec, rules, run_dir=None, magic="magic"):
@@ -348,7 +481,7 @@ def build(spec, rules, run_dir=None, magic="magic"):
         draw_template(drawing, solid=True)
     elif spec.kind == "logic":
         draw_template(drawing)
-        draw_stage(drawing, spec, generate(spec, run_dir, magic))
+        draw_logic(drawing, spec, generate(spec, run_dir, magic))
     else:
         raise BuildError(f"{spec.name}: the generator draws no cell of kind {spec.kind} yet")
     return drawing.to_layout()

@@ -1,6 +1,7 @@
 """Cell specs (cells/CELL.yaml): topology, device sizes and pins, checked before anything is drawn."""
 
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -64,6 +65,7 @@ class Pin:
     name: str
     direction: str
     use: str = "signal"
+    function: str = ""              # Liberty syntax, outputs of logic cells
 
 
 @dataclass
@@ -204,7 +206,7 @@ def _check(path, data, check):
     for index, entry in enumerate(check.sequence("pins", data["pins"])):
         key = f"pins[{index}]"
         check.mapping(key, entry)
-        check.unknown_keys(key, entry, ("name", "direction", "use"))
+        check.unknown_keys(key, entry, ("name", "direction", "use", "function"))
         if "name" not in entry:
             check.fail(f"{key}.name", "missing")
         pin_name = check.name(f"{key}.name", entry["name"], "pin")
@@ -219,7 +221,10 @@ def _check(path, data, check):
         use = entry.get("use", "signal")
         if use not in USES:
             check.fail(f"{key}.use", f"{use!r} is not one of {', '.join(USES)}")
-        pins.append(Pin(pin_name, direction, use))
+        function = entry.get("function", "")
+        if function and direction != "output":
+            check.fail(f"{key}.function", f"{pin_name} is an {direction}, and only outputs have a function")
+        pins.append(Pin(pin_name, direction, use, function and check.name(f"{key}.function", function, "function")))
 
     for supply, use in SUPPLIES.items():
         found = [pin for pin in pins if pin.name == supply]
@@ -227,6 +232,15 @@ def _check(path, data, check):
             check.fail("pins", f"no {supply} pin (every cell needs {supply} with use {use})")
         if found[0].use != use:
             check.fail(f"{names[supply]}.use", f"{supply} must have use {use}, not {found[0].use}")
+
+    inputs = {pin.name for pin in pins if pin.direction == "input"}
+    for pin in pins:
+        words = set(re.findall(r"[A-Za-z_]\w*", pin.function))
+        if not re.fullmatch(r"[\w\s!&|^()']*", pin.function) or words - inputs:
+            check.fail(f"{names[pin.name]}.function", f"{pin.function!r} is not a function of the inputs "
+                       f"({', '.join(sorted(inputs)) or 'none'})")
+    if kind == "logic" and not any(pin.function for pin in pins):
+        check.fail("pins", "a logic cell needs an output with a function")
 
     # Internal nets
     nets = []

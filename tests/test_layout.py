@@ -222,11 +222,48 @@ def metal2_x_pitch():
     return round(float(found.group(1)) * 1000)
 
 
-def test_inverter_pins_hold_two_metal2_tracks_at_every_offset(inverter):
+@pytest.fixture(scope="module")
+def logic_cells(tmp_path_factory, inverter):
+    table = rules.load()
+    built = {"bw_inv_8": inverter}
+    for name in ("bw_buf_8", "bw_tiehilo"):
+        built[name] = layout.build(spec.load(ROOT / "cells" / f"{name}.yaml", table), table,
+                                   run_dir=tmp_path_factory.mktemp("magic"))
+    return built
+
+
+@pytest.mark.parametrize("name, pins", [("bw_buf_8", {"A", "X"}), ("bw_tiehilo", {"HI", "LO"})])
+def test_columns_label_only_their_pins(logic_cells, name, pins):
+    built = logic_cells[name]
+    texts = {shape.text.string for shape in built.top_cell().shapes(built.layer(*layout.LAYERS["Metal2.text"])).each()}
+    assert texts == pins
+    assert regions(built)[layout.LAYERS["Metal2.pin"]].count() == 2
+
+
+def test_buffer_joins_its_stages_on_one_inner_bar(logic_cells):
+    found = regions(logic_cells["bw_buf_8"])
+    bars = [polygon.bbox() for polygon in found[layout.LAYERS["Metal2"]].merged().each()]
+    pins = [polygon.bbox() for polygon in found[layout.LAYERS["Metal2.pin"]].each()]
+    # A, n1 and X, each one piece of Metal2 with its straps
+    assert len(bars) == 3
+    inner = [box for box in bars if not any(box.contains(pin.center()) for pin in pins)]
+    assert len(inner) == 1
+
+
+def test_one_pmos_implant_without_notches(logic_cells):
+    """PMOS of two widths in bw_buf_8 share one rectangle of pSD."""
+    implant = regions(logic_cells["bw_buf_8"])[layout.LAYERS["pSD"]].merged()
+    upper = [polygon for polygon in implant.each() if polygon.bbox().bottom > Template(rules.load(), 10).nwell_bottom]
+    assert len(upper) == 1 and upper[0].is_box()
+
+
+@pytest.mark.parametrize("name", ["bw_inv_8", "bw_buf_8", "bw_tiehilo"])
+def test_pins_hold_two_metal2_tracks_at_every_offset(logic_cells, name):
     """Every x offset of the site against the 0.42 um Metal2 tracks, in both x orientations."""
     table = rules.load()
-    bars = regions(inverter)[layout.LAYERS["Metal2.pin"]]
-    template = Template(table, 7)
+    built = logic_cells[name]
+    bars = regions(built)[layout.LAYERS["Metal2.pin"]]
+    template = Template(table, spec.load(ROOT / "cells" / f"{name}.yaml", table).sites)
     pitch = metal2_x_pitch()
     landing = table.nm("V1.a") // 2 + table.nm("M2.c1")
     for box in (polygon.bbox() for polygon in bars.each()):
@@ -239,16 +276,18 @@ def test_inverter_pins_hold_two_metal2_tracks_at_every_offset(inverter):
                 assert len(tracks) >= 2, (box, mirrored, site)
 
 
-def test_no_poly_crosses_a_ring(inverter):
-    found = regions(inverter)
-    template = Template(rules.load(), 7)
+@pytest.mark.parametrize("name", ["bw_inv_8", "bw_buf_8", "bw_tiehilo"])
+def test_no_poly_crosses_a_ring(logic_cells, name):
+    table = rules.load()
+    found = regions(logic_cells[name])
+    template = Template(table, spec.load(ROOT / "cells" / f"{name}.yaml", table).sites)
     for ring in (template.ptap(), template.ntap()):
         walls = db.Region(ring.outer) - db.Region(ring.inner)
         assert (found[layout.LAYERS["GatPoly"]] & walls).is_empty()
 
 
 def test_inverter_one_site_short_stops(tmp_path):
-    with pytest.raises(BuildError, match=r"MN in the ptap ring does not fit: Act\.b is short by"):
+    with pytest.raises(BuildError, match=r"MN/MP in the rings does not fit: Act\.b is short by"):
         build_inverter(rules.load(), tmp_path, sites=6)
 
 
@@ -266,6 +305,74 @@ def test_stage_with_split_gates_stops(tmp_path):
     one.devices[1].terminals["g"] = "Y"
     with pytest.raises(BuildError, match="must share gate and drain nets"):
         layout.build(one, table, run_dir=tmp_path)
+
+
+def cell_with(name, edit, sites=None):
+    table = rules.load()
+    one = spec.load(ROOT / "cells" / f"{name}.yaml", table)
+    edit({device.name: device for device in one.devices}, one)
+    if sites is not None:
+        one.sites = sites
+    return one, table
+
+
+@pytest.mark.parametrize("name, sites, message", [
+    ("bw_buf_8", 9, r"MN1/MN2/MP1/MP2 in the rings does not fit: Act\.b is short by"),
+    ("bw_tiehilo", 5, r"5 sites cannot hold the Metal2 bar of HI and the next 0\.24 um apart"),
+])
+def test_columns_one_site_short_stop(tmp_path, name, sites, message):
+    one, table = cell_with(name, lambda devices, cell: None, sites)
+    with pytest.raises(BuildError, match=message):
+        layout.build(one, table, run_dir=tmp_path)
+
+
+def test_column_that_takes_another_net_stops(tmp_path):
+    def edit(devices, cell):
+        devices["MN2"].terminals["g"] = devices["MP2"].terminals["g"] = "A"
+    one, table = cell_with("bw_buf_8", edit)
+    with pytest.raises(BuildError, match="MN1 drives n1, but MN2 beside it takes A"):
+        layout.build(one, table, run_dir=tmp_path)
+
+
+def test_unpaired_transistor_stops(tmp_path):
+    def edit(devices, cell):
+        cell.devices.remove(devices["MP2"])
+    one, table = cell_with("bw_buf_8", edit)
+    with pytest.raises(BuildError, match="one NMOS and one PMOS, not 2 NMOS and 1 PMOS"):
+        layout.build(one, table, run_dir=tmp_path)
+
+
+def two_nets(space):
+    nets = layout.Nets()
+    nets.add("Metal2", "n1", db.Box(0, 0, 200, 1000))
+    nets.add("Metal2", "A", db.Box(200 + space, 0, 400 + space, 1000))
+    return nets
+
+
+def test_nets_at_their_spacing_pass():
+    two_nets(210).check("bw_case", "Metal2", "M2.b", 210)
+
+
+@pytest.mark.parametrize("first, second", [("n1", "A"), ("A", "n1")])
+def test_nets_just_inside_their_spacing_stop(first, second):
+    nets = layout.Nets()
+    nets.add("Metal2", first, db.Box(0, 0, 200, 1000))
+    nets.add("Metal2", second, db.Box(405, 0, 600, 1000))
+    with pytest.raises(BuildError, match="A and n1 come closer than M2.b on Metal2"):
+        nets.check("bw_case", "Metal2", "M2.b", 210)
+
+
+def test_nets_that_touch_stop():
+    with pytest.raises(BuildError, match="A and n1 touch on Metal2"):
+        two_nets(-5).check("bw_case", "Metal2", "M2.b", 210)
+
+
+def test_corner_to_corner_spacing_is_euclidean():
+    """Two corners 150 nm apart in x and y are 212 nm apart, which M2.b (210 nm) allows."""
+    nets = layout.Nets()
+    nets.add("Metal2", "n1", db.Box(0, 0, 200, 200))
+    nets.add("Metal2", "A", db.Box(350, 350, 550, 550))
+    nets.check("bw_case", "Metal2", "M2.b", 210)
 
 
 @pytest.mark.parametrize("lower", [
@@ -293,3 +400,30 @@ def test_given_shift_is_checked_against_lower_bounds():
     with pytest.raises(BuildError, match=r"Act\.b is short by 0\.005 um"):
         layout.shift_within("MN", [(0, 200, "Act.b")], [], 5, start=195)
     assert layout.shift_within("MN", [(0, 200, "Act.b")], [], 5, start=200) == 200
+
+
+def test_gap_widens_until_the_wiring_clears(tmp_path, monkeypatch):
+    """Three refused gaps put the buffer's stages three grid steps further apart."""
+    table = rules.load()
+    real = layout.wire_columns
+    gaps = []
+
+    def refuse_three(drawing, cell, columns):
+        gaps.append(columns[1].nmos.box("Activ").left - columns[0].nmos.box("Activ").right)
+        if len(gaps) <= 3:
+            raise BuildError("planted wiring fault")
+        return real(drawing, cell, columns)
+
+    monkeypatch.setattr(layout, "wire_columns", refuse_three)
+    layout.build(spec.load(ROOT / "cells" / "bw_buf_8.yaml", table), table, run_dir=tmp_path)
+    step = table.grid_nm
+    assert gaps == [table.nm("Act.b") + count * step for count in range(4)]
+
+
+def test_single_column_does_not_search(tmp_path, monkeypatch):
+    def refuse(drawing, cell, columns):
+        raise BuildError("planted wiring fault")
+
+    monkeypatch.setattr(layout, "wire_columns", refuse)
+    with pytest.raises(BuildError, match="planted wiring fault"):
+        build_inverter(rules.load(), tmp_path)

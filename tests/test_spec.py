@@ -14,7 +14,7 @@ BASE = {
     "sites": 7,
     "pins": [
         {"name": "A", "direction": "input"},
-        {"name": "Y", "direction": "output"},
+        {"name": "Y", "direction": "output", "function": "!A"},
         {"name": "VDD", "direction": "inout", "use": "power"},
         {"name": "VSS", "direction": "inout", "use": "ground"},
     ],
@@ -397,3 +397,34 @@ def test_rule_table_without_the_rule(tmp_path):
     thin = rules.load(tmp_path / "rules.yaml")
     with pytest.raises(BuildError, match="no rule Gat.a3"):
         spec.load(write(tmp_path, BASE), thin)
+
+
+# Output functions
+
+def test_function_is_read(tmp_path):
+    loaded = spec.load(write(tmp_path, BASE), RULES)
+    assert loaded.pin("Y").function == "!A"
+    assert loaded.pin("A").function == ""
+
+
+@pytest.mark.parametrize("function, words", [
+    ("!B", ["'!B' is not a function of the inputs (A)"]),
+    ("A + 1", ["is not a function of the inputs"]),
+    (1, ["is not a function name"]),
+])
+def test_bad_function(tmp_path, function, words):
+    data = base()
+    data["pins"][1]["function"] = function
+    fails(tmp_path, data, "pins[1].function", *words)
+
+
+def test_function_on_an_input(tmp_path):
+    data = base()
+    data["pins"][0]["function"] = "1"
+    fails(tmp_path, data, "pins[0].function", "A is an input, and only outputs have a function")
+
+
+def test_logic_cell_without_a_function(tmp_path):
+    data = base()
+    del data["pins"][1]["function"]
+    fails(tmp_path, data, "pins", "a logic cell needs an output with a function")

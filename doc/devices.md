@@ -40,7 +40,9 @@ LVS takes both rings as wires, so they appear in no CDL.
 
 ## Logic cells
 
-A logic cell is one inverting stage so far: one NMOS and one PMOS that share gate and drain. The NMOS is placed in the ptap ring and the PMOS in the ntap ring, both centred in x. Each is moved by the least amount that meets every lower bound below, and the build stops when that breaks an upper bound, naming the rule and the shortfall (bw_inv_8 on six sites stops on Act.b).
+A logic cell is a row of columns, each an NMOS in the ptap ring under a PMOS in the ntap ring. The two devices of a column share their gate and drain nets, either straight (an inverting stage, as in bw_inv_8 and both stages of bw_buf_8) or crossed (the tie pair of bw_tiehilo, where each output drives the gate of the other device). Devices are paired into columns in the order of the spec, and the drain net of one column must be the gate net of the next. The build stops when the counts differ, when a source or body is off its rail, or when a column takes another net than its neighbour drives.
+
+Each device is moved up or down by the least amount that meets every lower bound below. The columns are then set side by side, Activ to Activ, and the whole group is centred in x. The build stops when that breaks an upper bound, naming the rule and the shortfall (bw_inv_8 on six sites and bw_buf_8 on nine both stop on Act.b).
 
 | Edge | Kept from | Rule |
 | --- | --- | --- |
@@ -52,12 +54,16 @@ A logic cell is one inverting stage so far: one NMOS and one PMOS that share gat
 | device Metal1 | rails, ring Metal1 | M1.b |
 | Magic's PMOS NWell | inside the template's NWell | |
 
-Poly stays inside the rings. The gate contacts are joined by a Metal1 strap tall enough for a Via1 with V1.c1 on both sides, and each drain stripe gets a Via1 at the middle of the diffusion. Two Metal2 bars run over the inner ring segments, the gate bar on the left and the drain bar on the right, and a Metal2 strap joins the drains of each device to the drain bar. Source stripes run straight into their rails.
+Poly stays inside the rings. The gate contacts are joined by a Metal1 strap tall enough for a Via1 with V1.c1 on both sides, and each drain stripe gets a Via1 at the middle of the diffusion. Every net that joins an NMOS to a PMOS runs on a vertical Metal2 bar over the inner ring segments: one bar left of the first column, one right of the last, and one in the gap between each pair of columns. A gate strap is run out in Metal1 to the Via1 under its bar, and a Metal2 strap joins the drains of each device to theirs. Source stripes run straight into their rails, and one rectangle of pSD covers all PMOS, so that PMOS of different widths leave no notch (pSD.b).
 
-Each bar is a pin when its net is a pin, with Metal2.pin over the bar and the label at its centre. A bar is the template's smallest Metal2 pin (0.84 um) plus a Via1 landing with M2.c1 on each side, 1.13 um in all, so at least two Metal2 tracks of 0.42 um pitch lie inside it with room for a via at every placement offset. The bars keep half of M2.e from the cell edges, so that the bars of two abutted cells keep M2.e between them.
+A bar whose net is a pin carries Metal2.pin and the label at its centre. It is the template's smallest Metal2 pin (0.84 um) plus a Via1 landing with M2.c1 on each side, 1.13 um in all, so at least two Metal2 tracks of 0.42 um pitch lie inside it with room for a via at every placement offset. The outer bars keep half of M2.e from the cell edges, so that the bars of two abutted cells keep M2.e between them. An inner net (n1 of bw_buf_8) gets a bar one Via1 landing wide.
 
-| Cell | Sites | NMOS | PMOS | Area |
-| --- | --- | --- | --- | --- |
-| bw_inv_8 | 7 | 4 fingers of 1.48 by 0.13 um | 4 fingers of 2.24 by 0.13 um | 25.40 um2 |
+Before the drawing is kept, the generator sorts Metal1 and Metal2 by net and stops on two nets that touch or come closer than M1.b or M2.b (Euclidean, as the deck measures). Between columns it starts from a gap of Act.b and widens it one grid step at a time while that check fails. A wider gap only pushes the devices towards the ring walls, so the search ends where placement fails. The cells of the first release are all wired at the first gap.
 
-The area is the figure `bw_inv_8.area_um2` of `signoff run signoff/bulwarc.toml` as `make check` runs it, which also passes drc, lvs, pex, lef, abutment and original for the cell. The kit's sg13g2_inv_8, with the same total widths in eight fingers on a 3.78 um row, takes 18.14 um2, so bw_inv_8 takes 1.4 times the kit's area for its two full guard rings.
+| Cell | Sites | Columns (NMOS over PMOS, fingers by width, all at 0.13 um) | Area |
+| --- | --- | --- | --- |
+| bw_inv_8 | 7 | 4 x 1.48 um under 4 x 2.24 um | 25.40 um2 |
+| bw_buf_8 | 10 | 2 x 1.11 um under 2 x 1.68 um, then 4 x 1.48 um under 4 x 2.24 um | 36.29 um2 |
+| bw_tiehilo | 6 | 1 x 0.88 um under 1 x 1.16 um, crossed | 21.77 um2 |
+
+The areas are the figures `CELL.area_um2` of `signoff run signoff/bulwarc.toml` as `make check` runs it, which also passes drc, lvs, pex, lef, abutment and original for the three cells. The kit's sg13g2_inv_8 takes 18.14 um2 and sg13g2_buf_8 23.59 um2 on a 3.78 um row, and sg13g2_tiehi and sg13g2_tielo 7.26 um2 each. The difference is mostly the two full guard rings on a 7.56 um row. The kit comparison report under doc/reports sets delay, capacitance, leakage and energy beside the kit's.
