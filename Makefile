@@ -4,18 +4,20 @@ PYTHON ?= python3
 MAKEFLAGS += -j$(shell nproc) --no-print-directory
 
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.yaml))))
+LOGIC := $(sort $(basename $(notdir $(shell grep -l "^kind: logic" cells/*.yaml))))
+CHARACTERISED := $(sort $(basename $(notdir $(shell grep -lE "^kind: (tap|fill|logic)" cells/*.yaml))))
 GDS := $(CELLS:%=build/gds/%.gds)
 TABLE := rules/sg13g2.yaml rules/kit_sources.yaml
 SOURCES := $(wildcard bulwarc/*.py)
 
-.PHONY: all views check test signoff pending commit-views clean
+.PHONY: all views check test signoff pending commit-views report clean
 
 all: views
 
 # Python packages
 build/python.ok: pyproject.toml
 	@mkdir -p build
-	$(PYTHON) -c "import klayout.db, yaml, pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet -e ".[test]"
+	$(PYTHON) -c "import klayout.db, yaml, pytest, liberty, numpy" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet -e ".[test]"
 	@touch $@
 
 # rule table against the kit
@@ -28,8 +30,30 @@ build/gds/%.gds: cells/%.yaml build/rules.ok
 	$(PYTHON) -m bulwarc build $*
 
 # CDL, LEF, SITE and template page
-views: $(GDS)
+build/views.ok: $(GDS)
 	$(PYTHON) -m bulwarc views
+	@touch $@
+
+# netlists that signoff simulates, in one call because each run of signoff clears its own folder
+build/extracted.ok: build/views.ok $(LOGIC:%=cdl/%.cdl)
+	signoff extract signoff/bulwarc.toml $(LOGIC)
+	@touch $@
+
+# Liberty at every corner, then Verilog with delays from the typical one
+build/lib.ok: build/extracted.ok
+	$(PYTHON) -m bulwarc.characterise $(CHARACTERISED)
+	@touch $@
+
+build/verilog.ok: build/lib.ok
+	$(PYTHON) -m bulwarc.verilog
+	@touch $@
+
+views: build/verilog.ok
+
+# the kit comparison, by hand after a change that moves the Liberty, then committed
+report: build/lib.ok
+	$(PYTHON) -m bulwarc.kitcompare --out doc/reports/kit-comparison.md \
+		--run "make report at commit $$(git rev-parse --short HEAD), Liberty from make"
 
 commit-views: views
 	$(PYTHON) -m bulwarc commit-views

@@ -7,7 +7,8 @@ import sys
 from . import ROOT, BuildError, kitcheck, layout, rules, spec, views
 
 BUILD = ROOT / "build"
-COMMITTED = {"lef": ROOT / "lef", "cdl": ROOT / "cdl", "doc": ROOT / "doc"}
+COMMITTED = {"lef": ROOT / "lef", "cdl": ROOT / "cdl", "doc": ROOT / "doc", "lib": ROOT / "lib",
+             "verilog": ROOT / "verilog"}
 
 
 def chosen(names):
@@ -47,7 +48,8 @@ def write_views(args):
 def commit_views(args):
     """Copy the views just built over the committed ones."""
     for kind, target in COMMITTED.items():
-        for path in sorted((BUILD / kind).glob("*")):
+        target.mkdir(exist_ok=True)
+        for path in sorted(path for path in (BUILD / kind).glob("*") if path.is_file()):
             shutil.copy(path, target / path.name)
             print(f"copied {path.relative_to(ROOT)} to {(target / path.name).relative_to(ROOT)}")
 

@@ -8,7 +8,7 @@ The numbers in the table are the reviews' own, as recorded with the plan; none o
 Findings
 --------
 
-Only finding 7 is covered in full so far, and findings 1 and 5 in part.
+Only finding 7 is covered in full so far, and findings 1, 5 and 9 in part.
 Every other row is open under the pending key in its last column until the test or run named for it exists and passes.
 
 .. list-table::
@@ -28,7 +28,7 @@ Every other row is open under the pending key in its last column until the test 
      - high
      - Every signal pin is at least the smallest pin shape recorded in the template, which is a Metal1 bar 0.48 um tall or a Metal2 bar 0.84 um wide, each with its via landing.
      - Half covered.
-       bw_inv_8 has its signal pins on Metal2 bars 1.13 um wide, which is 0.84 um plus a Via1 landing with M2.c1 on each side, and a test in tests/test_layout.py counts two or more Metal2 tracks inside each bar at all seven column offsets in both x orientations.
+       bw_inv_8, bw_buf_8 and bw_tiehilo have their signal pins on Metal2 bars 1.13 um wide, which is 0.84 um plus a Via1 landing with M2.c1 on each side, and a test in tests/test_layout.py counts two or more Metal2 tracks inside each bar at all seven column offsets in both x orientations.
        The access check itself, with the two shapes above as failing cases, is not built yet.
      - ``plan:review:1``
    * - 2
@@ -99,8 +99,9 @@ Every other row is open under the pending key in its last column until the test 
      - The locked ESD pulse rows load CORE with a bw_buf_8 input, and the plan built bw_buf_8 only in step 5.
      - medium
      - bw_buf_8 is built in step 2 together with bw_inv_8.
-     - Not covered yet.
-       The first-release signoff run, with both pulse rows judged.
+     - Half covered.
+       bw_buf_8 is laid out and characterised at the three corners, and signoff's drc, lvs, logic, liberty and arcs pass for it.
+       The first-release signoff run, with both pulse rows judged, waits for bw_esd_sec.
      - ``plan:review:9``
    * - 10
      - At 1.2 V the off current of sg13_lv_nmos is 12.6 nA/um at the fast process and 125 C against 0.46 nA/um at the slow corner, and no locked corner pairs the fast process with 125 C.

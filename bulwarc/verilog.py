@@ -1,0 +1,214 @@
+"""Verilog models: the function from the spec, specify delays from one entry of the typical Liberty."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from . import ROOT, BuildError
+from . import kitcompare, spec
+
+LIBERTY = ROOT / "build" / "lib" / "bulwarc_typ_1p20V_25C.lib"
+OUT = ROOT / "build" / "verilog"
+
+# Specify delays are the typical tables' entry at this slew and load (the kit comparison's point)
+SLEW = kitcompare.SLEW
+LOAD = kitcompare.LOAD
+
+
+# Liberty function to Verilog
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([01])\b|([!'&*|+^()]))")
+
+
+class Function:
+    """A Liberty function parsed by its own precedence (inversion, then XOR, AND, OR) into Verilog."""
+
+    def __init__(self, written, where):
+        self.written = written
+        self.where = where
+        self.tokens = []
+        position = 0
+        while position < len(written.rstrip()):
+            found = TOKEN.match(written, position)
+            if not found:
+                self.fail(f"cannot read {written[position:].strip()!r}")
+            self.tokens.append(found[1] or found[2] or found[3])
+            position = found.end()
+        self.next = 0
+        if not self.tokens:
+            self.fail("the function is empty")
+        self.verilog = self.any_of()
+        if self.next < len(self.tokens):
+            self.fail(f"{self.tokens[self.next]!r} is out of place")
+
+    def fail(self, reason):
+        raise BuildError(f"{self.where}: function {self.written!r}: {reason}")
+
+    def peek(self):
+        return self.tokens[self.next] if self.next < len(self.tokens) else None
+
+    def take(self):
+        token = self.peek()
+        if token is None:
+            self.fail("it ends too early")
+        self.next += 1
+        return token
+
+    @staticmethod
+    def starts_operand(token):
+        return token is not None and (token in "!(" or re.fullmatch(r"\w+", token))
+
+    def any_of(self):
+        terms = [self.all_of()]
+        while self.peek() in ("|", "+"):
+            self.take()
+            terms.append(self.all_of())
+        return terms[0] if len(terms) == 1 else "(" + " | ".join(terms) + ")"
+
+    def all_of(self):
+        # Liberty reads two operands side by side as AND
+        terms = [self.either()]
+        while self.peek() in ("&", "*") or self.starts_operand(self.peek()):
+            if self.peek() in ("&", "*"):
+                self.take()
+            terms.append(self.either())
+        return terms[0] if len(terms) == 1 else "(" + " & ".join(terms) + ")"
+
+    def either(self):
+        terms = [self.inverted()]
+        while self.peek() == "^":
+            self.take()
+            terms.append(self.inverted())
+        return terms[0] if len(terms) == 1 else "(" + " ^ ".join(terms) + ")"
+
+    def inverted(self):
+        if self.peek() == "!":
+            self.take()
+            return f"~{self.inverted()}"
+        value = self.operand()
+        while self.peek() == "'":
+            self.take()
+            value = f"~{value}"
+        return value
+
+    def operand(self):
+        token = self.take()
+        if token == "(":
+            value = self.any_of()
+            if self.take() != ")":
+                self.fail("a parenthesis is not closed")
+            return value
+        if token in ("0", "1"):
+            return f"1'b{token}"
+        if re.fullmatch(r"[A-Za-z_]\w*", token):
+            return token
+        self.fail(f"{token!r} is out of place")
+
+
+def expression(written, where="function"):
+    return Function(written, where).verilog
+
+
+# Delays
+
+def delays(library, cell_name, related, output):
+    """(rise, fall) in ns at the stated entry of the cell's typical tables for one arc."""
+    timings = [timing for one, out, timing in library.arcs(cell_name) if (one, out) == (related, output)]
+    if len(timings) != 1:
+        raise BuildError(f"{library.shown}: {cell_name} has {len(timings)} timing groups from {related} to {output}, "
+                         "and the Verilog takes exactly one")
+    where = f"{cell_name} {related} to {output}"
+    return tuple(library.table(timings[0], kind, where).entry(SLEW, LOAD) * library.time * 1e9
+                 for kind in ("cell_rise", "cell_fall"))
+
+
+# Module
+
+def module(one, library, source):
+    """The Verilog text of one cell; library is None only for cells with no input-to-output arc."""
+    signals = [pin for pin in one.pins if pin.use not in ("power", "ground")]
+    inputs = [pin.name for pin in signals if pin.direction == "input"]
+    outputs = [pin for pin in signals if pin.direction == "output"]
+    for pin in signals:
+        if pin.direction == "inout":
+            raise BuildError(f"{source}: {pin.name} is an inout signal, which the Verilog writer has no form for")
+        if pin.direction == "output" and not pin.function:
+            raise BuildError(f"{source}: the output {pin.name} has no function")
+
+    written = f"from {source} and {library.shown}" if library and inputs else f"from {source}"
+    lines = [f"// {one.name}: generated by bulwarc (python3 -m bulwarc.verilog) {written}; do not edit",
+             "`timescale 1ns/1ps", ""]
+    if not signals:
+        lines += [f"module {one.name};", "endmodule", ""]
+        return "\n".join(lines)
+
+    lines.append(f"module {one.name} ({', '.join(pin.name for pin in signals)});")
+    lines += [f"  input {name};" for name in inputs]
+    lines += [f"  output {pin.name};" for pin in outputs]
+    lines.append("")
+    for pin in outputs:
+        lines.append(f"  assign {pin.name} = {expression(pin.function, f'{source}: {pin.name}')};")
+
+    arcs = [(name, pin.name) for pin in outputs for name in inputs
+            if name in re.findall(r"[A-Za-z_]\w*", pin.function)]
+    if arcs:
+        if library is None:
+            raise BuildError(f"{one.name}: the specify delays need the typical Liberty")
+        lines += ["",
+                  f"  // (rise, fall) are the cell_rise and cell_fall entries of {library.name} at input slew {SLEW * 1e9:g} ns "
+                  f"and load {LOAD * 1e12:g} pF",
+                  "  specify"]
+        for related, output in arcs:
+            rise, fall = delays(library, one.name, related, output)
+            lines.append(f"    ({related} => {output}) = ({rise:.9g}, {fall:.9g});")
+        lines.append("  endspecify")
+    lines += ["endmodule", ""]
+    return "\n".join(lines)
+
+
+def needs_liberty(one):
+    return any(pin.direction == "input" for pin in one.pins) and any(pin.function for pin in one.pins)
+
+
+def write(specs, liberty, out):
+    """Write out/CELL.v for every spec, reading the Liberty only when some cell has arcs."""
+    library = None
+    if any(needs_liberty(one) for one in specs):
+        library = kitcompare.read(liberty, [one.name for one in specs])
+    texts = {one.name: module(one, library, f"cells/{one.path.name}") for one in specs}
+
+    # nothing is written until every cell has its text, so a stop leaves no partial set
+    written = []
+    for name, text in texts.items():
+        path = Path(out) / f"{name}.v"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        written.append(path)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bulwarc.verilog",
+                                     description="Write build/verilog/CELL.v for every cell spec.")
+    parser.add_argument("cells", nargs="*", help="cell names (default: every spec under cells/)")
+    parser.add_argument("--liberty", type=Path, default=LIBERTY,
+                        help=f"the typical Liberty (default {kitcompare.shown(LIBERTY)})")
+    parser.add_argument("--out", type=Path, default=OUT, help=f"output folder (default {kitcompare.shown(OUT)})")
+    args = parser.parse_args(argv)
+    try:
+        known = spec.load_all()
+        missing = [name for name in args.cells if name not in known]
+        if missing:
+            raise BuildError(f"no spec under cells/ for {', '.join(missing)}")
+        chosen = [known[name] for name in args.cells] if args.cells else list(known.values())
+        for path in write(chosen, args.liberty, args.out):
+            print(f"wrote {kitcompare.shown(path)}")
+    except BuildError as error:
+        print(f"bulwarc.verilog: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

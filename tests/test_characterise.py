@@ -1,0 +1,364 @@
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from bulwarc import ROOT, BuildError, characterise, libfile, rules, spec
+
+CASES = Path(__file__).parent / "cases" / "characterise"
+TYPICAL = characterise.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
+SLOW = characterise.Corner("slow_1p08V_125C", "ss", 1.08, 125.0)
+SUPPLIES = [spec.Pin("VDD", "inout", "power"), spec.Pin("VSS", "inout", "ground")]
+
+
+def logic(name, pins):
+    return spec.Spec(Path(f"{name}.yaml"), name, "logic", 7, pins + SUPPLIES, [], [])
+
+
+def case_inverter():
+    return logic("bw_case", [spec.Pin("A", "input"), spec.Pin("Y", "output", function="!A")])
+
+
+def gate(function):
+    return logic("bw_gate", [spec.Pin("A", "input"), spec.Pin("B", "input"),
+                             spec.Pin("Y", "output", function=function)])
+
+
+def shipped(name):
+    return spec.load(ROOT / "cells" / f"{name}.yaml", rules.load())
+
+
+def timing(tmp_path, corner=TYPICAL, slew_index=0, load_index=0):
+    netlist = CASES / "bw_case.spice"
+    arc, = characterise.arcs(case_inverter())
+    return characterise.timing_deck(case_inverter(), corner, netlist, characterise.ports(netlist, "bw_case"),
+                                    arc, slew_index, load_index, tmp_path / "deck")
+
+
+def leakage_deck(tmp_path, state):
+    netlist = CASES / "bw_case.spice"
+    return characterise.leakage_deck(case_inverter(), TYPICAL, netlist, characterise.ports(netlist, "bw_case"),
+                                     state, tmp_path / "leakage")
+
+
+def stops(words, call, *arguments):
+    with pytest.raises(BuildError) as stop:
+        call(*arguments)
+    for word in words:
+        assert word in str(stop.value), str(stop.value)
+    return str(stop.value)
+
+
+# Corners
+
+def test_locked_corners():
+    found = characterise.corners()
+    assert [corner.name for corner in found] == ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]
+    assert [corner.process for corner in found] == ["tt", "ss", "ff"]
+    assert [corner.vdd for corner in found] == [1.2, 1.08, 1.32]
+    assert [corner.temp for corner in found] == [25, 125, -40]
+
+
+def test_corners_with_other_keys():
+    assert characterise.corners(CASES / "corners.toml") == [TYPICAL, SLOW]
+
+
+@pytest.mark.parametrize("name, words", [
+    ("absent.toml", ["does not exist"]),
+    ("garbled.toml", ["not valid TOML"]),
+    ("no_corners.toml", ["no [[corner]] entries"]),
+    ("corner_without_vdd.toml", ["corner[0]", "missing vdd"]),
+    ("skewed_corner.toml", ["process 'sf' is not one of tt, ss, ff"]),
+])
+def test_bad_corner_list_stops(name, words):
+    stops([name, *words], characterise.corners, CASES / name)
+
+
+# Arcs and states from the function
+
+def test_inverter_is_negative_unate():
+    assert characterise.arcs(shipped("bw_inv_8")) == [characterise.Arc("A", "Y", False)]
+    assert characterise.arcs(shipped("bw_inv_8"))[0].sense == "negative_unate"
+
+
+def test_buffer_is_positive_unate():
+    assert characterise.arcs(shipped("bw_buf_8")) == [characterise.Arc("A", "X", True)]
+    assert characterise.arcs(shipped("bw_buf_8"))[0].sense == "positive_unate"
+
+
+def test_tie_cell_has_no_arc_and_one_state():
+    tie = shipped("bw_tiehilo")
+    assert characterise.arcs(tie) == []
+    assert characterise.states(tie) == [{}]
+    assert characterise.when({}) == ""
+
+
+def test_side_input_held_at_its_enabling_level():
+    assert characterise.arcs(gate("A&B")) == [characterise.Arc("A", "Y", True, (("B", 1),)),
+                                             characterise.Arc("B", "Y", True, (("A", 1),))]
+    assert characterise.arcs(gate("!(A|B)")) == [characterise.Arc("A", "Y", False, (("B", 0),)),
+                                                characterise.Arc("B", "Y", False, (("A", 0),))]
+
+
+def test_arc_with_two_side_states_stops():
+    stops(["Y = A^B follows A in 2 side states"], characterise.arcs, gate("A^B"))
+
+
+def test_states_of_two_inputs():
+    found = [characterise.when(state) for state in characterise.states(gate("A&B"))]
+    assert found == ["!A&!B", "!A&B", "A&!B", "A&B"]
+
+
+# Netlist and area
+
+def test_ports_in_netlist_order():
+    assert characterise.ports(CASES / "bw_case.spice", "bw_case") == ["A", "Y", "VDD", "VSS"]
+
+
+def test_missing_netlist_names_the_extraction(tmp_path):
+    stops(["no extracted netlist", "signoff extract signoff/bulwarc.toml bw_case"],
+          characterise.ports, tmp_path / "bw_case.spice", "bw_case")
+
+
+def test_netlist_without_the_cell_stops():
+    stops(["holds no .subckt bw_other"], characterise.ports, CASES / "bw_case.spice", "bw_other")
+
+
+def test_ports_that_are_not_the_pins_stop(tmp_path):
+    stops(["ports A Z VDD VSS are not the pins"], characterise.circuit, case_inverter(), TYPICAL,
+          CASES / "bw_case.spice", ["A", "Z", "VDD", "VSS"])
+
+
+def test_area_from_lef():
+    assert characterise.area("bw_case", CASES) == pytest.approx(1.44 * 7.56)
+
+
+def test_lef_without_size_stops(tmp_path):
+    shutil.copy(CASES / "no_size.lef", tmp_path / "bw_case.lef")
+    stops(["no SIZE in MACRO bw_case"], characterise.area, "bw_case", tmp_path)
+
+
+def test_missing_lef_stops(tmp_path):
+    stops(["no LEF", "bw_case"], characterise.area, "bw_case", tmp_path)
+
+
+# Decks
+
+def test_ramp_lasts_slew_over_six_tenths(tmp_path):
+    deck = timing(tmp_path, slew_index=6)
+    source = re.search(r"(?m)^vin a 0 pwl\((.*)\)$", deck.text)[1].split()
+    times = [int(word.rstrip("f")) for word in source[::2]]
+    assert source[1::2] == ["0", "0", "1.2", "1.2", "0"]
+    assert times[2] - times[1] == times[4] - times[3] == round(2.5074e-9 / 0.6 / 1e-15)
+
+
+def test_deck_models_temperature_and_load(tmp_path):
+    text = timing(tmp_path, SLOW, load_index=6).text
+    assert re.search(r"(?m)^\.lib \S+/ihp-sg13g2/libs\.tech/ngspice/models/cornerMOSlv\.lib mos_ss$", text)
+    assert re.search(r"(?m)^\.lib \S+/cornerMOShv\.lib mos_ss$", text)
+    assert "\n.temp 125\n" in text
+    assert "\nvvdd vdd 0 1.08\n" in text
+    assert "\ncy y 0 2.4e-12\n" in text
+    assert "\nxcell a y vdd vss bw_case\n" in text
+    assert text.splitlines()[0].startswith("* bw_case A to Y at slow_1p08V_125C")
+
+
+def test_deck_ends_on_a_whole_step(tmp_path):
+    step, stop = re.search(r"(?m)^\.tran (\d+)f (\d+)f 0 (\d+)f$", timing(tmp_path).text).group(1, 2)
+    assert int(stop) % int(step) == 0
+
+
+def test_side_inputs_are_held(tmp_path):
+    netlist = tmp_path / "bw_gate.spice"
+    netlist.write_text(".subckt bw_gate A B Y VDD VSS\n.ends bw_gate\n")
+    arc = characterise.arcs(gate("A&B"))[0]
+    deck = characterise.timing_deck(gate("A&B"), TYPICAL, netlist, ["A", "B", "Y", "VDD", "VSS"], arc, 0, 0,
+                                    tmp_path / "deck")
+    assert "\nvb b 0 1.2\n" in deck.text
+
+
+def test_spiceinit_loads_the_kit_models_on_one_thread():
+    lines = characterise.spiceinit().splitlines()
+    assert "set num_threads=1" in lines
+    assert sum(line.startswith("osdi '") and line.endswith("psp103.osdi'") for line in lines) == 1
+    assert lines[0].startswith("* generated by bulwarc.characterise")
+
+
+def test_leakage_deck_hints_the_output(tmp_path):
+    text = leakage_deck(tmp_path, {"A": 1}).text
+    assert "\nva a 0 1.2\n" in text
+    assert "\n.nodeset v(y)=0\n" in text
+    assert "\nop\n" in text
+
+
+# Time step bounds
+
+@pytest.mark.parametrize("ramp, load, expected", [
+    (20.2e-12, 1e-12, 1.01e-12),        # a twentieth of the ramp, just over the least step
+    (19.8e-12, 1e-12, 1e-12),           # just under it
+    (199e-12, 1e-12, 9.95e-12),         # just under the most
+    (201e-12, 1e-12, 10e-12),           # just over it
+    (1e-9, 0.79e-12, 9.9e-12),          # the load's step, just under the most
+    (1e-9, 0.81e-12, 10e-12),           # just over it
+    (100e-12, 0, 2e-12),                # the load's step is the smaller
+    (30e-12, 0, 1.5e-12),               # the ramp's step is the smaller
+])
+def test_step(ramp, load, expected):
+    assert characterise.step(ramp, load) == pytest.approx(expected)
+
+
+# Measures from ngspice's output
+
+def log(name):
+    return (CASES / name).read_text()
+
+
+def test_good_output_is_read(tmp_path):
+    found = characterise.measures(timing(tmp_path), log("good_tran.log"))
+    assert found["delay1"] == 1.411420e-11
+    assert found["slew2"] == 8.276270e-12
+    assert found["supply_current1"] == -3e-10
+    assert len(found) == 14
+
+
+def test_edge_figures(tmp_path):
+    deck = timing(tmp_path)
+    figures = characterise.edge_figures(deck, characterise.measures(deck, log("good_tran.log")))
+    window = deck.figures["windows"]
+    assert set(figures) == {"fall", "rise"}
+    assert figures["fall"]["delay"] == 1.411420e-11
+    assert figures["rise"]["slew"] == 8.276270e-12
+    # energy from VDD less the standing current, and less the load's CV2 on the rising output
+    assert figures["fall"]["energy"] == pytest.approx(-1.2 * (6.01e-15 + 3e-10 * window[0]))
+    assert figures["rise"]["energy"] == pytest.approx(-1.2 * (-2.3e-14 + 2.8e-10 * window[1]) - 1e-15 * 1.44)
+    assert figures["fall"]["charge"] == pytest.approx(2.9e-14 - 1e-11 * window[0])
+    assert figures["rise"]["charge"] == pytest.approx(2.91e-14 - 1.1e-11 * window[1])
+
+
+@pytest.mark.parametrize("name, words", [
+    ("failed_measure.log", ["the measure slew2 failed"]),
+    ("truncated.log", ["cut short", "supply_charge2"]),
+    ("not_a_number.log", ["the measure delay2 is nan"]),
+    ("timestep.log", ["Timestep too small"]),
+])
+def test_bad_output_stops_and_names_the_deck(tmp_path, name, words):
+    deck = timing(tmp_path)
+    stops([libfile.shown(deck.folder), *words], characterise.measures, deck, log(name))
+
+
+def test_error_on_stderr_stops(tmp_path):
+    stops(["unknown subckt"], characterise.measures, timing(tmp_path), log("good_tran.log"),
+          log("unknown_subckt.err"))
+
+
+def test_missing_output_stops(tmp_path):
+    stops(["ngspice wrote no output"], characterise.measures, timing(tmp_path), None)
+
+
+def test_repeated_measure_stops(tmp_path):
+    text = log("good_tran.log").replace("level2 ", "level1              =  1.0\nlevel2 ")
+    stops(["level1 is given twice"], characterise.measures, timing(tmp_path), text)
+
+
+def test_unsettled_output_stops(tmp_path):
+    deck = timing(tmp_path)
+    stops(["output after edge 2 ends at 1.07 V"], characterise.edge_figures, deck,
+          characterise.measures(deck, log("unsettled.log")))
+
+
+@pytest.mark.parametrize("volts, level, ok", [
+    (0.1199, 0, True), (0.1201, 0, False),
+    (1.0801, 1, True), (1.0799, 1, False),
+])
+def test_settled_within_a_tenth_of_the_swing(volts, level, ok):
+    if ok:
+        characterise.settled("deck", "Y", volts, level, 1.2)
+    else:
+        stops(["deck: Y ends at", "more than 10% of the swing"], characterise.settled, "deck", "Y", volts, level, 1.2)
+
+
+def test_leakage_from_the_operating_point(tmp_path):
+    deck = leakage_deck(tmp_path, {"A": 1})
+    # VDD and the input at 1.2 V both deliver
+    assert characterise.leakage(deck, characterise.measures(deck, log("good_op.log"))) == pytest.approx(
+        1.2 * 3.183083e-10 + 1.2 * 2.1e-10)
+
+
+def test_input_at_zero_volts_adds_no_leakage(tmp_path):
+    deck = leakage_deck(tmp_path, {"A": 0})
+    found = {"supply_current": -3e-10, "input_current_a": -5e-9, "level_y": 1.2}
+    assert characterise.leakage(deck, found) == pytest.approx(1.2 * 3e-10)
+
+
+@pytest.mark.parametrize("current, ok", [(-1e-18, True), (0.0, False), (1e-18, False)])
+def test_leakage_must_be_drawn(tmp_path, current, ok):
+    deck = leakage_deck(tmp_path, {"A": 1})
+    found = {"supply_current": current, "input_current_a": 0.0, "level_y": 0.0}
+    if ok:
+        assert characterise.leakage(deck, found) > 0
+    else:
+        stops(["the sources deliver"], characterise.leakage, deck, found)
+
+
+def test_leakage_state_with_the_wrong_level_stops(tmp_path):
+    deck = leakage_deck(tmp_path, {"A": 0})
+    stops(["Y ends at 4.719e-08 V"], characterise.leakage, deck, characterise.measures(deck, log("good_op.log")))
+
+
+@pytest.mark.parametrize("charges, ok", [
+    ((1e-20, 2e-14), True), ((2e-14, 1e-20), True),
+    ((0.0, 2e-14), False), ((2e-14, -1e-20), False),
+])
+def test_capacitance_must_be_positive(charges, ok):
+    if ok:
+        assert min(characterise.capacitances("deck", charges, 1.2)) > 0
+    else:
+        stops(["the input takes"], characterise.capacitances, "deck", charges, 1.2)
+
+
+# ngspice itself
+
+def test_one_grid_point_in_ngspice(tmp_path):
+    deck = timing(tmp_path)
+    found = characterise.run_all([deck], 1)[deck.folder]
+    figures = characterise.edge_figures(deck, found)
+    for edge in ("rise", "fall"):
+        assert 3e-12 < figures[edge]["delay"] < 50e-12
+        assert 2e-12 < figures[edge]["slew"] < 50e-12
+    assert (deck.folder / ".spiceinit").is_file()
+    rise, fall = characterise.capacitances("deck", (figures["fall"]["charge"], figures["rise"]["charge"]), 1.2)
+    assert 1e-15 < rise < 10e-15 and 1e-15 < fall < 10e-15
+
+
+def test_leakage_in_ngspice(tmp_path):
+    decks = [leakage_deck(tmp_path / str(level), {"A": level}) for level in (0, 1)]
+    found = characterise.run_all(decks, 2)
+    for deck in decks:
+        assert 1e-12 < characterise.leakage(deck, found[deck.folder]) < 1e-9
+
+
+def test_ngspice_error_names_the_deck(tmp_path):
+    deck = timing(tmp_path)
+    deck.text = deck.text.replace("vss bw_case\n", "vss bw_missing\n")
+    stops([libfile.shown(deck.folder)], characterise.run_all, [deck], 1)
+
+
+def test_a_small_grid_into_liberty(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "SLEWS", characterise.SLEWS[:2])
+    monkeypatch.setattr(characterise, "LOADS", characterise.LOADS[:2])
+    one = characterise.plan(case_inverter(), TYPICAL, tmp_path / "runs", CASES)
+    decks = [*one.timing.values(), *(deck for _, deck in one.leakage)]
+    assert len(decks) == 6
+    view = characterise.cell_view(one, characterise.run_all(decks, 2), CASES)
+    group = libfile.library(characterise.conditions(TYPICAL), [view])
+    path = libfile.write(tmp_path / "bulwarc_typ_1p20V_25C.lib", group, characterise.header(TYPICAL, ["bw_case"]))
+
+    cell = libfile.cell(libfile.read(path), "bw_case")
+    assert set(view.leakage) == {"!A", "A"}
+    timing_group = cell.get_group("pin", "Y").get_group("timing")
+    assert timing_group["timing_sense"] == "negative_unate"
+    slews, loads, delays = libfile.values(timing_group.get_group("cell_fall"))
+    assert slews == pytest.approx([0.0186, 0.0966]) and loads == pytest.approx([0.001, 0.1872])
+    assert (delays[:, 1] > delays[:, 0]).all()
+    assert path.read_text().startswith("/*\n * bulwarc_typ_1p20V_25C: generated by bulwarc")

@@ -1,0 +1,100 @@
+# Characterisation
+
+We characterise the netlist that `signoff extract` writes (`build/extracted/CELL.spice`), because that is the netlist signoff simulates again when it judges our Liberty. Each arc of a logic cell is run in ngspice at every point of a 7 by 7 grid of input slew and output load, with one deck per grid point and one ngspice process per deck. The measures go through liberty-parser's data model into one Liberty file per corner (`build/lib/bulwarc_CORNER.lib`), and these files are copied to `lib/` for commit.
+
+```
+python3 -m bulwarc.characterise bw_tap bw_fill bw_tiehilo bw_inv_8 bw_buf_8
+python3 -m bulwarc.characterise bw_inv_8 --corners typ_1p20V_25C --out /tmp/lib --jobs 2
+```
+
+With no cell names it takes every spec under `cells/`, and with no `--corners` every corner of the specification. `--jobs` defaults to the number of cores that `nproc` reports.
+
+## Corners and models
+
+The corners are read from the locked specification (signoff/bulwarc.limits.toml, its `[[corner]]` entries). Each deck loads the kit's `cornerMOSlv.lib` and `cornerMOShv.lib` at the corner's process section (`mos_tt`, `mos_ss` or `mos_ff`) and sets `.temp` and the supply.
+
+| Corner | Process | VDD | Temperature |
+| --- | --- | --- | --- |
+| typ_1p20V_25C | tt | 1.2 V | 25 C |
+| slow_1p08V_125C | ss | 1.08 V | 125 C |
+| fast_1p32V_m40C | ff | 1.32 V | -40 C |
+
+## Decks
+
+Every deck lives in its own folder under `build/characterise/CELL/CORNER/`, for example `bw_inv_8/typ_1p20V_25C/A_Y_s0_l0/` for the arc A to Y at the first slew and load. The folder holds `deck.cir`, the ngspice output in `deck.log` and `deck.err`, and a `.spiceinit` with the kit's four OSDI lines and `set num_threads=1`. ngspice runs in that folder with `PDK=ihp-sg13g2`, `OMP_NUM_THREADS=1` and `SPICE_USERINIT_DIR` set to it, and there it reads the folder's `.spiceinit` in place of any in the home folder. The decks are shared over the cores by a pool of worker processes, each of which runs one ngspice at a time.
+
+The index is the kit's own 8x grid.
+
+| Index | Values |
+| --- | --- |
+| input slew (ns) | 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 |
+| output load (pF) | 0.001, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4 |
+
+The input is an ideal PWL source with a straight ramp whose 20% to 80% time is the index slew, so the whole ramp lasts slew / 0.6. The load is an ideal capacitor. Other inputs of the cell are held at the one level that lets the arc through, and other outputs carry the smallest load. The input rises 100 ps into the run and falls one window later, so one deck gives both output edges of its arc. A window is the ramp plus 2 ns plus 8 ns per pF of load. In the runs listed below every output ended its window within 0.001% of the swing from its rail.
+
+We run with `method=gear reltol=1e-3`. ngspice's own step control lets a quick output edge through with errors near 2 ps, which is the whole tolerance of the comparison at light loads, so we also bound the step. It is a twentieth of the input ramp or 2 ps plus 10 ps per pF of load, whichever is smaller, and never under 1 ps or over 10 ps. At the grid points of bw_inv_8 that we compared with runs at a 0.1 ps or 0.2 ps step (fast and slow corners, loads up to 0.86 pF), delays and slews stayed within 0.25 ps of them. The stop time is a whole number of steps, because ngspice otherwise ends some runs on a sliver of a step and aborts with "Timestep too small".
+
+A cell with no inputs (bw_tiehilo) has no timing decks. The physical cells (bw_tap, bw_fill, and later bw_railbreak) get only their area and supply pins, and the other kinds stop with a message until they have a characterisation of their own.
+
+## What is measured
+
+All figures come from `.meas` lines (or `print` after `op` for leakage) that ngspice writes as `name = value`.
+
+| Figure | Definition |
+| --- | --- |
+| delay | input 50% to output 50%, first crossing after the window opens |
+| slew | output 20% to 80%, derated by 1 |
+| pin capacitance | charge from the input source over one input edge, divided by the swing, at the smallest slew and load; `capacitance` is the mean of the rise and fall figures |
+| internal energy | energy from VDD over the window, less the standing current at the window's end times the window; `rise_power` (output rising) is also less C_load times VDD squared |
+| leakage | power from every source, inputs included, at the DC operating point of each input state, one `leakage_power` group per state with `when` on the inputs; `cell_leakage_power` is their mean |
+
+Note that the `fall_power` of bw_inv_8 is negative at short input slews. Its rising input pushes charge through the PMOS gate capacitance into VDD, and VDD delivers it back on the falling input, where `rise_power` carries it. Their sum is the energy of one cycle, and that is the figure signoff compares. Leakage counts every source, so the gate leakage that an input at VDD feeds is in it, as in the kit's Liberty.
+
+The units are those of the kit's Liberty: 1 ns, 1 pF, 1 V, 1 mA and 1 pW, so internal energy is in pJ. The thresholds are stated in the header attributes, and the comment at the top of each file states the driver waveform and the definitions above.
+
+## When the build stops
+
+The build stops with a `BuildError` that names the deck's folder when ngspice writes no output, prints an error line (an unknown subckt, "Timestep too small", an aborted run), exits with an error code, or when a measure fails, is missing, appears twice or is not a finite number. A figure is never replaced by zero. It also stops when an output ends a window, or sits in a leakage state, more than 10% of the swing from the rail that the function asks for, when the sources deliver no power at rest, and when an input takes no charge on an edge.
+
+The logic comes from each output's `function` in the cell spec. An arc must have exactly one state of the other inputs in which the output follows the input. Cells whose arcs need more than one side state (XOR, multiplexers) stop with a message until side states are characterised.
+
+## Second opinions
+
+Signoff re-simulates pin capacitance, leakage and internal energy, but it accepts each within a factor of 1.35, and it adds rise and fall energy together. A factor of 2 in a step that the characteriser and signoff share could therefore pass, and so could a swapped edge or a swapped input state. We work each of these figures out a second way in `bulwarc/second.py` and hold the typical Liberty to it in `tests/test_second_opinion.py`.
+
+The second way never simulates the whole cell. Each transistor of the spec is run alone in ngspice, in each static state it takes in the cell, with its nets held at the rails. Its DC terminal currents give leakage, and slow ramps along a path with no channel current give its terminal charges. Because charge depends only on the terminal voltages, the cell's figures follow from the two static states on either side of an edge, plus the extracted wiring capacitors.
+
+| Figure | Second way | Allowed, Liberty over hand | Why that bound |
+| --- | --- | --- | --- |
+| pin capacitance | change of charge on the input between its two states, over VDD (the Miller share included) | 0.9 to 1.1 | the hand figure came within 0.3% of whole-netlist runs |
+| leakage of each state | V times I summed over every device terminal, every source counted as in our Liberty | 0.9 to 1.1 | within 0.1% of the netlist's operating point, and states more than 22% apart cannot pass swapped |
+| energy, rise plus fall | VDD times the change of charge held on VDD plus the charge left on every net that rises, which is exact for an instant input edge | 0.6 to 1.25 | whole-netlist runs from 1 to 200 ps gave 0.71 to 0.94 of it, since a finite edge sends part of the coupled charge through VDD |
+| energy, rise less fall | the same, edge by edge | within 0.1 of the hand's rise plus fall | runs stayed within 2.1%, and a swap moves the difference by twice itself |
+
+Each device is run as the extraction lists it, one finger per instance with `pre_layout=0`, because the extracted wiring capacitors already hold the kit's pre-layout allowance. Drain and source geometry follows the kit's multi-finger rule. The comparison stops with an error when two states or two edges are too close for their bound to catch a swap. Only the typical corner is compared, and only bw_inv_8 and bw_buf_8. The tie cell's cross-coupled pair has no static solution in this form, and its single leakage state has nothing to swap with.
+
+`python3 -m bulwarc.second` prints the table below after `make`. These figures are from that command on the Liberty of the same `make` as the kit comparison report.
+
+| Cell | Figure | Hand | Liberty |
+| --- | --- | --- | --- |
+| bw_inv_8 | capacitance A | 24.35 fF | 24.25 fF |
+| bw_inv_8 | leakage !A&Y | 341.3 pW | 341.3 pW |
+| bw_inv_8 | leakage A&!Y | 606.5 pW | 606.5 pW |
+| bw_inv_8 | energy A to Y, rise plus fall | 28.62 fJ | 20.33 fJ |
+| bw_inv_8 | energy A to Y, rise less fall | 35.09 fJ | 34.76 fJ |
+| bw_buf_8 | capacitance A | 10.04 fF | 10.03 fF |
+| bw_buf_8 | leakage !A&!X | 727.9 pW | 727.9 pW |
+| bw_buf_8 | leakage A&X | 571.9 pW | 571.9 pW |
+| bw_buf_8 | energy A to X, rise plus fall | 75.23 fJ | 65.46 fJ |
+| bw_buf_8 | energy A to X, rise less fall | -14.06 fJ | -14.02 fJ |
+
+The fall energy of bw_inv_8 is negative at a fast edge. As A rises, the PMOS channel charge and the A-to-VDD wiring give charge back to VDD.
+
+## Runs on this machine
+
+| Cells | Decks | Jobs | Wall time |
+| --- | --- | --- | --- |
+| bw_tap, bw_fill, bw_tiehilo, bw_inv_8, bw_buf_8 at three corners | 309 | 8 | 36 to 41 s |
+| the same | 309 | 2 | 2 min 11 s |
+
+The two runs wrote byte-identical Liberty files, since every deck is the same text and ngspice runs on one thread. `make check` runs `signoff run signoff/bulwarc.toml`, whose liberty and arcs checks judge these files at the three corners.
