@@ -50,7 +50,7 @@ build/verilog.ok: build/lib.ok
 
 views: build/verilog.ok
 
-# the kit comparison, by hand after a change that moves the Liberty, then committed
+# the kit comparison, rerun after a change that moves the Liberty, then committed
 report: build/lib.ok
 	$(PYTHON) -m bulwarc.kitcompare --out doc/reports/kit-comparison.md \
 		--run "make report at commit $$(git rev-parse --short HEAD), Liberty from make"
