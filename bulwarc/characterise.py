@@ -91,15 +91,20 @@ class Deck:
 
 # Corners
 
-def corners(path=LIMITS):
-    """The locked corners, in the order of the specification."""
+def specification(path=LIMITS):
+    """The locked specification, as read from its TOML."""
     path = Path(path)
     if not path.is_file():
-        raise BuildError(f"{libfile.shown(path)}: the corner list does not exist")
+        raise BuildError(f"{libfile.shown(path)}: the specification does not exist")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise BuildError(f"{libfile.shown(path)}: not valid TOML: {error}") from None
+
+
+def corners(path=LIMITS):
+    """The locked corners, in the order of the specification."""
+    data = specification(path)
     entries = data.get("corner")
     if not isinstance(entries, list) or not entries:
         raise BuildError(f"{libfile.shown(path)}: no [[corner]] entries")
@@ -137,11 +142,16 @@ def outputs(spec):
 
 
 def evaluate(function, levels):
-    expression = parse_boolean_function(function)
+    """The level (0 or 1) of a Liberty function or when string at the given pin levels."""
+    try:
+        expression = parse_boolean_function(function)
+    except Exception:
+        # liberty-parser raises lark's exceptions, and lark is not one of our dependencies
+        raise BuildError(f"{function!r}: cannot read it as a Liberty function") from None
     names = {str(symbol) for symbol in expression.free_symbols}
-    unknown = names - set(levels)
+    unknown = sorted(names - set(levels))
     if unknown:
-        raise BuildError(f"the function {function!r} names {', '.join(sorted(unknown))}, which is no input")
+        raise BuildError(f"{function!r}: {unknown[0]} is not a pin of the cell")
     value = expression.subs({symbol: bool(levels[str(symbol)]) for symbol in expression.free_symbols})
     return int(bool(value))
 

@@ -1,10 +1,14 @@
-"""Liberty files of the library: written through liberty-parser's data model, and read back."""
+"""Liberty files: ours written through liberty-parser's data model, and any Liberty read back in SI units."""
 
+import bisect
+import math
+import os
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import LibertyParserError, parse_liberty
+from liberty.parser import LibertyParser
 from liberty.types import Attribute, EscapedString, Group
 
 from . import ROOT, BuildError
@@ -176,7 +180,7 @@ def library(conditions, cells):
     return group
 
 
-def text(group, comment):
+def file_text(group, comment):
     """The file's text: a comment block, then the group in liberty-parser's own format."""
     lines = comment.strip().splitlines()
     if any("*/" in line for line in lines):
@@ -188,48 +192,234 @@ def text(group, comment):
 def write(path, group, comment):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text(group, comment))
+    path.write_text(file_text(group, comment))
     return path
 
 
 # Reading
+
+PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+SLEW_AXES = ("input_net_transition", "input_transition_time")
+LOAD_AXES = ("total_output_net_capacitance",)
+
 
 def shown(path):
     path = Path(path)
     try:
         return str(path.resolve().relative_to(ROOT))
     except ValueError:
-        return str(path)
+        pass
+    root = os.environ.get("PDK_ROOT")
+    if root and path.resolve().is_relative_to(Path(root).resolve()):
+        return f"$PDK_ROOT/{path.resolve().relative_to(Path(root).resolve())}"
+    return str(path)
 
 
-def read(path):
-    """The library group of a Liberty file."""
+def text(value):
+    if isinstance(value, EscapedString):
+        return value.value
+    return str(value)
+
+
+def scale(written, unit, where):
+    """SI value of a Liberty unit such as "1ns" or "1pf"; unit is the base letter (s, F, W, V)."""
+    found = re.fullmatch(rf"\s*(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*([fpnumk]?)(?i:{unit})\s*", written)
+    if not found:
+        raise BuildError(f"{where}: {written!r} is not a unit of {unit}")
+    return float(found[1]) * PREFIXES[found[2]]
+
+
+@dataclass
+class Table:
+    """One lookup table with its slew axis first (SI units: seconds, farads, and the table's own values)."""
+    where: str
+    slews: np.ndarray
+    loads: np.ndarray
+    values: np.ndarray
+
+    def position(self, axis, value, name):
+        for index, point in enumerate(axis):
+            if math.isclose(point, value, rel_tol=1e-6):
+                return index, True
+        if not axis[0] < value < axis[-1]:
+            raise BuildError(f"{self.where}: {name} {value:.6g} lies outside the index "
+                             f"({axis[0]:.6g} to {axis[-1]:.6g})")
+        return bisect.bisect(list(axis), value) - 1, False
+
+    def entry(self, slew, load):
+        """The value stored at exactly this slew and load."""
+        row, on_slew = self.position(self.slews, slew, "slew")
+        column, on_load = self.position(self.loads, load, "load")
+        if not (on_slew and on_load):
+            raise BuildError(f"{self.where}: the index holds no entry at slew {slew:.6g} s and load {load:.6g} F")
+        return float(self.values[row, column])
+
+    def at(self, slew, load):
+        """(value, True when it is a stored entry), linear in slew and in load between entries."""
+        row, on_slew = self.position(self.slews, slew, "slew")
+        column, on_load = self.position(self.loads, load, "load")
+        below, above = (row, row) if on_slew else (row, row + 1)
+        left, right = (column, column) if on_load else (column, column + 1)
+        across = 0.0 if on_slew else (slew - self.slews[below]) / (self.slews[above] - self.slews[below])
+        up = 0.0 if on_load else (load - self.loads[left]) / (self.loads[right] - self.loads[left])
+        values = self.values
+        value = ((1 - across) * ((1 - up) * values[below, left] + up * values[below, right])
+                 + across * ((1 - up) * values[above, left] + up * values[above, right]))
+        return float(value), on_slew and on_load
+
+
+class Library:
+    """A parsed Liberty file, with its units in SI and strict lookups that stop on anything missing."""
+
+    def __init__(self, path, group):
+        self.path = Path(path)
+        self.group = group
+        self.name = text(group.args[0]) if group.args else "(unnamed)"
+        self.cells = {}
+        for cell in group.get_groups("cell"):
+            name = text(cell.args[0]) if cell.args else ""
+            if name in self.cells:
+                raise BuildError(f"{self.shown}: cell {name} appears twice")
+            self.cells[name] = cell
+        self.templates = {text(one.args[0]): one for kind in ("lu_table_template", "power_lut_template")
+                          for one in group.get_groups(kind) if one.args}
+
+        self.time = scale(self.word(group, "time_unit", self.shown), "s", f"{self.shown}: time_unit")
+        self.leakage = scale(self.word(group, "leakage_power_unit", self.shown), "W", f"{self.shown}: leakage_power_unit")
+        self.volt = scale(self.word(group, "voltage_unit", self.shown), "V", f"{self.shown}: voltage_unit")
+        load_unit = self.single(group, "capacitive_load_unit", self.shown)
+        if not isinstance(load_unit, list) or len(load_unit) != 2:
+            raise BuildError(f"{self.shown}: capacitive_load_unit is missing or not (number, unit)")
+        count = self.real(load_unit[0], f"{self.shown}: capacitive_load_unit")
+        self.capacitance = count * scale(f"1{text(load_unit[1])}", "F", f"{self.shown}: capacitive_load_unit")
+
+        # Liberty keeps internal energy in capacitance units times voltage units squared
+        self.energy = self.capacitance * self.volt ** 2
+        self.voltage = self.number(group, "nom_voltage", self.shown) * self.volt
+
+    @property
+    def shown(self):
+        return shown(self.path)
+
+    # attributes
+
+    @staticmethod
+    def real(value, where):
+        if isinstance(value, EscapedString):
+            value = value.value
+        if isinstance(value, str):
+            try:
+                value = float(value)
+            except ValueError:
+                raise BuildError(f"{where}: {value!r} is not a number") from None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BuildError(f"{where}: {value!r} is not a number")
+        return float(value)
+
+    @staticmethod
+    def single(group, key, where):
+        """The attribute's value, or None when it is absent."""
+        found = group.get_attributes(key)
+        if len(found) > 1:
+            raise BuildError(f"{where}: {key} is given {len(found)} times")
+        return found[0] if found else None
+
+    def number(self, group, key, where):
+        found = self.single(group, key, where)
+        if found is None:
+            raise BuildError(f"{where}: no {key}")
+        return self.real(found, f"{where}: {key}")
+
+    def word(self, group, key, where):
+        found = self.single(group, key, where)
+        if found is None or not text(found).strip():
+            raise BuildError(f"{where}: {key} is missing or empty")
+        return text(found).strip()
+
+    # groups
+
+    def cell(self, name):
+        if name not in self.cells:
+            raise BuildError(f"{self.shown}: no cell {name}")
+        return self.cells[name]
+
+    def pins(self, cell_name, direction):
+        cell = self.cell(cell_name)
+        return [pin for pin in cell.get_groups("pin")
+                if text(self.single(pin, "direction", f"{self.shown}: {cell_name}") or "").strip() == direction]
+
+    def arcs(self, cell_name, kind="timing"):
+        """(input, output, group) for every timing or internal_power group on the cell's outputs, in file order."""
+        found = []
+        for pin in self.pins(cell_name, "output"):
+            output = text(pin.args[0])
+            for group in pin.get_groups(kind):
+                related = text(self.single(group, "related_pin", f"{self.shown}: {cell_name}/{output}") or "").split()
+                if not related:
+                    raise BuildError(f"{self.shown}: {cell_name}/{output} has a {kind} group without related_pin")
+                found += [(name, output, group) for name in related]
+        return found
+
+    def table(self, parent, kind, where):
+        """The table of this kind in a timing or internal_power group, slew first, in SI axes."""
+        where = f"{self.shown}: {where} {kind}"
+        found = parent.get_groups(kind)
+        if len(found) != 1:
+            raise BuildError(f"{where}: {'missing' if not found else 'given more than once'}")
+        group = found[0]
+        template_name = text(group.args[0]) if group.args else ""
+        template = self.templates.get(template_name)
+        if template is None:
+            raise BuildError(f"{where}: no template {template_name!r} in the library")
+
+        variables = [self.word(template, f"variable_{index}", f"{self.shown}: template {template_name}")
+                     for index in (1, 2)]
+        names = ["slew" if variable in SLEW_AXES else "load" if variable in LOAD_AXES else "" for variable in variables]
+        if sorted(names) != ["load", "slew"]:
+            raise BuildError(f"{where}: template {template_name} indexes {' and '.join(variables)}, "
+                             "which are not a slew and a load")
+        axes = {}
+        for index, name in enumerate(names, 1):
+            key = f"index_{index}"
+            source = group if key in group else template
+            written = self.row(self.single(source, key, where), f"{where} {key}")
+            axes[name] = written * (self.time if name == "slew" else self.capacitance)
+
+        rows = [self.row([line], f"{where} values") for line in self.single(group, "values", where) or []]
+        first, second = (len(axes[name]) for name in names)
+        if len(rows) != first or any(len(row) != second for row in rows):
+            lengths = "/".join(sorted({str(len(row)) for row in rows})) or "no"
+            raise BuildError(f"{where}: the values are {len(rows)} rows of {lengths} entries, "
+                             f"which do not fill the {first} by {second} index")
+        values = np.array(rows)
+        if names[0] == "load":
+            values = values.T
+        for name, axis in axes.items():
+            if np.any(np.diff(axis) <= 0):
+                raise BuildError(f"{where}: the {name} index does not rise")
+        return Table(where, axes["slew"], axes["load"], values)
+
+    def row(self, written, where):
+        if not isinstance(written, list) or len(written) != 1:
+            raise BuildError(f"{where}: missing or not one quoted list")
+        words = [word.strip() for word in text(written[0]).replace("\\\n", "").split(",")]
+        return np.array([self.real(word, where) for word in words])
+
+
+def read(path, cells=None):
+    """The Liberty file as a Library, keeping only the named cells when cells is given (the kit's file is large)."""
     path = Path(path)
     if not path.is_file():
         raise BuildError(f"{shown(path)}: the Liberty file does not exist")
+    parser = LibertyParser()
+    if cells is not None:
+        wanted = set(cells)
+        parser.set_cell_name_filter(lambda name: text(name) in wanted)
     try:
-        group = parse_liberty(path.read_text(errors="replace"))
-    except LibertyParserError as error:
-        raise BuildError(f"{shown(path)}: not valid Liberty: {error}") from None
+        group = parser.parse_liberty(path.read_text(errors="replace"))
+    except Exception as error:
+        # liberty-parser raises plain exceptions and assertions alike on bad input
+        raise BuildError(f"{shown(path)}: not readable Liberty: {error}") from None
     if group.group_name != "library" or len(group.args) != 1:
         raise BuildError(f"{shown(path)}: the top group is {group.group_name}, not one library")
-    return group
-
-
-def cell(library_group, name):
-    found = [group for group in library_group.get_groups("cell") if group.args and str(group.args[0]) == name]
-    if len(found) != 1:
-        raise BuildError(f"the library {library_group.args[0]} has {len(found)} cells named {name}")
-    return found[0]
-
-
-def values(group):
-    """(index_1, index_2, values) of a table group, as arrays."""
-    try:
-        arrays = [group.get_array(key) for key in ("index_1", "index_2", "values")]
-    except (TypeError, ValueError, AttributeError) as error:
-        raise BuildError(f"table {group.group_name}: cannot read its numbers: {error}") from None
-    index_1, index_2, found = arrays[0].ravel(), arrays[1].ravel(), arrays[2]
-    if found.shape != (len(index_1), len(index_2)):
-        raise BuildError(f"table {group.group_name}: {found.shape} values for a {len(index_1)} by {len(index_2)} index")
-    return index_1, index_2, found
+    return Library(path, group)

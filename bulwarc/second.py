@@ -7,18 +7,14 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-from liberty.tokenized import ParserError
-
-from . import ROOT, BuildError
+from . import ROOT, BuildError, characterise, libfile
 from . import spec as cell_spec
 from .kitcheck import pdk_root
 
-LIMITS = ROOT / "signoff" / "bulwarc.limits.toml"
+LIMITS = characterise.LIMITS
 RUNS = ROOT / "build" / "second"
 MODELS = Path("libs.tech") / "ngspice" / "models"
 OSDI = Path("libs.tech") / "ngspice" / "osdi"
@@ -32,42 +28,21 @@ RAMP = 1e-9
 STEP = 2e-12
 
 
-# Corner
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
-def _specification(limits):
-    limits = Path(limits)
-    if not limits.is_file():
-        raise BuildError(f"{limits}: the specification does not exist")
-    try:
-        return tomllib.loads(limits.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise BuildError(f"{limits}: not valid TOML: {error}") from None
-
+# Corner and kit
 
 def corner(name, limits=LIMITS):
     """One corner of the specification, by name."""
-    for entry in _specification(limits).get("corner", []):
-        if entry.get("name") == name:
-            try:
-                return Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]))
-            except (KeyError, TypeError, ValueError) as error:
-                raise BuildError(f"{limits}: corner {name} lacks a readable process, vdd or temp ({error})") from None
-    raise BuildError(f"{limits}: no corner named {name}")
+    for found in characterise.corners(limits):
+        if found.name == name:
+            return found
+    raise BuildError(f"{libfile.shown(limits)}: no corner named {name}")
 
 
 def kit(limits=None):
     limits = limits or LIMITS
-    name = _specification(limits).get("kit")
+    name = characterise.specification(limits).get("kit")
     if not isinstance(name, str) or not name:
-        raise BuildError(f"{limits}: the specification names no kit")
+        raise BuildError(f"{libfile.shown(limits)}: the specification names no kit")
     return name
 
 
@@ -585,180 +560,32 @@ def hand(spec, where, extracted, run_root=RUNS):
 
 # Liberty
 
-UNIT = re.compile(r"\s*(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*([fpnumk]?)([a-zA-Z]+)\s*")
-SLEW_AXES = ("input_transition_time", "input_net_transition")
-LOAD_AXES = ("total_output_net_capacitance",)
-
-
-def _text(value):
-    return str(getattr(value, "value", value)).strip().strip('"')
-
-
-def unit(written, base, where):
-    match = UNIT.fullmatch(_text(written))
-    if not match or match[3].lower() != base.lower():
-        raise BuildError(f"{where}: {written!r} is not a unit of {base}")
-    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
-
-
-def _number(group, key, where):
-    value = group.get(key)
-    try:
-        return float(_text(value))
-    except (TypeError, ValueError):
-        raise BuildError(f"{where}: {key} is missing or not a number") from None
-
-
-def evaluate(when, levels):
-    """A Liberty boolean expression (! ' & * space | + ^ and parentheses) at the given pin levels."""
-    tokens = re.findall(r"[A-Za-z_]\w*|[01]|[!'&*|+^()]|\S", when)
-    position = 0
-
-    def peek():
-        return tokens[position] if position < len(tokens) else None
-
-    def take():
-        nonlocal position
-        position += 1
-        return tokens[position - 1]
-
-    def either():
-        value = exclusive()
-        while peek() in ("|", "+"):
-            take()
-            value = exclusive() | value
-        return value
-
-    def exclusive():
-        value = both()
-        while peek() == "^":
-            take()
-            value ^= both()
-        return value
-
-    def both():
-        value = negated()
-        while peek() is not None and peek() not in ("|", "+", "^", ")"):
-            if peek() in ("&", "*"):
-                take()
-            value = negated() & value
-        return value
-
-    def negated():
-        if peek() == "!":
-            take()
-            return 1 - negated()
-        value = atom()
-        while peek() == "'":
-            take()
-            value = 1 - value
-        return value
-
-    def atom():
-        token = take() if peek() is not None else None
-        if token == "(":
-            value = either()
-            if peek() != ")":
-                raise BuildError(f"when {when!r}: a parenthesis is not closed")
-            take()
-            return value
-        if token in ("0", "1"):
-            return int(token)
-        if token and re.fullmatch(r"[A-Za-z_]\w*", token):
-            if token not in levels:
-                raise BuildError(f"when {when!r}: {token} is not a pin of the cell")
-            return levels[token]
-        raise BuildError(f"when {when!r}: cannot read it at {token!r}")
-
-    if not tokens:
-        raise BuildError("an empty when")
-    value = either()
-    if position != len(tokens):
-        raise BuildError(f"when {when!r}: cannot read it at {tokens[position]!r}")
-    return value
-
-
-def _array(group, key, where):
-    try:
-        return group.get_array(key)
-    except (ValueError, TypeError):
-        raise BuildError(f"{where}: {key} is not a table of numbers") from None
-
-
-def _table_at_corner(group, library, templates, where):
-    """The entry of an energy table at its fastest slew and lightest load, with that slew (s) and load (F)."""
-    template = templates.get(_text(group.args[0])) if group.args else None
-    if template is None:
-        raise BuildError(f"{where}: the table names no power_lut_template of the library")
-    axes, indexes = [], []
-    for number in (1, 2):
-        variable = template.get(f"variable_{number}")
-        holder = group if f"index_{number}" in group else template
-        if variable is None or f"index_{number}" not in holder:
-            raise BuildError(f"{where}: the table has no variable_{number} or index_{number}")
-        axes.append(_text(variable))
-        indexes.append([float(value) for value in _array(holder, f"index_{number}", where).flatten()])
-    if not ({axes[0], axes[1]} & set(SLEW_AXES) and {axes[0], axes[1]} & set(LOAD_AXES)):
-        raise BuildError(f"{where}: the table's axes {' and '.join(axes)} are not a slew and a load")
-    values = _array(group, "values", where) if "values" in group else None
-    if values is None or values.shape != (len(indexes[0]), len(indexes[1])):
-        raise BuildError(f"{where}: the values do not fill the {len(indexes[0])} by {len(indexes[1])} index")
-    for index in indexes:
-        if index != sorted(index):
-            raise BuildError(f"{where}: an index is not in rising order")
-    slew_axis = 0 if axes[0] in SLEW_AXES else 1
-    slew = indexes[slew_axis][0] * library["time"]
-    load = indexes[1 - slew_axis][0] * library["capacitance"]
-    return float(values[0, 0]) * library["energy"], slew, load
-
-
 def read_liberty(path, cell, states):
     """The stated figures of one cell, with leakage matched to the hand's state keys through each group's when."""
-    path = Path(path)
-    if not path.is_file():
-        raise BuildError(f"{path}: the Liberty does not exist (the characteriser writes it in the build)")
-    try:
-        top = parse_liberty(path.read_text())
-    except ParserError as error:
-        raise BuildError(f"{path}: not readable as Liberty: {error}") from None
-    where = str(path)
-    library = {"time": unit(top.get("time_unit", ""), "s", f"{where}: time_unit"),
-               "leakage": unit(top.get("leakage_power_unit", ""), "W", f"{where}: leakage_power_unit"),
-               "voltage": unit(top.get("voltage_unit", ""), "V", f"{where}: voltage_unit")}
-    load_unit = top.get("capacitive_load_unit")
-    if not isinstance(load_unit, list) or len(load_unit) != 2 or not isinstance(load_unit[0], (int, float)):
-        raise BuildError(f"{where}: capacitive_load_unit is missing or not (number, unit)")
-    library["capacitance"] = load_unit[0] * unit(f"1{_text(load_unit[1])}", "F", f"{where}: capacitive_load_unit")
-    # Liberty keeps internal energy in its capacitance unit times its voltage unit squared
-    library["energy"] = library["capacitance"] * library["voltage"] ** 2
-    templates = {_text(one.args[0]): one for one in top.get_groups("power_lut_template") if one.args}
-
-    found = [one for one in top.get_groups("cell") if one.args and _text(one.args[0]) == cell]
-    if len(found) != 1:
-        raise BuildError(f"{where}: holds {len(found)} cells named {cell}")
-    group = found[0]
-    where = f"{where}: {cell}"
-    pins = {_text(pin.args[0]): pin for pin in group.get_groups("pin") if pin.args}
+    library = libfile.read(path, [cell])
+    where = f"{library.shown}: {cell}"
+    group = library.cell(cell)
 
     capacitance = {}
-    for name, pin in pins.items():
-        if _text(pin.get("direction", "")) != "input":
-            continue
+    for pin in library.pins(cell, "input"):
+        name = libfile.text(pin.args[0])
         keys = [key for key in ("capacitance", "rise_capacitance", "fall_capacitance") if key in pin]
         if "capacitance" not in keys:
             raise BuildError(f"{where}: input {name} states no capacitance")
-        capacitance[name] = {key: _number(pin, key, f"{where}: pin {name}") * library["capacitance"] for key in keys}
+        capacitance[name] = {key: library.number(pin, key, f"{where}: pin {name}") * library.capacitance
+                             for key in keys}
 
     leakage = {}
     groups = group.get_groups("leakage_power")
     if not groups:
         raise BuildError(f"{where}: no leakage_power group by state, so a swapped state cannot be seen")
     for one in groups:
-        if "when" not in one:
-            raise BuildError(f"{where}: a leakage_power group without when")
-        when = _text(one["when"])
-        watts = _number(one, "value", f"{where}: leakage_power when {when}") * library["leakage"]
-        matched = [key for key in states if evaluate(when, dict(key))]
+        when = library.word(one, "when", f"{where}: leakage_power")
+        watts = library.number(one, "value", f"{where}: leakage_power when {when}") * library.leakage
+        try:
+            matched = [key for key in states if characterise.evaluate(when, dict(key))]
+        except BuildError as error:
+            raise BuildError(f"{where}: leakage_power when {error}") from None
         if not matched:
             raise BuildError(f"{where}: leakage_power when {when} meets no static state of the cell")
         for key in matched:
@@ -769,28 +596,20 @@ def read_liberty(path, cell, states):
         if key not in leakage:
             raise BuildError(f"{where}: no leakage_power group holds the state {state_text(key)}")
 
+    # energy at the tables' fastest slew and lightest load
     energy, point = {}, None
-    for name, pin in pins.items():
-        if _text(pin.get("direction", "")) != "output":
-            continue
-        for power in pin.get_groups("internal_power"):
-            related = _text(power.get("related_pin", ""))
-            if not related:
-                raise BuildError(f"{where}: an internal_power group of {name} names no related_pin")
-            if (related, name) in energy:
-                raise BuildError(f"{where}: two internal_power groups of {name} from {related}")
-            edges = {}
-            for edge in ("rise", "fall"):
-                tables = power.get_groups(f"{edge}_power")
-                if len(tables) != 1:
-                    raise BuildError(f"{where}: internal_power of {name} from {related} "
-                                     f"holds {len(tables)} {edge}_power tables")
-                edges[edge], slew, load = _table_at_corner(tables[0], library, templates,
-                                                           f"{where}: {edge}_power of {name} from {related}")
-                if point not in (None, (slew, load)):
-                    raise BuildError(f"{where}: the energy tables start at different slews or loads")
-                point = (slew, load)
-            energy[related, name] = edges
+    for related, output, power in library.arcs(cell, "internal_power"):
+        if (related, output) in energy:
+            raise BuildError(f"{where}: two internal_power groups of {output} from {related}")
+        edges = {}
+        for edge in ("rise", "fall"):
+            table = library.table(power, f"{edge}_power", f"{cell} internal_power of {output} from {related}")
+            edges[edge] = float(table.values[0, 0]) * library.energy
+            start = (float(table.slews[0]), float(table.loads[0]))
+            if point not in (None, start):
+                raise BuildError(f"{where}: the energy tables start at different slews or loads")
+            point = start
+        energy[related, output] = edges
     if not energy:
         raise BuildError(f"{where}: no internal_power on any output")
     return Figures(capacitance, leakage, energy, point)

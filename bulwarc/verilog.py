@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import ROOT, BuildError
-from . import kitcompare, spec
+from . import kitcompare, libfile, spec
 
 LIBERTY = ROOT / "build" / "lib" / "bulwarc_typ_1p20V_25C.lib"
 OUT = ROOT / "build" / "verilog"
@@ -175,7 +175,7 @@ def write(specs, liberty, out):
     """Write out/CELL.v for every spec, reading the Liberty only when some cell has arcs."""
     library = None
     if any(needs_liberty(one) for one in specs):
-        library = kitcompare.read(liberty, [one.name for one in specs])
+        library = libfile.read(liberty, [one.name for one in specs])
     texts = {one.name: module(one, library, f"cells/{one.path.name}") for one in specs}
 
     # nothing is written until every cell has its text, so a stop leaves no partial set
@@ -193,8 +193,8 @@ def main(argv=None):
                                      description="Write build/verilog/CELL.v for every cell spec.")
     parser.add_argument("cells", nargs="*", help="cell names (default: every spec under cells/)")
     parser.add_argument("--liberty", type=Path, default=LIBERTY,
-                        help=f"the typical Liberty (default {kitcompare.shown(LIBERTY)})")
-    parser.add_argument("--out", type=Path, default=OUT, help=f"output folder (default {kitcompare.shown(OUT)})")
+                        help=f"the typical Liberty (default {libfile.shown(LIBERTY)})")
+    parser.add_argument("--out", type=Path, default=OUT, help=f"output folder (default {libfile.shown(OUT)})")
     args = parser.parse_args(argv)
     try:
         known = spec.load_all()
@@ -203,7 +203,7 @@ def main(argv=None):
             raise BuildError(f"no spec under cells/ for {', '.join(missing)}")
         chosen = [known[name] for name in args.cells] if args.cells else list(known.values())
         for path in write(chosen, args.liberty, args.out):
-            print(f"wrote {kitcompare.shown(path)}")
+            print(f"wrote {libfile.shown(path)}")
     except BuildError as error:
         print(f"bulwarc.verilog: {error}", file=sys.stderr)
         return 1

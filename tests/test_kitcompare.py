@@ -1,13 +1,12 @@
-"""Tests of the kit comparison and its Liberty reader, on the cases under tests/cases/liberty and the installed kit."""
+"""Tests of the kit comparison, on the cases under tests/cases/liberty and the installed kit."""
 
 import math
 import re
 from pathlib import Path
 
-import numpy as np
 import pytest
 
-from bulwarc import BuildError, kitcompare
+from bulwarc import BuildError, kitcompare, libfile
 from bulwarc.kitcheck import pdk_root
 
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -16,7 +15,7 @@ LOAD = 187.2e-15
 
 
 def library(name):
-    return kitcompare.read(CASES / name)
+    return libfile.read(CASES / name)
 
 
 def figures(ours="ours_good.lib", kit="kit_good.lib"):
@@ -65,7 +64,7 @@ def test_inverter_figures_are_the_hand_values():
 def test_load_first_template_is_turned_to_slew_first():
     # the kit case writes the inverter's fall tables load first; read the other way the entry is 31 ps
     table = library("kit_good.lib")
-    _, _, timing = table.only_arc("sg13g2_inv_8")
+    _, _, timing = kitcompare.only_arc(table, "sg13g2_inv_8")
     fall = table.table(timing, "cell_fall", "sg13g2_inv_8")
     assert fall.values.shape == (3, 3)
     assert close(fall.entry(18.6e-12, 187.2e-15), 72.0)
@@ -91,33 +90,6 @@ def test_tie_sums_both_kit_cells():
 
 
 # Interpolation
-
-def test_table_entry_is_returned_as_stored():
-    table = kitcompare.Table("case", np.array([1.0, 2.0]), np.array([10.0, 20.0]), np.array([[1.0, 2.0], [3.0, 5.0]]))
-    assert table.at(2.0, 10.0) == (3.0, True)
-    assert table.entry(1.0, 20.0) == 2.0
-
-
-def test_table_interpolates_in_both_axes():
-    table = kitcompare.Table("case", np.array([1.0, 2.0]), np.array([10.0, 20.0]), np.array([[1.0, 2.0], [3.0, 5.0]]))
-    assert table.at(1.5, 15.0) == pytest.approx((2.75, False))
-    # 0.75*0.75*1 + 0.75*0.25*2 + 0.25*0.75*3 + 0.25*0.25*5
-    assert table.at(1.25, 12.5) == pytest.approx((1.8125, False))
-    assert table.at(1.0, 12.5) == pytest.approx((1.25, False))
-
-
-@pytest.mark.parametrize("slew, load", [(0.5, 15.0), (2.5, 15.0), (1.5, 5.0), (1.5, 25.0)])
-def test_table_outside_its_index_stops(slew, load):
-    table = kitcompare.Table("case", np.array([1.0, 2.0]), np.array([10.0, 20.0]), np.array([[1.0, 2.0], [3.0, 5.0]]))
-    with pytest.raises(BuildError, match="outside the index"):
-        table.at(slew, load)
-
-
-def test_entry_between_points_stops():
-    table = kitcompare.Table("case", np.array([1.0, 2.0]), np.array([10.0, 20.0]), np.array([[1.0, 2.0], [3.0, 5.0]]))
-    with pytest.raises(BuildError, match="no entry"):
-        table.entry(1.0, 15.0)
-
 
 def test_load_between_entries_is_interpolated_and_marked():
     # ours_load_off_grid.lib holds loads 0.001, 0.1 and 0.4 pF: cell_rise at 0.1872 pF is
@@ -153,20 +125,6 @@ def test_load_between_entries_is_interpolated_and_marked():
 def test_bad_input_stops(ours, kit, message):
     with pytest.raises(BuildError, match=re.escape(message)):
         kitcompare.compare(library(ours), library(kit))
-
-
-@pytest.mark.parametrize("written, unit, value", [
-    ("1ns", "s", 1e-9), ("1ps", "s", 1e-12), ("1pf", "F", 1e-12), ("10fF", "F", 1e-14),
-    ("1pW", "W", 1e-12), ("1nW", "W", 1e-9), ("1V", "V", 1.0), ("1mV", "V", 1e-3),
-])
-def test_units(written, unit, value):
-    assert close(kitcompare.scale(written, unit, "case"), value)
-
-
-@pytest.mark.parametrize("written, unit", [("ns", "s"), ("1xs", "s"), ("1ns", "F"), ("", "V")])
-def test_bad_unit_stops(written, unit):
-    with pytest.raises(BuildError, match="is not a unit"):
-        kitcompare.scale(written, unit, "case")
 
 
 # Report
@@ -207,7 +165,7 @@ def test_thresholds_that_differ_by_edge_are_both_given():
     ours = library("ours_good.lib")
     ours.group["output_threshold_pct_fall"] = 40
     ours.group["slew_lower_threshold_pct_rise"] = 10
-    assert ours.thresholds() == ("delay at 50 % of the input to 50 (rise) or 40 (fall) % of the output, "
+    assert kitcompare.thresholds(ours) == ("delay at 50 % of the input to 50 (rise) or 40 (fall) % of the output, "
                                  "slew from 10 (rise) or 20 (fall) % to 80 %")
 
 
@@ -248,7 +206,7 @@ def test_kit_against_itself(tmp_path):
     stand_in.write_text(written)
 
     found = {cell: {figure.name: figure for figure in figures}
-             for cell, _, figures in kitcompare.compare(kitcompare.read(stand_in), kitcompare.read(kit))}
+             for cell, _, figures in kitcompare.compare(libfile.read(stand_in), libfile.read(kit))}
     for cell in ("bw_inv_8", "bw_buf_8"):
         assert len(found[cell]) == 9
         for name, figure in found[cell].items():

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -40,15 +41,16 @@ def test_header_comes_first(tmp_path):
 
 def test_round_trip_in_library_units(tmp_path):
     library = libfile.read(written(tmp_path))
-    assert library.args == ["bulwarc_typ_1p20V_25C"]
-    assert library["time_unit"] == "1ns"
-    assert library["leakage_power_unit"] == "1pW"
-    assert library["nom_voltage"] == 1.2
-    assert library["slew_lower_threshold_pct_rise"] == 20
-    assert library["slew_upper_threshold_pct_fall"] == 80
-    assert library["input_threshold_pct_rise"] == 50
+    top = library.group
+    assert top.args == ["bulwarc_typ_1p20V_25C"]
+    assert top["time_unit"] == "1ns"
+    assert top["leakage_power_unit"] == "1pW"
+    assert top["nom_voltage"] == 1.2
+    assert top["slew_lower_threshold_pct_rise"] == 20
+    assert top["slew_upper_threshold_pct_fall"] == 80
+    assert top["input_threshold_pct_rise"] == 50
 
-    cell = libfile.cell(library, "bw_inv_8")
+    cell = library.cell("bw_inv_8")
     assert cell["area"] == pytest.approx(25.4016)
     assert cell["cell_leakage_power"] == pytest.approx(361.5)
     assert {group["when"].value: group["value"] for group in cell.get_groups("leakage_power")} == {
@@ -66,16 +68,16 @@ def test_round_trip_in_library_units(tmp_path):
     assert output["max_capacitance"] == pytest.approx(0.1872)
     timing = output.get_group("timing")
     assert timing["timing_sense"] == "negative_unate"
-    slews, loads, delays = libfile.values(timing.get_group("cell_rise"))
-    assert slews == pytest.approx([0.0186, 0.0966])
-    assert loads == pytest.approx([0.001, 0.1872])
-    assert delays == pytest.approx(np.array([[0.015, 0.08], [0.03, 0.115]]))
-    _, _, energy = libfile.values(output.get_group("internal_power").get_group("fall_power"))
-    assert energy[0, 0] == pytest.approx(-0.00675)
+    delays = library.table(timing, "cell_rise", "bw_inv_8")
+    assert delays.slews / library.time == pytest.approx([0.0186, 0.0966])
+    assert delays.loads / library.capacitance == pytest.approx([0.001, 0.1872])
+    assert delays.values == pytest.approx(np.array([[0.015, 0.08], [0.03, 0.115]]))
+    energy = library.table(output.get_group("internal_power"), "fall_power", "bw_inv_8")
+    assert energy.values[0, 0] == pytest.approx(-0.00675)
 
 
 def test_physical_cell_has_area_and_supplies_only(tmp_path):
-    cell = libfile.cell(libfile.read(written(tmp_path)), "bw_tap")
+    cell = libfile.read(written(tmp_path)).cell("bw_tap")
     assert [attribute.name for attribute in cell.attributes] == ["area"]
     assert [group.group_name for group in cell.groups] == ["pg_pin", "pg_pin"]
 
@@ -117,7 +119,7 @@ def test_missing_file_stops(tmp_path):
 
 
 @pytest.mark.parametrize("name, words", [
-    ("garbled.lib", "not valid Liberty"),
+    ("garbled.lib", "not readable Liberty"),
     ("not_a_library.lib", "the top group is cell, not one library"),
 ])
 def test_garbled_file_stops(name, words):
@@ -127,11 +129,54 @@ def test_garbled_file_stops(name, words):
 
 def test_cut_table_stops():
     library = libfile.read(CASES / "cut_table.lib")
-    table = libfile.cell(library, "bw_inv_8").get_group("pin", "Y").get_group("timing").get_group("cell_rise")
-    with pytest.raises(BuildError, match="for a 2 by 2 index"):
-        libfile.values(table)
+    timing = library.cell("bw_inv_8").get_group("pin", "Y").get_group("timing")
+    with pytest.raises(BuildError, match="do not fill the 2 by 2 index"):
+        library.table(timing, "cell_rise", "bw_inv_8")
 
 
 def test_absent_cell_stops(tmp_path):
-    with pytest.raises(BuildError, match="has 0 cells named bw_buf_8"):
-        libfile.cell(libfile.read(written(tmp_path)), "bw_buf_8")
+    with pytest.raises(BuildError, match="no cell bw_buf_8"):
+        libfile.read(written(tmp_path)).cell("bw_buf_8")
+
+
+# Units and tables
+
+@pytest.mark.parametrize("written, unit, value", [
+    ("1ns", "s", 1e-9), ("1ps", "s", 1e-12), ("1pf", "F", 1e-12), ("10fF", "F", 1e-14),
+    ("1pW", "W", 1e-12), ("1nW", "W", 1e-9), ("1V", "V", 1.0), ("1mV", "V", 1e-3),
+])
+def test_units(written, unit, value):
+    assert math.isclose(libfile.scale(written, unit, "case"), value, rel_tol=1e-9)
+
+
+@pytest.mark.parametrize("written, unit", [("ns", "s"), ("1xs", "s"), ("1ns", "F"), ("", "V")])
+def test_bad_unit_stops(written, unit):
+    with pytest.raises(BuildError, match="is not a unit"):
+        libfile.scale(written, unit, "case")
+
+
+def test_table_entry_is_returned_as_stored():
+    table = libfile.Table("case", np.array([1.0, 2.0]), np.array([10.0, 20.0]), np.array([[1.0, 2.0], [3.0, 5.0]]))
+    assert table.at(2.0, 10.0) == (3.0, True)
+    assert table.entry(1.0, 20.0) == 2.0
+
+
+def test_table_interpolates_in_both_axes():
+    table = libfile.Table("case", np.array([1.0, 2.0]), np.array([10.0, 20.0]), np.array([[1.0, 2.0], [3.0, 5.0]]))
+    assert table.at(1.5, 15.0) == pytest.approx((2.75, False))
+    # 0.75*0.75*1 + 0.75*0.25*2 + 0.25*0.75*3 + 0.25*0.25*5
+    assert table.at(1.25, 12.5) == pytest.approx((1.8125, False))
+    assert table.at(1.0, 12.5) == pytest.approx((1.25, False))
+
+
+@pytest.mark.parametrize("slew, load", [(0.5, 15.0), (2.5, 15.0), (1.5, 5.0), (1.5, 25.0)])
+def test_table_outside_its_index_stops(slew, load):
+    table = libfile.Table("case", np.array([1.0, 2.0]), np.array([10.0, 20.0]), np.array([[1.0, 2.0], [3.0, 5.0]]))
+    with pytest.raises(BuildError, match="outside the index"):
+        table.at(slew, load)
+
+
+def test_entry_between_points_stops():
+    table = libfile.Table("case", np.array([1.0, 2.0]), np.array([10.0, 20.0]), np.array([[1.0, 2.0], [3.0, 5.0]]))
+    with pytest.raises(BuildError, match="no entry"):
+        table.entry(1.0, 15.0)

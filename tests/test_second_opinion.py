@@ -285,8 +285,8 @@ def variant(tmp_path, old, new):
     ("capacitive_load_unit (1,pf);", "capacitive_load_unit (pf);", "capacitive_load_unit is missing"),
     ("variable_2 : input_transition_time;", "variable_2 : input_voltage;", "are not a slew and a load"),
     (', "-0.0058, -0.0064, -0.0070"', '', "do not fill the 3 by 3 index"),
-    ('"-0.0058, -0.0064, -0.0070"', '"-0.0058, -0.0064"', "values is not a table of numbers"),
-    ("cell (bw_inv_8)", "cell (bw_inv_4)", "holds 0 cells named bw_inv_8"),
+    ('"-0.0058, -0.0064, -0.0070"', '"-0.0058, -0.0064"', "3 rows of 2/3 entries, which do not fill the 3 by 3 index"),
+    ("cell (bw_inv_8)", "cell (bw_inv_4)", "no cell bw_inv_8"),
 ])
 def test_liberty_faults_stop(tmp_path, old, new, message):
     with pytest.raises(BuildError, match=message):
@@ -306,32 +306,13 @@ def test_liberty_without_states_stops(tmp_path):
 def test_garbled_liberty_stops(tmp_path):
     path = tmp_path / "case.lib"
     path.write_text((CASES / "bw_inv_8.lib").read_text().rsplit("}", 2)[0])
-    with pytest.raises(BuildError, match="not readable as Liberty"):
+    with pytest.raises(BuildError, match="not readable Liberty"):
         second.read_liberty(path, "bw_inv_8", [LOW, HIGH])
 
 
 def test_missing_liberty_stops(tmp_path):
-    with pytest.raises(BuildError, match="the Liberty does not exist"):
+    with pytest.raises(BuildError, match="the Liberty file does not exist"):
         second.read_liberty(tmp_path / "none.lib", "bw_inv_8", [LOW, HIGH])
-
-
-@pytest.mark.parametrize("when, levels, value", [
-    ("A&!Y", {"A": 1, "Y": 0}, 1),
-    ("A * Y'", {"A": 1, "Y": 1}, 0),
-    ("!(A|B)", {"A": 0, "B": 0}, 1),
-    ("A + B", {"A": 0, "B": 1}, 1),
-    ("A ^ B", {"A": 1, "B": 1}, 0),
-    ("A B", {"A": 1, "B": 0}, 0),
-    ("1", {}, 1),
-])
-def test_when(when, levels, value):
-    assert second.evaluate(when, levels) == value
-
-
-@pytest.mark.parametrize("when", ["", "(A", "A)", "A &", "A % B"])
-def test_garbled_when_stops(when):
-    with pytest.raises(BuildError):
-        second.evaluate(when, {"A": 1})
 
 
 # Extracted wiring

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from bulwarc import BuildError, kitcompare, spec, verilog
+from bulwarc import BuildError, libfile, spec, verilog
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 GOOD = CASES / "ours_good.lib"
@@ -87,7 +87,7 @@ def test_specify_delay_is_the_stated_entry(written, cell, arc, rise, fall):
     assert paths == {arc: (rise, fall)}
 
     # the same entry read back from the Liberty at the slew and load the comment states
-    library = kitcompare.read(GOOD)
+    library = libfile.read(GOOD)
     timing = [found for one, out, found in library.arcs(cell) if (one, out) == arc][0]
     for kind, delay in (("cell_rise", rise), ("cell_fall", fall)):
         table = library.table(timing, kind, cell)
@@ -96,7 +96,7 @@ def test_specify_delay_is_the_stated_entry(written, cell, arc, rise, fall):
 
 def test_delays_are_converted_to_nanoseconds():
     # the kit case is in ps and writes the fall table load first
-    library = kitcompare.read(CASES / "kit_good.lib")
+    library = libfile.read(CASES / "kit_good.lib")
     rise, fall = verilog.delays(library, "sg13g2_inv_8", "A", "Y")
     assert rise == pytest.approx(0.080, rel=1e-12)
     assert fall == pytest.approx(0.072, rel=1e-12)
@@ -130,7 +130,7 @@ def test_inout_signal_stops(specs):
     one = spec.load(specs["bw_inv_8"].path)
     one.pin("A").direction = "inout"
     with pytest.raises(BuildError, match="inout signal"):
-        verilog.module(one, kitcompare.read(GOOD), "cells/bw_inv_8.yaml")
+        verilog.module(one, libfile.read(GOOD), "cells/bw_inv_8.yaml")
 
 
 # Liberty functions

@@ -1,4 +1,9 @@
 library (bulwarc_typ_1p20V_25C) {
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1,pf);
+  nom_voltage : 1.2;
   lu_table_template (delay_7x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
