@@ -426,8 +426,7 @@ def solve(spec, inputs):
 
 
 def input_states(spec):
-    names = [pin.name for pin in spec.pins if pin.direction == "input"]
-    return [dict(zip(names, levels)) for levels in itertools.product((0, 1), repeat=len(names))]
+    return characterise.states(spec)
 
 
 def device_state(device, volts, vdd):
@@ -455,7 +454,7 @@ def state_key(levels, spec):
 
 
 def state_text(key):
-    return "&".join(name if level else f"!{name}" for name, level in key)
+    return characterise.when(dict(key))
 
 
 @dataclass
