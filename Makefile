@@ -8,9 +8,9 @@ LOGIC := $(sort $(basename $(notdir $(shell grep -l "^kind: logic" cells/*.yaml)
 CHARACTERISED := $(sort $(basename $(notdir $(shell grep -lE "^kind: (tap|fill|logic)" cells/*.yaml))))
 GDS := $(CELLS:%=build/gds/%.gds)
 TABLE := rules/sg13g2.yaml rules/kit_sources.yaml
-SOURCES := $(wildcard bulwarc/*.py)
+SOURCES := $(wildcard bulwarc/*.py bulwarc/checks/*.py)
 
-.PHONY: all views check test signoff pending commit-views report clean
+.PHONY: all views check test own-checks signoff pending commit-views report clean
 
 all: views
 
@@ -68,9 +68,16 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# tests first, then signoff, so that the logs do not interleave
+# own checks on every built cell: rings, LU.a distance and pin access
+own-checks: views
+	$(PYTHON) -m bulwarc.checks.rings
+	$(PYTHON) -m bulwarc.checks.latchup
+	$(PYTHON) -m bulwarc.checks.access
+
+# tests first, then our checks and signoff, so that the logs do not interleave
 check: views build/python.ok
 	$(MAKE) test
+	$(MAKE) own-checks
 	$(MAKE) signoff
 	@$(MAKE) pending
 

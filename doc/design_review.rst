@@ -8,7 +8,7 @@ The numbers in the table are the reviews' own, as recorded with the plan; none o
 Findings
 --------
 
-Only finding 7 is covered in full so far, and findings 1, 5 and 9 in part.
+Findings 1 and 7 are covered in full so far, and findings 5, 9 and 11 in part.
 Every other row is open under the pending key in its last column until the test or run named for it exists and passes.
 
 .. list-table::
@@ -27,10 +27,11 @@ Every other row is open under the pending key in its last column until the test 
        A drain output made of two 0.16 um Metal2 stripes 1.02 um apart has a column offset with no Metal2 track on either stripe.
      - high
      - Every signal pin is at least the smallest pin shape recorded in the template, which is a Metal1 bar 0.48 um tall or a Metal2 bar 0.84 um wide, each with its via landing.
-     - Half covered.
-       bw_inv_8, bw_buf_8 and bw_tiehilo have their signal pins on Metal2 bars 1.13 um wide, which is 0.84 um plus a Via1 landing with M2.c1 on each side, and a test in tests/test_layout.py counts two or more Metal2 tracks inside each bar at all seven column offsets in both x orientations.
-       The access check itself, with the two shapes above as failing cases, is not built yet.
-     - ``plan:review:1``
+     - Covered by the access check (bulwarc/checks/access.py) and tests/test_access.py.
+       The check counts Via1 landings on the platform's tracks at 56 placements (seven columns, four rows of both Metal1 classes, mirrored and not), and ``make check`` runs it on every built cell.
+       The 0.26 um Metal1 pin at y = 1.97 um holds no point, and a pin of two 0.16 um Metal2 stripes 1.02 um apart holds none either, while a Metal1 bar 0.84 by 0.48 um holds two at every placement.
+       Every signal pin of bw_inv_8, bw_buf_8 and bw_tiehilo holds ten or more (the Pin access report under doc/reports).
+     - none
    * - 2
      - OpenSTA takes bw_esd_sec (CORE = PAD) for a buffer.
        In a probe with toy views the flow's default resizer removed it (remove_buffers) and inserted it on four ports (buffer_ports), and routed LVS cannot see this because its reference is the routed netlist.
@@ -115,8 +116,9 @@ Every other row is open under the pending key in its last column until the test 
        The deck grows squares inside the NWell and does not measure straight-line distance.
      - medium
      - Our latchup check measures LU.a the way the deck does, and case_lu_diag is added.
-     - Not covered yet.
-       case_lu_diag, on which our check must agree with the deck.
+     - Half covered.
+       The latch-up check (bulwarc/checks/latchup.py) grows the ties in square steps inside NWell, and tests/test_latchup.py passes ties 19 and 20 um away along a diagonal (26.9 and 28.3 um in a straight line) and fails one 20.005 um away along one axis.
+       case_lu_diag, judged by the kit deck in the cases run, is not built yet.
      - ``plan:review:11``
 
 Second review

@@ -1,0 +1,74 @@
+# Own checks
+
+The ring and latch-up checks read the cell GDS that `make` writes under build/gds, and the access check reads the cell LEF. They judge what the kit deck cannot see on its own, or measure what it measures in a form we can report. Signoff runs the kit deck. Our tests never do, so each check is written to the deck's definitions and held to them by its test cases.
+
+The ring and latch-up checks look at a cell alone and in a row pair. The row is built from the cell as drawn twice, then mirrored about its vertical axis, then as drawn again, side by side at the cell width, so every side of the cell meets every other side. A second row is placed above it, mirrored about the shared VDD rail, as the placer flips rows. The library row on the last line of each check does the same with every cell named on the command line.
+
+| Command | Default cells | Exit status |
+| --- | --- | --- |
+| `python3 -m bulwarc.checks.rings [CELLS]` | every GDS under build/gds | 1 when any cell or the library row fails |
+| `python3 -m bulwarc.checks.latchup [CELLS]` | every GDS under build/gds | 1 when any cell or the library row fails |
+
+Both print one line per cell and a last line with the library row and the verdict. A missing file, a file that is not GDS, a GDS that does not read, more than one top cell, no prBoundary or no shapes on Activ, pSD or NWell stops the check with exit status 1 and a message on stderr.
+
+## Ring continuity
+
+Each cell must carry one closed ptap ring around its NMOS gates and one closed ntap ring inside NWell around its PMOS gates. The layers are taken as follows.
+
+| Region | Drawn as |
+| --- | --- |
+| ptap | Activ and pSD, outside NWell |
+| ntap | Activ inside NWell, without pSD |
+| NMOS gate | GatPoly over Activ, outside NWell |
+| PMOS gate | GatPoly over Activ, inside NWell |
+
+A gate is enclosed when it lies inside a hole of its tap region and does not touch it. We shrink the holes by 1 nm before the test, so a gate that only touches the ring's inner edge is reported as `gate touches the ring`. A gate beyond the tap's bounding box is reported as `gate outside the ring`.
+
+Breaks are located by following the free space (the tap's bounding box less the tap) from every gate that is not enclosed. Each place where that space reaches the edge of the bounding box is one `ring break`, reported at the middle of the opening on the ring's outer edge. For example, a 5 nm slot cut through the lower segment of bw_inv_8's ptap ring at x = 1.0 um is reported as `ptap ring break at (1.0025, -0.15)`, and a missing left wall as one break at x = -0.15 um, halfway up the opening. A gap only counts when it opens the space around a gate, so a gap between two holes of the same ring, as in a row where two cells' walls meet, is no break.
+
+The tap must also be one piece that reaches both side edges of the cell. A cell with no gates (bw_tap, bw_fill) passes on that alone, which is how bw_fill's solid tap counts as a ring with no interior. In a row the tap may be several pieces (one ptap ring per row, one shared ntap ring), but each must reach both ends of the row.
+
+A cell line reads `bw_inv_8: alone 0 breaks, row 0 breaks, pass`. A failing line ends in `FAIL:` and lists every finding with its place in um, in cell or row coordinates. The planted fault in tests/faults/ring_segment.patch deletes the Activ of the left wall of bw_inv_8's ptap ring, which gives one break alone and two in the row. The kit's maximal deck, run once on that cell outside the tests, reports only Cnt.g for the contacts left without Activ, and no LU rule, so our ring check is what catches this fault.
+
+## Latch-up distance (LU.a)
+
+LU.a limits the distance from any part of P+Activ inside NWell (Activ, pSD and NWell) to an NWell tie (Activ inside NWell without pSD, holding a contact). The deck does not measure a straight-line distance. It grows the ties in square steps of 0.1 um and cuts each step back to the NWell, so the distance is the larger of the x and y offsets, taken along a path that stays inside the well. A tie 19 um away in both x and y (26.9 um in a straight line) is therefore 19 um away, and a tie 9 um away across a gap in the well can be 25 um away around it.
+
+We grow the same way, in the deck's 0.1 um steps. When a step covers a P+Activ piece, we repeat that step from the state before it in 5 nm grid steps, so each piece's distance is exact to the grid. A slit in the well narrower than 0.1 um is jumped by the deck's step but not by grid steps, so when the grid steps fall short of what the 0.1 um step covered, we keep the 0.1 um step. A piece whose growth never covers it (no tie in its well) is reported as unreached. The check passes when every piece's distance is at most LU.a, read from the rule table (20 um), so a tie exactly LU.a along one axis passes and one grid step further fails. A tie without a contact is no tie, as in the deck, which takes only contacted N+ Activ as a tie.
+
+A cell line gives the largest distance alone and in the row with the place of the part of P+Activ that was covered last, for example `bw_inv_8: alone 1.53 um at (1.68, 5.655), row 1.53 um at (1.68, 5.655), LU.a 20.0 um, pass`. A cell with no P+Activ in NWell (bw_tap, bw_fill) says so and passes. A failing line lists each P+Activ past LU.a with its distance and place, or `P+Activ that no tie reaches`.
+
+The limit, diagonal and gap cases of the tests were run once through the kit's maximal deck (KLayout in flat mode) outside the tests, and that run is not repeated in CI. The deck's LU.a passed the ties at 20.000 um along one axis and at 19 and 20 um diagonally, and flagged the ties at 20.005 um along one axis and diagonally and the 25 um path around the gap, as our check does.
+
+## Pin access
+
+The access check counts, for every signal pin of every built cell, the places where the router can drop a Via1 onto the pin on the platform's own tracks. It reads the tracks from the ihp-sg13g2 platform's make_tracks.tcl at run time, the pins from the cell LEFs under build/lef and the Via1 rules from the rule table. `python3 -m bulwarc.checks.access` writes build/reports/access.md, `--report doc/reports/access.md` writes the committed copy, and signoff's rebuilt check holds the two equal.
+
+An access point is a point on the pin layer's x and y tracks at which a Via1 landing, centred on the point, lies wholly inside the pin. The landing is the V1.a cut with the pin layer's enclosure, the larger value (V1.c1 on Metal1, M2.c1 on Metal2) on two opposite sides and the smaller one (V1.c, M2.c) on the other two, either way round. That is 0.29 by 0.21 um on Metal1 and 0.29 by 0.20 um on Metal2, the same shapes as the technology LEF's Via1 vias. A pin passes with two points or more, and the check exits with 1 when any pin holds fewer.
+
+Neither the site width (0.48 um) nor the row height (7.56 um) is a multiple of every track pitch, so one cell sees different tracks in different places. The floorplan snaps the core to whole sites and row heights and makes its first row N, and we take that row at 7.56 um, where any core margin up to one row height puts it. The tracks then fall in the cell as follows.
+
+| Layer and pitch | x tracks in the cell | y tracks in the cell |
+| --- | --- | --- |
+| Metal1, 0.48 um | 0 in every column | 0.12 um in rows 0 and 1, 0.36 um in rows 2 and 3 |
+| Metal2, 0.42 um | seven offsets, 0 to 0.36 um in steps of 0.06 um | 0 in every row |
+
+The check places each cell in seven columns and four rows (N, FS, N, FS), unmirrored and mirrored, which is 56 placements, and keeps each pin's least count. With the core two row heights up, the Metal1 y tracks move to 0 and 0.24 um. The report says whether any pin would change then, so a strip floorplan should keep its core margin under 7.56 um or be checked again.
+
+For example, a Metal1 bar 0.84 um wide and 0.48 um tall at y = 1.92 um holds two points in every placement. It has x tracks at 0.48 and 0.96 um, and a y track at 2.04 or 2.28 um depending on the row class. A Metal1 pin 0.26 um tall at y = 1.97 um holds none, although the track at 2.04 um crosses it, because a landing 0.21 um tall does not fit around that track. The larger enclosure on all four sides would make the landing 0.29 um square, and then no Metal1 bar 0.48 um tall could serve both row classes.
+
+The check does not look at the via's spacing to the cell's other shapes, and it counts Metal1 and Metal2 shapes only. A missing or garbled make_tracks.tcl or LEF, a pin without a shape, or a line it cannot read stops it with an error.
+
+One point is compared with OpenROAD's own pin access, in a test that runs OpenROAD once: bw_inv_8 placed at every column phase, unmirrored and mirrored, in rows 0 and 3. OpenROAD reaches a Metal2 pin from Metal3, so its points lie on the Metal3 y tracks (0.48 um apart) and only have to lie inside the pin with a clean via. In that run its points were exactly those of our own enumeration on that grid, less two points on a corner of Y where no landing fits either, and both gave every pin at least two points. The counts themselves differ by definition. OpenROAD's Python interface returns no per-pin access points, so the script reads the standard library's vector layout behind the object it returns, and it stops unless every pointer found is one of the block's own access points and together they are all of them.
+
+| Cell | Pin | Least count |
+| --- | --- | --- |
+| bw_buf_8 | A | 12 |
+| bw_buf_8 | X | 24 |
+| bw_inv_8 | A | 10 |
+| bw_inv_8 | Y | 24 |
+| bw_tiehilo | HI | 19 |
+| bw_tiehilo | LO | 16 |
+
+These counts are from `python3 -m bulwarc.checks.access` on the layouts of `make`, as in the Pin access report under doc/reports.
+
