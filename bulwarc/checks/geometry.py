@@ -1,5 +1,7 @@
 """Cell GDS read into merged regions by layer name, and abutted rows of cells in both flips."""
 
+import argparse
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -141,3 +143,17 @@ def um(nanometres):
 
 def where(point):
     return f"({um(point.x)}, {um(point.y)})"
+
+
+def command(name, description, run, argv=None):
+    """The command line that both GDS checks share: cells under build/gds, exit 1 on a failure or a stop."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m bulwarc.checks.{name}", description=description)
+    parser.add_argument("cells", nargs="*", help="cells under build/gds (default: every one)")
+    parser.add_argument("--gds", default=GDS_DIR, help="folder of the cell GDS files")
+    args = parser.parse_args(argv)
+    try:
+        names = args.cells or built_cells(args.gds)
+        return 0 if run(names, args.gds) else 1
+    except BuildError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1

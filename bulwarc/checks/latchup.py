@@ -1,6 +1,5 @@
 """LU.a: the largest distance from P+Activ in NWell to an NWell tie, measured as the kit deck measures it."""
 
-import argparse
 import sys
 from dataclasses import dataclass, field
 
@@ -149,17 +148,7 @@ def run(names, folder=geometry.GDS_DIR, out=print):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m bulwarc.checks.latchup",
-                                     description="LU.a distance from P+Activ in NWell to an NWell tie, alone and in abutted rows")
-    parser.add_argument("cells", nargs="*", help="cells under build/gds (default: every one)")
-    parser.add_argument("--gds", default=geometry.GDS_DIR, help="folder of the cell GDS files")
-    args = parser.parse_args(argv)
-    try:
-        names = args.cells or geometry.built_cells(args.gds)
-        return 0 if run(names, args.gds) else 1
-    except BuildError as error:
-        print(f"latchup: {error}", file=sys.stderr)
-        return 1
+    return geometry.command("latchup", "LU.a distance from P+Activ in NWell to an NWell tie, alone and in abutted rows", run, argv)
 
 
 if __name__ == "__main__":

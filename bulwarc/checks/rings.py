@@ -1,12 +1,10 @@
 """Ring continuity: a closed ptap ring around the NMOS gates, a closed ntap ring around the PMOS gates."""
 
-import argparse
 import sys
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .. import BuildError
 from . import geometry
 from .geometry import centre, where
 
@@ -170,17 +168,7 @@ def run(names, folder=geometry.GDS_DIR, out=print):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m bulwarc.checks.rings",
-                                     description="ptap and ntap ring continuity, alone and in abutted rows")
-    parser.add_argument("cells", nargs="*", help="cells under build/gds (default: every one)")
-    parser.add_argument("--gds", default=geometry.GDS_DIR, help="folder of the cell GDS files")
-    args = parser.parse_args(argv)
-    try:
-        names = args.cells or geometry.built_cells(args.gds)
-        return 0 if run(names, args.gds) else 1
-    except BuildError as error:
-        print(f"rings: {error}", file=sys.stderr)
-        return 1
+    return geometry.command("rings", "ptap and ntap ring continuity, alone and in abutted rows", run, argv)
 
 
 if __name__ == "__main__":
