@@ -48,7 +48,12 @@ build/verilog.ok: build/lib.ok
 	$(PYTHON) -m bulwarc.verilog
 	@touch $@
 
-views: build/verilog.ok
+views: build/verilog.ok build/cases.ok
+
+# planted-limit cases of signoff/cases.toml
+build/cases.ok: build/rules.ok $(wildcard tests/cases/cells/*.yaml)
+	$(PYTHON) -m bulwarc.cases build
+	@touch $@
 
 # the kit comparison, rerun after a change that moves the Liberty, then committed
 report: build/lib.ok
@@ -61,17 +66,20 @@ commit-views: views
 test: build/python.ok
 	$(PYTHON) -m pytest -q tests
 
+# the library and the planted-limit cases, each whole
 signoff: views
 	signoff run signoff/bulwarc.toml
+	signoff run signoff/cases.toml
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# own checks on every built cell: rings, LU.a distance and pin access
+# own checks on every built cell: rings, LU.a distance, contact arrays and pin access
 own-checks: views
 	$(PYTHON) -m bulwarc.checks.rings
 	$(PYTHON) -m bulwarc.checks.latchup
+	$(PYTHON) -m bulwarc.checks.arrays
 	$(PYTHON) -m bulwarc.checks.access
 
 # tests first, then our checks and signoff, so that the logs do not interleave

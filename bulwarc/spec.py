@@ -171,6 +171,12 @@ def load(path, rules=None):
         where = f" at line {mark.line + 1}" if mark else ""
         problem = getattr(error, "problem", None) or str(error)
         raise BuildError(f"{_shown(path)}: not valid YAML{where}: {problem}") from None
+    return parse(path, data, rules)
+
+
+def parse(path, data, rules=None):
+    """A spec that another file holds, already read from YAML, checked as load checks a spec file."""
+    path = Path(path)
     if rules is None:
         rules = rule_table.load()
     return _check(path, data, _Checker(path, rules))

@@ -8,7 +8,7 @@ The numbers in the table are the reviews' own, as recorded with the plan; none o
 Findings
 --------
 
-Findings 1 and 7 are covered in full so far, and findings 5, 9 and 11 in part.
+Findings 1, 5, 6, 7 and 11 are covered in full so far, and finding 9 in part.
 Every other row is open under the pending key in its last column until the test or run named for it exists and passes.
 
 .. list-table::
@@ -64,19 +64,20 @@ Every other row is open under the pending key in its last column until the test 
        The same device drawn with klayout.db at 0.445 um gave one Gat.a3 marker.
      - high
      - case_tgo_gate is drawn with klayout.db, and every device that Magic draws is read back from its GDS and compared with its spec.
-     - Half covered.
-       The read-back runs on every generated device, and tests/test_magic.py asks Magic for an sg13_hv_nmos of l = 0.445 um and expects the read-back to stop, naming the device and both lengths (it passes).
-       The cases drc and faults runs with case_tgo_gate are not built yet.
-     - ``plan:review:5``
+     - Covered by the cases run (``signoff run signoff/cases.toml`` in ``make check``) and tests/test_magic.py.
+       The read-back runs on every generated device, and tests/test_magic.py asks Magic for an sg13_hv_nmos of l = 0.445 um and expects the read-back to stop, naming the device and both lengths.
+       case_tgo_gate is drawn with klayout.db at Gat.a3 and passes drc and lvs, and the fault tgo_gate_short (0.445 um) fails drc:case_tgo_gate/Gat.a3.
+     - none
    * - 6
      - The maximal deck merges contacts with a sizing of 0.095 um.
        5x5 arrays at 0.20 um and 0.195 um give no marker and arrays at 0.19 um and 0.18 um give one each, so a fault one grid step under Cnt.b1 goes unseen.
      - high
      - The fault is planted at 0.19 um and 0.20 um is the inside case.
        The 0.195 um array is kept as a listed miss with the deck's tolerance as the reason.
-     - Not covered yet.
-       The cases drc and faults runs.
-     - ``plan:review:6``
+     - Covered by the cases run.
+       case_cnt_array at 0.20 um passes drc, the fault cnt_array_tight (0.19 um) fails drc:case_cnt_array/Cnt.b1, and cnt_array_near (0.195 um) survives the deck and stands in signoff/pending under a tool: reason.
+       Our contact array check (bulwarc/checks/arrays.py) stands in for that step and catches it in the fault cnt_array_near_own.
+     - none
    * - 7
      - The kit has no one place that states every value.
        The JSON tables lack LU.c1, LU.d1 and M2.c1 and spell M2.d and Slt.c.M1 in their own way (Mn_d, Slt_c), 19 of the maximal deck's 272 output lines carry no value, and 103 messages of the main deck are Ruby interpolations.
@@ -116,10 +117,10 @@ Every other row is open under the pending key in its last column until the test 
        The deck grows squares inside the NWell and does not measure straight-line distance.
      - medium
      - Our latchup check measures LU.a the way the deck does, and case_lu_diag is added.
-     - Half covered.
-       The latch-up check (bulwarc/checks/latchup.py) grows the ties in square steps inside NWell, and tests/test_latchup.py passes ties 19 and 20 um away along a diagonal (26.9 and 28.3 um in a straight line) and fails one 20.005 um away along one axis.
-       case_lu_diag, judged by the kit deck in the cases run, is not built yet.
-     - ``plan:review:11``
+     - Covered by the cases run and tests/test_latchup.py.
+       The latch-up check grows the ties in square steps inside NWell.
+       In the cases run, case_lu_diag (the tie LU.a away in x and in y, 28.3 um in a straight line) gives 20.0 um and no LU.a marker, case_lu_tie gives 20.0 um and no marker, and the fault lu_tie_past (one grid step further) fails both drc:case_lu_tie/LU.a and the row lu_tie_distance.
+     - none
 
 Second review
 -------------

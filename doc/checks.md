@@ -1,6 +1,6 @@
 # Own checks
 
-The ring and latch-up checks read the cell GDS that `make` writes under build/gds, and the access check reads the cell LEF. They judge what the kit deck cannot see on its own, or measure what it measures in a form we can report. Signoff runs the kit deck. Our tests never do, so each check is written to the deck's definitions and held to them by its test cases.
+The ring, latch-up and contact array checks read the cell GDS that `make` writes under build/gds, and the access check reads the cell LEF. They judge what the kit deck cannot see on its own, or measure what it measures in a form we can report. Signoff runs the kit deck. Our tests never do, so each check is written to the deck's definitions and held to them by its test cases.
 
 The ring and latch-up checks look at a cell alone and in a row pair. The row is built from the cell as drawn twice, then mirrored about its vertical axis, then as drawn again, side by side at the cell width, so every side of the cell meets every other side. A second row is placed above it, mirrored about the shared VDD rail, as the placer flips rows. The library row on the last line of each check does the same with every cell named on the command line.
 
@@ -8,6 +8,7 @@ The ring and latch-up checks look at a cell alone and in a row pair. The row is 
 | --- | --- | --- |
 | `python3 -m bulwarc.checks.rings [CELLS]` | every GDS under build/gds | 1 when any cell or the library row fails |
 | `python3 -m bulwarc.checks.latchup [CELLS]` | every GDS under build/gds | 1 when any cell or the library row fails |
+| `python3 -m bulwarc.checks.arrays [CELLS]` | every GDS under build/gds | 1 when any cell fails |
 
 Both print one line per cell and a last line with the library row and the verdict. A missing file, a file that is not GDS, a GDS that does not read, more than one top cell, no prBoundary or no shapes on Activ, pSD or NWell stops the check with exit status 1 and a message on stderr.
 
@@ -30,6 +31,8 @@ The tap must also be one piece that reaches both side edges of the cell. A cell 
 
 A cell line reads `bw_inv_8: alone 0 breaks, row 0 breaks, pass`. A failing line ends in `FAIL:` and lists every finding with its place in um, in cell or row coordinates. The planted fault in tests/faults/ring_segment.patch deletes the Activ of the left wall of bw_inv_8's ptap ring, which gives one break alone and two in the row. The kit's maximal deck, run once on that cell outside the tests, reports only Cnt.g for the contacts left without Activ, and no LU rule, so our ring check is what catches this fault.
 
+The kit deck has no ring rule of its own. Its tie rules (LU.c, LU.c1, LU.d and LU.d1) judge how far a tie's Activ reaches past its contacts, so they judge the ring contacts, but nothing in the deck asks for a closed ring. That is what this check adds.
+
 ## Latch-up distance (LU.a)
 
 LU.a limits the distance from any part of P+Activ inside NWell (Activ, pSD and NWell) to an NWell tie (Activ inside NWell without pSD, holding a contact). The deck does not measure a straight-line distance. It grows the ties in square steps of 0.1 um and cuts each step back to the NWell, so the distance is the larger of the x and y offsets, taken along a path that stays inside the well. A tie 19 um away in both x and y (26.9 um in a straight line) is therefore 19 um away, and a tie 9 um away across a gap in the well can be 25 um away around it.
@@ -39,6 +42,41 @@ We grow the same way, in the deck's 0.1 um steps. When a step covers a P+Activ p
 A cell line gives the largest distance alone and in the row with the place of the part of P+Activ that was covered last, for example `bw_inv_8: alone 1.53 um at (1.68, 5.655), row 1.53 um at (1.68, 5.655), LU.a 20.0 um, pass`. A cell with no P+Activ in NWell (bw_tap, bw_fill) says so and passes. A failing line lists each P+Activ past LU.a with its distance and place, or `P+Activ that no tie reaches`.
 
 The limit, diagonal and gap cases of the tests were run once through the kit's maximal deck (KLayout in flat mode) outside the tests, and that run is not repeated in CI. The deck's LU.a passed the ties at 20.000 um along one axis and at 19 and 20 um diagonally, and flagged the ties at 20.005 um along one axis and diagonally and the 25 um path around the gap, as our check does.
+
+## Contact arrays (Cnt.b1)
+
+Inside an array of more than 4 rows and more than 4 columns, Cnt.b1 raises the least contact spacing from Cnt.b (0.18 um) to 0.20 um. The kit deck's message for the rule adds that Cnt.b1 need only hold in one direction, with at least Cnt.b in the other. The deck finds the arrays by merging contacts sized by 0.095 um, so it flags a 5 by 5 array at 0.19 um but passes one at 0.195 um, one grid step under the rule. The arrays check covers that step. It looks at each cell alone and takes Cnt.b1 from the rule table.
+
+We find arrays through links between neighbouring contacts. A contact's right neighbour is the nearest contact to its right that overlaps it in y and stands at most Cnt.b1 away, and its upper neighbour is found the same way upwards. An array is made of blocks of 5 by 5 linked contacts, and blocks whose contacts link to each other form one array. A 5 by 4 or 4 by 5 group is therefore no array at any spacing, because the rule asks for more than 4 rows and more than 4 columns. A missing contact inside a 5 by 5 group leaves no full block, and a gap wider than Cnt.b1 ends the array. A row shifted by a few grid steps still overlaps its neighbours and stays in.
+
+An array breaks Cnt.b1 where a 2 by 2 group of its contacts stands closer than Cnt.b1 in both x and y. An array that keeps Cnt.b1 in one direction passes whatever its spacing in the other, which is a matter for Cnt.b and the deck. Three tight contacts in an L pass as well, as they do in the deck.
+
+A passing line reads `bw_inv_8: 0 contact arrays of 5 by 5 or more, pass`. A failing line lists each array under Cnt.b1 with the centre of its bounding box, its longest row and column, and its least gaps in x and y among the tight groups, for example
+
+    case: 1 contact array of 5 by 5 or more, FAIL: contact array under Cnt.b1 (0.2 um) at (1.29, 1.29), 5 by 5, 0.195 um in x and 0.195 um in y
+
+A row shifted by a contact width or more overlaps none of the contacts below it, so the check leaves it out of the array. The deck still joins such a row and flagged a 5 by 5 array at 0.19 um whose top row was shifted by 0.16 um. At 0.195 um neither flags it, and tests/test_arrays.py keeps that case as a listed miss.
+
+The cases below, with 0.16 um contacts, were run once through the kit's maximal deck (KLayout 0.30.8 in flat mode) outside the tests. That run is not repeated in CI.
+
+| Case | Kit deck | Our check |
+| --- | --- | --- |
+| 5 by 5 at 0.20 um | pass | pass |
+| 5 by 5 at 0.195 um, 8 by 6 at 0.195 um | pass | fail |
+| 5 by 5 at 0.19 um, 6 by 5 at 0.18 um, 5 by 5 at 0.19 um in x and 0.18 um in y | fail | fail |
+| 5 by 5 at 0.19 um in one direction and 0.20 um in the other, either way round | pass | pass |
+| 5 by 5 at 0.19 um in x and 0.21 um in y, 5 by 5 at 0.205 um | pass | pass (no array) |
+| 4 by 4, 5 by 4 and 4 by 5 at 0.18 um | pass | pass (no array) |
+| 5 by 5 at 0.19 um without its centre contact | pass | pass (no array) |
+| 5 by 5 at 0.20 um with one gap of 0.19 um each way, 7 by 7 likewise | fail | fail |
+| 5 by 5 at 0.20 um with one gap of 0.19 um in x only | pass | pass |
+| 5 by 5 at 0.20 um beside 5 by 5 at 0.19 um, 0.205 um apart | fail | fail (the second array) |
+| L of 10 by 5 and 5 by 5, tight in x and in y in different arms | pass | pass |
+| the same L, tight both ways where the arms meet | fail | fail |
+| 5 by 5 at 0.19 um, top row shifted by 5 nm or 0.1 um | fail | fail |
+| 5 by 5 at 0.195 um, top row shifted by 5 nm | pass | fail |
+| 5 by 5 at 0.19 um, top row shifted by 0.16 um | fail | pass |
+| 5 by 5 at 0.195 um, top row shifted by 0.16 um | pass | pass |
 
 ## Pin access
 
@@ -71,4 +109,24 @@ One point is compared with OpenROAD's own pin access, in a test that runs OpenRO
 | bw_tiehilo | LO | 16 |
 
 These counts are from `python3 -m bulwarc.checks.access` on the layouts of `make`, as in the Pin access report under doc/reports.
+
+## Planted-limit cases
+
+The geometry bench of the cases configuration, `python3 -m bulwarc.cases geometry`, calls the ring check on case_ring and the latch-up measurement on case_lu_tie and case_lu_diag, and prints three figures that signoff holds to the spec rows ring_breaks, lu_tie_distance and lu_diag_distance.
+
+| Figure | Case | Measured as | Limit |
+| --- | --- | --- | --- |
+| ring_breaks | case_ring | breaks in the cell alone plus breaks in its row pair | 0 |
+| lu_tie_distance_um | case_lu_tie | largest distance from P+Activ to a tie, cell alone | 20 um |
+| lu_diag_distance_um | case_lu_diag | the same | 20 um |
+
+A figure is printed only when it was measured. A missing or unreadable GDS, a ring finding other than a break (a missing ring, a gate on or outside the ring), no P+Activ in NWell, or P+Activ that no tie reaches leaves that figure out, writes the reason on stderr and makes the bench exit with 1, so signoff never sees a zero that stands for nothing. When signoff runs the bench, it also reads $SIGNOFF_NETLIST and stops unless that netlist holds a subcircuit for each of the three cells. The figures do not change with the corner, and the bench says so with no_corners.
+
+| Case | Shape | Our figure | Kit deck in the cases run |
+| --- | --- | --- | --- |
+| case_ring | inverter in both rings, both closed | 0 breaks | no violation |
+| case_lu_tie | tie 20.0 um along x | 20.0 um | no LU.a marker, and one marker with the tie at 20.005 um |
+| case_lu_diag | tie 20.0 um in x and in y, 28.3 um in a straight line | 20.0 um | no LU.a marker |
+
+The diagonal case is where a straight-line measure would part from the deck. It would give 28.3 um and fail a 20 um limit, while the deck's square growth and ours both give 20.0 um. With the tie one grid step further along x, the deck's LU.a and the spec row lu_tie_distance (20.005 um) both fail, which the planted faults lu_tie_past and lu_tie_past_own show in every cases run (`signoff run signoff/cases.toml` in `make check`).
 

@@ -35,6 +35,10 @@ The build also stops when Magic is missing, exits with an error, stops in the sc
 | --- | --- | --- |
 | ptap ring (the kit's ptap1) | every cell | the ring is a closed loop shaped by the row template, which no generator draws |
 | ntap ring (the kit's ntap1) | every cell | as the ptap ring |
+| sg13_hv_nmos | case_tgo_gate | Magic redraws a gate under Gat.a3 at 0.45 um, so the fault that shortens it could not be drawn |
+| NWell tie (the kit's ntap1) | case_lu_tie, case_lu_diag | it is placed LU.a from the PMOS's P+Activ, which is the edge under test |
+| ptap (the kit's ptap1) | case_lu_tie, case_lu_diag, case_tgo_gate | the substrate tie of a case, one contact wide |
+| 5x5 contact array on a ptap | case_cnt_array | the contact space is the rule under test |
 
 LVS takes both rings as wires, so they appear in no CDL.
 
@@ -67,3 +71,24 @@ Before the drawing is kept, the generator sorts Metal1 and Metal2 by net and sto
 | bw_tiehilo | 6 | 1 x 0.88 um under 1 x 1.16 um, crossed | 21.77 um2 |
 
 The areas are the figures `CELL.area_um2` of `signoff run signoff/bulwarc.toml` as `make check` runs it, which also passes drc, lvs, pex, lef, abutment and original for the three cells. The kit's sg13g2_inv_8 takes 18.14 um2 and sg13g2_buf_8 23.59 um2 on a 3.78 um row, and sg13g2_tiehi and sg13g2_tielo 7.26 um2 each. The difference is mostly the two full guard rings on a 7.56 um row. The kit comparison report under doc/reports sets delay, capacitance, leakage and energy beside the kit's.
+
+## Planted-limit cases
+
+Each cell of the cases configuration is drawn just inside one rule, so that a planted fault one or two grid steps away crosses it. Its spec under tests/cases/cells names that rule and an offset in grid steps (for example `tie_offset_steps: 0`), and the generator takes the value from the rule table, so a fault patch changes one number. `python3 -m bulwarc.cases build` writes build/cases/gds/CASE.gds and build/cases/cdl/CASE.cdl. The CDL is generated from the spec alone, never from the layout, and its first line says so. Every port is labelled on Metal1 in the top cell.
+
+| Case | Drawn | Edge under test |
+| --- | --- | --- |
+| case_ring | the logic generator's inverter (sg13_lv_nmos 0.88 um under sg13_lv_pmos 1.16 um, both 0.13 um) in both rings, 6 sites | none, both rings closed |
+| case_lu_tie | sg13_lv_pmos (1.0 by 0.13 um) from Magic at one end of an NWell, one NWell tie at the other | the tie LU.a (20 um) from the far edge of the P+Activ, along x |
+| case_lu_diag | as case_lu_tie | the tie LU.a away in x and in y |
+| case_tgo_gate | sg13_hv_nmos (w = 1.0 um) in klayout.db, with a ptap on its source side | gate length Gat.a3 (0.45 um) |
+| case_cnt_array | 5x5 contacts on a ptap with Metal1 over them, and an sg13_lv_nmos (1.0 by 0.13 um) from Magic beside it | contact space Cnt.b1 (0.20 um) |
+
+The NWell tie is one contact wide and as tall as the P+Activ, so the deck's square growth reaches the far edge of the P+Activ after exactly the tie's offset. In case_lu_diag the tie is also raised by the same offset, which puts it 28.3 um away in a straight line. The NWell is one rectangle around Magic's well and the tie with NW.e. A ptap lies NW.f under the far end of the well, about 20 um from the P+Activ. It ties the substrate for LVS and plays no part in LU.a, which counts only ties in NWell. The build stops when an edited LU.a would bring the tie within Act.b, pSD.d1 or M1.b of the PMOS.
+
+We draw the thick-oxide NMOS of case_tgo_gate from the rule table. The Activ reaches Cnt.c + Cnt.a + Cnt.f (0.34 um) past the gate on each side, at least Act.c, and holds one column of contacts per side. GatPoly ends Gat.c below the Activ. The gate contact sits above the Activ, Cnt.e from it or far enough that its Metal1 stays M1.b above the stripes, whichever is higher, in a head with Cnt.d around the contact. A gate an odd number of grid steps long (0.445 um) gets a head one step wider, so the contact stays on the grid. The ptap is kept Act.b, pSD.d and M1.b from the source and pSD.j1 from the gate. ThickGateOx covers both Activ shapes with TGO.a and the gate with TGO.c. Magic's own guard ring for this device also lies inside ThickGateOx, and doing the same keeps TGO.b out of the case.
+
+A single gate contact with M1.c1 around it gives 0.26 by 0.26 um of Metal1, under M1.d, so every gate pad of a case is lengthened away from its device until it meets M1.d.
+
+case_cnt_array carries an NMOS only because signoff's LVS refuses an analog cell whose schematic holds no device. The array is that NMOS's body tie.
+
