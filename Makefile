@@ -4,8 +4,8 @@ PYTHON ?= python3
 MAKEFLAGS += -j$(shell nproc) --no-print-directory
 
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.yaml))))
-LOGIC := $(sort $(basename $(notdir $(shell grep -l "^kind: logic" cells/*.yaml))))
-CHARACTERISED := $(sort $(basename $(notdir $(shell grep -lE "^kind: (tap|fill|logic)" cells/*.yaml))))
+EXTRACTED := $(sort $(basename $(notdir $(shell grep -lE "^kind: (logic|esd)" cells/*.yaml))))
+CHARACTERISED := $(sort $(basename $(notdir $(shell grep -lE "^kind: (tap|fill|logic|esd)" cells/*.yaml))))
 GDS := $(CELLS:%=build/gds/%.gds)
 TABLE := rules/sg13g2.yaml rules/kit_sources.yaml
 SOURCES := $(wildcard bulwarc/*.py bulwarc/checks/*.py)
@@ -35,8 +35,8 @@ build/views.ok: $(GDS)
 	@touch $@
 
 # netlists that signoff simulates, in one call because each run of signoff clears its own folder
-build/extracted.ok: build/views.ok $(LOGIC:%=cdl/%.cdl)
-	signoff extract signoff/bulwarc.toml $(LOGIC)
+build/extracted.ok: build/views.ok $(EXTRACTED:%=cdl/%.cdl)
+	signoff extract signoff/bulwarc.toml $(EXTRACTED)
 	@touch $@
 
 # Liberty at every corner, then Verilog with delays from the typical one

@@ -32,7 +32,13 @@ LIBRARY = "bulwarc"
 SLEWS = tuple(ns * 1e-9 for ns in (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074))
 LOADS = tuple(pf * 1e-12 for pf in (0.001, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4))
 
+# A secondary ESD stage drives one buffer input. Its series resistor would make edges of 5 to 6 ns at
+# the kit's 2.4 pF, twice the longest slew that any input of the library is characterised for, so its
+# loads stop at 0.3 pF. 0.1872 pF stays in, since the Verilog takes its specify delays there.
+ESD_LOADS = tuple(pf * 1e-12 for pf in (0.001, 0.01, 0.025, 0.05, 0.1, 0.1872, 0.3))
+
 PROCESSES = ("tt", "ss", "ff")
+PASSIVE_CORNERS = ("typ", "wcs", "bcs")
 PHYSICAL = ("tap", "fill", "railbreak")
 OPTIONS = "method=gear reltol=1e-3"
 
@@ -52,9 +58,23 @@ LEAST_STEP = 1e-12
 MOST_STEP = 10e-12
 LEAD = 100e-12
 SETTLE = 2e-9
-SETTLE_PER_FARAD = 8e-9 / 1e-12
 
 FEMTO = 1e-15
+
+
+@dataclass(frozen=True)
+class Index:
+    grid: libfile.Grid
+    settle_per_farad: float         # window added per farad of load
+    supply_charges_load: bool       # when true, rise_power is less C_load * VDD^2
+
+
+INDEXES = {
+    "logic": Index(libfile.Grid("7x7", SLEWS, LOADS), 8e-9 / 1e-12, True),
+    # The input charges the load through the series resistor, about 1.8 kOhm at the slow corner, so we
+    # give it 25 ns per pF (14 time constants) and take nothing off VDD's energy for the load.
+    "esd": Index(libfile.Grid("esd_7x7", SLEWS, ESD_LOADS), 25e-9 / 1e-12, False),
+}
 
 
 @dataclass(frozen=True)
@@ -63,6 +83,8 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    res: str = "typ"
+    cap: str = "typ"
 
 
 @dataclass(frozen=True)
@@ -118,13 +140,17 @@ def corners(path=LIMITS):
             raise BuildError(f"{where}: {entry['name']!r} is not a corner name")
         if entry["process"] not in PROCESSES:
             raise BuildError(f"{where}: process {entry['process']!r} is not one of {', '.join(PROCESSES)}")
+        for key in ("res", "cap"):
+            if entry.get(key, "typ") not in PASSIVE_CORNERS:
+                raise BuildError(f"{where}: {key} {entry[key]!r} is not one of {', '.join(PASSIVE_CORNERS)}")
         for key in ("vdd", "temp"):
             value = entry[key]
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise BuildError(f"{where}: {key} {value!r} is not a number")
         if entry["vdd"] <= 0:
             raise BuildError(f"{where}: vdd {entry['vdd']} is not positive")
-        found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
+        found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                            entry.get("res", "typ"), entry.get("cap", "typ")))
     names = [corner.name for corner in found]
     if len(set(names)) != len(names):
         raise BuildError(f"{libfile.shown(path)}: a corner name is repeated")
@@ -234,13 +260,30 @@ def step(ramp, load):
     return min(MOST_STEP, max(LEAST_STEP, min(ramp * STEP_PER_RAMP, QUICK_STEP + load * STEP_PER_FARAD)))
 
 
-def models(corner):
+CAPACITORS = re.compile(r"(?im)^\s*x\S*\s.*?\bcap_(rf)?cmim\b")
+
+
+def holds_capacitors(netlist):
+    return bool(CAPACITORS.search(Path(netlist).read_text(errors="replace")))
+
+
+def sections(corner, netlist=None):
+    """(the kit's corner library, its section) for a deck: MOS and resistors always, MIM capacitors where used."""
+    found = [("cornerMOSlv.lib", f"mos_{corner.process}"), ("cornerMOShv.lib", f"mos_{corner.process}"),
+             ("cornerRES.lib", f"res_{corner.res}")]
+    if netlist is not None and holds_capacitors(netlist):
+        found.append(("cornerCAP.lib", f"cap_{corner.cap}"))
+    return found
+
+
+def models(corner, netlist=None):
     folder = pdk_root() / KIT / "libs.tech" / "ngspice" / "models"
-    for name in ("cornerMOSlv.lib", "cornerMOShv.lib"):
+    lines = []
+    for name, section in sections(corner, netlist):
         if not (folder / name).is_file():
             raise BuildError(f"{folder / name}: the kit's model library is missing")
-    return [f".lib {folder / 'cornerMOSlv.lib'} mos_{corner.process}",
-            f".lib {folder / 'cornerMOShv.lib'} mos_{corner.process}"]
+        lines.append(f".lib {folder / name} {section}")
+    return lines
 
 
 def spiceinit():
@@ -263,7 +306,7 @@ def circuit(spec, corner, netlist, order):
     if set(order) != pins:
         raise BuildError(f"{libfile.shown(netlist)}: ports {' '.join(order)} are not the pins of "
                          f"cells/{spec.name}.yaml ({' '.join(sorted(pins))})")
-    return [*models(corner),
+    return [*models(corner, netlist),
             f".include {Path(netlist).resolve()}",
             f".temp {corner.temp:g}",
             f".option {OPTIONS}",
@@ -277,11 +320,21 @@ def edge_names(arc):
     return ("rise", "fall") if arc.positive else ("fall", "rise")
 
 
+def index(spec):
+    if spec.kind not in INDEXES:
+        raise BuildError(f"{spec.name}: cells of kind {spec.kind} have no characterisation yet")
+    if not outputs(spec):
+        raise BuildError(f"{spec.name}: a cell of kind {spec.kind} is characterised through its outputs' "
+                         "functions, and it has none")
+    return INDEXES[spec.kind]
+
+
 def timing_deck(spec, corner, netlist, order, arc, slew_index, load_index, folder):
-    vdd, slew, load = corner.vdd, SLEWS[slew_index], LOADS[load_index]
+    kind = index(spec)
+    vdd, slew, load = corner.vdd, kind.grid.slews[slew_index], kind.grid.loads[load_index]
     ramp = femto(slew * RAMP_PER_SLEW)
     largest = femto(step(slew * RAMP_PER_SLEW, load))
-    length = ramp + femto(SETTLE + SETTLE_PER_FARAD * load)
+    length = ramp + femto(SETTLE + kind.settle_per_farad * load)
     starts = (femto(LEAD), femto(LEAD) + length)
     ends = (starts[1], starts[1] + length)
     stop = (ends[1] // largest + 2) * largest     # a whole number of steps, to avoid a last sliver of a step
@@ -294,7 +347,8 @@ def timing_deck(spec, corner, netlist, order, arc, slew_index, load_index, folde
     for name, level in arc.side:
         lines.append(f"v{node(name)} {node(name)} 0 {vdd * level:g}")
     for pin in outputs(spec):
-        lines.append(f"c{node(pin.name)} {node(pin.name)} 0 {load if pin.name == arc.output else LOADS[0]:.6g}")
+        farads = load if pin.name == arc.output else kind.grid.loads[0]
+        lines.append(f"c{node(pin.name)} {node(pin.name)} 0 {farads:.6g}")
     lines.append(f".tran {time(largest)} {time(stop)} 0 {time(largest)}")
 
     out, names = node(arc.output), []
@@ -316,7 +370,7 @@ def timing_deck(spec, corner, netlist, order, arc, slew_index, load_index, folde
                                                  "input_charge", "input_current", "level")]
     lines.append(".end")
     figures = {"windows": tuple((end - start) * FEMTO for start, end in zip(starts, ends)),
-               "edges": edge_names(arc), "load": load, "vdd": vdd}
+               "edges": edge_names(arc), "load": load, "vdd": vdd, "supply_charges_load": kind.supply_charges_load}
     return Deck(folder, "\n".join(lines) + "\n", tuple(names), figures)
 
 
@@ -427,7 +481,8 @@ def edge_figures(deck, found):
         # Less the standing current at the window's end, which is the leakage of the state after the edge.
         supply = -(found[f"supply_charge{number}"] - found[f"supply_current{number}"] * window)
         charge = -(found[f"input_charge{number}"] - found[f"input_current{number}"] * window)
-        energy = vdd * supply - (load * vdd ** 2 if edge == "rise" else 0.0)
+        charged = edge == "rise" and deck.figures["supply_charges_load"]
+        energy = vdd * supply - (load * vdd ** 2 if charged else 0.0)
         figures[edge] = {"delay": found[f"delay{number}"], "slew": found[f"slew{number}"], "energy": energy,
                          "charge": charge if number == 1 else -charge}
     return figures
@@ -471,8 +526,9 @@ def plan(spec, corner, runs=RUNS, extracted=EXTRACTED):
     base = Path(runs) / spec.name / corner.name
     timing = {}
     found = arcs(spec)
+    grid = index(spec).grid
     for arc in found:
-        for slew_index, load_index in itertools.product(range(len(SLEWS)), range(len(LOADS))):
+        for slew_index, load_index in itertools.product(range(len(grid.slews)), range(len(grid.loads))):
             folder = base / f"{arc.name}_s{slew_index}_l{load_index}"
             timing[arc, slew_index, load_index] = timing_deck(spec, corner, netlist, order, arc,
                                                               slew_index, load_index, folder)
@@ -511,16 +567,17 @@ def cell_view(plan, results, lef=LEF):
         if not pin.function:
             raise BuildError(f"{spec.name}: the output {pin.name} has no function in its spec")
         out = libfile.Pin(pin.name, "output", function=pin.function)
+        grid = index(spec).grid
+        shape = (len(grid.slews), len(grid.loads))
         for arc in [arc for arc in plan.arcs if arc.output == pin.name]:
-            grid = np.ndindex(len(SLEWS), len(LOADS))
-            tables = {kind: np.zeros((len(SLEWS), len(LOADS))) for kind in libfile.TIMING_TABLES + libfile.ENERGY_TABLES}
-            for at in grid:
+            tables = {kind: np.zeros(shape) for kind in libfile.TIMING_TABLES + libfile.ENERGY_TABLES}
+            for at in np.ndindex(shape):
                 figures = edges[(arc, *at)]
                 for edge in ("rise", "fall"):
                     tables[f"cell_{edge}"][at] = figures[edge]["delay"]
                     tables[f"{edge}_transition"][at] = figures[edge]["slew"]
                     tables[f"{edge}_power"][at] = figures[edge]["energy"]
-            out.timings.append(libfile.Timing(arc.input, arc.sense, tables))
+            out.timings.append(libfile.Timing(arc.input, arc.sense, tables, grid))
         view.pins.append(out)
     return view
 
@@ -530,17 +587,32 @@ def physical_view(spec, lef=LEF):
 
 
 def conditions(corner):
-    return libfile.Conditions(f"{LIBRARY}_{corner.name}", corner.vdd, corner.temp, SLEWS, LOADS,
-                              max_transition=SLEWS[-1], max_capacitance=LOADS[-1])
+    grid = INDEXES["logic"].grid
+    return libfile.Conditions(f"{LIBRARY}_{corner.name}", corner.vdd, corner.temp, grid,
+                              max_transition=grid.slews[-1], max_capacitance=grid.loads[-1])
 
 
-def header(corner, names):
+def model_text(corner, capacitors=()):
+    """The kit's model sections that the decks load, in words for the header."""
+    found = {}
+    for name, section in sections(corner):
+        found.setdefault(section, []).append(name)
+    parts = [f"{section} ({', '.join(names)})" for section, names in found.items()]
+    if capacitors:
+        parts.append(f"cap_{corner.cap} (cornerCAP.lib) for {' '.join(capacitors)}")
+    return ", ".join(parts[:-1]) + f" and {parts[-1]}"
+
+
+def header(corner, names, capacitors=(), passive=()):
     low, middle, high = (f"{share:.0%}" for share in (SLEW_LOW, DELAY_AT, SLEW_HIGH))
+    passive_lines = [f"In {' '.join(passive)} the input charges the load through the cell, so rise_power is the "
+                     "energy alone as well."] if passive else []
     return "\n".join([
         f"{LIBRARY}_{corner.name}: generated by bulwarc (python3 -m bulwarc.characterise); do not edit.",
         f"Cells: {' '.join(names)}.",
-        f"ngspice on build/extracted/CELL.spice with the kit's mos_{corner.process} corner, "
-        f"{corner.vdd:g} V, {corner.temp:g} C.",
+        f"ngspice on build/extracted/CELL.spice at {corner.vdd:g} V and {corner.temp:g} C, "
+        "with the kit's model sections",
+        f"{model_text(corner, capacitors)}.",
         f"Driver: an ideal source with a straight ramp, whose {low} to {high} time is the index slew",
         f"(the whole ramp lasts slew / {SLEW_HIGH - SLEW_LOW:g}). Load: an ideal capacitor.",
         f"Delay from input {middle} to output {middle}. Slew from {low} to {high} of the swing, derated by 1.",
@@ -548,6 +620,7 @@ def header(corner, names):
         "smallest index slew and load.",
         "Internal energy from the supply VDD over each edge, less the leakage over the window.",
         "rise_power (output rising) is also less C_load * VDD^2, fall_power is the energy alone.",
+        *passive_lines,
         "Leakage: power from every source, inputs included, at the DC operating point of each input state.",
         "cell_leakage_power is the mean over the states.",
     ])
@@ -573,8 +646,7 @@ def characterise(names=None, corner_names=None, out=LIBS, jobs=None, runs=RUNS, 
         spec = known[name]
         if spec.kind in PHYSICAL:
             continue
-        if spec.kind != "logic":
-            raise BuildError(f"{name}: cells of kind {spec.kind} have no characterisation yet")
+        index(spec)
         plans += [plan(spec, corner, runs, extracted) for corner in chosen]
     decks = [deck for one in plans for deck in [*one.timing.values(), *(deck for _, deck in one.leakage)]]
     results = run_all(decks, jobs or len(os.sched_getaffinity(0)))
@@ -590,7 +662,11 @@ def characterise(names=None, corner_names=None, out=LIBS, jobs=None, runs=RUNS, 
                 views.append(cell_view(next(one for one in plans if one.spec is spec and one.corner == corner),
                                        results, lef))
         group = libfile.library(conditions(corner), views)
-        written.append(libfile.write(Path(out) / f"{LIBRARY}_{corner.name}.lib", group, header(corner, names)))
+        timed = [one.spec for one in plans if one.corner == corner]
+        capacitors = [spec.name for spec in timed if holds_capacitors(Path(extracted) / f"{spec.name}.spice")]
+        passive = [spec.name for spec in timed if not index(spec).supply_charges_load]
+        written.append(libfile.write(Path(out) / f"{LIBRARY}_{corner.name}.lib", group,
+                                     header(corner, names, capacitors, passive)))
     return written, len(decks)
 
 

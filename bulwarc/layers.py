@@ -13,6 +13,10 @@ LAYERS = {
     "Metal2.text": (10, 25),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
+    "SalBlock": (28, 0),
+    "HeatRes": (52, 0),
+    "PolyRes": (128, 0),
+    "EXTBlock": (111, 0),
     "pSD": (14, 0),
     "prBoundary": (189, 4),
 }

@@ -139,13 +139,22 @@ class Part:
         for region in self.shapes.values():
             region.move(dx, dy)
 
+    def turn(self):
+        """A quarter turn counter-clockwise about the origin."""
+        for region in self.shapes.values():
+            region.transform(db.Trans(db.Trans.R90))
+
+
+# devices that each kind of cell places
+PLACED = {"logic": TRANSISTORS, "esd": TRANSISTORS + ("rppd",)}
+
 
 def generate(spec, run_dir=None, magic="magic"):
     """Every device of the spec through Magic, gate contacts facing the middle of the row."""
     requests = []
     for device in spec.devices:
-        if device.device not in TRANSISTORS:
-            raise BuildError(f"{spec.name}: {device.name} is a {device.device}, which logic cells do not place")
+        if device.device not in PLACED[spec.kind]:
+            raise BuildError(f"{spec.name}: {device.name} is a {device.device}, which {spec.kind} cells do not place")
         requests.append(generator.Request(device, "top" if device.device in NMOS else "bottom"))
     if run_dir is None:
         run_dir = ROOT / "build" / "magic" / spec.name
@@ -176,6 +185,11 @@ def centred(name, bounds, shift, grid):
     """Shift in x, snapped to the grid, checked against bounds that hold on both sides: (box, least x, greatest x, rule)."""
     return shift_within(name, [(box.left, least, rule) for box, least, _, rule in bounds],
                         [(box.right, most, rule) for box, _, most, rule in bounds], grid, snap_up(shift, grid))
+
+
+def transposed(box):
+    """x and y exchanged, so that the x helpers serve in y."""
+    return db.Box(box.bottom, box.left, box.top, box.right)
 
 
 def gate_strap(part, side, height):
@@ -471,6 +485,157 @@ def draw_logic(drawing, spec, parts):
         return
 
 
+def draw_esd(drawing, spec, parts):
+    """A series rppd from PAD to CORE in the ptap ring, CORE clamped by a grounded-gate NMOS and a gate-off PMOS.
+
+    The resistor lies along x at the left of the NMOS zone, with PAD's bar over its left head and CORE's
+    bar over its right head. The NMOS gates join the ptap ring's upper segment and the PMOS gates the
+    ntap ring's lower segment, so both clamps stay off without a gate on a pin.
+    """
+    template, rules = drawing.template, drawing.rules
+    nm, grid = rules.nm, rules.grid_nm
+    by_kind = {}
+    for part in parts:
+        kind = "rppd" if part.device.device == "rppd" else "nmos" if part.device.device in NMOS else "pmos"
+        if kind in by_kind:
+            raise BuildError(f"{spec.name}: the ESD generator draws one rppd, one NMOS and one PMOS")
+        by_kind[kind] = part
+    if set(by_kind) != {"rppd", "nmos", "pmos"}:
+        raise BuildError(f"{spec.name}: the ESD generator draws one rppd, one NMOS and one PMOS")
+    resistor, nmos, pmos = by_kind["rppd"], by_kind["nmos"], by_kind["pmos"]
+    pad, core = resistor.device.terminals["plus"], resistor.device.terminals["minus"]
+    wanted = {(nmos, "d"): core, (nmos, "g"): "VSS", (nmos, "s"): "VSS", (nmos, "b"): "VSS",
+              (pmos, "d"): core, (pmos, "g"): "VDD", (pmos, "s"): "VDD", (pmos, "b"): "VDD",
+              (resistor, "bn"): "VSS"}
+    for (part, terminal), net in wanted.items():
+        if part.device.terminals[terminal] != net:
+            raise BuildError(f"{spec.name}: {part.device.name}.{terminal} must be on {net}")
+
+    strap_height = nm("V1.a") + 2 * nm("V1.c1")
+    place_nmos(drawing, nmos, strap_height)
+    place_pmos(drawing, pmos, strap_height)
+
+    # resistor along x, kept from the ring's tap, implant and metal
+    resistor.turn()
+    ring = template.ptap()
+    inner = ring.inner
+    block = (resistor.region("GatPoly") + resistor.region("PolyRes")).bbox().enlarged(nm("Rppd.d"), nm("Rppd.d"))
+    salicide, metal = resistor.box("SalBlock"), resistor.box("Metal1")
+    implant_edge = nm("pSD.c1") + nm("EXTB.c")
+    ring_metal = template.contact_metal_half + nm("M1.b")
+    name = f"{resistor.device.name} in the ptap ring"
+    dx = shift_within(name, [
+        (block.left, inner.left + implant_edge, "EXTB.c"),
+        (salicide.left, inner.left + nm("Sal.d"), "Sal.d"),
+        (metal.left, ring_metal, "M1.b"),
+    ], [], grid)
+    dy = centred(name, [
+        (transposed(block), inner.bottom + implant_edge, inner.top - implant_edge, "EXTB.c"),
+        (transposed(salicide), inner.bottom + nm("Sal.d"), inner.top - nm("Sal.d"), "Sal.d"),
+        (transposed(metal), ring.bottom + ring_metal, ring.top - ring_metal, "M1.b"),
+    ], (inner.bottom + inner.top) // 2 - block.center().y, grid)
+    resistor.move(dx, dy)
+    block = block.moved(dx, dy)
+
+    # clamps right of the resistor, the PMOS over the NMOS
+    activ = nmos.box("Activ")
+    dx = shift_within(f"{nmos.device.name} beside {resistor.device.name}", [
+        (activ.left, block.right + nm("pSD.d") - nm("Rppd.d") + nm("Rppd.b") , "pSD.d"),
+        (activ.left, resistor.box("SalBlock").right + nm("Sal.d"), "Sal.d"),
+        (nmos.box("Metal1").left, resistor.box("Metal1").right + nm("M1.b"), "M1.b"),
+        (nmos.box("GatPoly").left, resistor.box("SalBlock").right + nm("Sal.d"), "Sal.d"),
+    ], [
+        (activ.right, inner.right - nm("Act.b"), "Act.b"),
+        (nmos.box("GatPoly").right, inner.right - nm("Gat.d"), "Gat.d"),
+        (nmos.box("Metal1").right, template.width - ring_metal, "M1.b"),
+    ], grid)
+    nmos.move(dx, 0)
+    high = template.ntap().inner
+    centre = nmos.box("Activ").center().x - pmos.box("Activ").center().x
+    shift_within(f"{pmos.device.name} over {nmos.device.name}", [
+        (pmos.box("pSD").left, high.left + nm("pSD.d1"), "pSD.d1"),
+        (pmos.box("Metal1").left, ring_metal, "M1.b"),
+    ], [
+        (pmos.box("pSD").right, high.right - nm("pSD.d1"), "pSD.d1"),
+        (pmos.box("GatPoly").right, high.right - nm("Gat.d"), "Gat.d"),
+        (pmos.box("Metal1").right, template.width - ring_metal, "M1.b"),
+    ], grid, centre)
+    pmos.move(centre, 0)
+
+    nets = Nets()
+    for polygon in drawing.regions["Metal1"].merged().each():
+        nets.add("Metal1", "VSS" if polygon.bbox().center().y < template.nwell_bottom else "VDD", polygon)
+
+    # gates into the ring segment that faces them
+    for part, side, supply in ((nmos, "top", "VSS"), (pmos, "bottom", "VDD")):
+        strap = gate_strap(part, side, strap_height)
+        segment = template.ptap().top if side == "top" else template.ntap().bottom
+        tie = db.Box(strap.left, min(strap.bottom, segment), strap.right, max(strap.top, segment))
+        drawing.add("Metal1", tie)
+        nets.add("Metal1", supply, tie)
+
+    # sources to their rails
+    for stripe in nmos.stripes()[0::2]:
+        drawing.add("Metal1", db.Box(stripe.left, 0, stripe.right, stripe.bottom))
+        nets.add("Metal1", "VSS", stripe)
+    for stripe in pmos.stripes()[0::2]:
+        drawing.add("Metal1", db.Box(stripe.left, stripe.top, stripe.right, template.height))
+        nets.add("Metal1", "VDD", stripe)
+
+    # a Via1 landing on each resistor head, left head on PAD and right head on CORE
+    via_half = nm("V1.a") // 2
+    reach = via_half + nm("V1.c1")
+    heads = sorted((polygon.bbox() for polygon in resistor.region("Metal1").each()), key=lambda box: box.left)
+    landings = {}
+    for net, head in zip((pad, core), heads):
+        x, y = snap_up(head.center().x, grid), snap_up(head.center().y, grid)
+        landing = db.Box(min(head.left, x - reach), min(head.bottom, y - reach), max(head.right, x + reach), max(head.top, y + reach))
+        drawing.add("Metal1", landing)
+        nets.add("Metal1", net, landing)
+        landings[net] = drawing.via1(x, y)
+
+    # drains: a Via1 on every drain stripe, joined on Metal2 at the middle of the diffusion
+    pin_width = snap_up(rules.tpl_nm("pin_metal2_width") + nm("V1.a") + 2 * nm("M2.c1"), grid)
+    edge = snap_up(nm("M2.e") // 2, grid)
+    pad_bar = [edge, edge + pin_width]
+    core_left = snap_up(landings[core].center().x - pin_width // 2, grid)
+    core_bar = [core_left, core_left + pin_width]
+    if pad_bar[1] + nm("M2.e") > core_bar[0]:
+        raise BuildError(f"{spec.name}: the PAD and CORE bars come within M2.e of each other")
+    spans = {pad: [landings[pad].enlarged(nm("M2.c1"), nm("M2.c1"))], core: [landings[core].enlarged(nm("M2.c1"), nm("M2.c1"))]}
+    for part in (nmos, pmos):
+        y = snap_up(part.box("Activ").center().y, grid)
+        vias = []
+        for stripe in part.stripes()[1::2]:
+            vias.append(drawing.via1(stripe.center().x, y))
+            nets.add("Metal1", core, stripe)
+        margin = nm("M2.c1")
+        strap = db.Box(min(min(via.left for via in vias) - margin, core_bar[0]), y - via_half - margin,
+                       max(max(via.right for via in vias) + margin, core_bar[1]), y + via_half + margin)
+        drawing.add("Metal2", strap)
+        nets.add("Metal2", core, strap)
+        spans[core].append(strap)
+    for part in (nmos, pmos):
+        for polygon in part.region("Metal1").not_interacting(part.region("Activ")).each():
+            nets.add("Metal1", "VSS" if part is nmos else "VDD", polygon)
+    # PAD's bar reaches as high as CORE's, so both pins hold the same tracks
+    spans[pad].append(db.Box(pad_bar[0], spans[pad][0].bottom, pad_bar[1], max(box.top for box in spans[core])))
+    for net, (left, right) in ((pad, pad_bar), (core, core_bar)):
+        bar = db.Box(left, min(box.bottom for box in spans[net]), right, max(box.top for box in spans[net]))
+        drawing.add("Metal2", bar)
+        nets.add("Metal2", net, bar)
+        drawing.add("Metal2.pin", bar)
+        drawing.label(net, "Metal2.text", bar.center())
+
+    nets.check(spec.name, "Metal1", "M1.b", nm("M1.b"))
+    nets.check(spec.name, "Metal2", "M2.b", nm("M2.b"))
+
+    for part in parts:
+        for layer, region in part.shapes.items():
+            drawing.regions[layer] += region
+    drawing.add("EXTBlock", block)
+
+
 def build(spec, rules, run_dir=None, magic="magic"):
     """The layout of one cell from its spec. Devices come from Magic, run in run_dir."""
     template = Template(rules, spec.sites)
@@ -482,6 +647,9 @@ def build(spec, rules, run_dir=None, magic="magic"):
     elif spec.kind == "logic":
         draw_template(drawing)
         draw_logic(drawing, spec, generate(spec, run_dir, magic))
+    elif spec.kind == "esd":
+        draw_template(drawing)
+        draw_esd(drawing, spec, generate(spec, run_dir, magic))
     else:
         raise BuildError(f"{spec.name}: the generator draws no cell of kind {spec.kind} yet")
     return drawing.to_layout()

@@ -19,8 +19,6 @@ CAPACITANCE = 1e-12
 ENERGY = 1e-12                      # 1 V squared times 1 pF
 LEAKAGE = 1e-12
 
-DELAY_TEMPLATE = "delay_7x7"
-ENERGY_TEMPLATE = "energy_7x7"
 DIGITS = 6
 
 # Thresholds in percent of the swing, the same for both edges
@@ -36,11 +34,28 @@ TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 ENERGY_TABLES = ("rise_power", "fall_power")
 
 
+@dataclass(frozen=True)
+class Grid:
+    """A slew by load index, written as one delay and one energy template."""
+    name: str                       # "7x7" gives the templates delay_7x7 and energy_7x7
+    slews: tuple                    # seconds
+    loads: tuple                    # farads
+
+    @property
+    def delay_template(self):
+        return f"delay_{self.name}"
+
+    @property
+    def energy_template(self):
+        return f"energy_{self.name}"
+
+
 @dataclass
 class Timing:
     related: str
     sense: str                      # positive_unate or negative_unate
     tables: dict                    # TIMING_TABLES and ENERGY_TABLES: slew by load arrays, in seconds and joules
+    grid: Grid = None               # None for the library's own grid
 
 
 @dataclass
@@ -65,10 +80,9 @@ class Conditions:
     name: str                       # the library's name, bulwarc_CORNER
     vdd: float
     temperature: float
-    slews: tuple                    # seconds
-    loads: tuple                    # farads
+    grid: Grid
     max_transition: float
-    max_capacitance: float
+    max_capacitance: float          # of outputs with no timing; the others stop at their grid's last load
 
 
 def number(value):
@@ -111,18 +125,20 @@ def pin_group(pin, conditions):
                              Attribute("fall_capacitance", number(fall / CAPACITANCE))]
         return group
 
+    used = [timing.grid or conditions.grid for timing in pin.timings]
+    heaviest = min((grid.loads[-1] for grid in used), default=conditions.max_capacitance)
     group.attributes += [Attribute("function", EscapedString(pin.function)),
-                         Attribute("max_capacitance", number(conditions.max_capacitance / CAPACITANCE))]
-    slews = [slew / TIME for slew in conditions.slews]
-    loads = [load / CAPACITANCE for load in conditions.loads]
-    for timing in pin.timings:
+                         Attribute("max_capacitance", number(heaviest / CAPACITANCE))]
+    for timing, grid in zip(pin.timings, used):
+        slews = [slew / TIME for slew in grid.slews]
+        loads = [load / CAPACITANCE for load in grid.loads]
         arc = Group("timing", [], [Attribute("related_pin", EscapedString(timing.related)),
                                    Attribute("timing_sense", timing.sense),
                                    Attribute("timing_type", "combinational")])
-        arc.groups = [table(kind, DELAY_TEMPLATE, slews, loads, np.asarray(timing.tables[kind]) / TIME)
+        arc.groups = [table(kind, grid.delay_template, slews, loads, np.asarray(timing.tables[kind]) / TIME)
                       for kind in TIMING_TABLES]
         power = Group("internal_power", [], [Attribute("related_pin", EscapedString(timing.related))])
-        power.groups = [table(kind, ENERGY_TEMPLATE, slews, loads, np.asarray(timing.tables[kind]) / ENERGY)
+        power.groups = [table(kind, grid.energy_template, slews, loads, np.asarray(timing.tables[kind]) / ENERGY)
                         for kind in ENERGY_TABLES]
         group.groups += [arc, power]
     return group
@@ -168,16 +184,29 @@ def library(conditions, cells):
         Attribute("process", 1),
         Attribute("temperature", number(conditions.temperature)),
         Attribute("voltage", number(conditions.vdd))]))
-    slews = numbers(slew / TIME for slew in conditions.slews)
-    loads = numbers(load / CAPACITANCE for load in conditions.loads)
-    for kind, name, first in (("lu_table_template", DELAY_TEMPLATE, "input_net_transition"),
-                              ("power_lut_template", ENERGY_TEMPLATE, "input_transition_time")):
-        group.groups.append(Group(kind, [name], [Attribute("variable_1", first),
-                                                 Attribute("variable_2", "total_output_net_capacitance"),
-                                                 Attribute("index_1", [EscapedString(slews)]),
-                                                 Attribute("index_2", [EscapedString(loads)])]))
+    for grid in grids(conditions, cells):
+        slews = numbers(slew / TIME for slew in grid.slews)
+        loads = numbers(load / CAPACITANCE for load in grid.loads)
+        for kind, name, first in (("lu_table_template", grid.delay_template, "input_net_transition"),
+                                  ("power_lut_template", grid.energy_template, "input_transition_time")):
+            group.groups.append(Group(kind, [name], [Attribute("variable_1", first),
+                                                     Attribute("variable_2", "total_output_net_capacitance"),
+                                                     Attribute("index_1", [EscapedString(slews)]),
+                                                     Attribute("index_2", [EscapedString(loads)])]))
     group.groups += [cell_group(cell, conditions) for cell in cells]
     return group
+
+
+def grids(conditions, cells):
+    """The library's own grid, then every other grid that a timing uses, in the order of first use."""
+    found = {conditions.grid.name: conditions.grid}
+    for cell in cells:
+        for pin in cell.pins:
+            for timing in pin.timings:
+                grid = timing.grid or conditions.grid
+                if found.setdefault(grid.name, grid) != grid:
+                    raise BuildError(f"{cell.name}/{pin.name}: two different indexes are both named {grid.name}")
+    return list(found.values())
 
 
 def file_text(group, comment):

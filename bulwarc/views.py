@@ -34,7 +34,11 @@ def cdl(spec, source):
 
 
 def device_line(device):
-    """One device in the kit's CDL form, with the total width and the finger count as ng."""
+    """One device in the kit's CDL form: a MOS with the total width and the finger count as ng, an rppd as the kit's subcircuit."""
+    if device.device == "rppd":
+        name = device.name if device.name.upper().startswith("X") else f"X{device.name}"
+        nets = " ".join(device.terminals[terminal] for terminal in DEVICES["rppd"].terminals)
+        return f"{name} {nets} rppd w={device.sizes['w']:g}u l={device.sizes['l']:g}u b={device.sizes['b']} m=1"
     if device.device not in TRANSISTORS:
         raise BuildError(f"{device.name}: the CDL writer has no form for {device.device} yet")
     name = device.name if device.name.upper().startswith("M") else f"M{device.name}"

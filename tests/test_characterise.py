@@ -1,7 +1,9 @@
+import dataclasses
 import re
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from bulwarc import ROOT, BuildError, characterise, libfile, rules, spec
@@ -9,6 +11,7 @@ from bulwarc import ROOT, BuildError, characterise, libfile, rules, spec
 CASES = Path(__file__).parent / "cases" / "characterise"
 TYPICAL = characterise.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
 SLOW = characterise.Corner("slow_1p08V_125C", "ss", 1.08, 125.0)
+WORST = characterise.Corner("slow_1p08V_125C", "ss", 1.08, 125.0, "wcs", "bcs")
 SUPPLIES = [spec.Pin("VDD", "inout", "power"), spec.Pin("VSS", "inout", "ground")]
 
 
@@ -29,11 +32,22 @@ def shipped(name):
     return spec.load(ROOT / "cells" / f"{name}.yaml", rules.load())
 
 
+def esd():
+    return shipped("bw_esd_sec")
+
+
 def timing(tmp_path, corner=TYPICAL, slew_index=0, load_index=0):
     netlist = CASES / "bw_case.spice"
     arc, = characterise.arcs(case_inverter())
     return characterise.timing_deck(case_inverter(), corner, netlist, characterise.ports(netlist, "bw_case"),
                                     arc, slew_index, load_index, tmp_path / "deck")
+
+
+def esd_timing(tmp_path, load_index=0):
+    netlist = CASES / "bw_esd_sec.spice"
+    arc, = characterise.arcs(esd())
+    return characterise.timing_deck(esd(), TYPICAL, netlist, characterise.ports(netlist, "bw_esd_sec"),
+                                    arc, 0, load_index, tmp_path / "deck")
 
 
 def leakage_deck(tmp_path, state):
@@ -58,10 +72,13 @@ def test_locked_corners():
     assert [corner.process for corner in found] == ["tt", "ss", "ff"]
     assert [corner.vdd for corner in found] == [1.2, 1.08, 1.32]
     assert [corner.temp for corner in found] == [25, 125, -40]
+    assert [corner.res for corner in found] == ["typ", "wcs", "bcs"]
+    assert [corner.cap for corner in found] == ["typ", "wcs", "bcs"]
 
 
 def test_corners_with_other_keys():
-    assert characterise.corners(CASES / "corners.toml") == [TYPICAL, SLOW]
+    # the slow corner names res only, so its cap is typical
+    assert characterise.corners(CASES / "corners.toml") == [TYPICAL, dataclasses.replace(SLOW, res="wcs")]
 
 
 @pytest.mark.parametrize("name, words", [
@@ -70,6 +87,8 @@ def test_corners_with_other_keys():
     ("no_corners.toml", ["no [[corner]] entries"]),
     ("corner_without_vdd.toml", ["corner[0]", "missing vdd"]),
     ("skewed_corner.toml", ["process 'sf' is not one of tt, ss, ff"]),
+    ("unknown_res_corner.toml", ["corner[0]", "res 'worst' is not one of typ, wcs, bcs"]),
+    ("unknown_cap_corner.toml", ["corner[0]", "cap 'nominal' is not one of typ, wcs, bcs"]),
 ])
 def test_bad_corner_list_stops(name, words):
     stops([name, *words], characterise.corners, CASES / name)
@@ -85,6 +104,23 @@ def test_inverter_is_negative_unate():
 def test_buffer_is_positive_unate():
     assert characterise.arcs(shipped("bw_buf_8")) == [characterise.Arc("A", "X", True)]
     assert characterise.arcs(shipped("bw_buf_8"))[0].sense == "positive_unate"
+
+
+def test_secondary_esd_passes_its_input():
+    assert characterise.arcs(esd()) == [characterise.Arc("PAD", "CORE", True)]
+    assert characterise.index(esd()).grid.loads == characterise.ESD_LOADS
+    assert characterise.index(shipped("bw_inv_8")).grid.loads == characterise.LOADS
+
+
+def test_kind_without_characterisation_stops():
+    clamp = dataclasses.replace(case_inverter(), kind="clamp")
+    stops(["bw_case: cells of kind clamp have no characterisation yet"], characterise.index, clamp)
+
+
+def test_esd_cell_without_a_function_stops():
+    pins = [spec.Pin("PAD", "input"), spec.Pin("CORE", "output"), *SUPPLIES]
+    bare = spec.Spec(Path("bw_bare.yaml"), "bw_bare", "esd", 40, pins, [], [])
+    stops(["bw_bare: a cell of kind esd", "has none"], characterise.index, bare)
 
 
 def test_tie_cell_has_no_arc_and_one_state():
@@ -183,6 +219,62 @@ def test_deck_models_temperature_and_load(tmp_path):
     assert text.splitlines()[0].startswith("* bw_case A to Y at slow_1p08V_125C")
 
 
+def model_lines(text):
+    return re.findall(r"(?m)^\.lib \S+/ihp-sg13g2/libs\.tech/ngspice/models/(\S+) (\S+)$", text)
+
+
+def test_deck_loads_the_resistor_corner(tmp_path):
+    assert model_lines(timing(tmp_path).text) == [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"),
+                                                  ("cornerRES.lib", "res_typ")]
+    assert ("cornerRES.lib", "res_wcs") in model_lines(timing(tmp_path, WORST).text)
+
+
+def test_capacitor_corner_only_where_the_netlist_holds_one(tmp_path):
+    netlist = tmp_path / "bw_case.spice"
+    netlist.write_text((CASES / "bw_case.spice").read_text().replace(
+        "Cw0 A VSS 1e-15", "X2 A VSS cap_cmim w=5u l=5u m=1"))
+    found = model_lines("\n".join(characterise.models(WORST, netlist)))
+    assert found[-1] == ("cornerCAP.lib", "cap_bcs")
+    assert "cornerCAP.lib" not in [name for name, _ in model_lines("\n".join(characterise.models(WORST, CASES / "bw_case.spice")))]
+
+
+@pytest.mark.parametrize("line, holds", [
+    ("X2 A VSS cap_cmim w=5u l=5u m=1", True),
+    ("X2 A VSS VSS cap_rfcmim w=5u l=5u wfeed=2u", True),
+    ("* no cap_cmim here", False),
+    ("X2 A VSS cap_cmim_other w=5u", False),
+    ("Cw9 A VSS 1e-15", False),
+])
+def test_capacitor_devices_in_a_netlist(tmp_path, line, holds):
+    netlist = tmp_path / "bw_case.spice"
+    netlist.write_text(f".subckt bw_case A VSS\n{line}\n.ends bw_case\n")
+    assert characterise.holds_capacitors(netlist) is holds
+
+
+def test_header_names_the_model_sections():
+    lines = characterise.header(WORST, ["bw_inv_8"]).splitlines()
+    assert lines[2] == "ngspice on build/extracted/CELL.spice at 1.08 V and 125 C, with the kit's model sections"
+    assert lines[3] == "mos_ss (cornerMOSlv.lib, cornerMOShv.lib) and res_wcs (cornerRES.lib)."
+    lines = characterise.header(WORST, ["bw_inv_8", "bw_cap"], ["bw_cap"]).splitlines()
+    assert lines[3] == ("mos_ss (cornerMOSlv.lib, cornerMOShv.lib), res_wcs (cornerRES.lib) "
+                        "and cap_bcs (cornerCAP.lib) for bw_cap.")
+
+
+def test_header_tells_which_cells_charge_the_load_from_the_input():
+    assert "charges the load" not in characterise.header(TYPICAL, ["bw_inv_8"])
+    assert ("In bw_esd_sec the input charges the load through the cell"
+            in characterise.header(TYPICAL, ["bw_inv_8", "bw_esd_sec"], passive=["bw_esd_sec"]))
+
+
+def test_esd_deck_on_its_own_loads_and_window(tmp_path):
+    deck = esd_timing(tmp_path, load_index=6)
+    assert "\nccore core 0 3e-13\n" in deck.text
+    assert "\nxcell pad core vdd vss bw_esd_sec\n" in deck.text
+    ramp = round(0.0186e-9 / 0.6 / 1e-15) * 1e-15
+    assert deck.figures["windows"] == pytest.approx((ramp + 2e-9 + 25e-9 / 1e-12 * 0.3e-12,) * 2)
+    assert timing(tmp_path, load_index=6).figures["windows"][0] == pytest.approx(ramp + 2e-9 + 8e-9 / 1e-12 * 2.4e-12)
+
+
 def test_deck_ends_on_a_whole_step(tmp_path):
     step, stop = re.search(r"(?m)^\.tran (\d+)f (\d+)f 0 (\d+)f$", timing(tmp_path).text).group(1, 2)
     assert int(stop) % int(step) == 0
@@ -241,6 +333,7 @@ def test_good_output_is_read(tmp_path):
     assert len(found) == 14
 
 
+# pytest.approx would take any two figures under 1e-12 as equal, so these compare relatively only
 def test_edge_figures(tmp_path):
     deck = timing(tmp_path)
     figures = characterise.edge_figures(deck, characterise.measures(deck, log("good_tran.log")))
@@ -249,10 +342,22 @@ def test_edge_figures(tmp_path):
     assert figures["fall"]["delay"] == 1.411420e-11
     assert figures["rise"]["slew"] == 8.276270e-12
     # energy from VDD less the standing current, and less the load's CV2 on the rising output
-    assert figures["fall"]["energy"] == pytest.approx(-1.2 * (6.01e-15 + 3e-10 * window[0]))
-    assert figures["rise"]["energy"] == pytest.approx(-1.2 * (-2.3e-14 + 2.8e-10 * window[1]) - 1e-15 * 1.44)
-    assert figures["fall"]["charge"] == pytest.approx(2.9e-14 - 1e-11 * window[0])
-    assert figures["rise"]["charge"] == pytest.approx(2.91e-14 - 1.1e-11 * window[1])
+    assert figures["fall"]["energy"] == pytest.approx(-1.2 * (6.01e-15 + 3e-10 * window[0]), rel=1e-9, abs=0)
+    assert figures["rise"]["energy"] == pytest.approx(-1.2 * (-2.3e-14 + 2.8e-10 * window[1]) - 1e-15 * 1.44,
+                                                      rel=1e-9, abs=0)
+    assert figures["fall"]["charge"] == pytest.approx(2.9e-14 - 1e-11 * window[0], rel=1e-9, abs=0)
+    assert figures["rise"]["charge"] == pytest.approx(2.91e-14 - 1.1e-11 * window[1], rel=1e-9, abs=0)
+
+
+def test_esd_energy_keeps_the_load(tmp_path):
+    # the input charges the load through the resistor, so VDD's energy is taken as it is
+    deck = esd_timing(tmp_path)
+    # the inverter's log with its levels swapped, since CORE rises on the first edge
+    text = log("good_tran.log").replace("4.700000e-08", "LOW").replace("1.200000e+00", "4.700000e-08")
+    figures = characterise.edge_figures(deck, characterise.measures(deck, text.replace("LOW", "1.200000e+00")))
+    window = deck.figures["windows"]
+    assert figures["rise"]["energy"] == pytest.approx(-1.2 * (6.01e-15 + 3e-10 * window[0]), rel=1e-9, abs=0)
+    assert figures["fall"]["energy"] == pytest.approx(-1.2 * (-2.3e-14 + 2.8e-10 * window[1]), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("name, words", [
@@ -363,9 +468,14 @@ def test_ngspice_error_names_the_deck(tmp_path):
     stops([libfile.shown(deck.folder)], characterise.run_all, [deck], 1)
 
 
+def small(kind, loads):
+    whole = characterise.INDEXES[kind]
+    grid = libfile.Grid(whole.grid.name, whole.grid.slews[:2], loads)
+    return characterise.INDEXES | {kind: dataclasses.replace(whole, grid=grid)}
+
+
 def test_a_small_grid_into_liberty(tmp_path, monkeypatch):
-    monkeypatch.setattr(characterise, "SLEWS", characterise.SLEWS[:2])
-    monkeypatch.setattr(characterise, "LOADS", characterise.LOADS[:2])
+    monkeypatch.setattr(characterise, "INDEXES", small("logic", characterise.LOADS[:2]))
     one = characterise.plan(case_inverter(), TYPICAL, tmp_path / "runs", CASES)
     decks = [*one.timing.values(), *(deck for _, deck in one.leakage)]
     assert len(decks) == 6
@@ -383,3 +493,34 @@ def test_a_small_grid_into_liberty(tmp_path, monkeypatch):
     assert delays.loads / library.capacitance == pytest.approx([0.001, 0.1872])
     assert (delays.values[:, 1] > delays.values[:, 0]).all()
     assert path.read_text().startswith("/*\n * bulwarc_typ_1p20V_25C: generated by bulwarc")
+
+
+def test_a_small_esd_grid_into_liberty(tmp_path, monkeypatch):
+    loads = (characterise.ESD_LOADS[0], characterise.ESD_LOADS[5])
+    monkeypatch.setattr(characterise, "INDEXES", small("esd", loads))
+    one = characterise.plan(esd(), TYPICAL, tmp_path / "runs", CASES)
+    decks = [*one.timing.values(), *(deck for _, deck in one.leakage)]
+    view = characterise.cell_view(one, characterise.run_all(decks, 2), CASES)
+    group = libfile.library(characterise.conditions(TYPICAL), [view])
+    header = characterise.header(TYPICAL, ["bw_esd_sec"], passive=["bw_esd_sec"])
+    path = libfile.write(tmp_path / "bulwarc_typ_1p20V_25C.lib", group, header)
+
+    library = libfile.read(path)
+    cell = library.cell("bw_esd_sec")
+    assert set(view.leakage) == {"!PAD", "PAD"}
+    core = cell.get_group("pin", "CORE")
+    assert core["max_capacitance"] == pytest.approx(0.1872)
+    timing_group = core.get_group("timing")
+    assert timing_group["timing_sense"] == "positive_unate"
+    delays = library.table(timing_group, "cell_rise", "bw_esd_sec")
+    assert delays.loads / library.capacitance == pytest.approx([0.001, 0.1872])
+    # about 0.69 times 1.6 kOhm times the load and the clamps' 50 fF
+    assert 0.2e-9 < delays.values[0, 1] * library.time < 0.35e-9
+    assert (delays.values[:, 1] > delays.values[:, 0]).all()
+
+    # VDD takes the clamp's junction charge back as CORE rises and gives it again as CORE falls
+    power = core.get_group("internal_power")
+    rise, fall = (library.table(power, kind, "bw_esd_sec").values for kind in ("rise_power", "fall_power"))
+    assert (rise < 0).all() and (fall > 0).all()
+    assert np.abs(rise + fall).max() < 0.01 * fall.min()
+    assert "In bw_esd_sec the input charges the load" in path.read_text()

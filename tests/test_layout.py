@@ -142,8 +142,8 @@ def test_no_sites_stops():
 def test_unknown_kind_stops():
     table = rules.load()
     one = spec.load(ROOT / "cells" / "bw_tap.yaml", table)
-    one.kind = "esd"
-    with pytest.raises(BuildError, match="no cell of kind esd"):
+    one.kind = "clamp"
+    with pytest.raises(BuildError, match="no cell of kind clamp"):
         layout.build(one, table)
 
 
@@ -427,3 +427,90 @@ def test_single_column_does_not_search(tmp_path, monkeypatch):
     monkeypatch.setattr(layout, "wire_columns", refuse)
     with pytest.raises(BuildError, match="planted wiring fault"):
         build_inverter(rules.load(), tmp_path)
+
+
+# the secondary ESD cell
+
+@pytest.fixture(scope="module")
+def esd_cell(tmp_path_factory):
+    table = rules.load()
+    return layout.build(spec.load(ROOT / "cells" / "bw_esd_sec.yaml", table), table,
+                        run_dir=tmp_path_factory.mktemp("magic"))
+
+
+def test_esd_pins_are_labelled_bars(esd_cell):
+    found = regions(esd_cell)
+    texts = {shape.text.string for shape in esd_cell.top_cell().shapes(esd_cell.layer(*layout.LAYERS["Metal2.text"])).each()}
+    assert texts == {"PAD", "CORE"}
+    assert found[layout.LAYERS["Metal2.pin"]].count() == 2
+
+
+def test_extblock_encloses_the_resistor_by_rppd_d(esd_cell):
+    table = rules.load()
+    found = regions(esd_cell)
+    poly = (found[layout.LAYERS["GatPoly"]] + found[layout.LAYERS["PolyRes"]]).merged()
+    resistor = poly.interacting(found[layout.LAYERS["PolyRes"]]).bbox()
+    assert found[layout.LAYERS["EXTBlock"]].bbox() == resistor.enlarged(table.nm("Rppd.d"), table.nm("Rppd.d"))
+
+
+def test_esd_poly_stays_inside_the_rings(esd_cell):
+    table = rules.load()
+    found = regions(esd_cell)
+    template = Template(table, spec.load(ROOT / "cells" / "bw_esd_sec.yaml", table).sites)
+    for ring in (template.ptap(), template.ntap()):
+        walls = db.Region(ring.outer) - db.Region(ring.inner)
+        assert (found[layout.LAYERS["GatPoly"]] & walls).is_empty()
+        assert (found[layout.LAYERS["PolyRes"]] & walls).is_empty()
+
+
+@pytest.mark.parametrize("rule, layers", [
+    ("EXTB.c", {layout.LAYERS["PolyRes"], layout.LAYERS["EXTBlock"]}),
+    ("pSD.d", {layout.LAYERS["GatPoly"], layout.LAYERS["Activ"]}),
+])
+def test_edited_rule_moves_the_esd_cell(tmp_path, esd_cell, rule, layers):
+    path = table_copy(tmp_path, lambda data: data["rules"].__setitem__(rule, data["rules"][rule] + 0.25))
+    table = rules.load(path)
+    moved = layout.build(spec.load(ROOT / "cells" / "bw_esd_sec.yaml", table), table, run_dir=tmp_path / "magic")
+    assert layers <= differing_layers(esd_cell, moved)
+
+
+@pytest.mark.parametrize("device, terminal, net, message", [
+    ("MN", "g", "CORE", r"MN\.g must be on VSS"),
+    ("MP", "d", "PAD", r"MP\.d must be on CORE"),
+    ("R", "bn", "VDD", r"R\.bn must be on VSS"),
+])
+def test_esd_cell_with_a_net_off_its_place_stops(tmp_path, device, terminal, net, message):
+    def edit(devices, cell):
+        devices[device].terminals[terminal] = net
+    one, table = cell_with("bw_esd_sec", edit)
+    with pytest.raises(BuildError, match=message):
+        layout.build(one, table, run_dir=tmp_path)
+
+
+def test_esd_cell_without_its_resistor_stops(tmp_path):
+    def edit(devices, cell):
+        cell.devices.remove(devices["R"])
+    one, table = cell_with("bw_esd_sec", edit)
+    with pytest.raises(BuildError, match="draws one rppd, one NMOS and one PMOS"):
+        layout.build(one, table, run_dir=tmp_path)
+
+
+def test_resistor_in_a_logic_cell_stops(tmp_path):
+    def edit(devices, cell):
+        cell.kind = "logic"
+    one, table = cell_with("bw_esd_sec", edit)
+    with pytest.raises(BuildError, match="R is a rppd, which logic cells do not place"):
+        layout.build(one, table, run_dir=tmp_path)
+
+
+def test_esd_cell_one_site_short_stops(tmp_path):
+    one, table = cell_with("bw_esd_sec", lambda devices, cell: None)
+    one.sites -= 1
+    with pytest.raises(BuildError, match=r"MN beside R does not fit: Act\.b is short by"):
+        layout.build(one, table, run_dir=tmp_path)
+
+
+def test_same_esd_cell_twice(tmp_path, esd_cell):
+    table = rules.load()
+    again = layout.build(spec.load(ROOT / "cells" / "bw_esd_sec.yaml", table), table, run_dir=tmp_path / "magic")
+    assert layout.write(esd_cell, tmp_path / "a.gds").read_bytes() == layout.write(again, tmp_path / "b.gds").read_bytes()

@@ -10,7 +10,9 @@ CASES = Path(__file__).parent / "cases" / "characterise"
 
 SLEWS = (0.0186e-9, 0.0966e-9)
 LOADS = (0.001e-12, 0.1872e-12)
-CONDITIONS = libfile.Conditions("bulwarc_typ_1p20V_25C", 1.2, 25, SLEWS, LOADS,
+GRID = libfile.Grid("2x2", SLEWS, LOADS)
+LIGHT = libfile.Grid("esd_2x2", SLEWS, (0.001e-12, 0.1e-12))
+CONDITIONS = libfile.Conditions("bulwarc_typ_1p20V_25C", 1.2, 25, GRID,
                                 max_transition=0.0966e-9, max_capacitance=0.1872e-12)
 
 
@@ -24,6 +26,19 @@ def inverter():
                               libfile.Pin("Y", "output", function="!A",
                                           timings=[libfile.Timing("A", "negative_unate", tables)])],
                         leakage={"!A": 341e-12, "A": 382e-12})
+
+
+def passive(grids):
+    seconds = np.array([[50e-12, 260e-12], [65e-12, 265e-12]])
+    joules = np.array([[-29e-15, -29e-15], [-29e-15, -29e-15]])
+    tables = {"cell_rise": seconds, "rise_transition": seconds * 2, "cell_fall": seconds,
+              "fall_transition": seconds * 2, "rise_power": joules, "fall_power": -joules}
+    return libfile.Cell("bw_esd_sec", 145.152,
+                        pins=[libfile.Pin("PAD", "input", capacitance=(49e-15, 49e-15)),
+                              libfile.Pin("CORE", "output", function="PAD",
+                                          timings=[libfile.Timing("PAD", "positive_unate", tables, grid)
+                                                   for grid in grids])],
+                        leakage={"!PAD": 1.3e-9, "PAD": 0.95e-9})
 
 
 def written(tmp_path, cells=None):
@@ -80,6 +95,57 @@ def test_physical_cell_has_area_and_supplies_only(tmp_path):
     cell = libfile.read(written(tmp_path)).cell("bw_tap")
     assert [attribute.name for attribute in cell.attributes] == ["area"]
     assert [group.group_name for group in cell.groups] == ["pg_pin", "pg_pin"]
+
+
+# Indexes of their own
+
+def test_cell_on_its_own_index(tmp_path):
+    path = written(tmp_path, [inverter(), passive([LIGHT])])
+    library = libfile.read(path)
+    text = path.read_text()
+    names = ["delay_2x2", "energy_2x2", "delay_esd_2x2", "energy_esd_2x2"]
+    assert sorted(library.templates) == sorted(names)
+    places = [text.index(f"template ({name})") for name in names]
+    assert places == sorted(places)
+    assert library.templates["delay_esd_2x2"]["index_2"][0].value == "0.001, 0.1"
+
+    core = library.cell("bw_esd_sec").get_group("pin", "CORE")
+    assert core["max_capacitance"] == pytest.approx(0.1)
+    delays = library.table(core.get_group("timing"), "cell_rise", "bw_esd_sec")
+    assert delays.loads / library.capacitance == pytest.approx([0.001, 0.1])
+    energy = library.table(core.get_group("internal_power"), "rise_power", "bw_esd_sec")
+    assert energy.values[0, 0] == pytest.approx(-0.029)
+
+    # the inverter stays on the library's own index
+    output = library.cell("bw_inv_8").get_group("pin", "Y")
+    assert output["max_capacitance"] == pytest.approx(0.1872)
+    assert output.get_group("timing").get_group("cell_rise").args == ["delay_2x2"]
+
+
+def test_other_cells_are_written_as_before(tmp_path):
+    alone = written(tmp_path / "alone", [libfile.Cell("bw_tap", 7.2576), inverter()]).read_text()
+    beside = written(tmp_path / "beside", [libfile.Cell("bw_tap", 7.2576), inverter(), passive([LIGHT])]).read_text()
+    cells = alone[alone.index("  cell (bw_tap)"):alone.rindex("}")]
+    assert cells in beside
+    assert beside.index(cells) > beside.index("energy_esd_2x2")
+
+
+@pytest.mark.parametrize("grids", [[LIGHT, GRID], [GRID, LIGHT]])
+def test_output_stops_at_its_lightest_last_load(tmp_path, grids):
+    core = libfile.read(written(tmp_path, [passive(grids)])).cell("bw_esd_sec").get_group("pin", "CORE")
+    assert core["max_capacitance"] == pytest.approx(0.1)
+
+
+def test_output_without_timing_takes_the_library_figure(tmp_path):
+    tie = libfile.Cell("bw_tiehilo", 25.4016, pins=[libfile.Pin("HI", "output", function="1")])
+    assert libfile.read(written(tmp_path, [tie])).cell("bw_tiehilo").get_group("pin", "HI")["max_capacitance"] == \
+        pytest.approx(0.1872)
+
+
+def test_two_indexes_of_one_name_stop(tmp_path):
+    clash = libfile.Grid("2x2", SLEWS, (0.001e-12, 0.1e-12))
+    with pytest.raises(BuildError, match="two different indexes are both named 2x2"):
+        written(tmp_path, [inverter(), passive([clash])])
 
 
 def test_same_text_every_time(tmp_path):

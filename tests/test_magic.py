@@ -123,8 +123,8 @@ def test_unknown_layer_stops(tmp_path):
 
 
 def test_device_without_magic_form_stops():
-    device = Device("R1", "rppd", {"plus": "A", "minus": "B", "bn": "VSS"}, {"w": 0.5, "l": 1.0, "b": 0})
-    with pytest.raises(BuildError, match="no form for rppd"):
+    device = Device("D1", "dantenna", {"anode": "A", "cathode": "B"}, {"w": 0.48, "l": 0.48})
+    with pytest.raises(BuildError, match="no form for dantenna"):
         magic.script([magic.Request(device, "top")], "/run")
 
 
@@ -138,3 +138,55 @@ def test_script_error_stops(tmp_path, monkeypatch):
     monkeypatch.setattr(magic, "script", lambda requests, run_dir: "no_such_command 1\nquit -noprompt\n")
     with pytest.raises(BuildError, match='Magic stopped in the script: Error parsing .*invalid command name "no_such_command"'):
         magic.run([magic.Request(mos("MN", "sg13_lv_nmos", 1.0, 0.13, 1), "top")], tmp_path)
+
+
+# the rppd form
+
+def resistor(w, l, b=0):
+    return Device("R", "rppd", {"plus": "P", "minus": "M", "bn": "B"}, {"w": w, "l": l, "b": b})
+
+
+@pytest.fixture(scope="module")
+def generated_resistor(tmp_path_factory):
+    device = resistor(1.0, 6.0)
+    return device, magic.run([magic.Request(device, "top")], tmp_path_factory.mktemp("rppd"))["R"]
+
+
+def test_resistor_is_straight_without_guard_or_vias(generated_resistor):
+    device, shapes = generated_resistor
+    body = shapes["PolyRes"].bbox()
+    assert (body.width(), body.height()) == (1000, 6000)
+    assert shapes["GatPoly"].count() == 2
+    assert "Via1" not in shapes and "Activ" not in shapes
+
+
+def test_script_sets_the_straight_resistor_form():
+    text = magic.script([magic.Request(resistor(1.0, 6.0), "top")], "/tmp")
+    assert "sg13g2::rppd R w 1 l 6 " in text
+    for option in ("bar 0", "guard 0", "vias 0", "snake 0", "nx 1"):
+        assert option in text
+
+
+@pytest.mark.parametrize("size, value, message", [
+    ("w", 1.005, r"R \(rppd\): Magic drew w = 1 um, the spec asks for w = 1\.005 um"),
+    ("l", 5.995, r"R \(rppd\): Magic drew l = 6 um, the spec asks for l = 5\.995 um"),
+])
+def test_resistor_read_back_stops_on_each_size(generated_resistor, size, value, message):
+    device, shapes = generated_resistor
+    wanted = resistor(device.sizes["w"], device.sizes["l"])
+    wanted.sizes[size] = value
+    with pytest.raises(BuildError, match=message):
+        magic.compare(wanted, shapes)
+
+
+def test_resistor_with_a_missing_head_stops(generated_resistor):
+    device, shapes = generated_resistor
+    heads = shapes["GatPoly"].merged()
+    broken = dict(shapes, GatPoly=db.Region(next(iter(heads.each()))))
+    with pytest.raises(BuildError, match=r"R \(rppd\): Magic drew 1 heads, not two"):
+        magic.compare(device, broken)
+
+
+def test_bent_resistor_stops():
+    with pytest.raises(BuildError, match="draws a straight rppd only, not one with 1 bends"):
+        magic.script([magic.Request(resistor(1.0, 6.0, b=1), "top")], "/tmp")

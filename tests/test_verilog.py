@@ -9,7 +9,7 @@ import pytest
 from bulwarc import BuildError, libfile, spec, verilog
 
 CASES = Path(__file__).parent / "cases" / "liberty"
-GOOD = CASES / "ours_good.lib"
+GOOD = CASES / "ours_esd.lib"
 
 
 @pytest.fixture(scope="module")
@@ -75,11 +75,20 @@ def test_inverter_and_buffer_functions(written):
     assert "input A;" in written["bw_buf_8"] and "output X;" in written["bw_buf_8"]
 
 
+def test_secondary_esd_passes_its_input(written):
+    text = written["bw_esd_sec"]
+    assert "module bw_esd_sec (PAD, CORE);" in text
+    assert "input PAD;" in text and "output CORE;" in text
+    assert "assign CORE = PAD;" in text
+
+
 # Specify delays
 
 @pytest.mark.parametrize("cell, arc, rise, fall", [
     ("bw_inv_8", ("A", "Y"), 0.090, 0.080),
     ("bw_buf_8", ("A", "X"), 0.130, 0.125),
+    # its own index holds the stated load third, where the 3 by 3 index holds it second
+    ("bw_esd_sec", ("PAD", "CORE"), 0.261, 0.262),
 ])
 def test_specify_delay_is_the_stated_entry(written, cell, arc, rise, fall):
     paths, stated = specify_delays(written[cell])
@@ -107,6 +116,13 @@ def test_delay_between_index_entries_stops(tmp_path, specs):
         verilog.write([specs["bw_inv_8"]], CASES / "ours_load_off_grid.lib", tmp_path)
 
 
+def test_esd_index_without_the_stated_load_stops(tmp_path, specs):
+    # the inverter's index still holds the stated load, so only the ESD cell's own index can stop it
+    verilog.write([specs["bw_inv_8"]], CASES / "ours_esd_off_grid.lib", tmp_path)
+    with pytest.raises(BuildError, match="no entry at slew"):
+        verilog.write([specs["bw_esd_sec"]], CASES / "ours_esd_off_grid.lib", tmp_path)
+
+
 @pytest.mark.parametrize("case, message", [
     ("absent.lib", "does not exist"),
     ("ours_unclosed.lib", "not readable Liberty"),
@@ -116,8 +132,16 @@ def test_delay_between_index_entries_stops(tmp_path, specs):
     ("ours_no_cell_fall.lib", "cell_fall: missing"),
 ])
 def test_bad_liberty_stops(tmp_path, specs, case, message):
+    # these cases hold the logic cells only
+    chosen = [one for name, one in specs.items() if name != "bw_esd_sec"]
     with pytest.raises(BuildError, match=re.escape(message)):
-        verilog.write(list(specs.values()), CASES / case, tmp_path)
+        verilog.write(chosen, CASES / case, tmp_path)
+    assert not list(tmp_path.glob("*.v"))
+
+
+def test_liberty_without_the_esd_cell_stops(tmp_path, specs):
+    with pytest.raises(BuildError, match="no cell bw_esd_sec"):
+        verilog.write(list(specs.values()), CASES / "ours_good.lib", tmp_path)
     assert not list(tmp_path.glob("*.v"))
 
 

@@ -44,9 +44,14 @@ def test_cdl_names_a_mos_with_m(table):
 
 def test_cdl_of_unknown_form_stops(table):
     one = cell("bw_inv_8", table)
-    one.devices[0].device = "rppd"
-    with pytest.raises(BuildError, match="no form for rppd"):
+    one.devices[0].device = "dantenna"
+    with pytest.raises(BuildError, match="no form for dantenna"):
         views.cdl(one, "cells/bw_inv_8.yaml")
+
+
+def test_cdl_of_the_resistor(table):
+    text = views.cdl(cell("bw_esd_sec", table), "cells/bw_esd_sec.yaml")
+    assert "XR PAD CORE VSS rppd w=1u l=6u b=0 m=1" in text
 
 
 # LEF

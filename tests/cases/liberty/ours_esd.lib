@@ -1,0 +1,168 @@
+/* Hand-written stand-in for our typical Liberty: the three cells of ours_good.lib on a 3 by 3 index, and
+   bw_esd_sec on its own index, whose 0.1872 pF is its third load */
+library (bulwarc_case_typ) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1,pf);
+  nom_voltage : 1.2;
+  nom_temperature : 25;
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  lu_table_template (delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.1, 0.5");
+    index_2 ("0.001, 0.1872, 0.4");
+  }
+  power_lut_template (energy_3x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.1, 0.5");
+    index_2 ("0.001, 0.1872, 0.4");
+  }
+  lu_table_template (delay_esd_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.1, 0.5");
+    index_2 ("0.001, 0.01, 0.1872");
+  }
+  power_lut_template (energy_esd_3x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.1, 0.5");
+    index_2 ("0.001, 0.01, 0.1872");
+  }
+  cell (bw_inv_8) {
+    area : 25.4016;
+    cell_leakage_power : 600;
+    pin (A) {
+      direction : input;
+      capacitance : 0.025;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (delay_3x3) {
+          values ("0.010, 0.090, 0.180", "0.030, 0.120, 0.210", "0.070, 0.200, 0.300");
+        }
+        cell_fall (delay_3x3) {
+          values ("0.012, 0.080, 0.160", "0.032, 0.110, 0.190", "0.072, 0.190, 0.280");
+        }
+        rise_transition (delay_3x3) {
+          values ("0.008, 0.110, 0.220", "0.020, 0.120, 0.230", "0.060, 0.150, 0.260");
+        }
+        fall_transition (delay_3x3) {
+          values ("0.007, 0.085, 0.170", "0.018, 0.095, 0.180", "0.055, 0.125, 0.210");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_3x3) {
+          values ("0.010, 0.016, 0.015", "0.011, 0.013, 0.012", "0.020, 0.017, 0.014");
+        }
+        fall_power (energy_3x3) {
+          values ("0.009, 0.014, 0.013", "0.010, 0.012, 0.011", "0.019, 0.016, 0.013");
+        }
+      }
+    }
+  }
+  cell (bw_buf_8) {
+    area : 43.5456;
+    cell_leakage_power : 700;
+    pin (A) {
+      direction : input;
+      capacitance : 0.009;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (delay_3x3) {
+          values ("0.050, 0.130, 0.200", "0.070, 0.150, 0.220", "0.120, 0.210, 0.290");
+        }
+        cell_fall (delay_3x3) {
+          values ("0.048, 0.125, 0.190", "0.068, 0.145, 0.210", "0.118, 0.205, 0.280");
+        }
+        rise_transition (delay_3x3) {
+          values ("0.020, 0.105, 0.210", "0.022, 0.107, 0.212", "0.030, 0.115, 0.220");
+        }
+        fall_transition (delay_3x3) {
+          values ("0.018, 0.085, 0.160", "0.020, 0.087, 0.162", "0.028, 0.095, 0.170");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_3x3) {
+          values ("0.035, 0.040, 0.041", "0.036, 0.041, 0.042", "0.045, 0.050, 0.051");
+        }
+        fall_power (energy_3x3) {
+          values ("0.037, 0.042, 0.043", "0.038, 0.043, 0.044", "0.047, 0.052, 0.053");
+        }
+      }
+    }
+  }
+  cell (bw_tiehilo) {
+    area : 25.4016;
+    cell_leakage_power : 120;
+    pin (HI) {
+      direction : output;
+      function : "1";
+    }
+    pin (LO) {
+      direction : output;
+      function : "0";
+    }
+  }
+  cell (bw_esd_sec) {
+    area : 145.152;
+    cell_leakage_power : 1100;
+    pin (PAD) {
+      direction : input;
+      capacitance : 0.049;
+    }
+    pin (CORE) {
+      direction : output;
+      function : "PAD";
+      max_capacitance : 0.1872;
+      timing () {
+        related_pin : "PAD";
+        timing_sense : positive_unate;
+        cell_rise (delay_esd_3x3) {
+          values ("0.054, 0.064, 0.261", "0.071, 0.083, 0.27", "0.077, 0.091, 0.34");
+        }
+        cell_fall (delay_esd_3x3) {
+          values ("0.055, 0.065, 0.262", "0.072, 0.084, 0.271", "0.078, 0.092, 0.341");
+        }
+        rise_transition (delay_esd_3x3) {
+          values ("0.107, 0.127, 0.522", "0.19, 0.2, 0.53", "0.64, 0.64, 0.77");
+        }
+        fall_transition (delay_esd_3x3) {
+          values ("0.106, 0.126, 0.521", "0.19, 0.2, 0.53", "0.64, 0.64, 0.77");
+        }
+      }
+      internal_power () {
+        related_pin : "PAD";
+        rise_power (energy_esd_3x3) {
+          values ("-0.029, -0.029, -0.029", "-0.029, -0.029, -0.029", "-0.029, -0.029, -0.029");
+        }
+        fall_power (energy_esd_3x3) {
+          values ("0.029, 0.029, 0.029", "0.029, 0.029, 0.029", "0.029, 0.029, 0.029");
+        }
+      }
+    }
+  }
+}

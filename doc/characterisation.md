@@ -19,6 +19,8 @@ The corners are read from the locked specification (signoff/bulwarc.limits.toml,
 | slow_1p08V_125C | ss | 1.08 V | 125 C |
 | fast_1p32V_m40C | ff | 1.32 V | -40 C |
 
+Each deck also loads cornerRES.lib at the corner's res section (res_typ, res_wcs or res_bcs, typical when the corner names none), and cornerCAP.lib at its cap section when the netlist holds a MIM capacitor. The Liberty header names the sections that were loaded.
+
 ## Decks
 
 Every deck lives in its own folder under `build/characterise/CELL/CORNER/`, for example `bw_inv_8/typ_1p20V_25C/A_Y_s0_l0/` for the arc A to Y at the first slew and load. The folder holds `deck.cir`, the ngspice output in `deck.log` and `deck.err`, and a `.spiceinit` with the kit's four OSDI lines and `set num_threads=1`. ngspice runs in that folder with `PDK=ihp-sg13g2`, `OMP_NUM_THREADS=1` and `SPICE_USERINIT_DIR` set to it, and there it reads the folder's `.spiceinit` in place of any in the home folder. The decks are shared over the cores by a pool of worker processes, each of which runs one ngspice at a time.
@@ -30,11 +32,13 @@ The index is the kit's own 8x grid.
 | input slew (ns) | 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 |
 | output load (pF) | 0.001, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4 |
 
+bw_esd_sec has its own index (delay_esd_7x7 and energy_esd_7x7) with the same slews and loads of 0.001, 0.01, 0.025, 0.05, 0.1, 0.1872 and 0.3 pF. Its CORE drives one buffer input, and at the kit's 2.4 pF its resistor would give output slews of 4.9 to 6.3 ns. Its window is the ramp plus 2 ns plus 25 ns per pF.
+
 The input is an ideal PWL source with a straight ramp whose 20% to 80% time is the index slew, so the whole ramp lasts slew / 0.6. The load is an ideal capacitor. Other inputs of the cell are held at the one level that lets the arc through, and other outputs carry the smallest load. The input rises 100 ps into the run and falls one window later, so one deck gives both output edges of its arc. A window is the ramp plus 2 ns plus 8 ns per pF of load. In the runs listed below every output ended its window within 0.001% of the swing from its rail.
 
 We run with `method=gear reltol=1e-3`. ngspice's own step control lets a quick output edge through with errors near 2 ps, which is the whole tolerance of the comparison at light loads, so we also bound the step. It is a twentieth of the input ramp or 2 ps plus 10 ps per pF of load, whichever is smaller, and never under 1 ps or over 10 ps. At the grid points of bw_inv_8 that we compared with runs at a 0.1 ps or 0.2 ps step (fast and slow corners, loads up to 0.86 pF), delays and slews stayed within 0.25 ps of them. The stop time is a whole number of steps, because ngspice otherwise ends some runs on a sliver of a step and aborts with "Timestep too small".
 
-A cell with no inputs (bw_tiehilo) has no timing decks. The physical cells (bw_tap, bw_fill, and later bw_railbreak) get only their area and supply pins, and the other kinds stop with a message until they have a characterisation of their own.
+Cells of kind esd with an output function (bw_esd_sec) are characterised as logic cells. A cell with no inputs (bw_tiehilo) has no timing decks. The physical cells (bw_tap, bw_fill, and later bw_railbreak) get only their area and supply pins, and the other kinds stop with a message until they have a characterisation of their own.
 
 ## What is measured
 
@@ -47,6 +51,8 @@ All figures come from `.meas` lines (or `print` after `op` for leakage) that ngs
 | pin capacitance | charge from the input source over one input edge, divided by the swing, at the smallest slew and load; `capacitance` is the mean of the rise and fall figures |
 | internal energy | energy from VDD over the window, less the standing current at the window's end times the window; `rise_power` (output rising) is also less C_load times VDD squared |
 | leakage | power from every source, inputs included, at the DC operating point of each input state, one `leakage_power` group per state with `when` on the inputs; `cell_leakage_power` is their mean |
+
+In bw_esd_sec the input charges the load through the resistor, so its rise_power is VDD's energy alone. Its edges are near -29 and +29 fJ, the PMOS drain junction's charge going back to VDD and out again, and their sum, which signoff compares, is a small fraction of a femtojoule.
 
 Note that the `fall_power` of bw_inv_8 is negative at short input slews. Its rising input pushes charge through the PMOS gate capacitance into VDD, and VDD delivers it back on the falling input, where `rise_power` carries it. Their sum is the energy of one cycle, and that is the figure signoff compares. Leakage counts every source, so the gate leakage that an input at VDD feeds is in it, as in the kit's Liberty.
 
@@ -96,5 +102,6 @@ The fall energy of bw_inv_8 is negative at a fast edge. As A rises, the PMOS cha
 | --- | --- | --- | --- |
 | bw_tap, bw_fill, bw_tiehilo, bw_inv_8, bw_buf_8 at three corners | 309 | 8 | 36 to 41 s |
 | the same | 309 | 2 | 2 min 11 s |
+| the five cells and bw_esd_sec at three corners | 462 | 8 | 1 min 10 s, with other jobs on the machine |
 
 The two runs wrote byte-identical Liberty files, since every deck is the same text and ngspice runs on one thread. `make check` runs `signoff run signoff/bulwarc.toml`, whose liberty and arcs checks judge these files at the three corners.

@@ -72,6 +72,18 @@ Before the drawing is kept, the generator sorts Metal1 and Metal2 by net and sto
 
 The areas are the figures `CELL.area_um2` of `signoff run signoff/bulwarc.toml` as `make check` runs it, which also passes drc, lvs, pex, lef, abutment and original for the three cells. The kit's sg13g2_inv_8 takes 18.14 um2 and sg13g2_buf_8 23.59 um2 on a 3.78 um row, and sg13g2_tiehi and sg13g2_tielo 7.26 um2 each. The difference is mostly the two full guard rings on a 7.56 um row. The kit comparison report under doc/reports sets delay, capacitance, leakage and energy beside the kit's.
 
+## The secondary ESD cell
+
+bw_esd_sec puts a series rppd between PAD and CORE and clamps CORE with a grounded-gate NMOS to VSS and a gate-off PMOS to VDD. Magic draws the rppd straight (`bar 0`), with no guard ring and no Via1 on its heads, and the read-back checks one body of PolyRes w across and l along, between two GatPoly heads. The generator turns it a quarter turn so that its body runs along x, and places it at the left of the ptap ring's hole, EXTB.c (plus the ring's pSD.c1) from the ring's implant and Sal.d from its Activ. Magic leaves the EXTBlock out, so we add it as the resistor's poly grown by Rppd.d on every side.
+
+The NMOS is placed right of the resistor, pSD.d from the resistor's implant, and the PMOS stands over it in the ntap ring. Their gate straps run into the ring segment that faces them, the NMOS gates into the ptap ring's upper segment (VSS) and the PMOS gates into the ntap ring's lower segment (VDD), so neither gate reaches a pin. PAD's Metal2 bar lies over the resistor's left head and CORE's over its right head, each with a Via1 on a Metal1 landing, and the drains of both clamps join CORE's bar on Metal2 straps as in the logic cells. Both bars are the template's smallest Metal2 pin with its via landing, and PAD's bar reaches as high as CORE's.
+
+| Cell | Sites | Devices | Area |
+| --- | --- | --- | --- |
+| bw_esd_sec | 40 | rppd 1 by 6 um, sg13_lv_nmos 20 x 1.5 um and sg13_lv_pmos 15 x 2.0 um at 0.13 um | 145.15 um2 |
+
+The area is the figure `bw_esd_sec.area_um2` of `signoff run signoff/bulwarc.toml`. The reasons for the sizes are in the design note of the cell (doc/esd_sec.md).
+
 ## Planted-limit cases
 
 Each cell of the cases configuration is drawn just inside one rule, so that a planted fault one or two grid steps away crosses it. Its spec under tests/cases/cells names that rule and an offset in grid steps (for example `tie_offset_steps: 0`), and the generator takes the value from the rule table, so a fault patch changes one number. `python3 -m bulwarc.cases build` writes build/cases/gds/CASE.gds and build/cases/cdl/CASE.cdl. The CDL is generated from the spec alone, never from the layout, and its first line says so. Every port is labelled on Metal1 in the top cell.

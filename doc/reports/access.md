@@ -39,6 +39,8 @@ Each pin's least count is given with the first placement at which it falls, and 
 | --- | --- | --- | --- | --- | --- |
 | bw_buf_8 | A | Metal2 | 12 | column 0, row 0, N | 18 |
 | bw_buf_8 | X | Metal2 | 24 | column 0, row 0, N | 35 |
+| bw_esd_sec | PAD | Metal2 | 20 | column 0, row 0, N | 30 |
+| bw_esd_sec | CORE | Metal2 | 66 | column 4, row 0, N | 77 |
 | bw_inv_8 | A | Metal2 | 10 | column 0, row 0, N | 15 |
 | bw_inv_8 | Y | Metal2 | 24 | column 2, row 0, N | 35 |
 | bw_tiehilo | HI | Metal2 | 19 | column 2, row 0, FN | 28 |
