@@ -38,17 +38,6 @@ def case(name="case", contacts=()):
     return geometry.Geometry(name, boundary, {layer: region.merged() for layer, region in shapes.items()})
 
 
-def write(cell, path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(cell.name)
-    for name, region in cell.regions.items():
-        if not region.is_empty():
-            top.shapes(layout.layer(*LAYERS[name])).insert(region)
-    layout.write(str(path))
-    return path
-
-
 def find(contacts):
     return arrays.find(case(contacts=contacts), arrays.cnt_b1())
 
@@ -204,8 +193,8 @@ def test_two_arrays_are_reported_apart():
 # command line
 
 def test_command_line_in_either_order(tmp_path, capsys):
-    write(case("good", grid(5, 5, WIDE)), tmp_path / "good.gds")
-    write(case("bad", grid(5, 5, UNDER)), tmp_path / "bad.gds")
+    geometry.write(case("good", grid(5, 5, WIDE)), tmp_path / "good.gds")
+    geometry.write(case("bad", grid(5, 5, UNDER)), tmp_path / "bad.gds")
     for order in (["good", "bad"], ["bad", "good"]):
         assert arrays.main(["--gds", str(tmp_path), *order]) == 1
         lines = capsys.readouterr().out.splitlines()
@@ -226,7 +215,7 @@ def test_missing_file_stops(tmp_path):
 
 
 def test_garbled_gds_stops(tmp_path):
-    path = write(case(contacts=grid(5, 5, WIDE)), tmp_path / "case.gds")
+    path = geometry.write(case(contacts=grid(5, 5, WIDE)), tmp_path / "case.gds")
     data = path.read_bytes()
     path.write_bytes(data[:len(data) - 40])
     with pytest.raises(BuildError, match="cannot be read"):
@@ -240,7 +229,7 @@ def test_file_that_is_not_gds_stops(tmp_path):
 
 
 def test_missing_cont_layer_stops(tmp_path, capsys):
-    write(case(), tmp_path / "case.gds")
+    geometry.write(case(), tmp_path / "case.gds")
     with pytest.raises(BuildError, match=r"Cont \(6/0\)"):
         arrays.run(["case"], tmp_path, out=lambda line: None)
     assert arrays.main(["--gds", str(tmp_path), "case"]) == 1

@@ -25,17 +25,6 @@ def case(name="case", wells=(db.Box(0, 0, 30000, 3000),), plus=(PLUS,), ties=())
     return geometry.Geometry(name, boundary, {layer: region.merged() for layer, region in shapes.items()})
 
 
-def write(cell, path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(cell.name)
-    for name, region in cell.regions.items():
-        if not region.is_empty():
-            top.shapes(layout.layer(*LAYERS[name])).insert(region)
-    layout.write(str(path))
-    return path
-
-
 def beside(distance):
     """A tie whose near edge lies distance past the far edge of PLUS along x."""
     return db.Box(PLUS.left + distance, PLUS.bottom, PLUS.left + distance + 500, PLUS.top)
@@ -173,8 +162,8 @@ def test_row_shares_the_ties_of_the_neighbour():
 # command line
 
 def test_command_line_in_either_order(tmp_path, capsys):
-    write(case("good", ties=[beside(LIMIT)]), tmp_path / "good.gds")
-    write(case("bad", ties=[beside(LIMIT + GRID)]), tmp_path / "bad.gds")
+    geometry.write(case("good", ties=[beside(LIMIT)]), tmp_path / "good.gds")
+    geometry.write(case("bad", ties=[beside(LIMIT + GRID)]), tmp_path / "bad.gds")
     for order in (["good", "bad"], ["bad", "good"]):
         assert latchup.main(["--gds", str(tmp_path), *order]) == 1
         lines = capsys.readouterr().out.splitlines()
@@ -194,7 +183,7 @@ def test_missing_file_stops(tmp_path):
 
 
 def test_garbled_gds_stops(tmp_path):
-    path = write(case(ties=[beside(LIMIT)]), tmp_path / "case.gds")
+    path = geometry.write(case(ties=[beside(LIMIT)]), tmp_path / "case.gds")
     data = path.read_bytes()
     path.write_bytes(data[:len(data) - 40])
     with pytest.raises(BuildError, match="cannot be read"):
@@ -206,7 +195,7 @@ def test_missing_layer_stops(tmp_path, layer):
     cell = case(ties=[beside(LIMIT)])
     del cell.regions[layer]
     with pytest.raises(BuildError, match=layer):
-        measure(geometry.read(write(cell, tmp_path / "case.gds")))
+        measure(geometry.read(geometry.write(cell, tmp_path / "case.gds")))
 
 
 # the library

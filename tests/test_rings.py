@@ -47,17 +47,6 @@ def case(name="case", gaps=(), nmos=db.Box(1400, 1000, 1530, 2000), pmos=db.Box(
     return geometry.Geometry(name, db.Box(0, 0, WIDTH, HEIGHT), {layer: region.merged() for layer, region in shapes.items()})
 
 
-def write(cell, path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(cell.name)
-    for name, region in cell.regions.items():
-        if not region.is_empty():
-            top.shapes(layout.layer(*LAYERS[name])).insert(region)
-    layout.write(str(path))
-    return path
-
-
 def places(result):
     return sorted((round(finding.place.x), round(finding.place.y)) for finding in result.findings
                   if finding.what == rings.BREAK)
@@ -210,8 +199,8 @@ def test_missing_wall_at_the_row_end_breaks_both_rows():
 # command line
 
 def test_command_line_in_either_order(tmp_path, capsys):
-    write(case("good"), tmp_path / "good.gds")
-    write(case("bad", gaps=[db.Box(1000, -150, 1005, 150)]), tmp_path / "bad.gds")
+    geometry.write(case("good"), tmp_path / "good.gds")
+    geometry.write(case("bad", gaps=[db.Box(1000, -150, 1005, 150)]), tmp_path / "bad.gds")
     for order in (["good", "bad"], ["bad", "good"]):
         assert rings.main(["--gds", str(tmp_path), *order]) == 1
         lines = capsys.readouterr().out.splitlines()
@@ -245,7 +234,7 @@ def test_text_file_stops(tmp_path):
 
 
 def test_truncated_gds_stops(tmp_path):
-    path = write(case(), tmp_path / "case.gds")
+    path = geometry.write(case(), tmp_path / "case.gds")
     data = path.read_bytes()
     path.write_bytes(data[:len(data) // 2])
     with pytest.raises(BuildError, match="cannot be read"):
@@ -253,7 +242,7 @@ def test_truncated_gds_stops(tmp_path):
 
 
 def test_second_top_cell_stops(tmp_path):
-    path = write(case(), tmp_path / "case.gds")
+    path = geometry.write(case(), tmp_path / "case.gds")
     layout = db.Layout()
     layout.read(str(path))
     layout.create_cell("stray")
@@ -263,7 +252,7 @@ def test_second_top_cell_stops(tmp_path):
 
 
 def test_other_top_cell_name_or_unit_stops(tmp_path):
-    path = write(case("other"), tmp_path / "case.gds")
+    path = geometry.write(case("other"), tmp_path / "case.gds")
     with pytest.raises(BuildError, match="top cell other, expected case"):
         geometry.read(path, "case")
     layout = db.Layout()
@@ -279,14 +268,14 @@ def test_missing_layer_stops(tmp_path, layer):
     cell = case()
     del cell.regions[layer]
     with pytest.raises(BuildError, match=layer):
-        rings.check(geometry.read(write(cell, tmp_path / "case.gds")))
+        rings.check(geometry.read(geometry.write(cell, tmp_path / "case.gds")))
 
 
 def test_missing_boundary_stops(tmp_path):
     cell = case()
     del cell.regions["prBoundary"]
     with pytest.raises(BuildError, match="prBoundary"):
-        geometry.read(write(cell, tmp_path / "case.gds"))
+        geometry.read(geometry.write(cell, tmp_path / "case.gds"))
 
 
 # the library

@@ -145,6 +145,18 @@ def where(point):
     return f"({um(point.x)}, {um(point.y)})"
 
 
+def write(cell, path):
+    """A cell's regions back into GDS, one layer each, as the checks read them."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell(cell.name)
+    for name, region in cell.regions.items():
+        if not region.is_empty():
+            top.shapes(layout.layer(*LAYERS[name])).insert(region)
+    layout.write(str(path))
+    return path
+
+
 def command(name, description, run, argv=None):
     """The command line that both GDS checks share: cells under build/gds, exit 1 on a failure or a stop."""
     parser = argparse.ArgumentParser(prog=f"python3 -m bulwarc.checks.{name}", description=description)
