@@ -10,9 +10,9 @@ GDS := $(CELLS:%=build/gds/%.gds)
 TABLE := rules/sg13g2.yaml rules/kit_sources.yaml
 SOURCES := $(wildcard bulwarc/*.py bulwarc/checks/*.py)
 
-.PHONY: all views check test own-checks signoff pending commit-views report clean
+.PHONY: all views strip strip-fault-dont-touch strip-fault-pdn check test own-checks signoff pending commit-views report clean
 
-all: views
+all: views strip
 
 # Python packages
 build/python.ok: pyproject.toml
@@ -55,6 +55,34 @@ build/cases.ok: build/rules.ok $(wildcard tests/cases/cells/*.yaml)
 	$(PYTHON) -m bulwarc.cases build
 	@touch $@
 
+STRIP_RESULTS := results/ihp-sg13g2/bw_strip/base
+STRIP_ODB := build/strip/$(STRIP_RESULTS)/6_final.odb
+# one job at a time: some flow rules name two targets and would run twice
+STRIP_FLOW = $(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk
+
+# platform overlay of the strip: the installed ihp-sg13g2 technology with our own cells
+build/platform.ok: build/views.ok $(wildcard lib/*.lib) bulwarc/platform.py $(TABLE)
+	$(PYTHON) -m bulwarc.platform
+	@touch $@
+
+# the strip through OpenROAD flow scripts, from an empty run folder every time
+build/strip/$(STRIP_RESULTS)/6_final.gds: build/platform.ok $(wildcard block/*)
+	rm -rf build/strip
+	$(STRIP_FLOW)
+
+strip: build/strip/$(STRIP_RESULTS)/6_final.gds
+
+# planted faults of the strip, each in a run folder of its own and never in build/strip
+strip-fault-dont-touch:
+	$(PYTHON) -m bulwarc.platform
+	rm -rf build/$@
+	$(STRIP_FLOW) WORK_HOME=$(CURDIR)/build/$@ 3_3_place_gp
+
+strip-fault-pdn:
+	$(PYTHON) -m bulwarc.platform
+	rm -rf build/$@
+	$(STRIP_FLOW) WORK_HOME=$(CURDIR)/build/$@ 2_4_floorplan_pdn
+
 # the kit comparison, rerun after a change that moves the Liberty, then committed
 report: build/lib.ok
 	$(PYTHON) -m bulwarc.kitcompare --out doc/reports/kit-comparison.md \
@@ -66,8 +94,8 @@ commit-views: views
 test: build/python.ok
 	$(PYTHON) -m pytest -q tests
 
-# the library and the planted-limit cases, each whole
-signoff: views
+# the library with its strip, and the planted-limit cases, each whole
+signoff: views strip
 	signoff run signoff/bulwarc.toml
 	signoff run signoff/cases.toml
 
@@ -75,15 +103,16 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# own checks on every built cell: rings, LU.a distance, contact arrays and pin access
-own-checks: views
+# own checks: the routed strip against bw_strip.v, then rings, LU.a distance, contact arrays and pin access on every built cell
+own-checks: views strip
+	$(PYTHON) -m bulwarc.checks.strip $(STRIP_ODB)
 	$(PYTHON) -m bulwarc.checks.rings
 	$(PYTHON) -m bulwarc.checks.latchup
 	$(PYTHON) -m bulwarc.checks.arrays
 	$(PYTHON) -m bulwarc.checks.access
 
 # tests first, then our checks and signoff, so that the logs do not interleave
-check: views build/python.ok
+check: views strip build/python.ok
 	$(MAKE) test
 	$(MAKE) own-checks
 	$(MAKE) signoff

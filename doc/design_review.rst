@@ -8,7 +8,7 @@ The numbers in the table are the reviews' own, as recorded with the plan; none o
 Findings
 --------
 
-Findings 1, 5, 6, 7, 9, 10 and 11 are covered in full so far.
+Findings 1, 2, 5, 6, 7, 9, 10 and 11 are covered in full so far, and finding 3 in part.
 Every other row is open under the pending key in its last column until the test or run named for it exists and passes.
 
 .. list-table::
@@ -39,15 +39,16 @@ Every other row is open under the pending key in its last column until the test 
      - high
      - bw_buf_8 is built early, bw_esd_sec and bw_tiehilo are dont_use, ports are not buffered (DONT_BUFFER_PORTS) and a pre-floorplan hook makes every strip instance dont_touch.
        Our strip netlist check compares the routed block with bw_strip.v.
-     - Not covered yet.
-       The strip netlist check on the routed strip, and a planted fault that drops the dont_touch hook and must fail that check.
-     - ``plan:review:2``
+     - Covered by the strip netlist check (bulwarc/checks/strip.py) in ``make check`` and the library run's faults.
+       The routed strip passes the check, and the fault strip_no_dont_touch, which drops the hook and runs the flow through global placement, fails it: remove_buffers takes out all 16 bw_esd_sec and bw_buf_8 instances, and the check names each missing one.
+     - none
    * - 3
      - The flow's synthesis (read_liberty -lib, synth -run :fine, opt_clean -purge) dropped bw_clamp_rc, which has only supply pins, and bw_antenna, which has one input, from a probe strip.
      - high
      - The flow takes bw_strip.v unchanged as its netlist (SYNTH_NETLIST_FILES).
-     - Not covered yet.
-       The strip netlist check, which must find all ten cells in the routed block.
+     - Half covered.
+       The flow takes bw_strip.v unchanged, and the strip netlist check finds all 33 instances of the six first-release cells in the routed block.
+       The four cells that the strip does not hold yet (bw_antenna, bw_clamp_rc, bw_clamp_gghv, bw_railbreak) join it with their own issues.
      - ``plan:review:3``
    * - 4
      - create_voltage_domain always leaves a gap (it refuses 0 and leaves one site when asked for 0.005 um), so bw_railbreak can never abut both sections.
@@ -143,8 +144,9 @@ It found one case that holds for the plan as written (the plan, section Protecti
        Routed LVS still passes because its reference is the routed netlist.
        The strip netlist check passes because the instance and its master are there and bw_strip.v carries no supply connections, and the cell's own spec rows pass because they simulate the cell alone.
        The opposite slip, bw_clamp_rc in the 3.3 V domain, puts thin-oxide devices on 3.3 V and passes in the same way.
-     - A table that the PDN script does not write gives the expected supply nets of every strip instance (for example block/supplies.yaml next to bw_strip.v).
+     - A table that the PDN script does not write gives the expected supply nets of every strip instance (block/supplies.csv next to bw_strip.v).
        The strip netlist check compares the routed supply pins with it.
-     - Not built yet, because the strip comes in a later step.
-       The rule stands in the strip's design note (Protection strip, section Supply nets), and nothing was simulated for it here.
-       Pending key ``plan:strip:supply_nets``.
+     - Covered for the cells built so far.
+       The PDN script connects supply pins from block/supplies.csv, and the strip netlist check reads them back from the routed block.
+       The fault strip_pdn_wrong_net puts one VDD pin on VSS in the PDN script and fails the check, and tests/test_strip.py plants a cell that belongs on VDDH with its VDD pin on VDD.
+       The two clamp slips themselves are planted when the clamps exist.

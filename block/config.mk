@@ -1,0 +1,37 @@
+# bw_strip through OpenROAD flow scripts, on the platform overlay that bulwarc.platform writes
+
+BULWARC_HOME := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
+
+export DESIGN_NAME = bw_strip
+export PLATFORM = ihp-sg13g2
+export PLATFORM_DIR = $(BULWARC_HOME)/build/platform
+export WORK_HOME ?= $(BULWARC_HOME)/build/strip
+
+# netlist read as written, with no synthesis
+export VERILOG_FILES = $(BULWARC_HOME)/block/bw_strip.v
+export SYNTH_NETLIST_FILES = $(VERILOG_FILES)
+export SDC_FILE = $(BULWARC_HOME)/block/bw_strip.sdc
+
+# The resizer takes bw_esd_sec for a buffer (CORE = PAD) and would remove it or put it on the ports,
+# so it may use neither cell, buffers no port and touches no strip instance.
+export DONT_USE_CELLS = bw_esd_sec bw_tiehilo
+export DONT_BUFFER_PORTS = 1
+export PRE_FLOORPLAN_TCL = $(BULWARC_HOME)/block/dont_touch.tcl
+export SKIP_REPAIR_TIE_FANOUT = 1
+
+# The floorplan snaps the core up to a whole row height, so a margin above zero and up to 7.56 um puts
+# the first row at y = 7.56 um, where the access check takes it.
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 0.3
+export CORE_MARGIN = 2.4
+export IO_CONSTRAINTS = $(BULWARC_HOME)/block/io.tcl
+export TAPCELL_TCL = $(BULWARC_HOME)/block/tapcell.tcl
+export PDN_TCL = $(BULWARC_HOME)/block/pdn.tcl
+
+# placement and routing
+export PLACE_DENSITY = 0.60
+export FILL_CELLS = bw_fill
+export OR_SEED = 42
+
+# Half the cores, at least one, because make runs the characterisation beside the flow.
+export NUM_CORES := $(shell cores=$$(nproc); echo $$(( cores > 1 ? cores / 2 : 1 )))

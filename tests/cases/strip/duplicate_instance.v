@@ -1,0 +1,6 @@
+module duplicate_instance_case (pad_in, core_in);
+  input pad_in;
+  output core_in;
+  bw_buf_8 in_buf_0 (.A(pad_in), .X(core_in));
+  bw_buf_8 in_buf_0 (.A(pad_in), .X(core_in));
+endmodule

@@ -1,0 +1,6 @@
+module unclosed_comment_case (pad_in, core_in);
+  input pad_in;
+  output core_in;
+  /* the buffer
+  bw_buf_8 in_buf_0 (.A(pad_in), .X(core_in));
+endmodule

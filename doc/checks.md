@@ -9,6 +9,7 @@ The ring and latch-up checks look at a cell alone and in a row pair. The row is 
 | `python3 -m bulwarc.checks.rings [CELLS]` | every GDS under build/gds | 1 when any cell or the library row fails |
 | `python3 -m bulwarc.checks.latchup [CELLS]` | every GDS under build/gds | 1 when any cell or the library row fails |
 | `python3 -m bulwarc.checks.arrays [CELLS]` | every GDS under build/gds | 1 when any cell fails |
+| `python3 -m bulwarc.checks.strip ODB` | block/bw_strip.v and block/supplies.csv | 1 on any fault |
 
 Both print one line per cell and a last line with the library row and the verdict. A missing file, a file that is not GDS, a GDS that does not read, more than one top cell, no prBoundary or no shapes on Activ, pSD or NWell stops the check with exit status 1 and a message on stderr.
 
@@ -109,6 +110,34 @@ One point is compared with OpenROAD's own pin access, in a test that runs OpenRO
 | bw_tiehilo | LO | 16 |
 
 These counts are from `python3 -m bulwarc.checks.access` on the layouts of `make`, as in the Pin access report under doc/reports.
+
+## Strip netlist
+
+The strip is routed from bw_strip.v as written, but the flow can still rewrite it (the resizer takes bw_esd_sec for a buffer), and signoff's routed check cannot see that, because it takes its reference from the routed netlist. The strip netlist check holds the block that OpenROAD wrote to bw_strip.v and to the supply table beside it. It reads the odb through OpenROAD's Python interface, so it can judge the final block or the odb of any earlier stage.
+
+| Command | Default inputs | Exit status |
+| --- | --- | --- |
+| `python3 -m bulwarc.checks.strip ODB [--netlist FILE] [--supplies FILE]` | block/bw_strip.v, block/supplies.csv | 1 on any fault, or when an input is missing or cannot be read |
+
+| Item | Passes when | Example of a fault line |
+| --- | --- | --- |
+| instance | every instance of bw_strip.v is in the block with its master | `instance in_buf_0 is missing`, `instance out_inv_a_3 is bw_buf_8, bw_strip.v says bw_inv_8` |
+| added instance | every other instance is a bw_tap or a bw_fill | `added instance rebuffer12 (bw_buf_8)` |
+| signal pin | the pin is on the routed net that stands for its net in bw_strip.v | `in_buf_0/A is on net_rebuffer12, bw_strip.v joins it to in_esd_0/CORE (net in_protected[0])` |
+| supply pin | the pin is on the net that the supply table gives for its instance | `in_esd_2/VDD is on VSS, block/supplies.csv says VDD` |
+| tap or fill supply pin | the pin is on a net that the table gives for that pin | `TAP_1/VSS is on VDD, block/supplies.csv puts VSS pins on VSS only` |
+| port | every port bit is there with its direction, and the only other ports are supply ports named after a net of the table | `port PAD_OUT[3] is missing`, `added port VDD2` |
+
+The flow may rename the nets it touches, so we do not match nets by name. Each net of bw_strip.v is the set of instance pins and ports that it joins, and it stands on the routed net that holds most of them. When the count ties, a routed net of the same name wins, then the port's net, then the driver's. When two nets of bw_strip.v stand on one routed net, the one holding more of it keeps it and the other's pins are reported. A pin that bw_strip.v leaves open may be on a net of its own, but not on one that stands for a net of bw_strip.v. Pins of a missing instance or of one with another master are not judged, since the instance is already reported. For example, with in_buf_0/A and in_buf_1/A swapped the check prints
+
+    in_buf_1/A is on in_protected[0], bw_strip.v joins it to in_esd_1/CORE (net in_protected[1])
+    in_buf_0/A is on in_protected[1], bw_strip.v joins it to in_esd_0/CORE (net in_protected[0])
+
+The netlist reader takes one module with its ports declared in the header or in the body, `wire` declarations with ranges, and instances with named connections to a scalar net, to one bit of a bus, or to nothing. Anything else stops the check with the file and line, including `assign`, positional connections, constants, concatenations, parameters, escaped names, an undeclared net, a whole bus on a pin, a bit outside its bus, a second module and a repeated instance or pin. The supply table starts with the header `instance,VDD,VSS`, and it stops on an instance that bw_strip.v lacks, an instance of bw_strip.v with no row, a row given twice, a row with the wrong number of fields, and a field that is not a plain name.
+
+Supply pins are connected by the power grid step, and the fill by the flow's last global connection. The check therefore fails on every supply pin at stages before 2_4_floorplan_pdn and on the fill at 5_3_fillcell, and passes on the clean flow from 2_4_floorplan_pdn on (except 5_3_fillcell) and on 6_final. A planted fault that reads an earlier stage must read one of those stages.
+
+The tests build a small strip with OpenROAD from the committed LEFs and change it with odb's Python API, and make the same changes to a copy of the routed strip: an instance removed, a master swapped, two pins' nets swapped, a buffer added, and a supply pin moved to the other net. The clean copies pass, and each change fails with a line that names the instance.
 
 ## Planted-limit cases
 
