@@ -136,7 +136,7 @@ The routed strip is held to bw_strip.v and to the supply table block/supplies.cs
 
 ## Planted faults
 
-Each fault is built from an empty run folder of its own, never in build/strip, and the strip netlist check reads the database named here.
+Each fault is built from an empty run folder of its own, never in build/strip, and the strip netlist check reads the database named here. Signoff also runs each fault's command on a clean copy of the project, where the check must pass, so the command runs the flow itself (`make strip-fault-pdn && python3 -m bulwarc.checks.strip ...`) rather than leaving it to a separate build step.
 
 | Fault | Patch | Build | Database read | Seen in the build |
 | --- | --- | --- | --- | --- |
