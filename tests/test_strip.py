@@ -504,3 +504,11 @@ def test_routed_strip_variant_fails_and_names_the_instance(routed, variant):
     assert lines[-1].endswith(failed(len(expected[variant])))
     for start in expected[variant]:
         assert sum(line.startswith(start) for line in lines[:-1]) == 1, (start, lines)
+
+
+def test_script_runner_without_openroad_names_its_purpose(monkeypatch, tmp_path):
+    from bulwarc.checks import openroad
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(BuildError, match="openroad is not installed, so the routed block cannot be read"):
+        openroad.run_script(tmp_path / "none.py", {"odb": "x"}, tmp_path, "BULWARC_STRIP_JOB", "the routed block cannot be read")
+    assert (tmp_path / "job.json").read_text().startswith("{")

@@ -14,6 +14,7 @@ from pathlib import Path
 from .. import ROOT, BuildError
 from .. import rules as rule_table
 from ..libfile import shown
+from . import openroad
 
 LAYERS = ("Metal1", "Metal2")
 ENCLOSURES = {"Metal1": ("V1.c1", "V1.c"), "Metal2": ("M2.c1", "M2.c")}
@@ -571,13 +572,7 @@ def run_openroad(lef_dir, site, cell, tracks_path, layout, core_row=CORE_ROW):
                           for name, placement in layout.items()},
             "result": str(folder / "result.json"),
         }
-        (folder / "job.json").write_text(json.dumps(job, indent=1))
-        command = ["openroad", "-python", "-no_init", "-no_splash", "-threads", "1", "-exit", str(SCRIPT)]
-        try:
-            done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                                  env={**os.environ, "BULWARC_ACCESS_JOB": str(folder / "job.json")})
-        except FileNotFoundError:
-            raise BuildError("openroad is not installed, so the comparison cannot run") from None
+        done = openroad.run_script(SCRIPT, job, folder, "BULWARC_ACCESS_JOB", "the comparison cannot run")
         result = folder / "result.json"
         if done.returncode != 0 or not result.is_file():
             printed = (done.stdout + done.stderr).replace(str(folder), "<run folder>")

@@ -2,9 +2,7 @@
 
 import argparse
 import json
-import os
 import re
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass, field
@@ -12,6 +10,7 @@ from pathlib import Path
 
 from .. import ROOT, BuildError
 from ..libfile import shown
+from . import openroad
 
 NETLIST = ROOT / "block" / "bw_strip.v"
 SUPPLIES = ROOT / "block" / "supplies.csv"
@@ -384,13 +383,7 @@ def read_block(odb):
     with tempfile.TemporaryDirectory(prefix="bulwarc-strip-") as folder:
         folder = Path(folder)
         job = {"odb": str(odb.resolve()), "result": str(folder / "block.json")}
-        (folder / "job.json").write_text(json.dumps(job))
-        command = ["openroad", "-python", "-no_init", "-no_splash", "-threads", "1", "-exit", str(SCRIPT)]
-        try:
-            done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                                  env={**os.environ, "BULWARC_STRIP_JOB": str(folder / "job.json")})
-        except FileNotFoundError:
-            raise BuildError("openroad is not installed, so the routed block cannot be read") from None
+        done = openroad.run_script(SCRIPT, job, folder, "BULWARC_STRIP_JOB", "the routed block cannot be read")
         result = folder / "block.json"
         if done.returncode != 0 or not result.is_file():
             printed = (done.stdout + done.stderr).split("Stack trace:")[0].strip()
