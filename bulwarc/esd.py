@@ -21,7 +21,6 @@ LIMITS = characterise.LIMITS
 RUNS = ROOT / "build" / "esd"
 MODELS = Path("libs.tech") / "ngspice" / "models"
 
-RES_CORNERS = ("typ", "bcs", "wcs")
 
 # the locked pulse and the hot leakage rows
 PULSE = 10.0
@@ -61,16 +60,9 @@ class Corner:
 
 
 def corners(limits=LIMITS):
-    """The locked corners with the resistor corner that each names ("typ" where none is given)."""
-    entries = {entry.get("name"): entry for entry in characterise.specification(limits).get("corner", [])}
-    found = []
-    for corner in characterise.corners(limits):
-        res = entries[corner.name].get("res", "typ")
-        if res not in RES_CORNERS:
-            raise BuildError(f"{libfile.shown(limits)}: corner {corner.name} has res {res!r}, "
-                             f"not one of {', '.join(RES_CORNERS)}")
-        found.append(Corner(corner.name, corner.process, res, corner.vdd, corner.temp, corner.temp))
-    return found
+    """The locked corners, each with the resistor corner that the characteriser reads for it."""
+    return [Corner(corner.name, corner.process, corner.res, corner.vdd, corner.temp, corner.temp)
+            for corner in characterise.corners(limits)]
 
 
 def corner(name, temp=None, limits=LIMITS):
