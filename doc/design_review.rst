@@ -149,4 +149,4 @@ It found one case that holds for the plan as written (the plan, section Protecti
      - Covered for the cells built so far.
        The PDN script connects supply pins from block/supplies.csv, and the strip netlist check reads them back from the routed block.
        The fault strip_pdn_wrong_net puts one VDD pin on VSS in the PDN script and fails the check, and tests/test_strip.py plants a cell that belongs on VDDH with its VDD pin on VDD.
-       The two clamp slips themselves are planted when the clamps exist.
+       The two clamp slips themselves are planted when the clamps exist, and stand in signoff/pending as ``plan:strip:clamp_slips``.
