@@ -4,11 +4,9 @@ PYTHON ?= python3
 MAKEFLAGS += -j$(shell nproc) --no-print-directory
 
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.yaml))))
-EXTRACTED := $(sort $(basename $(notdir $(shell grep -lE "^kind: (logic|esd)" cells/*.yaml))))
-CHARACTERISED := $(sort $(basename $(notdir $(shell grep -lE "^kind: (tap|fill|logic|esd)" cells/*.yaml))))
 GDS := $(CELLS:%=build/gds/%.gds)
 TABLE := rules/sg13g2.yaml rules/kit_sources.yaml
-SOURCES := $(wildcard bulwarc/*.py bulwarc/checks/*.py)
+SOURCES := $(wildcard bulwarc/*.py bulwarc/kinds/*.py bulwarc/checks/*.py)
 
 .PHONY: all views strip strip-fault-dont-touch strip-fault-pdn check test own-checks signoff pending commit-views report clean
 
@@ -19,6 +17,16 @@ build/python.ok: pyproject.toml
 	@mkdir -p build
 	$(PYTHON) -c "import klayout.db, yaml, pytest, liberty, numpy" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet -e ".[test]"
 	@touch $@
+
+# cells whose kind wants an extracted netlist (EXTRACTED), from the kind table; make reads this file
+# back in and starts again once it is rebuilt
+build/cells.mk: $(wildcard cells/*.yaml) $(SOURCES) build/python.ok
+	$(PYTHON) -m bulwarc cells > $@.tmp
+	@mv $@.tmp $@
+
+ifeq ($(filter clean,$(MAKECMDGOALS)),)
+include build/cells.mk
+endif
 
 # rule table against the kit
 build/rules.ok: $(TABLE) $(SOURCES) build/python.ok
@@ -41,7 +49,7 @@ build/extracted.ok: build/views.ok $(EXTRACTED:%=cdl/%.cdl)
 
 # Liberty at every corner, then Verilog with delays from the typical one
 build/lib.ok: build/extracted.ok
-	$(PYTHON) -m bulwarc.characterise $(CHARACTERISED)
+	$(PYTHON) -m bulwarc.characterise $(CELLS)
 	@touch $@
 
 build/verilog.ok: build/lib.ok

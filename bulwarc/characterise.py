@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 from liberty.boolean_functions import parse_boolean_function
 
-from . import ROOT, BuildError, libfile
+from . import ROOT, BuildError, kinds, libfile
 from . import rules as rule_table
 from . import spec as cell_spec
 from .kitcheck import pdk_root
@@ -32,14 +32,8 @@ LIBRARY = "bulwarc"
 SLEWS = tuple(ns * 1e-9 for ns in (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074))
 LOADS = tuple(pf * 1e-12 for pf in (0.001, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4))
 
-# A secondary ESD stage drives one buffer input. Its series resistor would make edges of 5 to 6 ns at
-# the kit's 2.4 pF, twice the longest slew that any input of the library is characterised for, so its
-# loads stop at 0.3 pF. 0.1872 pF stays in, since the Verilog takes its specify delays there.
-ESD_LOADS = tuple(pf * 1e-12 for pf in (0.001, 0.01, 0.025, 0.05, 0.1, 0.1872, 0.3))
-
 PROCESSES = ("tt", "ss", "ff")
 PASSIVE_CORNERS = ("typ", "wcs", "bcs")
-PHYSICAL = ("tap", "fill", "railbreak")
 OPTIONS = "method=gear reltol=1e-3"
 
 # Thresholds, as shares of the swing
@@ -69,12 +63,14 @@ class Index:
     supply_charges_load: bool       # when true, rise_power is less C_load * VDD^2
 
 
-INDEXES = {
-    "logic": Index(libfile.Grid("7x7", SLEWS, LOADS), 8e-9 / 1e-12, True),
-    # The input charges the load through the series resistor, about 1.8 kOhm at the slow corner, so we
-    # give it 25 ns per pF (14 time constants) and take nothing off VDD's energy for the load.
-    "esd": Index(libfile.Grid("esd_7x7", SLEWS, ESD_LOADS), 25e-9 / 1e-12, False),
-}
+def indexes():
+    """{kind name: Index} of every kind that is characterised through its outputs."""
+    return {name: Index(libfile.Grid(kind.timing.grid, SLEWS, kind.timing.loads or LOADS),
+                        kind.timing.settle_per_farad, kind.timing.supply_charges_load)
+            for name, kind in kinds.table().items() if kind.timing is not None}
+
+
+INDEXES = indexes()
 
 
 @dataclass(frozen=True)
@@ -644,7 +640,7 @@ def characterise(names=None, corner_names=None, out=LIBS, jobs=None, runs=RUNS, 
     plans = []
     for name in names:
         spec = known[name]
-        if spec.kind in PHYSICAL:
+        if kinds.of(spec).timing is None:
             continue
         index(spec)
         plans += [plan(spec, corner, runs, extracted) for corner in chosen]
@@ -656,7 +652,7 @@ def characterise(names=None, corner_names=None, out=LIBS, jobs=None, runs=RUNS, 
         views = []
         for name in names:
             spec = known[name]
-            if spec.kind in PHYSICAL:
+            if kinds.of(spec).timing is None:
                 views.append(physical_view(spec, lef))
             else:
                 views.append(cell_view(next(one for one in plans if one.spec is spec and one.corner == corner),

@@ -12,7 +12,6 @@ from . import rules as rule_table
 
 CELLS = ROOT / "cells"
 
-KINDS = ("tap", "fill", "logic", "esd", "clamp", "antenna", "railbreak")
 DIRECTIONS = ("input", "output", "inout")
 USES = ("signal", "analog", "clock", "power", "ground")
 TOP_KEYS = ("cell", "kind", "sites", "pins", "devices")
@@ -198,9 +197,12 @@ def _check(path, data, check):
     if name != path.stem:
         check.fail("cell", f"{name} does not match the file name {path.name}")
 
+    # the kind table imports the drawing code, which imports this module
+    from . import kinds
+    known = kinds.table()
     kind = data["kind"]
-    if kind not in KINDS:
-        check.fail("kind", f"{kind!r} is not one of {', '.join(KINDS)}")
+    if not isinstance(kind, str) or kind not in known:
+        check.fail("kind", f"{kind!r} is not one of {', '.join(known)}, the kinds under bulwarc/kinds")
 
     sites = data["sites"]
     if isinstance(sites, bool) or not isinstance(sites, int) or sites <= 0:
@@ -245,8 +247,8 @@ def _check(path, data, check):
         if not re.fullmatch(r"[\w\s!&|^()']*", pin.function) or words - inputs:
             check.fail(f"{names[pin.name]}.function", f"{pin.function!r} is not a function of the inputs "
                        f"({', '.join(sorted(inputs)) or 'none'})")
-    if kind == "logic" and not any(pin.function for pin in pins):
-        check.fail("pins", "a logic cell needs an output with a function")
+    if known[kind].timing is not None and not any(pin.function for pin in pins):
+        check.fail("pins", f"a {kind} cell is characterised through its outputs and needs one with a function")
 
     # Internal nets
     nets = []

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from bulwarc import ROOT, BuildError, rules
+from bulwarc import ROOT, BuildError, rules, views
 from bulwarc.checks import access
 
 CASES = Path(__file__).parent / "cases" / "access"
@@ -100,20 +100,20 @@ def test_unset_flow_home_fails(monkeypatch):
     ("unended.lef", "ends inside bw_case"),
 ])
 def test_bad_lef_fails(name, message):
-    site = access.Site("bw_site", 480, 7560)
+    site = views.Site("bw_site", 480, 7560)
     with pytest.raises(BuildError, match=message):
-        _, cells = access.read_lef(CASES / name)
+        _, cells = views.read_lef(CASES / name)
         for cell in cells.values():
             access.check_cell(cell, site)
 
 
 def test_missing_lef_fails():
     with pytest.raises(BuildError, match="does not exist"):
-        access.read_lef(CASES / "missing.lef")
+        views.read_lef(CASES / "missing.lef")
 
 
 def test_good_lef_is_read():
-    _, cells = access.read_lef(CASES / "good.lef")
+    _, cells = views.read_lef(CASES / "good.lef")
     pin = cells["bw_case"].pins[0]
     assert (cells["bw_case"].width, cells["bw_case"].height) == (960, 7560)
     assert pin.shapes == {"Metal2": [(100, 1000, 900, 3000)]}
@@ -200,7 +200,7 @@ def test_core_two_rows_up_moves_metal1_to_the_other_offsets(library, tracks):
 
 
 def test_mirrored_placement_counts_tracks_from_the_right_edge(tracks):
-    cell = access.Cell("bw_case", Path("bw_case.lef"), width=960, height=7560)
+    cell = views.Cell("bw_case", Path("bw_case.lef"), width=960, height=7560)
     unmirrored = access.Placement(480, 7560, "N", 1, 0)
     mirrored = access.Placement(480, 7560, "FN", 1, 0)
     # tracks at 0.84 and 1.26 um: 0.36 and 0.78 from the left edge, 0.6 and 0.18 from the right edge
@@ -210,7 +210,7 @@ def test_mirrored_placement_counts_tracks_from_the_right_edge(tracks):
 
 def test_placement_off_a_site_fails():
     with pytest.raises(BuildError, match="not on a site"):
-        access.placement_at(access.Site("bw_site", 480, 7560), 240, 7560, False)
+        access.placement_at(views.Site("bw_site", 480, 7560), 240, 7560, False)
 
 
 # Least
@@ -282,7 +282,7 @@ def test_no_bar_0_48_tall_holds_a_square_landing_in_both_row_classes(library, tr
     square = {**sizes, "Metal1": [(290, 290)]}
     served = {"square": 0, "ours": 0}
     for bottom in range(1920, 2400, 5):
-        moved = access.Pin("BAR", "SIGNAL", {"Metal1": [(300, bottom, 1140, bottom + 480)]})
+        moved = views.Pin("BAR", "SIGNAL", {"Metal1": [(300, bottom, 1140, bottom + 480)]})
         for name, landing in (("square", square), ("ours", sizes)):
             if all(access.count(moved, cell, placement, tracks, landing) >= 1 for placement in rows):
                 served[name] += 1
@@ -294,7 +294,7 @@ def test_pin_on_both_layers_adds_the_points(library, tracks, sizes):
     _, cells = library
     cell, bar = pin_of(cells, "bw_case_metal1", "BAR")
     _, two = pin_of(cells, "bw_case_metal2", "TWO")
-    both = access.Pin("BOTH", "SIGNAL", {"Metal1": bar.shapes["Metal1"], "Metal2": two.shapes["Metal2"]})
+    both = views.Pin("BOTH", "SIGNAL", {"Metal1": bar.shapes["Metal1"], "Metal2": two.shapes["Metal2"]})
     placement = access.Placement(0, 7560, "N", 0, 0)
     assert access.count(both, cell, placement, tracks, sizes) == \
         access.count(bar, cell, placement, tracks, sizes) + access.count(two, cell, placement, tracks, sizes)

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from bulwarc import ROOT, BuildError, characterise, libfile, rules, spec
+from bulwarc.kinds import esd as esd_kind
 
 CASES = Path(__file__).parent / "cases" / "characterise"
 TYPICAL = characterise.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
@@ -108,7 +109,7 @@ def test_buffer_is_positive_unate():
 
 def test_secondary_esd_passes_its_input():
     assert characterise.arcs(esd()) == [characterise.Arc("PAD", "CORE", True)]
-    assert characterise.index(esd()).grid.loads == characterise.ESD_LOADS
+    assert characterise.index(esd()).grid.loads == esd_kind.LOADS
     assert characterise.index(shipped("bw_inv_8")).grid.loads == characterise.LOADS
 
 
@@ -496,7 +497,7 @@ def test_a_small_grid_into_liberty(tmp_path, monkeypatch):
 
 
 def test_a_small_esd_grid_into_liberty(tmp_path, monkeypatch):
-    loads = (characterise.ESD_LOADS[0], characterise.ESD_LOADS[5])
+    loads = (esd_kind.LOADS[0], esd_kind.LOADS[5])
     monkeypatch.setattr(characterise, "INDEXES", small("esd", loads))
     one = characterise.plan(esd(), TYPICAL, tmp_path / "runs", CASES)
     decks = [*one.timing.values(), *(deck for _, deck in one.leakage)]

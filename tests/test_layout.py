@@ -9,9 +9,13 @@ import pytest
 import yaml
 
 from bulwarc import ROOT, BuildError, kitcheck, layout, rules, spec
+from bulwarc.kinds import logic
 from bulwarc.template import Template
 
-DRAWING_CODE = [ROOT / "bulwarc" / "template.py", ROOT / "bulwarc" / "layout.py"]
+DRAWING_CODE = [ROOT / "bulwarc" / "template.py", ROOT / "bulwarc" / "layout.py",
+                *sorted((ROOT / "bulwarc" / "kinds").glob("*.py"))]
+# tables that hold no geometry: layer numbers, and the characterisation index of a kind
+NOT_DRAWING = ("LAYERS", "KIND", "LOADS")
 
 
 def table_copy(tmp_path, edit):
@@ -67,8 +71,8 @@ def test_no_spacing_literal_in_drawing_code():
     allowed = {0, 1, 2, 0.001}
     for path in DRAWING_CODE:
         tree = ast.parse(path.read_text())
-        layer_map = [node for node in ast.walk(tree) if isinstance(node, ast.Assign)
-                     and any(isinstance(target, ast.Name) and target.id == "LAYERS" for target in node.targets)]
+        layer_map = [node for node in tree.body if isinstance(node, ast.Assign)
+                     and any(isinstance(target, ast.Name) and target.id in NOT_DRAWING for target in node.targets)]
         skipped = {id(node) for table in layer_map for node in ast.walk(table)}
         found = [(path.name, node.lineno, node.value) for node in ast.walk(tree)
                  if isinstance(node, ast.Constant) and type(node.value) in (int, float)
@@ -143,7 +147,7 @@ def test_unknown_kind_stops():
     table = rules.load()
     one = spec.load(ROOT / "cells" / "bw_tap.yaml", table)
     one.kind = "clamp"
-    with pytest.raises(BuildError, match="no cell of kind clamp"):
+    with pytest.raises(BuildError, match=r"cells/bw_tap\.yaml: kind 'clamp' has no module under bulwarc/kinds"):
         layout.build(one, table)
 
 
@@ -405,7 +409,7 @@ def test_given_shift_is_checked_against_lower_bounds():
 def test_gap_widens_until_the_wiring_clears(tmp_path, monkeypatch):
     """Three refused gaps put the buffer's stages three grid steps further apart."""
     table = rules.load()
-    real = layout.wire_columns
+    real = logic.wire_columns
     gaps = []
 
     def refuse_three(drawing, cell, columns):
@@ -414,7 +418,7 @@ def test_gap_widens_until_the_wiring_clears(tmp_path, monkeypatch):
             raise BuildError("planted wiring fault")
         return real(drawing, cell, columns)
 
-    monkeypatch.setattr(layout, "wire_columns", refuse_three)
+    monkeypatch.setattr(logic, "wire_columns", refuse_three)
     layout.build(spec.load(ROOT / "cells" / "bw_buf_8.yaml", table), table, run_dir=tmp_path)
     step = table.grid_nm
     assert gaps == [table.nm("Act.b") + count * step for count in range(4)]
@@ -424,7 +428,7 @@ def test_single_column_does_not_search(tmp_path, monkeypatch):
     def refuse(drawing, cell, columns):
         raise BuildError("planted wiring fault")
 
-    monkeypatch.setattr(layout, "wire_columns", refuse)
+    monkeypatch.setattr(logic, "wire_columns", refuse)
     with pytest.raises(BuildError, match="planted wiring fault"):
         build_inverter(rules.load(), tmp_path)
 

@@ -427,4 +427,4 @@ def test_function_on_an_input(tmp_path):
 def test_logic_cell_without_a_function(tmp_path):
     data = base()
     del data["pins"][1]["function"]
-    fails(tmp_path, data, "pins", "a logic cell needs an output with a function")
+    fails(tmp_path, data, "pins", "a logic cell is characterised through its outputs and needs one with a function")

@@ -7,20 +7,19 @@ import os
 import subprocess
 import sys
 import tempfile
-from dataclasses import dataclass, field
-from decimal import Decimal, InvalidOperation
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import ROOT, BuildError
 from .. import rules as rule_table
 from ..libfile import shown
+from ..views import nanometres, read_lef
 from . import openroad
 
 LAYERS = ("Metal1", "Metal2")
 ENCLOSURES = {"Metal1": ("V1.c1", "V1.c"), "Metal2": ("M2.c1", "M2.c")}
 CUT = "V1.a"
 FEWEST = 2
-SUPPLY = ("POWER", "GROUND")
 
 TECH_LEF = "bulwarc_tech.lef"
 LEF_DIR = ROOT / "build" / "lef"
@@ -38,16 +37,6 @@ ROUTING_LAYERS = "Metal2-Metal5"
 COMPARED_CELL = "bw_inv_8"
 COMPARED_ROWS = (0, 3)
 SCRIPT = Path(__file__).with_name("access_openroad.py")
-
-
-def nanometres(text, where):
-    try:
-        value = Decimal(text) * 1000
-    except InvalidOperation:
-        raise BuildError(f"{where}: {text!r} is not a number") from None
-    if not value.is_finite() or value != value.to_integral_value():
-        raise BuildError(f"{where}: {text} um is not on the 1 nm grid")
-    return int(value)
 
 
 def microns(value):
@@ -107,180 +96,6 @@ def read_tracks(path, layers=LAYERS):
 
 
 # LEF
-
-@dataclass
-class Site:
-    name: str
-    width: int
-    height: int
-
-
-@dataclass
-class Pin:
-    name: str
-    use: str
-    shapes: dict = field(default_factory=dict)
-
-    @property
-    def signal(self):
-        return self.use not in SUPPLY
-
-
-@dataclass
-class Cell:
-    name: str
-    path: Path
-    width: int = None
-    height: int = None
-    site: str = None
-    pins: list = field(default_factory=list)
-
-    @property
-    def signal_pins(self):
-        return [pin for pin in self.pins if pin.signal]
-
-
-class Lines:
-    """Statements of a LEF file, one a line, with the place of each for messages."""
-
-    def __init__(self, path):
-        self.path = Path(path)
-        if not self.path.is_file():
-            raise BuildError(f"{self.path}: the LEF does not exist")
-        self.lines = [(number, line.split("#", 1)[0].replace(";", " ;").split())
-                      for number, line in enumerate(self.path.read_text().splitlines(), 1)]
-        self.lines = [(number, words) for number, words in self.lines if words]
-        self.index = 0
-        self.number = 0
-
-    def __iter__(self):
-        return self
-
-    def __next__(self):
-        if self.index == len(self.lines):
-            raise StopIteration
-        self.number, words = self.lines[self.index]
-        self.index += 1
-        return words
-
-    def where(self):
-        return f"{self.path}:{self.number}"
-
-    def unparsed(self, words):
-        return BuildError(f"{self.where()}: cannot read {' '.join(words)!r}")
-
-    def statement(self, words, count):
-        """The words of a statement of `count` words before its semicolon."""
-        if len(words) != count + 1 or words[-1] != ";":
-            raise self.unparsed(words)
-        return words[:-1]
-
-    def block(self, name):
-        """Words of each line up to END name."""
-        for words in self:
-            if words == ["END", name] or (name == "" and words == ["END"]):
-                return
-            yield words
-        raise BuildError(f"{self.path}: the file ends inside {name or 'a PORT or OBS'}")
-
-
-def read_lef(path):
-    """({site name: Site}, {macro name: Cell}) from one LEF."""
-    lines = Lines(path)
-    sites, cells = {}, {}
-    ended = False
-    for words in lines:
-        if ended:
-            raise BuildError(f"{lines.where()}: text after END LIBRARY")
-        if words[0] in ("VERSION", "BUSBITCHARS", "DIVIDERCHAR"):
-            lines.statement(words, 2)
-        elif words[0] == "SITE" and len(words) == 2:
-            sites[words[1]] = read_site(lines, words[1])
-        elif words[0] == "MACRO" and len(words) == 2:
-            cells[words[1]] = read_macro(lines, words[1])
-        elif words == ["END", "LIBRARY"]:
-            ended = True
-        else:
-            raise lines.unparsed(words)
-    return sites, cells
-
-
-def read_size(lines, words):
-    width, by, height = lines.statement(words, 4)[1:]
-    if by != "BY":
-        raise lines.unparsed(words)
-    return nanometres(width, lines.where()), nanometres(height, lines.where())
-
-
-def read_site(lines, name):
-    site = Site(name, None, None)
-    for words in lines.block(name):
-        if words[0] == "SIZE":
-            site.width, site.height = read_size(lines, words)
-        elif words[0] in ("CLASS", "SYMMETRY") and words[-1] == ";":
-            continue
-        else:
-            raise lines.unparsed(words)
-    if site.width is None:
-        raise BuildError(f"{lines.path}: SITE {name} has no SIZE")
-    return site
-
-
-def read_macro(lines, name):
-    cell = Cell(name, lines.path)
-    for words in lines.block(name):
-        if words[0] == "SIZE":
-            cell.width, cell.height = read_size(lines, words)
-        elif words[0] == "ORIGIN":
-            if [nanometres(value, lines.where()) for value in lines.statement(words, 3)[1:]] != [0, 0]:
-                raise BuildError(f"{lines.where()}: {name} has its ORIGIN away from 0 0, "
-                                 "which this check does not read")
-        elif words[0] == "SITE":
-            cell.site = lines.statement(words, 2)[1]
-        elif words[0] in ("CLASS", "FOREIGN", "SYMMETRY") and words[-1] == ";":
-            continue
-        elif words[0] == "PIN" and len(words) == 2:
-            cell.pins.append(read_pin(lines, words[1]))
-        elif words == ["OBS"]:
-            read_shapes(lines, "")
-        else:
-            raise lines.unparsed(words)
-    if cell.width is None:
-        raise BuildError(f"{lines.path}: MACRO {name} has no SIZE")
-    return cell
-
-
-def read_pin(lines, name):
-    pin = Pin(name, "SIGNAL")
-    for words in lines.block(name):
-        if words[0] == "USE":
-            pin.use = lines.statement(words, 2)[1]
-        elif words[0] in ("DIRECTION", "SHAPE") and words[-1] == ";":
-            continue
-        elif words == ["PORT"]:
-            for layer, box in read_shapes(lines, ""):
-                pin.shapes.setdefault(layer, []).append(box)
-        else:
-            raise lines.unparsed(words)
-    return pin
-
-
-def read_shapes(lines, end):
-    """(layer, box) of every RECT of a PORT or OBS, boxes in nm."""
-    shapes = []
-    layer = None
-    for words in lines.block(end):
-        if words[0] == "LAYER":
-            layer = lines.statement(words, 2)[1]
-        elif words[0] == "RECT" and layer is not None:
-            x0, y0, x1, y1 = (nanometres(value, lines.where()) for value in lines.statement(words, 5)[1:])
-            if x0 >= x1 or y0 >= y1:
-                raise BuildError(f"{lines.where()}: RECT has no area")
-            shapes.append((layer, (x0, y0, x1, y1)))
-        else:
-            raise lines.unparsed(words)
-    return shapes
-
 
 def read_cells(lef_dir, site_name):
     """The site and every cell of a LEF folder (the SITE in bulwarc_tech.lef, one macro in each other file)."""

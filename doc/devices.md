@@ -42,6 +42,28 @@ The build also stops when Magic is missing, exits with an error, stops in the sc
 
 LVS takes both rings as wires, so they appear in no CDL.
 
+## Cell kinds
+
+Each kind of cell has one module under bulwarc/kinds, and the build finds it through the table in bulwarc/kinds/__init__.py, keyed by the spec's `kind`. The module holds the kind's drawing and a `KIND` that states what the rest of the build needs from it. The table stops when a spec names a kind that no module draws, when two modules draw the same kind, or when a module has no `KIND`, and the message names the spec file.
+
+| Field of KIND | Read by | Meaning |
+| --- | --- | --- |
+| draw | layout.build | places and wires the devices inside the template, or nothing for a tap |
+| places | layout.generate | the kit devices that Magic generates for it |
+| solid | layout.draw_template | both rings as solid tap (bw_fill) |
+| lef_class | views.lef | the LEF CLASS of the macro |
+| timing | characterise, spec | the load axis and settling of its index; a kind without one gets area and power pins only, and a kind with one needs an output function |
+| extracted | the Makefile, through `python3 -m bulwarc cells` | the cell's netlist comes from `signoff extract`, for characterisation or benches |
+
+| Module | Kind | Cells |
+| --- | --- | --- |
+| tap.py | tap | bw_tap |
+| fill.py | fill | bw_fill |
+| logic.py | logic, columns straight or crossed (the tie pair is a crossed column) | bw_inv_8, bw_buf_8, bw_tiehilo |
+| esd.py | esd | bw_esd_sec |
+
+The steps that every kind shares are functions of bulwarc/layout.py: the template with its rings and rails (draw_template), the placement of an NMOS in the ptap ring and a PMOS in the ntap ring (place_nmos, place_pmos), the gate tie over the inner ring segment (tie_gates), drain straps (drain_strap), sources to the rails (sources_to_rails), pin bars (pin_bar_width, bar_margin, draw_pin_bar) and the resistor in the ptap ring (place_resistor). Device options stay in Magic's request table (bulwarc/magic.py) and netlist forms in the device table of bulwarc/spec.py. A new kind therefore touches its own module, its cell spec and its benches.
+
 ## Logic cells
 
 A logic cell is a row of columns, each an NMOS in the ptap ring under a PMOS in the ntap ring. The two devices of a column share their gate and drain nets, either straight (an inverting stage, as in bw_inv_8 and both stages of bw_buf_8) or crossed (the tie pair of bw_tiehilo, where each output drives the gate of the other device). Devices are paired into columns in the order of the spec, and the drain net of one column must be the gate net of the next. The build stops when the counts differ, when a source or body is off its rail, or when a column takes another net than its neighbour drives.

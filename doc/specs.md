@@ -30,7 +30,7 @@ devices:
 | Key | Required | Meaning |
 |-----|----------|---------|
 | `cell` | yes | Cell name, equal to the file name without `.yaml` |
-| `kind` | yes | What the generator draws: `tap`, `fill`, `logic`, `esd`, `clamp`, `antenna` or `railbreak` |
+| `kind` | yes | What the generator draws, one of the kinds under bulwarc/kinds: `tap`, `fill`, `logic` or `esd` so far |
 | `sites` | yes | Width as a positive whole number of 0.48 um sites |
 | `pins` | yes | The cell's pins, each with `name`, `direction` and an optional `use` |
 | `nets` | no | Internal nets, each used by at least one device terminal |
@@ -73,7 +73,8 @@ The HV MOS width is checked against `Act.a` (0.15 um), which is also Magic's min
 - a missing file, an empty file, YAML that does not parse (with its line) or a key given twice in one mapping
 - a missing top-level key or an unknown one
 - a `cell` that differs from the file name
-- an unknown `kind`
+- an unknown `kind`, one that no module under bulwarc/kinds draws
+- a kind characterised through its outputs (logic, esd) with no output function
 - a `sites` value that is not a positive integer
 - a duplicate pin, net or device name
 - a pin without a name or direction, or with an unknown direction or use
