@@ -23,18 +23,57 @@ class DeviceKind:
     terminals: tuple
     minimums: dict                  # size -> rule name, generator key, or least count
     optional: dict = field(default_factory=dict)
+    magic: dict = None              # options of Magic's generator besides the sizes; None: not drawn by Magic
+    netlist: tuple = None           # (name prefix, CDL form after the nets); None: no CDL form yet
 
+
+# Magic's defaults put Via1 and Metal2 on every terminal (viasrc, viadrn, viagate) and may draw a
+# guard ring of its own, and our wiring and rings take their place, so every option is set.
+MOS_OPTIONS = {
+    "m": 1,
+    "guard": 0,
+    "viasrc": 0,
+    "viadrn": 0,
+    "viagate": 0,
+    "viagb": 0,
+    "viagr": 0,
+    "viagl": 0,
+    "viagt": 0,
+    "conn_gates": 0,
+    "gate_ring": 0,
+    "doports": 0,
+    "diffcov": 100,
+    "polycov": 100,
+    "poverlap": 0,
+    "doverlap": 1,
+}
+
+# rppd: a straight body (bar 0), no guard ring of Magic's own and no Via1 on the heads
+RPPD_OPTIONS = {
+    "m": 1,
+    "nx": 1,
+    "bar": 0,
+    "snake": 0,
+    "guard": 0,
+    "vias": 0,
+    "full_metal": 1,
+    "doports": 0,
+}
+
+# CDL in the kit's form: a MOS with its total width and the finger count as ng, an rppd as the kit's subcircuit
+MOS_NETLIST = ("M", "{model} w={width:g}u l={l:g}u ng={nf} m=1")
+RPPD_NETLIST = ("X", "rppd w={w:g}u l={l:g}u b={b} m=1")
 
 # Device kinds, terminals in the kit's netlist order
 MOS = ("d", "g", "s", "b")
 
 DEVICES = {
-    "sg13_lv_nmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a", "nf": 1}),
-    "sg13_lv_pmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a", "nf": 1}),
-    "sg13_hv_nmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a3", "nf": 1}),
-    "sg13_hv_pmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a4", "nf": 1}),
+    "sg13_lv_nmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a", "nf": 1}, magic=MOS_OPTIONS, netlist=MOS_NETLIST),
+    "sg13_lv_pmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a", "nf": 1}, magic=MOS_OPTIONS, netlist=MOS_NETLIST),
+    "sg13_hv_nmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a3", "nf": 1}, magic=MOS_OPTIONS, netlist=MOS_NETLIST),
+    "sg13_hv_pmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a4", "nf": 1}, magic=MOS_OPTIONS, netlist=MOS_NETLIST),
     "rppd": DeviceKind(("plus", "minus", "bn"), {"w": "Rppd.a", "l": "Rppd.e", "b": 0},
-                       optional={"b": 0}),
+                       optional={"b": 0}, magic=RPPD_OPTIONS, netlist=RPPD_NETLIST),
     "dantenna": DeviceKind(("anode", "cathode"), {"w": "dantenna_minW", "l": "dantenna_minL"}),
     "ntap1": DeviceKind(("tie", "well"), {"w": "ntap1_minLW", "l": "ntap1_minLW"}),
     "ptap1": DeviceKind(("tie", "sub"), {"w": "ptap1_minLW", "l": "ptap1_minLW"}),

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from . import BuildError, kinds
 from .layout import LAYERS
-from .spec import DEVICES, TRANSISTORS
+from .spec import DEVICES
 
 ROUTING = ["Metal1", "Metal2"]
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
@@ -35,17 +35,14 @@ def cdl(spec, source):
 
 
 def device_line(device):
-    """One device in the kit's CDL form: a MOS with the total width and the finger count as ng, an rppd as the kit's subcircuit."""
-    if device.device == "rppd":
-        name = device.name if device.name.upper().startswith("X") else f"X{device.name}"
-        nets = " ".join(device.terminals[terminal] for terminal in DEVICES["rppd"].terminals)
-        return f"{name} {nets} rppd w={device.sizes['w']:g}u l={device.sizes['l']:g}u b={device.sizes['b']} m=1"
-    if device.device not in TRANSISTORS:
+    """One device in the CDL form of the device table."""
+    form = DEVICES[device.device].netlist
+    if form is None:
         raise BuildError(f"{device.name}: the CDL writer has no form for {device.device} yet")
-    name = device.name if device.name.upper().startswith("M") else f"M{device.name}"
+    prefix, text = form
+    name = device.name if device.name.upper().startswith(prefix) else f"{prefix}{device.name}"
     nets = " ".join(device.terminals[terminal] for terminal in DEVICES[device.device].terminals)
-    return (f"{name} {nets} {device.device} w={device.total_width:g}u l={device.sizes['l']:g}u "
-            f"ng={device.sizes['nf']} m=1")
+    return f"{name} {nets} " + text.format(model=device.device, width=device.total_width, **device.sizes)
 
 
 # LEF
