@@ -123,8 +123,8 @@ Every other row is open under the pending key in its last column until the test 
        In the cases run, case_lu_diag (the tie LU.a away in x and in y, 28.3 um in a straight line) gives 20.0 um and no LU.a marker, case_lu_tie gives 20.0 um and no marker, and the fault lu_tie_past (one grid step further) fails both drc:case_lu_tie/LU.a and the row lu_tie_distance.
      - none
 
-Second review
--------------
+Supply nets of the strip
+------------------------
 
 A later review read only the plan and the specification, and nothing was simulated for it.
 It found one case that holds for the plan as written (the plan, section Protection strip).
@@ -150,3 +150,110 @@ It found one case that holds for the plan as written (the plan, section Protecti
        The PDN script connects supply pins from block/supplies.csv, and the strip netlist check reads them back from the routed block.
        The fault strip_pdn_wrong_net puts one VDD pin on VSS in the PDN script and fails the check, and tests/test_strip.py plants a cell that belongs on VDDH with its VDD pin on VDD.
        The two clamp slips themselves are planted when the clamps exist, and stand in signoff/pending as ``plan:strip:clamp_slips``.
+
+Review of the cases, the secondary ESD cell and the first strip
+---------------------------------------------------------------
+
+This review read the plan, the locked specification and the work items for the planted-limit cases, bw_esd_sec and the first strip, and probed them with a small OpenROAD flow run, a hand-made routed strip under signoff and one ngspice pulse deck.
+Its numbers are its own, and its probes were not run again here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 33 7 23 24 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+     - Pending key
+   * - 12
+     - With a routed block in the configuration, signoff judges the use of every library cell by name, so a cell that is not built yet fails under its own name, and a pending row keyed on the whole routed check covers nothing.
+     - high
+     - The strip is the routed block of signoff/bulwarc.toml, and the use of each cell that the strip does not hold yet stands in signoff/pending under the cell's own name.
+     - Covered by the library run (``signoff run signoff/bulwarc.toml`` in ``make check``).
+       The routed DRC and LVS items and the use of the six built cells pass, and ``bulwarc:routed:bw_antenna`` and its three siblings stand in signoff/pending.
+     - none
+   * - 13
+     - The flow's remove_buffers acts in timing-driven global placement, not at floorplan, so a fault build that stops at floorplan while the check reads the clean strip lets the dont_touch fault survive.
+     - high
+     - The fault's flow runs through global placement from an empty run folder, and the strip netlist check reads the database it is given.
+     - Covered by the fault strip_no_dont_touch of the library run, which runs ``make strip-fault-dont-touch`` (stage 3_3_place_gp in build/strip-fault-dont-touch) and checks that stage's database.
+     - none
+   * - 14
+     - The pulse figure of bw_esd_sec includes the rail, so a hand figure with half the clamp's drop still lies within 0.7 to 1.4 of the peak.
+     - medium
+     - Hand calculation and bench are compared on the drop past the rail, not on the peak.
+     - Covered by tests/test_esd.py, which compares the drop above VDD and below VSS and fails a planted doubled, halved or swapped drop.
+     - none
+   * - 15
+     - A fault that names a whole cell's DRC counts any new marker as a catch, so a patch that trips another rule passes as caught.
+     - medium
+     - Each planted DRC fault names the rule's item (``drc:case_lu_tie/LU.a``, ``drc:case_tgo_gate/Gat.a3``, ``drc:case_cnt_array/Cnt.b1``).
+     - Covered by signoff/cases.toml, whose DRC faults name those items.
+     - none
+
+Third review: the remaining four cells, the datasheets and the strip as a macro
+-------------------------------------------------------------------------------
+
+This review read the plan, the locked specification and the work items for bw_antenna, bw_clamp_rc, bw_clamp_gghv, bw_railbreak with the 3.3 V section, and the datasheets.
+It probed them with ngspice on the kit's diode and MOS models, one KLayout run of the maximal deck on a hand-drawn thick-oxide pair, and the Makefile's order, and drew random faults on the built cells for the ring check.
+Its numbers are its own, and its probes were not run again here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 33 7 23 24 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+     - Pending key
+   * - 16
+     - The dantenna's reverse current at 1.2 V is the model's soft-breakdown term, which ngspice does not scale with area: 88.6 pA for a 0.78 um and for a 10 um square diode at the typical corner (0.0114, 0.0886 and 0.731 nA at -40, 25 and 125 C, the same at tt, ss and ff).
+       A hand figure from the area and perimeter saturation currents is 4e4 to 4e13 times low, so no factor-of-2 test can pass, and no diode area meets a leakage target.
+     - high
+     - The hand figure is the breakdown term of each junction plus gmin across it, and the diode is sized for the antenna charge it drains, from the technology LEF's ratios.
+     - Not covered yet.
+       The antenna_leak bench with its hand figure, within the band that catches a factor of 2, comes with bw_antenna.
+     - ``bulwarc:spec:antenna_leak``, ``plan:hand:benches``
+   * - 17
+     - The power-up test of bw_clamp_rc had its senses swapped.
+       A schematic probe (rppd 101.7 kohm, 0.84 pF thick-oxide capacitor, inverter 20/2 um, clamp 100 um) met all five rows at three corners.
+       A resistor ten times larger raised the power-up peak to 14 to 51 mA, one ten times smaller raised VDD under the pulse to 3.2 to 3.3 V, and a capacitor in the NWell let VDD reach 10.3 to 11.6 V.
+     - high
+     - The test expects i_peak_ma to rise with a longer time constant and vdd_max_v with a shorter one, and the capacitor runs from the RC node to VSS in the ptap ring.
+     - Not covered yet.
+       The power-up and pulse benches of bw_clamp_rc with both senses come with the cell.
+     - ``bulwarc:spec:clamp_rc_powerup``, ``bulwarc:spec:clamp_rc_vclamp``
+   * - 18
+     - ``make`` writes the datasheets before any signoff run exists on a clean clone, so a page that reads the run's figures cannot be built, and a page that names its own commit is stale at every landing.
+     - high
+     - Bench figures go through a committed table that ``make check`` rewrites after the signoff run and compares, and the run is named by its configuration.
+     - Not covered yet.
+       The datasheets and their figure table come after the ten cells.
+     - ``plan:datasheet:*``
+   * - 19
+     - Thick oxide drawn TGO.b (0.27 um) from a ring that starts 0.15 um past the cell edge is 0.42 um from the edge, so two abutted bw_clamp_gghv leave 0.84 um between oxides, under TGO.e (0.86 um), and the maximal deck gave one TGO.e marker on such a pair.
+       Neither rule was in the rule table.
+     - medium
+     - TGO.b and TGO.e join the rule table with their kit sources, and the oxide keeps TGO.b from every Activ outside it and half of TGO.e from the cell edge.
+     - Not covered yet.
+       Abutment of bw_clamp_gghv with itself and with the thin-oxide cells comes with the cell.
+     - ``bulwarc:abutment:bw_clamp_gghv``
+   * - 20
+     - "41 instances of seven cells" cannot hold: the netlist has five cell types once the antennas join, and counting the flow's taps and fill gives far more than 41.
+     - low
+     - The strip is described as 41 netlist instances of five cells, plus the flow's taps and fill.
+     - Not covered yet.
+       The strip holds 33 netlist instances of the first-release cells, and the antennas join it with bw_antenna.
+     - ``plan:review:3``
+   * - draw
+     - The random fault draw on the six built cells (seed 20261220, 40 faults, and seed 20261221, 200 faults) caught every cut ring around a gate and none of the cuts in bw_tap, for example its right wall cut from (0.81, 1.57) to (1.11, 1.865) um and its bottom wall cut from (0.195, -0.15) to (0.71, 0.15) um and from (0.31, -0.15) to (0.415, 0.15) um.
+       The ring check followed breaks out from gates, and bw_tap has none.
+     - high
+     - A ring must stay closed around its zone whether or not a gate lies inside it, with a diode or resistor inside counted like a gate.
+     - RING_COVERAGE
+     - none
+
