@@ -283,7 +283,7 @@ def read_macro(lines, name):
         elif words[0] == "ORIGIN":
             if [nanometres(value, lines.where()) for value in lines.statement(words, 3)[1:]] != [0, 0]:
                 raise BuildError(f"{lines.where()}: {name} has its ORIGIN away from 0 0, "
-                                 "which this check does not read")
+                                 "which the reader does not take")
         elif words[0] == "SITE":
             cell.site = lines.statement(words, 2)[1]
         elif words[0] in ("CLASS", "FOREIGN", "SYMMETRY") and words[-1] == ";":
