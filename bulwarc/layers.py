@@ -17,6 +17,7 @@ LAYERS = {
     "HeatRes": (52, 0),
     "PolyRes": (128, 0),
     "EXTBlock": (111, 0),
+    "Recog.diode": (99, 31),
     "pSD": (14, 0),
     "prBoundary": (189, 4),
 }

@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import shutil
 import subprocess
@@ -6,17 +7,18 @@ import sys
 import klayout.db as db
 import pytest
 
-from bulwarc import ROOT, BuildError
+from bulwarc import ROOT, BuildError, rules
 from bulwarc.checks import geometry, rings
 from bulwarc.layers import LAYERS
 
 WIDTH = 3360
 HEIGHT = 7560
-GRID = 5
+GRID = rules.load().grid_nm
 PTAP = db.Box(-150, -150, WIDTH + 150, 3120)
 NTAP = db.Box(-150, 3600, WIDTH + 150, HEIGHT + 150)
 NWELL = db.Box(-390, 3360, WIDTH + 390, HEIGHT + 390)
-RING = 300
+RING = rules.load().tpl_nm("ring_width")
+CASES = ROOT / "tests" / "cases" / "rings"
 
 
 def ring(outer):
@@ -109,10 +111,162 @@ def test_space_that_reaches_no_edge_is_an_unlocated_break():
     assert rings.escapes(ring(PTAP), db.Region(db.Box(1400, 1000, 1530, 2000)), PTAP) == [None]
 
 
-def test_gap_in_a_ring_without_gates_is_not_a_break():
-    # bw_tap and bw_fill have no gates, so only the width and the piece count apply
-    cell = case(nmos=None, gaps=[db.Box(1000, -150, 1005, 150)])
+# rings with nothing inside, as bw_tap and bw_railbreak
+
+def test_closed_rings_with_nothing_inside_pass_alone_and_in_rows():
+    alone, paired = rings.check_cell(case(nmos=None, pmos=None))
+    assert alone.passed and paired.passed
+
+
+@pytest.mark.parametrize("gap, text, row_breaks", [
+    (db.Box(1000, -150, 1000 + GRID, 150), "ptap ring break at (1.0025, -0.15)", 8),
+    (db.Box(WIDTH - 150, 2000, WIDTH + 150, 2000 + GRID), "ptap ring break at (3.51, 2.0025)", 2),
+    (db.Box(-150, 5000, 150, 5000 + GRID), "ntap ring break at (-0.15, 5.0025)", 2),
+])
+def test_gap_of_one_grid_step_in_a_ring_with_nothing_inside_is_a_located_break(gap, text, row_breaks):
+    alone, paired = rings.check_cell(case(nmos=None, pmos=None, gaps=[gap]))
+    assert [str(finding) for finding in alone.findings] == [text]
+    # a cut lower wall opens under each of the four cells in both rows; a cut side wall is closed by its
+    # neighbour's wall or meets the same cut in the mirrored neighbour, so it opens only at the row's end
+    assert paired.breaks == row_breaks
+    assert all(finding.what == rings.BREAK and finding.place is not None for finding in paired.findings)
+
+
+# cuts and thinned walls in the built bw_tap, from tests/cases/rings
+
+def case_file(name):
+    return rules.read_yaml((CASES / name).read_text())
+
+
+CUTS = case_file("cuts.yaml")
+THINNED = case_file("thinned.yaml")
+
+
+def cut(case):
+    """The built cell with the case's box taken out of its layer."""
+    cell = geometry.read(geometry.cell_path(case["cell"]), case["cell"])
+    cell.regions[case["layer"]] -= db.Region(db.DBox(*case["box"]).to_itype(geometry.DBU))
+    return cell
+
+
+@pytest.mark.parametrize("case", CUTS + THINNED, ids=[case["name"] for case in CUTS + THINNED])
+def test_cases_on_the_built_cells(case):
+    alone, paired = rings.check_cell(cut(case))
+    assert sorted(str(finding) for finding in alone.findings) == sorted(case["alone"])
+    assert sorted(str(finding) for finding in paired.findings) == sorted(case["row"])
+
+
+def test_case_files_ask_for_located_breaks_and_passes():
+    # a cut case that asked for a pass would hide the blind spot again
+    assert {"right_wall", "bottom_wall_wide", "bottom_wall_narrow"} <= {case["name"] for case in CUTS}
+    for case in CUTS:
+        assert case["alone"] and all(" ring break at (" in text for text in case["alone"])
+    for case in CUTS[:3]:
+        assert case["row"] and all(" ring break at (" in text for text in case["row"])
+    assert all(case["alone"] == case["row"] == [] for case in THINNED)
+
+
+@pytest.mark.parametrize("gap", [
+    db.Box(1000, -150, 2000, 50),  # bottom wall to 0.1 um from outside
+    db.Box(1000, -50, 2000, 150),  # bottom wall to 0.1 um from the hole
+    db.Box(1000, -150, 2000, 150 - GRID),  # bottom wall to one grid step from outside
+    db.Box(1000, -150 + GRID, 2000, 150),  # bottom wall to one grid step from the hole
+    db.Box(-150, HEIGHT + 150 - 200, 2000, HEIGHT + 150),  # shared ntap wall from outside, from the corner
+    db.Box(-150, HEIGHT + 150 - 200, WIDTH + 150, HEIGHT + 150),  # shared ntap wall from outside, all of it
+])
+def test_thinned_ring_without_a_cut_passes_alone_and_in_rows(gap):
+    alone, paired = rings.check_cell(case(nmos=None, pmos=None, gaps=[gap]))
+    assert alone.passed and paired.passed
+    alone, paired = rings.check_cell(case(gaps=[gap]))
+    assert alone.passed and paired.passed
+
+
+# diodes and resistors, held like gates
+
+def diode(cell, activ, marking=None, nwell=False):
+    """A dantenna-like diode (N+ Activ under Recog.diode), or in NWell a dpantenna-like one with pSD."""
+    cell.regions["Activ"].insert(activ)
+    cell.regions["Recog.diode"].insert(activ.enlarged(100, 100) if marking is None else marking)
+    if nwell:
+        cell.regions["pSD"].insert(activ.enlarged(300, 300))
+    else:
+        cell.regions["pSD"] -= db.Region(activ)
+    return cell
+
+
+def resistor(cell, body):
+    """An rppd-like resistor as the kit and Magic draw it: the body on PolyRes, a GatPoly head at either end."""
+    cell.regions["PolyRes"].insert(body)
+    for head in (db.Box(body.left - 400, body.bottom, body.left, body.top), db.Box(body.right, body.bottom, body.right + 400, body.top)):
+        cell.regions["GatPoly"].insert(head)
+    return cell
+
+
+DIODE = db.Box(1000, 1000, 1500, 1500)
+PDIODE = db.Box(1000, 5000, 1500, 5500)
+BODY = db.Box(1000, 2000, 2500, 2400)
+CUT = db.Box(1000, -150, 1000 + GRID, 150)
+NCUT = db.Box(-150, 5000, 150, 5000 + GRID)
+
+
+@pytest.mark.parametrize("held", [
+    lambda cell: diode(cell, DIODE),
+    lambda cell: diode(cell, PDIODE, nwell=True),
+    lambda cell: resistor(cell, BODY),
+], ids=["diode", "pdiode", "resistor"])
+@pytest.mark.parametrize("gaps, kind", [([], None), ([CUT], "ptap"), ([NCUT], "ntap")], ids=["closed", "ptap_cut", "ntap_cut"])
+def test_diode_or_resistor_in_a_ring(held, gaps, kind):
+    cell = held(case(nmos=None, pmos=None, gaps=gaps))
+    alone, paired = rings.check_cell(cell)
+    if kind is None:
+        assert alone.passed and paired.passed
+    else:
+        assert [(finding.kind, finding.what) for finding in alone.findings] == [(kind, rings.BREAK)]
+        assert paired.breaks >= 1 and not paired.passed
+
+
+def test_devices_are_split_by_the_nwell_edge_as_the_kit_derives_them():
+    cell = resistor(diode(diode(case(nmos=None, pmos=None), DIODE), PDIODE, nwell=True), BODY)
+    ptap, ntap = rings.devices(cell, "ptap"), rings.devices(cell, "ntap")
+    assert [str(polygon.bbox()) for polygon in ptap["diode"].each()] == [str(DIODE)]
+    assert [str(polygon.bbox()) for polygon in ntap["diode"].each()] == [str(PDIODE)]
+    assert [str(polygon.bbox()) for polygon in ptap["resistor"].each()] == [str(BODY)]
+    assert ptap["NMOS gate"].is_empty() and ntap["resistor"].is_empty()
+
+
+def test_diode_marking_over_the_ring_leaves_the_ring_out_of_the_diode():
+    # the ring's tap carries pSD (ptap) or lacks it (ntap), so neither is a diode under the marking
+    cell = diode(case(nmos=None, pmos=None), DIODE, marking=db.Box(-1000, -1000, WIDTH + 1000, HEIGHT + 1000))
+    cell.regions["pSD"].insert(PDIODE.enlarged(300, 300))
+    cell.regions["Activ"].insert(PDIODE)
     assert rings.check(cell).passed
+
+
+@pytest.mark.parametrize("held, text", [
+    (lambda cell: diode(cell, db.Box(150, 1000, 650, 1500)), "ptap diode touches the ring at (0.4, 1.25)"),
+    (lambda cell: resistor(cell, db.Box(1000, 150, 1500, 1000)), "ptap resistor touches the ring at (1.25, 0.575)"),
+    (lambda cell: diode(cell, db.Box(WIDTH + 1000, 1000, WIDTH + 1500, 1500)), "ptap diode outside the ring at (4.61, 1.25)"),
+    (lambda cell: resistor(cell, db.Box(WIDTH + 1000, 1000, WIDTH + 2500, 1500)), "ptap resistor outside the ring at (5.11, 1.25)"),
+])
+def test_diode_or_resistor_touching_or_outside_the_ring_fails(held, text):
+    assert [str(finding) for finding in rings.check(held(case(nmos=None, pmos=None))).findings] == [text]
+
+
+def test_diode_in_a_notch_from_outside_is_not_enclosed():
+    # thinning the wall from outside leaves a notch that is no zone; a diode in it is held by no hole
+    notch = db.Box(1000, -150, 2000, 50)
+    assert rings.check(case(nmos=None, pmos=None, gaps=[notch])).passed
+    cell = diode(case(nmos=None, pmos=None, gaps=[notch]), db.Box(1200, -100, 1800, 0), marking=db.Box(1100, -150, 1900, 50))
+    assert [str(finding) for finding in rings.check(cell).findings] == ["ptap ring break at (1.5, -0.15)"]
+
+
+def test_resistor_of_the_built_clamp_is_held_by_the_ptap_ring():
+    cell = geometry.read(geometry.cell_path("bw_esd_sec"), "bw_esd_sec")
+    body = rings.devices(cell, "ptap")["resistor"]
+    assert body.count() == 1
+    assert not body.inside(rings.holes(rings.taps(cell, "ptap")).sized(-1)).is_empty()
+    alone, paired = rings.check_cell(cell)
+    assert alone.passed and paired.passed
 
 
 # gates against the hole
@@ -158,6 +312,13 @@ def test_solid_tap_in_two_pieces_fails():
     assert "in 2 pieces" in [finding.what for finding in result.findings]
 
 
+@pytest.mark.xfail(strict=True, reason="a notch from outside deeper than the ring width reaches the zone, which "
+                   "is taken for a cut, although solid tap has no hole for it to open")
+def test_notch_deeper_than_the_ring_width_into_solid_tap_passes():
+    notch = db.Box(1000, -150, 1100, -150 + RING + 50)
+    assert rings.check(solid(right=WIDTH, cut=notch)).passed
+
+
 # rows
 
 def test_row_places_mirrored_and_flipped_cells():
@@ -185,9 +346,15 @@ def test_row_of_cells_of_another_height_stops():
 def test_neighbour_wall_closes_a_missing_wall_in_the_row():
     wall = db.Box(-150, PTAP.bottom + RING, 150, PTAP.top - RING)
     broken = case("broken", gaps=[wall])
-    built, _ = geometry.row([(case(), False), (broken, False)])
+    built, zones = rings.row([(case(), False), (broken, False)])
     assert rings.check(broken).breaks == 1
-    assert rings.check(built, alone=False).passed
+    assert rings.check(built, False, zones).passed
+
+
+def test_row_without_the_zones_of_its_cells_stops():
+    built, _ = geometry.row([(case(), False)])
+    with pytest.raises(BuildError, match="rings.row"):
+        rings.check(built, alone=False)
 
 
 def test_missing_wall_at_the_row_end_breaks_both_rows():
@@ -269,6 +436,17 @@ def test_missing_layer_stops(tmp_path, layer):
     del cell.regions[layer]
     with pytest.raises(BuildError, match=layer):
         rings.check(geometry.read(geometry.write(cell, tmp_path / "case.gds")))
+
+
+def test_rule_table_without_ring_width_stops(monkeypatch):
+    table = rules.load()
+    monkeypatch.setattr(rings.rules, "load", lambda: dataclasses.replace(table, template={}))
+    rings.ring_width.cache_clear()
+    try:
+        with pytest.raises(BuildError, match="ring_width"):
+            rings.check(case())
+    finally:
+        rings.ring_width.cache_clear()
 
 
 def test_missing_boundary_stops(tmp_path):

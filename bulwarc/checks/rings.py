@@ -1,10 +1,12 @@
-"""Ring continuity: a closed ptap ring around the NMOS gates, a closed ntap ring around the PMOS gates."""
+"""Ring continuity: a closed ptap ring around the NMOS zone, a closed ntap ring around the PMOS zone."""
 
+import functools
 import sys
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from .. import BuildError, rules
 from . import geometry
 from .geometry import centre, where
 
@@ -39,6 +41,25 @@ class Result:
         return not self.findings
 
 
+@dataclass
+class Zone:
+    """Where one ring lies and what it must close around, found in each cell alone.
+
+    frame is the bounding box of the cell's tap, and in a row the union of the placed cells' boxes.
+    inside is the free space in a frame that lies further in than the ring width: the hole of a
+    closed ring, or the hole and the cut of a cut one.
+    """
+
+    frame: db.Region
+    inside: db.Region
+
+
+@functools.lru_cache(maxsize=None)
+def ring_width():
+    """The template's ring width from the rule table, in nm."""
+    return rules.load().tpl_nm("ring_width")
+
+
 def taps(cell, kind):
     """The tap of one ring; pieces that meet only at a corner stay apart, as diffusion does not join there."""
     activ, implant, well = cell.layer("Activ"), cell.layer("pSD"), cell.layer("NWell")
@@ -46,10 +67,44 @@ def taps(cell, kind):
     return tap.merged(True, 0)
 
 
-def gates(cell, kind):
-    gate = cell.layer("GatPoly") & cell.layer("Activ")
-    well = cell.layer("NWell")
-    return (gate - well if kind == "ptap" else gate & well).merged()
+def devices(cell, kind):
+    """What the ring must hold, by name: gates, diodes and resistor bodies on its side of the NWell edge.
+
+    A diode is Activ under Recog.diode as the kit's LVS derives dantenna (without pSD, for the ptap
+    ring) and dpantenna (with pSD, for the ntap ring), so the tap of a ring under the marking is no
+    diode. A resistor body is PolyRes that meets GatPoly, as the kit's rppd draws it: the body on
+    PolyRes, its heads on GatPoly.
+    """
+    activ, poly, implant, well = (cell.layer(name) for name in ("Activ", "GatPoly", "pSD", "NWell"))
+    diode = activ & cell.layer("Recog.diode")
+    diode = diode - implant if kind == "ptap" else diode & implant
+    held = {f"{GATES[kind]} gate": poly & activ, "diode": diode, "resistor": cell.layer("PolyRes").interacting(poly)}
+    side = (lambda region: region - well) if kind == "ptap" else (lambda region: region & well)
+    return {name: side(region).merged() for name, region in held.items()}
+
+
+def zones(cell):
+    """Each ring's zone in the cell alone, by kind."""
+    found = {}
+    for kind in KINDS:
+        tap = taps(cell, kind)
+        frame = db.Region(tap.bbox())
+        found[kind] = Zone(frame, ((frame - tap) & frame.sized(-ring_width())).merged())
+    return found
+
+
+def row(sequence, name=None):
+    """The row pair of geometry.row, and the zones of its cells placed as the cells are."""
+    built, _ = geometry.row(sequence, name)
+    marked = {}
+    for cell, _ in sequence:
+        if id(cell) not in marked:
+            regions = {}
+            for kind, zone in zones(cell).items():
+                regions[f"{kind} frame"], regions[f"{kind} inside"] = zone.frame, zone.inside
+            marked[id(cell)] = geometry.Geometry(cell.name, cell.boundary, regions)
+    placed, _ = geometry.row([(marked[id(cell)], mirrored) for cell, mirrored in sequence])
+    return built, {kind: Zone(placed.layer(f"{kind} frame"), placed.layer(f"{kind} inside")) for kind in KINDS}
 
 
 def holes(tap):
@@ -60,34 +115,46 @@ def holes(tap):
     return found
 
 
-def escapes(tap, loose, frame):
-    """Places where the free space around the loose gates reaches the edge of the frame."""
-    free = (db.Region(frame) - tap).merged()
-    edge = db.Region(frame) - db.Region(frame.enlarged(-1, -1))
-    places = []
-    for space in free.interacting(loose).each():
+def openings(tap, zone, frame):
+    """Each piece of free space in the frame (a box or a region) that the zone touches, with the
+    middles of its openings on the frame's edge."""
+    frame = frame.dup() if isinstance(frame, db.Region) else db.Region(frame)
+    free = (frame - tap).merged()
+    edge = frame - frame.sized(-1)
+    found = []
+    for space in free.interacting(zone).each():
         exits = (db.Region(space) & edge).merged()
-        if exits.is_empty():
-            places.append(None)
-        places.extend(on_edge(opening.bbox(), frame) for opening in exits.each())
+        found.append((space, [on_edge(opening.bbox(), frame) for opening in exits.each()]))
+    return found
+
+
+def escapes(tap, loose, frame):
+    """Places where the free space around the loose shapes reaches the edge of the frame, None for
+    a piece of free space that reaches it nowhere."""
+    places = []
+    for _, exits in openings(tap, loose, frame):
+        places.extend(exits or [None])
     return places
 
 
 def on_edge(box, frame):
     """The middle of an opening, on the frame's edge rather than 1 nm inside it."""
+    def outside(probe):
+        return not (db.Region(probe) - frame).is_empty()
+
     x, y = centre(box).x, centre(box).y
     if box.width() == 1:
-        x = frame.left if box.left == frame.left else frame.right
+        x = box.left if outside(db.Box(box.left - 1, box.bottom, box.left, box.top)) else box.right
     if box.height() == 1:
-        y = frame.bottom if box.bottom == frame.bottom else frame.top
+        y = box.bottom if outside(db.Box(box.left, box.bottom - 1, box.right, box.bottom)) else box.top
     return db.DPoint(x, y)
 
 
-def check_kind(cell, kind, alone):
-    """Findings for one ring. A gate must lie inside a hole of the tap without touching it; from a gate
-    that does not, the free space is followed out to the frame, and each opening there is one break."""
+def check_kind(cell, kind, alone, zone):
+    """Findings for one ring. Every gate, diode and resistor must lie inside a hole of the tap without
+    touching it. The free space around the zone's inside and around every shape that no hole holds is
+    followed out to the frame, and each opening there is one break."""
     tap = taps(cell, kind)
-    gate = gates(cell, kind)
     found = []
     if tap.is_empty():
         return [Finding(kind, "missing")]
@@ -100,39 +167,48 @@ def check_kind(cell, kind, alone):
         box = piece.bbox()
         if box.left > cell.boundary.left or box.right < cell.boundary.right:
             found.append(Finding(kind, "short of the cell width", centre(box)))
-    if gate.is_empty():
-        return found
 
-    # gates strictly inside a hole; shrinking the holes by 1 nm rejects a gate that touches the ring
-    loose = gate.not_inside(holes(tap).sized(-1))
-    on_ring = loose.interacting(tap)
-    off_ring = loose.not_interacting(tap)
-    outside = off_ring.not_inside(db.Region(tap.bbox()))
-    for polygon in on_ring.each():
-        found.append(Finding(kind, f"{GATES[kind]} gate touches the ring", centre(polygon.bbox())))
-    for polygon in outside.each():
-        found.append(Finding(kind, f"{GATES[kind]} gate outside the ring", centre(polygon.bbox())))
+    # shapes strictly inside a hole; shrinking the holes by 1 nm rejects a shape that touches the ring
+    enclosed = holes(tap).sized(-1)
+    frame = zone.frame
+    loose = db.Region()
+    for name, shapes in devices(cell, kind).items():
+        shapes = shapes.not_inside(enclosed)
+        off_ring = shapes.not_interacting(tap)
+        for polygon in shapes.interacting(tap).each():
+            found.append(Finding(kind, f"{name} touches the ring", centre(polygon.bbox())))
+        for polygon in off_ring.not_inside(frame).each():
+            found.append(Finding(kind, f"{name} outside the ring", centre(polygon.bbox())))
+        loose += off_ring.inside(frame)
 
-    open_gates = off_ring.inside(db.Region(tap.bbox()))
-    if not open_gates.is_empty():
-        frame = tap.bbox() + gate.bbox()
-        for place in escapes(tap, open_gates, frame):
-            found.append(Finding(kind, BREAK if place is not None else f"{BREAK}, not located", place))
+    inside = zone.inside & (frame - tap)
+    places = []
+    for space, exits in openings(tap, inside + loose, frame):
+        if exits:
+            places.extend(exits)
+        elif not db.Region(space).interacting(loose).is_empty():
+            found.append(Finding(kind, f"{BREAK}, not located"))
+    found.extend(Finding(kind, BREAK, place) for place in sorted(places, key=lambda place: (place.x, place.y)))
     return found
 
 
-def check(cell, alone=True):
+def check(cell, alone=True, zones_of_cells=None):
+    """One cell alone, or a row with the zones of its cells from row()."""
     cell.require(*LAYERS)
+    if zones_of_cells is None:
+        if not alone:
+            raise BuildError(f"{cell.name}: a row needs the ring zones of its cells, so build it with rings.row")
+        zones_of_cells = zones(cell)
     result = Result(cell.name)
     for kind in KINDS:
-        result.findings.extend(check_kind(cell, kind, alone))
+        result.findings.extend(check_kind(cell, kind, alone, zones_of_cells[kind]))
     return result
 
 
 def check_cell(cell):
     """The cell alone and in its own row pair in both flips."""
-    paired, _ = geometry.row(geometry.both_flips([cell]))
-    return check(cell), check(paired, alone=False)
+    paired, placed = row(geometry.both_flips([cell]))
+    return check(cell), check(paired, False, placed)
 
 
 def counted(count):
@@ -157,8 +233,8 @@ def run(names, folder=geometry.GDS_DIR, out=print):
         if not (alone.passed and paired.passed):
             failed.append(cell.name)
 
-    library, _ = geometry.row(geometry.both_flips(cells), "library row")
-    whole = check(library, alone=False)
+    library, placed = row(geometry.both_flips(cells), "library row")
+    whole = check(library, False, placed)
     verdict = "pass" if not failed and whole.passed else "FAIL"
     text = f"rings: {len(cells) - len(failed)} of {len(cells)} cells pass, library row {counted(whole.breaks)}"
     if whole.findings:

@@ -11,11 +11,11 @@ The ring and latch-up checks look at a cell alone and in a row pair. The row is 
 | `python3 -m bulwarc.checks.arrays [CELLS]` | every GDS under build/gds | 1 when any cell fails |
 | `python3 -m bulwarc.checks.strip ODB` | block/bw_strip.v and block/supplies.csv | 1 on any fault |
 
-Both print one line per cell and a last line with the library row and the verdict. A missing file, a file that is not GDS, a GDS that does not read, more than one top cell, no prBoundary or no shapes on Activ, pSD or NWell stops the check with exit status 1 and a message on stderr.
+Both print one line per cell and a last line with the library row and the verdict. A missing file, a file that is not GDS, a GDS that does not read, more than one top cell, no prBoundary or no shapes on Activ, pSD or NWell stops the check with exit status 1 and a message on stderr. The ring check also stops when the rule table has no ring_width in its template section.
 
 ## Ring continuity
 
-Each cell must carry one closed ptap ring around its NMOS gates and one closed ntap ring inside NWell around its PMOS gates. The layers are taken as follows.
+Each cell must carry one closed ptap ring around its NMOS zone and one closed ntap ring inside NWell around its PMOS zone. A ring must be closed whether or not anything lies inside it. The layers are taken as follows.
 
 | Region | Drawn as |
 | --- | --- |
@@ -23,12 +23,26 @@ Each cell must carry one closed ptap ring around its NMOS gates and one closed n
 | ntap | Activ inside NWell, without pSD |
 | NMOS gate | GatPoly over Activ, outside NWell |
 | PMOS gate | GatPoly over Activ, inside NWell |
+| diode | Activ under Recog.diode (99/31), as the kit's LVS derives dantenna (without pSD, outside NWell) and dpantenna (with pSD, inside NWell) |
+| resistor | PolyRes that meets GatPoly, as the kit's rppd draws it (the body on PolyRes, the heads on GatPoly) |
 
-A gate is enclosed when it lies inside a hole of its tap region and does not touch it. We shrink the holes by 1 nm before the test, so a gate that only touches the ring's inner edge is reported as `gate touches the ring`. A gate beyond the tap's bounding box is reported as `gate outside the ring`.
+Gates, diodes and resistors count alike, each for the ring on its side of the NWell edge. Each must lie inside a hole of the tap and not touch it. We shrink the holes by 1 nm before the test, so a shape that only touches the ring's inner edge is reported as touching, for example `ptap NMOS gate touches the ring` or `ptap diode touches the ring`. A shape beyond the ring's frame is reported as `outside the ring`.
 
-Breaks are located by following the free space (the tap's bounding box less the tap) from every gate that is not enclosed. Each place where that space reaches the edge of the bounding box is one `ring break`, reported at the middle of the opening on the ring's outer edge. For example, a 5 nm slot cut through the lower segment of bw_inv_8's ptap ring at x = 1.0 um is reported as `ptap ring break at (1.0025, -0.15)`, and a missing left wall as one break at x = -0.15 um, halfway up the opening. A gap only counts when it opens the space around a gate, so a gap between two holes of the same ring, as in a row where two cells' walls meet, is no break.
+The frame of a ring is the bounding box of the cell's tap. The ring's zone is the free space in the frame (the frame less the tap) that reaches further in than the ring width, together with every gate, diode and resistor. The ring width is the template's ring_width in rules/sg13g2.yaml. The check follows the free space of the zone out to the frame's edge. Each place where it reaches the edge is one `ring break`, reported at the middle of the opening on the ring's outer edge.
 
-The tap must also be one piece that reaches both side edges of the cell. A cell with no gates (bw_tap, bw_fill) passes on that alone, which is how bw_fill's solid tap counts as a ring with no interior. In a row the tap may be several pieces (one ptap ring per row, one shared ntap ring), but each must reach both ends of the row.
+A closed ring holds its zone in its hole, so it gives no break, with or without anything inside. A wall thinned from either side, down to one grid step of Activ, still passes: thinned from the hole side it keeps the hole, and thinned from outside it leaves a notch that stays within the ring width of the frame's edge. A cut of one grid step is a break. For example:
+
+- a 5 nm slot through the lower segment of bw_inv_8's ptap ring at x = 1.0 um gives `ptap ring break at (1.0025, -0.15)`;
+- a missing left wall gives one break at x = -0.15 um, halfway up the opening;
+- bw_tap's right wall cut from (0.81, 1.57) to (1.11, 1.865) um gives `ptap ring break at (1.11, 1.7175)`, although bw_tap has no gate.
+
+tests/cases/rings holds such cuts in bw_tap, with the findings they must give, and thinned walls that must pass.
+
+In a row, each cell's frame and zone are found in the cell alone and placed with the cell. The free space is followed out to the edge of all the placed frames together. So a gap between two holes of the same ring, as where two cells' cut walls meet, is no break, and a wall missing in one cell can be closed by its neighbour's wall. The ntap ring's upper wall lies on the wall of the flipped cell above. When both are thinned from their outside, a slit is left between them, and the slit is no zone, because it does not reach further in than the ring width in either cell.
+
+The tap must also be one piece that reaches both side edges of the cell. bw_fill is solid tap with no hole, so its frame holds no free space and it passes as a ring with no interior. In a row the tap may be several pieces (one ptap ring per row, one shared ntap ring), but each must reach both ends of the row.
+
+One limit remains. A notch from outside that goes deeper than the ring width without cutting through is taken for a cut. That can only happen where the tap is wider than a ring, as in bw_fill. tests/test_rings.py keeps this false break as an expected failure.
 
 A cell line reads `bw_inv_8: alone 0 breaks, row 0 breaks, pass`. A failing line ends in `FAIL:` and lists every finding with its place in um, in cell or row coordinates. The planted fault in tests/faults/ring_segment.patch deletes the Activ of the left wall of bw_inv_8's ptap ring, which gives one break alone and two in the row. The kit's maximal deck, run once on that cell outside the tests, reports only Cnt.g for the contacts left without Activ, and no LU rule, so our ring check is what catches this fault.
 
