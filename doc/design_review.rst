@@ -254,6 +254,10 @@ Its numbers are its own, and its probes were not run again here.
        The ring check followed breaks out from gates, and bw_tap has none.
      - high
      - A ring must stay closed around its zone whether or not a gate lies inside it, with a diode or resistor inside counted like a gate.
-     - RING_COVERAGE
+     - Covered by the ring check (bulwarc/checks/rings.py) and tests/test_rings.py.
+       The three cuts stand in tests/cases/rings/cuts.yaml and are applied to the built bw_tap.
+       Before the change the check passed all three, and now each gives one located ptap break alone and its breaks in the row.
+       Walls thinned to 0.1 um and to one grid step without a cut pass, a diode or resistor in a cut ring fails, and the ring_segment fault is still caught.
+       A notch from outside deeper than the ring width into solid tap is taken for a cut, which is a listed miss of the tests.
      - none
 
