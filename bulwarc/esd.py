@@ -22,10 +22,11 @@ RUNS = ROOT / "build" / "esd"
 MODELS = Path("libs.tech") / "ngspice" / "models"
 
 
-# the locked pulse and the hot leakage rows
+# the locked pulse and leakage rows
 PULSE = 10.0
 SOURCE_OHMS = 50.0
 HOT = 125.0
+SUPPLIES = (1.2, 1.32)
 
 # Clamp sweep of one finger, in volts beyond its rail
 SWEEP_END = 2.5
@@ -44,33 +45,61 @@ class Corner:
     res: str
     vdd: float
     temp: float
+    locked_vdd: float
     locked_temp: float
 
     @property
+    def changes(self):
+        """What differs from the locked corner, as ["125 C", "1.32 V"]."""
+        found = []
+        if self.temp != self.locked_temp:
+            found.append(f"{self.temp:g} C")
+        if self.vdd != self.locked_vdd:
+            found.append(f"{self.vdd:g} V")
+        return found
+
+    @property
     def moved(self):
-        return self.temp != self.locked_temp
+        return bool(self.changes)
 
     @property
     def label(self):
-        return f"{self.name} at {self.temp:g} C" if self.moved else self.name
+        return f"{self.name} at {' and '.join(self.changes)}" if self.moved else self.name
 
     @property
     def folder(self):
-        return f"{self.name}_{self.temp:g}C" if self.moved else self.name
+        return "_".join([self.name] + [change.replace(" ", "") for change in self.changes])
 
 
 def corners(limits=LIMITS):
     """The locked corners, each with the resistor corner that the characteriser reads for it."""
-    return [Corner(corner.name, corner.process, corner.res, corner.vdd, corner.temp, corner.temp)
+    return [Corner(corner.name, corner.process, corner.res, corner.vdd, corner.temp, corner.vdd, corner.temp)
             for corner in characterise.corners(limits)]
 
 
-def corner(name, temp=None, limits=LIMITS):
-    """One locked corner by name, at another temperature if temp is given."""
+def corner(name, temp=None, vdd=None, limits=LIMITS):
+    """One locked corner by name, at another temperature or supply where temp or vdd is given."""
     for found in corners(limits):
-        if found.name == name:
-            return found if temp is None else dataclasses.replace(found, temp=float(temp))
+        if found.name != name:
+            continue
+        if temp is not None:
+            found = dataclasses.replace(found, temp=_setting(temp, "temperature", name))
+        if vdd is not None:
+            found = dataclasses.replace(found, vdd=_setting(vdd, "supply", name))
+            if found.vdd <= 0:
+                raise BuildError(f"{name}: a supply of {found.vdd:g} V is not positive")
+        return found
     raise BuildError(f"{libfile.shown(limits)}: no corner named {name}")
+
+
+def _setting(value, what, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise BuildError(f"{name}: the {what} {value!r} is not a number") from None
+    if not math.isfinite(value):
+        raise BuildError(f"{name}: the {what} {value!r} is not a number")
+    return value
 
 
 def kit_root(limits=LIMITS):
@@ -378,6 +407,7 @@ def meeting(sweep, fingers, headroom, ohms):
 
 
 def hand_leakage(where, spec=None, run_root=RUNS, limits=LIMITS):
+    """The clamps' off currents with the drain at the other rail, at where.vdd and where.temp."""
     found = parts(spec or load_spec())
     devices = {device.name: device for device in (found.nmos, found.pmos)}
     per_um = {}
@@ -450,18 +480,22 @@ def read_log(path, names):
 # Command line
 
 def table(chosen, run_root=RUNS, limits=LIMITS, spec=None, netlist=None):
-    lines = ["| corner | R (ohm) | i_na | i_na at 125 C | high drop (V) | high current (mA) | vcore_max_v | "
-             "low drop (V) | low current (mA) | vcore_min_v |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    """Two markdown tables: leakage at the locked supplies, then the pulse figures at each corner's own."""
+    leaks = ["| corner | VDD (V) | i_na | i_na at 125 C |", "| --- | --- | --- | --- |"]
+    pulses = ["| corner | R (ohm) | high drop (V) | high current (mA) | vcore_max_v | "
+              "low drop (V) | low current (mA) | vcore_min_v |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     for where in chosen:
-        leak = hand_leakage(where, spec, run_root, limits)
-        hot = hand_leakage(dataclasses.replace(where, temp=HOT), spec, run_root, limits)
+        for vdd in SUPPLIES:
+            supplied = dataclasses.replace(where, vdd=vdd)
+            leak = hand_leakage(supplied, spec, run_root, limits)
+            hot = hand_leakage(dataclasses.replace(supplied, temp=HOT), spec, run_root, limits)
+            leaks.append(f"| {where.name} | {vdd:g} | {leak.i_na:.4g} | {hot.i_na:.4g} |")
         pulse = hand_pulse(where, spec, netlist, run_root, limits)
         high, low = pulse["high"], pulse["low"]
-        lines.append(f"| {where.name} | {high.ohms:.0f} | {leak.i_na:.3g} | {hot.i_na:.3g} | {high.drop:.3f} | "
-                     f"{high.current * 1e3:.3g} | {high.core:.3f} | {low.drop:.3f} | {low.current * 1e3:.3g} | "
-                     f"{low.core:.3f} |")
-    return "\n".join(lines)
+        pulses.append(f"| {where.name} | {high.ohms:.0f} | {high.drop:.3f} | {high.current * 1e3:.3g} | "
+                      f"{high.core:.3f} | {low.drop:.3f} | {low.current * 1e3:.3g} | {low.core:.3f} |")
+    return "\n".join(leaks) + "\n\n" + "\n".join(pulses)
 
 
 def main(argv=None):

@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 
 import pytest
 import yaml
@@ -38,14 +39,14 @@ def work(tmp_path_factory):
 
 
 @functools.cache
-def bench(work, name, corner_name, temp=None):
+def bench(work, name, corner_name, temp=None, vdd=None):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not installed")
-    # The temperature is always given, so the rows at the corner's own and at 125 C run one point.
-    temp = esd.corner(corner_name, temp).temp
-    out = work / f"{name}_{corner_name}_{temp:g}C"
+    # Supply and temperature are always given, so that the rows' own sweeps run exactly one point.
+    where = esd.corner(corner_name, temp, vdd)
+    out = work / f"{name}_{corner_name}_{where.vdd:g}V_{where.temp:g}C"
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), name, "--corner", corner_name,
-               "--at", f"temp={temp:g}", "--out", str(out)]
+               "--at", f"vdd={where.vdd:g}", "--at", f"temp={where.temp:g}", "--out", str(out)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     # signoff sim exits 1 when a row misses, as the 50 nA row does at 125 C with the fast process.
     if done.returncode not in (0, 1):
@@ -57,8 +58,8 @@ def bench(work, name, corner_name, temp=None):
 
 
 @functools.cache
-def hand_leakage(work, corner_name, temp=None):
-    return esd.hand_leakage(esd.corner(corner_name, temp), run_root=work / "hand")
+def hand_leakage(work, corner_name, temp=None, vdd=None):
+    return esd.hand_leakage(esd.corner(corner_name, temp, vdd), run_root=work / "hand")
 
 
 @functools.cache
@@ -66,54 +67,97 @@ def hand_pulse(work, corner_name):
     return esd.hand_pulse(esd.corner(corner_name), run_root=work / "hand")
 
 
-def figures(work, kind, corner_name, temp=None):
+def figures(work, kind, corner_name, temp=None, vdd=None):
     """(bench, hand) of one figure; the pulse figures are the clamp's drop past its rail."""
     if kind == "leakage":
-        return bench(work, "esd_sec_leak", corner_name, temp)["i_na"], hand_leakage(work, corner_name, temp).i_na
+        return (bench(work, "esd_sec_leak", corner_name, temp, vdd)["i_na"],
+                hand_leakage(work, corner_name, temp, vdd).i_na)
     values, hand = bench(work, "esd_sec_pulse", corner_name), hand_pulse(work, corner_name)
-    vdd = esd.corner(corner_name).vdd
+    rail = esd.corner(corner_name).vdd
     return {
-        "high drop": (values["vcore_max_v"] - vdd, hand["high"].drop),
+        "high drop": (values["vcore_max_v"] - rail, hand["high"].drop),
         "low drop": (0 - values["vcore_min_v"], hand["low"].drop),
         "high current": (values["i_high_ma"], hand["high"].current * 1e3),
         "low current": (-values["i_low_ma"], hand["low"].current * 1e3),
     }[kind]
 
 
+# The leakage points are the rows' worst (slow corner at 1.32 V, and the fast process at 125 C and
+# 1.32 V) and one below a corner's own supply. The pulse rows run at each corner's own supply.
 CHOSEN = [
-    ("leakage", SLOW, None),
-    ("leakage", FAST, esd.HOT),
-    ("high drop", FAST, None),
-    ("low drop", TYPICAL, None),
-    ("high current", TYPICAL, None),
-    ("low current", TYPICAL, None),
+    ("leakage", SLOW, None, 1.32),
+    ("leakage", FAST, esd.HOT, 1.32),
+    ("leakage", FAST, esd.HOT, 1.2),
+    ("high drop", FAST, None, None),
+    ("low drop", TYPICAL, None, None),
+    ("high current", TYPICAL, None, None),
+    ("low current", TYPICAL, None, None),
 ]
 
 
-@pytest.mark.parametrize("kind, corner_name, temp", CHOSEN)
-def test_bench_agrees_with_hand(work, kind, corner_name, temp):
-    measured, hand = figures(work, kind, corner_name, temp)
+@pytest.mark.parametrize("kind, corner_name, temp, vdd", CHOSEN)
+def test_bench_agrees_with_hand(work, kind, corner_name, temp, vdd):
+    measured, hand = figures(work, kind, corner_name, temp, vdd)
     assert agrees(measured, hand), f"bench {measured:.4g}, hand {hand:.4g}"
 
 
-def planted(work, kind, corner_name, temp, fault):
-    measured, _ = figures(work, kind, corner_name, temp)
+def planted(work, kind, corner_name, temp, vdd, fault):
+    measured, _ = figures(work, kind, corner_name, temp, vdd)
     if fault == "doubled":
         return measured * 2
     if fault == "halved":
         return measured / 2
     if kind == "leakage":
         # the least current in place of the largest
-        values = bench(work, "esd_sec_leak", corner_name, temp)
+        values = bench(work, "esd_sec_leak", corner_name, temp, vdd)
         return min(values[name] for name in ("i_pad_na", "i_vdd_na", "i_vss_na"))
     return -measured
 
 
-@pytest.mark.parametrize("kind, corner_name, temp", CHOSEN)
+@pytest.mark.parametrize("kind, corner_name, temp, vdd", CHOSEN)
 @pytest.mark.parametrize("fault", ["doubled", "halved", "swapped"])
-def test_band_catches_planted_bench_fault(work, kind, corner_name, temp, fault):
-    _, hand = figures(work, kind, corner_name, temp)
-    assert not agrees(planted(work, kind, corner_name, temp, fault), hand)
+def test_band_catches_planted_bench_fault(work, kind, corner_name, temp, vdd, fault):
+    _, hand = figures(work, kind, corner_name, temp, vdd)
+    assert not agrees(planted(work, kind, corner_name, temp, vdd, fault), hand)
+
+
+# Supplies of the leakage rows
+
+def test_supplies_are_the_locked_rows():
+    rows = {row["name"]: row for row in tomllib.loads(esd.LIMITS.read_text())["spec"]}
+    assert rows["esd_sec_leak"]["at"] == {"vdd": list(esd.SUPPLIES)}
+    assert rows["esd_sec_leak_hot"]["at"] == {"temp": [esd.HOT], "vdd": list(esd.SUPPLIES)}
+
+
+def test_corner_takes_another_supply():
+    where = esd.corner(SLOW, vdd=1.32)
+    assert (where.vdd, where.temp, where.process) == (1.32, 125.0, "ss")
+    assert where.label == "slow_1p08V_125C at 1.32 V"
+    hot = esd.corner(FAST, esd.HOT, 1.2)
+    assert hot.folder == "fast_1p32V_m40C_125C_1.2V"
+    assert esd.corner(FAST, vdd=1.32).folder == FAST
+
+
+@pytest.mark.parametrize("nmos", [True, False])
+def test_finger_deck_follows_the_supply(nmos):
+    device = esd.parts(esd.load_spec()).nmos if nmos else esd.parts(esd.load_spec()).pmos
+    deck = esd.finger_deck(esd.finger(device), esd.corner(SLOW, vdd=1.32), esd.kit_root())
+    rail, other = ("0", "1.32") if nmos else ("1.32", "0")
+    assert f"vrail rail 0 {rail}\n" in deck
+    assert f"voff_d off_d 0 {other}\n" in deck
+    assert "1.08" not in deck
+
+
+@pytest.mark.parametrize("vdd, says", [(0, "not positive"), (-1.2, "not positive"), (float("nan"), "not a number"),
+                                       ("1.3x2", "not a number")])
+def test_corner_stops_on_a_bad_supply(vdd, says):
+    with pytest.raises(BuildError, match=says):
+        esd.corner(SLOW, vdd=vdd)
+
+
+def test_corner_stops_on_an_unknown_name():
+    with pytest.raises(BuildError, match="no corner named no_such_corner"):
+        esd.corner("no_such_corner", vdd=1.2)
 
 
 # The resistor
