@@ -579,6 +579,13 @@ def cell_view(plan, results, lef=LEF):
                     tables[f"{edge}_power"][at] = figures[edge]["energy"]
             out.timings.append(libfile.Timing(arc.input, arc.sense, tables, grid))
         view.pins.append(out)
+
+    # input slews up to which every output stays within the library's max_transition
+    ceiling = conditions(corner).max_transition
+    for pin in [pin for pin in view.pins if pin.direction == "input"]:
+        transitions = [timing.tables[kind] for out in view.pins for timing in out.timings
+                       if timing.related == pin.name for kind in ("rise_transition", "fall_transition")]
+        pin.max_transition = libfile.slew_limit(index(spec).grid.slews, transitions, ceiling)
     return view
 
 
@@ -623,6 +630,9 @@ def header(corner, names, capacitors=(), passive=()):
         *passive_lines,
         "Leakage: power from every source, inputs included, at the DC operating point of each input state.",
         "cell_leakage_power is the mean over the states.",
+        "An input's max_transition is the input slew, rounded down to 1 ps, at which the first output",
+        "transition of its arcs (either edge, any load, linear in slew between index points) reaches the",
+        "default_max_transition, or the default_max_transition where none reaches it.",
     ])
 
 

@@ -21,6 +21,9 @@ LEAKAGE = 1e-12
 
 DIGITS = 6
 
+# An input's max_transition is rounded down to this step
+SLEW_STEP = 1e-12
+
 # Thresholds in percent of the swing, the same for both edges
 DELAY_PCT = 50
 SLEW_LOWER_PCT = 20
@@ -65,6 +68,7 @@ class Pin:
     function: str = ""
     capacitance: tuple = ()         # (rise, fall) in farads, inputs only
     timings: list = field(default_factory=list)
+    max_transition: float = None    # seconds, inputs only; None takes the library's
 
 
 @dataclass
@@ -119,7 +123,8 @@ def pin_group(pin, conditions):
                                       Attribute("related_ground_pin", "VSS")])
     if pin.direction == "input":
         rise, fall = pin.capacitance
-        group.attributes += [Attribute("max_transition", number(conditions.max_transition / TIME)),
+        limit = conditions.max_transition if pin.max_transition is None else pin.max_transition
+        group.attributes += [Attribute("max_transition", number(limit / TIME)),
                              Attribute("capacitance", number((rise + fall) / 2 / CAPACITANCE)),
                              Attribute("rise_capacitance", number(rise / CAPACITANCE)),
                              Attribute("fall_capacitance", number(fall / CAPACITANCE))]
@@ -142,6 +147,49 @@ def pin_group(pin, conditions):
                         for kind in ENERGY_TABLES]
         group.groups += [arc, power]
     return group
+
+
+def slew_limit(slews, transitions, ceiling):
+    """The largest input slew, in seconds, up to which every output transition stays at or below ceiling.
+
+    transitions are slew by load arrays over the index slews, in seconds. They are taken as they will be
+    written and read linearly between index slews, and the slew is where the first of their columns
+    crosses ceiling, rounded down to SLEW_STEP. With no crossing it is ceiling or the last index slew."""
+    axis = np.array([number(slew / TIME) for slew in slews])
+    top = number(ceiling / TIME)
+    columns = [np.vectorize(number)(np.asarray(table, dtype=float) / TIME) for table in transitions]
+    if not columns:
+        raise BuildError("no output transitions to limit the input slew by")
+    for table in columns:
+        if table.ndim != 2 or table.shape[0] != len(axis):
+            raise BuildError(f"a transition table of shape {table.shape} does not fit {len(axis)} index slews")
+    values = np.concatenate(columns, axis=1)
+    if np.any(values[0] > top):
+        raise BuildError(f"an output transition of {values[0].max():.6g} ns at the least index slew of "
+                         f"{axis[0]:.6g} ns is over the library's max_transition of {top:.6g} ns")
+
+    for row in range(len(axis) - 1):
+        low, high = values[row], values[row + 1]
+        over = high > top
+        if not over.any():
+            continue
+        share = ((top - low[over]) / (high[over] - low[over])).min()
+        step = SLEW_STEP / TIME
+        limit = number(math.floor((axis[row] + share * (axis[row + 1] - axis[row])) / step) * step)
+        # Rounding can leave the floored slew a hair over at an exact crossing, so we step down once more.
+        if limit >= axis[0] and worst_at(axis, values, limit) > top:
+            limit = number(limit - step)
+        if limit < axis[0] or worst_at(axis, values, limit) > top:
+            raise BuildError(f"the output transition reaches {top:.6g} ns within {step:g} ns of the least "
+                             f"index slew of {axis[0]:.6g} ns")
+        return min(limit * TIME, ceiling)
+    return min(slews[-1], ceiling)
+
+
+def worst_at(axis, values, slew):
+    """The largest of the columns of values, read linearly at slew as Table.at reads them back."""
+    table = Table("", axis * TIME, np.arange(values.shape[1], dtype=float), values)
+    return max(table.at(slew * TIME, column)[0] for column in table.loads)
 
 
 def cell_group(cell, conditions):
@@ -173,6 +221,7 @@ def library(conditions, cells):
     group.attributes += [Attribute(name, value) for name, value in THRESHOLDS.items()]
     group.attributes += [
         Attribute("slew_derate_from_library", 1),
+        Attribute("default_max_transition", number(conditions.max_transition / TIME)),
         Attribute("nom_process", 1),
         Attribute("nom_temperature", number(conditions.temperature)),
         Attribute("nom_voltage", number(conditions.vdd)),
@@ -452,3 +501,35 @@ def read(path, cells=None):
     if group.group_name != "library" or len(group.args) != 1:
         raise BuildError(f"{shown(path)}: the top group is {group.group_name}, not one library")
     return Library(path, group)
+
+
+def output_slews(library, cell_name):
+    """{input: (its max_transition, the worst output transition there)} in seconds, read back from a
+    Liberty file. Each transition table of the input's arcs is read linearly at the input's max_transition,
+    at every load and in either edge, and it stops where one is over the default_max_transition."""
+    where = f"{library.shown}: {cell_name}"
+    ceiling = library.number(library.group, "default_max_transition", library.shown) * library.time
+    arcs = library.arcs(cell_name)
+    found = {}
+    for pin in library.pins(cell_name, "input"):
+        name = text(pin.args[0])
+        limit = library.number(pin, "max_transition", f"{where}/{name}") * library.time
+        worst = None
+        for related, output, timing in arcs:
+            if related != name:
+                continue
+            for kind in ("rise_transition", "fall_transition"):
+                table = library.table(timing, kind, f"{cell_name} {name} to {output}")
+                for load in table.loads:
+                    value = table.at(limit, load)[0] * library.time
+                    if value > ceiling:
+                        raise BuildError(f"{table.where}: {value / library.time:.6g} at slew "
+                                         f"{limit / library.time:.6g} and load {load / library.capacitance:.6g} "
+                                         f"is over the default_max_transition of {ceiling / library.time:.6g}")
+                    worst = value if worst is None else max(worst, value)
+        if worst is None:
+            raise BuildError(f"{where}/{name}: no output transition is related to this input")
+        found[name] = (limit, worst)
+    if not found:
+        raise BuildError(f"{where}: no input pins")
+    return found
