@@ -58,6 +58,20 @@ Note that the `fall_power` of bw_inv_8 is negative at short input slews. Its ris
 
 The units are those of the kit's Liberty: 1 ns, 1 pF, 1 V, 1 mA and 1 pW, so internal energy is in pJ. The thresholds are stated in the header attributes, and the comment at the top of each file states the driver waveform and the definitions above.
 
+## Input max_transition
+
+The library's max_transition is the last index slew, 2.5074 ns, written as `default_max_transition`. bw_esd_sec passes its input edge to CORE and adds its own RC edge, so at an input slew of 2.5074 ns CORE's transition is 2.507 to 2.573 ns, and STA would report a slew violation that the cell makes itself. For this reason every input pin carries a max_transition of its own. It is the input slew at which the first rise or fall transition of the input's arcs reaches the library's figure, at any load of the index, read linearly in slew between index points as STA reads the table, and rounded down to 1 ps. An input whose outputs never reach the library's figure keeps it, as bw_inv_8 and bw_buf_8 do at every corner. The build stops when an output is over the library's figure already at the smallest index slew.
+
+At every corner the binding table is CORE's rise transition at 0.3 pF, the last load of bw_esd_sec's index. At the typical corner it is 1.39009 ns at an input slew of 1.263 ns and 2.55719 ns at 2.5074 ns, so it reaches 2.5074 ns at 1.263 + (2.5074 - 1.39009) / (2.55719 - 1.39009) * 1.2444 = 2.4543 ns, which is written as 2.454 ns.
+
+The figures below are in the Liberty files of `make build/lib.ok` that are committed in lib/, read back with `libfile.output_slews`, as `tests/test_libfile.py` does at every corner.
+
+| Corner | PAD max_transition (ns) | CORE rise transition there, 0.3 pF (ns) | CORE fall transition there, 0.3 pF (ns) |
+| --- | --- | --- | --- |
+| typ_1p20V_25C | 2.454 | 2.50711 | 2.50664 |
+| slow_1p08V_125C | 2.435 | 2.50685 | 2.50631 |
+| fast_1p32V_m40C | 2.468 | 2.50698 | 2.50656 |
+
 ## When the build stops
 
 The build stops with a `BuildError` that names the deck's folder when ngspice writes no output, prints an error line (an unknown subckt, "Timestep too small", an aborted run), exits with an error code, or when a measure fails, is missing, appears twice or is not a finite number. A figure is never replaced by zero. It also stops when an output ends a window, or sits in a leakage state, more than 10% of the swing from the rail that the function asks for, when the sources deliver no power at rest, and when an input takes no charge on an edge.

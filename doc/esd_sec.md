@@ -17,7 +17,7 @@ bw_esd_sec is the second stage of input protection, placed between a pad's prima
 
 ## Normal operation
 
-The rppd is 1611 ohm at the typical corner (1794 ohm slow, 1448 ohm fast). CORE carries the two clamps' drains, the wiring and one bw_buf_8 input, so PAD to CORE is an RC delay. In a one-off `signoff sim` run on the extracted cell with a bw_buf_8 load (its deck is not kept), a 100 ps ramp on PAD reached 50% on CORE after 65 ps at the typical corner, 72 ps slow and 59 ps fast, and the buffer's output followed 163 ps after PAD at the typical corner.
+The rppd is 1611 ohm at the typical corner (1794 ohm slow, 1448 ohm fast). CORE carries the two clamps' drains, the wiring and one bw_buf_8 input, so PAD to CORE is an RC delay. In a one-off `signoff sim` run on the extracted cell with a bw_buf_8 load (its deck is not kept), a 100 ps ramp on PAD reached 50% on CORE after 65 ps at the typical corner, 72 ps slow and 59 ps fast, and the buffer's output followed 163 ps after PAD at the typical corner. CORE's edge is PAD's edge plus this RC, so PAD carries a max_transition of its own in the Liberty (2.435 ns at the slow corner, 2.454 ns typical and 2.468 ns fast), under which CORE stays within the library's 2.5074 ns at every load. The Characterisation document explains the choice in its section on input max_transition.
 
 At rest the only currents are the clamps' off currents. With PAD at VDD the NMOS has the whole supply across it, and with PAD at VSS the PMOS does, so the cell's leakage is the larger of the two. The PMOS leaks more per micron at every corner (13.6 nA/um against 7.6 nA/um at the fast process, 125 C and 1.32 V), and PAD at VSS is the worst state. The leakage rows are judged with VDD at 1.2 V and at 1.32 V at every corner, and the worst figures are 13.9 nA (slow corner at 1.32 V, against 50 nA) and 409.3 nA (fast process at 125 C and 1.32 V, against 1000 nA).
 
