@@ -8,7 +8,7 @@ The numbers in the table are the reviews' own, as recorded with the plan; none o
 Findings
 --------
 
-Findings 1, 2, 5, 6, 7, 9, 10 and 11 are covered in full so far, and finding 3 in part.
+Findings 1, 2, 5, 6, 7, 9, 10 and 11 are covered in full so far, and finding 3 in part. The later reviews' findings follow in sections of their own.
 Every other row is open under the pending key in its last column until the test or run named for it exists and passes.
 
 .. list-table::
@@ -108,9 +108,9 @@ Every other row is open under the pending key in its last column until the test 
    * - 10
      - At 1.2 V the off current of sg13_lv_nmos is 12.6 nA/um at the fast process and 125 C against 0.46 nA/um at the slow corner, and no locked corner pairs the fast process with 125 C.
      - medium
-     - Hot leakage rows run every process at 125 C (``at = {temp = [125]}``).
+     - Hot leakage rows run every process at 125 C, at VDD 1.2 V and 1.32 V (``at = {temp = [125], vdd = [1.2, 1.32]}``).
      - Covered by the library run.
-       esd_sec_leak_hot runs at 125 C with the tt, ss and ff models, and its worst figure is at the fast process.
+       esd_sec_leak_hot runs at 125 C with the tt, ss and ff models at both supplies, and its worst figure is at the fast process and 1.32 V.
        The clamps' hot rows run the same way once their benches exist, and stand in signoff/pending until then.
      - none
    * - 11
