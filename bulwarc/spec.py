@@ -25,6 +25,7 @@ class DeviceKind:
     optional: dict = field(default_factory=dict)
     magic: dict = None              # options of Magic's generator besides the sizes; None: not drawn by Magic
     netlist: tuple = None           # (name prefix, CDL form after the nets); None: no CDL form yet
+    joins: bool = False             # takes butt and share, for the outer source stripes
 
 
 # Magic's defaults put Via1 and Metal2 on every terminal (viasrc, viadrn, viagate) and may draw a
@@ -68,10 +69,14 @@ RPPD_NETLIST = ("X", "rppd w={w:g}u l={l:g}u b={b} m=1")
 MOS = ("d", "g", "s", "b")
 
 DEVICES = {
-    "sg13_lv_nmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a", "nf": 1}, magic=MOS_OPTIONS, netlist=MOS_NETLIST),
-    "sg13_lv_pmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a", "nf": 1}, magic=MOS_OPTIONS, netlist=MOS_NETLIST),
-    "sg13_hv_nmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a3", "nf": 1}, magic=MOS_OPTIONS, netlist=MOS_NETLIST),
-    "sg13_hv_pmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a4", "nf": 1}, magic=MOS_OPTIONS, netlist=MOS_NETLIST),
+    "sg13_lv_nmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a", "nf": 1}, magic=MOS_OPTIONS, netlist=MOS_NETLIST,
+                               joins=True),
+    "sg13_lv_pmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a", "nf": 1}, magic=MOS_OPTIONS, netlist=MOS_NETLIST,
+                               joins=True),
+    "sg13_hv_nmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a3", "nf": 1}, magic=MOS_OPTIONS, netlist=MOS_NETLIST,
+                               joins=True),
+    "sg13_hv_pmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a4", "nf": 1}, magic=MOS_OPTIONS, netlist=MOS_NETLIST,
+                               joins=True),
     "rppd": DeviceKind(("plus", "minus", "bn"), {"w": "Rppd.a", "l": "Rppd.e", "b": 0},
                        optional={"b": 0}, magic=RPPD_OPTIONS, netlist=RPPD_NETLIST),
     "dantenna": DeviceKind(("anode", "cathode"), {"w": "dantenna_minW", "l": "dantenna_minL"}),
@@ -84,6 +89,10 @@ NMOS = ("sg13_lv_nmos", "sg13_hv_nmos")
 PMOS = ("sg13_lv_pmos", "sg13_hv_pmos")
 THICK_OXIDE = ("sg13_hv_nmos", "sg13_hv_pmos")
 TRANSISTORS = NMOS + PMOS
+
+# sides of a MOS's outer stripes, for butt
+SIDES = ("left", "right")
+JOIN_KEYS = ("butt", "share")
 
 # Generator minimums where the rule table has no rule. Values (um) are the techParams of
 # libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json, which dantenna_code.py,
@@ -112,6 +121,8 @@ class Device:
     device: str
     terminals: dict
     sizes: dict
+    butt: tuple = ()                # outer stripes butted into the ring's side wall
+    share: str = ""                 # the device on the right that shares this one's right outer stripe
 
     @property
     def total_width(self):
@@ -320,7 +331,8 @@ def _check(path, data, check):
             check.fail(f"{key}.device", f"{model!r} is not a kit device we draw "
                        f"({', '.join(DEVICES)})")
         device_kind = DEVICES[model]
-        check.unknown_keys(key, entry, ("name", "device") + device_kind.terminals + tuple(device_kind.minimums))
+        joins = JOIN_KEYS if device_kind.joins else ()
+        check.unknown_keys(key, entry, ("name", "device") + device_kind.terminals + tuple(device_kind.minimums) + joins)
 
         terminals = {}
         for terminal in device_kind.terminals:
@@ -341,7 +353,35 @@ def _check(path, data, check):
                 check.fail(f"{key}.{size}", "missing")
             sizes[size] = check.size(f"{key}.{size}", entry[size], model, source)
 
-        devices.append(Device(device_name, model, terminals, sizes))
+        butt = check.sequence(f"{key}.butt", entry.get("butt", []))
+        for side in butt:
+            if side not in SIDES:
+                check.fail(f"{key}.butt", f"{side!r} is not one of {', '.join(SIDES)}")
+        if len(set(butt)) != len(butt):
+            check.fail(f"{key}.butt", "a side is given twice")
+        share = entry.get("share", "")
+        if "share" in entry:
+            share = check.name(f"{key}.share", share, "device")
+
+        devices.append(Device(device_name, model, terminals, sizes, tuple(butt), share))
+
+    # shared stripes: a device of the same kind to the right, whose left stripe is not butted
+    taken = {}
+    for index, item in enumerate(devices):
+        if not item.share:
+            continue
+        key = f"devices[{index}].share"
+        other = next((one for one in devices if one.name == item.share), None)
+        if other is None or other is item:
+            check.fail(key, f"{item.share} is not another device of the cell")
+        if other.device != item.device:
+            check.fail(key, f"{item.name} is a {item.device} and {other.name} a {other.device}, "
+                       "which cannot share one Activ")
+        if "right" in item.butt or "left" in other.butt:
+            check.fail(key, f"the stripe that {item.name} shares with {other.name} is also butted into the ring")
+        if other.name in taken:
+            check.fail(key, f"{taken[other.name]} already shares its stripe with {other.name}")
+        taken[other.name] = item.name
 
     for index, net in enumerate(nets):
         if net not in used:

@@ -354,6 +354,69 @@ def test_unknown_device_key(tmp_path):
     fails(tmp_path, data, "devices[0].W", "unknown key")
 
 
+# Butted and shared stripes
+
+def test_butt_loads(tmp_path):
+    data = base()
+    device(data, "sg13_lv_nmos")["butt"] = ["left", "right"]
+    loaded = spec.load(write(tmp_path, data), RULES)
+    assert loaded.devices[0].butt == ("left", "right") and loaded.devices[0].share == ""
+    assert loaded.devices[1].butt == ()
+
+
+def test_share_loads(tmp_path):
+    data = base()
+    data["devices"].append(dict(device(data, "sg13_lv_nmos"), name="MN2"))
+    device(data, "sg13_lv_nmos")["share"] = "MN2"
+    assert spec.load(write(tmp_path, data), RULES).devices[0].share == "MN2"
+
+
+@pytest.mark.parametrize("value, words", [
+    ("left", ["expected a list"]),
+    (["top"], ["'top' is not one of left, right"]),
+    (["left", "left"], ["a side is given twice"]),
+])
+def test_bad_butt(tmp_path, value, words):
+    data = base()
+    device(data, "sg13_lv_nmos")["butt"] = value
+    fails(tmp_path, data, "devices[0].butt", *words)
+
+
+def test_butt_on_a_resistor_is_an_unknown_key(tmp_path):
+    data = base()
+    device(data, "rppd")["butt"] = ["left"]
+    fails(tmp_path, data, f"devices[{INDEX['rppd']}].butt", "unknown key")
+
+
+@pytest.mark.parametrize("target, words", [
+    ("MX", ["MX is not another device of the cell"]),
+    ("MN", ["MN is not another device of the cell"]),
+    ("MNH", ["MN is a sg13_lv_nmos and MNH a sg13_hv_nmos, which cannot share one Activ"]),
+])
+def test_bad_share(tmp_path, target, words):
+    data = base()
+    device(data, "sg13_lv_nmos")["share"] = target
+    fails(tmp_path, data, "devices[0].share", *words)
+
+
+@pytest.mark.parametrize("side, owner", [("right", "sg13_lv_nmos"), ("left", "copy")])
+def test_shared_stripe_that_is_also_butted(tmp_path, side, owner):
+    data = base()
+    data["devices"].append(dict(device(data, "sg13_lv_nmos"), name="MN2"))
+    device(data, "sg13_lv_nmos")["share"] = "MN2"
+    (device(data, "sg13_lv_nmos") if owner != "copy" else data["devices"][-1])["butt"] = [side]
+    fails(tmp_path, data, "devices[0].share", "the stripe that MN shares with MN2 is also butted into the ring")
+
+
+def test_two_shares_into_one_device(tmp_path):
+    data = base()
+    data["devices"].append(dict(device(data, "sg13_lv_nmos"), name="MN2"))
+    data["devices"].append(dict(device(data, "sg13_lv_nmos"), name="MN3"))
+    device(data, "sg13_lv_nmos")["share"] = "MN3"
+    data["devices"][-2]["share"] = "MN3"
+    fails(tmp_path, data, f"devices[{len(data['devices']) - 2}].share", "MN already shares its stripe with MN3")
+
+
 def test_net_name_read_as_boolean(tmp_path):
     path = tmp_path / "bw_case.yaml"
     path.write_text(yaml.safe_dump(BASE, sort_keys=False).replace("g: A", "g: ON", 1))

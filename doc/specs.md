@@ -15,7 +15,7 @@ An inverter with four fingers on each side reads as follows.
 ```yaml
 cell: bw_inv_8
 kind: logic
-sites: 7
+sites: 6
 pins:
   - {name: A, direction: input}
   - {name: Y, direction: output}
@@ -23,8 +23,8 @@ pins:
   - {name: VSS, direction: inout, use: ground}
 nets: []
 devices:
-  - {name: MN, device: sg13_lv_nmos, d: Y, g: A, s: VSS, b: VSS, w: 1.48, l: 0.13, nf: 4}
-  - {name: MP, device: sg13_lv_pmos, d: Y, g: A, s: VDD, b: VDD, w: 2.24, l: 0.13, nf: 4}
+  - {name: MN, device: sg13_lv_nmos, d: Y, g: A, s: VSS, b: VSS, w: 1.48, l: 0.13, nf: 4, butt: [left, right]}
+  - {name: MP, device: sg13_lv_pmos, d: Y, g: A, s: VDD, b: VDD, w: 2.24, l: 0.13, nf: 4, butt: [left, right]}
 ```
 
 | Key | Required | Meaning |
@@ -41,6 +41,8 @@ A pin's `direction` is `input`, `output` or `inout`, and its `use` is `signal` (
 Every device has a `name` that is unique in the cell, a `device` that names the kit device, one key per terminal giving its net, and its sizes in um. A terminal must connect to a pin or to a net listed under `nets`. Keys that a device kind does not have are rejected, which catches typos such as `W` for `w`.
 
 Note that the MOS `w` is the width of one finger. The total width, which is the kit's own `w` in its netlists, is `w` times `nf` and is available as `Device.total_width`. The inverter above therefore has the 5.92 um NMOS of `sg13g2_inv_8`. The `nf` value is the kit's `ng`.
+
+A MOS may also carry `butt` and `share`, which say how its outer source stripes are drawn (doc/devices.md, Butted and shared sources). `butt` lists the sides, `left` or `right`, whose outer stripe butts into the side wall of the device's ring. `share` names the device of the same kind to the right that takes this device's right outer stripe as its own left one, in one Activ. A stripe is either butted or shared, and a device takes at most one share from its left. Both keys only ask: the build stops when the stripe is a drain or its source is on another net than the ring or the neighbour.
 
 Names must be strings. YAML reads unquoted `ON`, `off`, `yes`, `no` and bare numbers as other types, so quote such a net name (`g: "ON"`).
 
@@ -83,6 +85,8 @@ The HV MOS width is checked against `Act.a` (0.15 um), which is also Magic's min
 - a missing terminal or size, or an unknown device key
 - a size that is not a number, is below its minimum or is off the grid
 - an `nf` that is not a positive integer, or an rppd `b` that is not a whole number
+- a `butt` that is not a list of `left` and `right`, or gives a side twice
+- a `share` that names no other device of the cell or one of another kind, a shared stripe that is also butted, or two devices that share into one
 - a terminal on a net that is neither a pin nor in `nets`
 - an internal net that no device uses
 
