@@ -8,7 +8,7 @@ from . import ROOT, BuildError, kinds
 from . import magic as generator
 from .layers import LAYERS
 from .rules import to_um
-from .spec import NMOS
+from .spec import NMOS, SIDES
 from .template import Template
 
 
@@ -296,14 +296,23 @@ def draw_pin_bar(drawing, nets, net, bar):
     drawing.label(net, "Metal2.text", bar.center())
 
 
-def drain_strap(drawing, nets, part, net, bar):
-    """A Via1 on every drain stripe of part, joined on Metal2 at the middle of the diffusion and run out
-    to the bar between x = bar[0] and bar[1]. Returns the strap."""
+def drain_strap(drawing, nets, part, net, bar, at="middle"):
+    """A Via1 on every drain stripe of part, joined on Metal2 and run out to the bar between x = bar[0] and
+    bar[1]. The strap lies at the middle of the diffusion, or at the inner end of the stripes (towards the
+    middle of the row) or their outer end (towards the rail). Returns the strap."""
     nm, grid = drawing.rules.nm, drawing.rules.grid_nm
     via_half = nm("V1.a") // 2
-    y = snap_up(part.box("Activ").center().y, grid)
+    stripes = part.stripes()[1::2]
+    reach = via_half + nm("V1.c1")
+    upward = (at == "inner") == (part.device.device in NMOS)
+    if at == "middle":
+        y = snap_up(part.box("Activ").center().y, grid)
+    elif upward:
+        y = (min(stripe.top for stripe in stripes) - reach) // grid * grid
+    else:
+        y = snap_up(max(stripe.bottom for stripe in stripes) + reach, grid)
     vias = []
-    for stripe in part.stripes()[1::2]:
+    for stripe in stripes:
         if stripe.width() < nm("V1.a") + 2 * nm("V1.c"):
             raise BuildError(f"{drawing.name}: a drain stripe of {part.device.name} is too narrow for Via1")
         vias.append(drawing.via1(stripe.center().x, y))
@@ -326,6 +335,209 @@ def sources_to_rails(drawing, nets, nmos, pmos):
         for stripe in part.stripes()[0::2]:
             drawing.add("Metal1", db.Box(stripe.left, stripe.top, stripe.right, drawing.template.height))
             nets.add("Metal1", "VDD", stripe)
+
+
+# butted and shared sources
+
+ROLES = {"s": "source", "d": "drain"}
+
+
+def ring_of(device):
+    """The ring that holds a MOS, and its net."""
+    return ("ptap", "VSS") if device.device in NMOS else ("ntap", "VDD")
+
+
+def outer_terminal(device, side):
+    """The terminal under a MOS's outer stripe on one side. Magic starts every device with a source on the
+    left, so the right stripe is a source only when the finger count is even."""
+    return "s" if side == "left" or device.sizes["nf"] % 2 == 0 else "d"
+
+
+def check_joins(spec):
+    """Stop where the spec butts or shares a stripe that is a drain, or a source on another net than the
+    ring or the neighbour."""
+    by_name = {device.name: device for device in spec.devices}
+    for device in spec.devices:
+        for side in device.butt:
+            ring, supply = ring_of(device)
+            terminal = outer_terminal(device, side)
+            net = device.terminals[terminal]
+            if terminal != "s" or net != supply:
+                raise BuildError(f"{spec.name}: {device.name} cannot butt its {side} stripe into the {ring} ring, "
+                                 f"since that stripe is its {ROLES[terminal]} on {net} and the ring is on {supply}")
+        if device.share:
+            other = by_name.get(device.share)
+            if other is None:
+                raise BuildError(f"{spec.name}: {device.name} shares its stripe with {device.share}, "
+                                 "which the cell does not hold")
+            mine, theirs = outer_terminal(device, "right"), outer_terminal(other, "left")
+            first, second = device.terminals[mine], other.terminals[theirs]
+            if mine != "s" or theirs != "s" or first != second:
+                raise BuildError(f"{spec.name}: {device.name} and {other.name} cannot share a stripe, since "
+                                 f"{device.name}'s right stripe is its {ROLES[mine]} on {first} and "
+                                 f"{other.name}'s left stripe its {ROLES[theirs]} on {second}")
+
+
+def butt_edges(template, nmos, side):
+    """x of the implant edge at a source butted into one side wall of a ring, and of the outer edge of the
+    source's contacts, Cnt.g1 (N+ source) or Cnt.g2 (P+ source) inside it.
+
+    At the ptap ring the edge is the ring's own pSD. At the ntap ring the PMOS implant stops pSD.d1 short
+    of the wall's N+, Cnt.g1 from the wall's contacts and pSD.f past the wall's outer edge, whichever lies
+    furthest in. Either way the tie keeps pSD.e (P+) or pSD.f (N+) of Activ at the butt.
+    """
+    rules = template.rules
+    nm = rules.nm
+    ring = template.ptap() if nmos else template.ntap()
+    left = side == "left"
+    inward = 1 if left else -1
+    outer = ring.outer.left if left else ring.outer.right
+    if nmos:
+        depth, tie = template.ring_width + nm("pSD.c1"), "pSD.e"
+    else:
+        wall_contact = template.half_ring + nm("Cnt.a") // 2
+        depth = max(template.ring_width + nm("pSD.d1"), wall_contact + nm("Cnt.g1"), nm("pSD.f"))
+        depth, tie = snap_up(depth, rules.grid_nm), "pSD.f"
+    if depth < nm(tie):
+        raise BuildError(f"a source butted into the {'ptap' if nmos else 'ntap'} ring leaves "
+                         f"{to_um(depth):g} um of tie, under {tie}")
+    edge = outer + inward * depth
+    return edge, edge + inward * nm("Cnt.g1" if nmos else "Cnt.g2")
+
+
+def butt_bounds(template, part, side):
+    """Bounds in x, as shift_within takes them, that keep a butted side's outer gate Cnt.f past the moved
+    contacts, and a PMOS gate pSD.i inside its cut implant."""
+    nm = template.rules.nm
+    nmos = part.device.device in NMOS
+    edge, contact = butt_edges(template, nmos, side)
+    inward = 1 if side == "left" else -1
+    gate = part.gates().left if side == "left" else part.gates().right
+    rule = "Cnt.g1" if nmos else "Cnt.g2"
+    bounds = [(gate, contact + inward * (nm("Cnt.a") + nm("Cnt.f")), rule)]
+    if not nmos:
+        bounds.append((gate, edge + inward * nm("pSD.i"), "pSD.i"))
+    return bounds
+
+
+def outer_stripe(part, side):
+    stripes = part.stripes()
+    return stripes[0] if side == "left" else stripes[-1]
+
+
+def move_stripe(part, stripe, dx):
+    """Move the contacts and Metal1 of one stripe of part along x; returns the moved Metal1."""
+    contacts = part.region("Cont").inside(db.Region(stripe))
+    metal = part.region("Metal1").interacting(contacts)
+    part.shapes["Cont"] = (part.region("Cont") - contacts) + contacts.moved(dx, 0)
+    part.shapes["Metal1"] = (part.region("Metal1") - metal) + metal.moved(dx, 0)
+    return stripe.moved(dx, 0)
+
+
+def butt_source(drawing, part, side):
+    """Extend a placed device's outer source to the side wall of its ring: the stripe moves out to the
+    implant edge plus Cnt.g1 or Cnt.g2, Activ fills the space to the ring, a PMOS implant is cut at its
+    edge, and Metal1 joins the stripe to the wall's, which lies within M1.b on the same net."""
+    template, rules = drawing.template, drawing.rules
+    nm = rules.nm
+    nmos = part.device.device in NMOS
+    ring = template.ptap() if nmos else template.ntap()
+    left = side == "left"
+    edge, contact = butt_edges(template, nmos, side)
+    name = f"{part.device.name} butted {side}"
+
+    stripe = outer_stripe(part, side)
+    contacts = part.region("Cont").inside(db.Region(stripe)).bbox()
+    dx = contact - (contacts.left if left else contacts.right)
+    if (dx > 0) == left and dx:
+        raise BuildError(f"{name}: its contacts lie {to_um(abs(dx)):g} um outside the implant edge plus "
+                         f"{'Cnt.g1' if nmos else 'Cnt.g2'}")
+    moved = move_stripe(part, stripe, dx)
+
+    activ = part.box("Activ")
+    tie = to_um(activ.height()) * to_um(abs(edge - (ring.outer.left if left else ring.outer.right)))
+    source = to_um(activ.height()) * to_um(abs((part.gates().left if left else part.gates().right) - edge))
+    if min(tie, source) < rules["pSD.g"]:
+        raise BuildError(f"{name}: the Activ on one side of the implant edge is under pSD.g")
+    if left:
+        part.shapes["Activ"].insert(db.Box(ring.inner.left, activ.bottom, activ.left, activ.top))
+    else:
+        part.shapes["Activ"].insert(db.Box(activ.right, activ.bottom, ring.inner.right, activ.top))
+    if not nmos:
+        implant = part.box("pSD")
+        beyond = db.Box(min(implant.left, edge) - 1, implant.bottom, edge, implant.top) if left else \
+            db.Box(edge, implant.bottom, max(implant.right, edge) + 1, implant.top)
+        part.shapes["pSD"] = part.region("pSD") - db.Region(beyond)
+
+    # over the stripe's run to its rail too, so that no notch is left at the ring's corner
+    wall = 0 if left else template.width
+    bottom, top = (0, moved.top) if nmos else (moved.bottom, template.height)
+    drawing.add("Metal1", db.Box(min(wall, moved.left), bottom, max(wall, moved.right), top))
+
+
+def share_gap(drawing, left, right):
+    """Least distance from the last gate of left to the first gate of right when both share their facing
+    source stripe in one Activ. The stripe holds a contact with Cnt.f on both sides. Where one Activ is
+    taller, the taller one is notched back to Act.c from its own gate, and that notch must keep Gat.d from
+    the other device's poly beside it."""
+    rules = drawing.rules
+    nm = rules.nm
+    least = 2 * nm("Cnt.f") + nm("Cnt.a")
+    last, first = left.gates().right, right.gates().left
+    for tall, short, poly, reach in ((right, left, left.region("GatPoly"), lambda box: box.right - last),
+                                     (left, right, right.region("GatPoly"), lambda box: first - box.left)):
+        for band in notch_bands(tall.box("Activ"), short.box("Activ")):
+            beside = poly & db.Region(band.enlarged(0, nm("Gat.d")))
+            if not beside.is_empty():
+                least = max(least, reach(beside.bbox()) + nm("Gat.d") + nm("Act.c"))
+    return snap_up(least, rules.grid_nm)
+
+
+def notch_bands(tall, short):
+    """Rows of the taller Activ that the shorter one does not reach, as boxes of unbounded width."""
+    far = abs(tall.left) + abs(tall.right) + abs(short.left) + abs(short.right) + 1
+    bands = []
+    if tall.top > short.top:
+        bands.append(db.Box(-far, max(short.top, tall.bottom), far, tall.top))
+    if tall.bottom < short.bottom:
+        bands.append(db.Box(-far, tall.bottom, far, min(short.bottom, tall.top)))
+    return bands
+
+
+def share_source(drawing, left, right):
+    """Join two placed devices through their facing source stripe. One column of contacts is kept, the
+    shorter device's, in the middle of the stripe, and the other device's Metal1 stripe is laid over it;
+    the taller Activ is notched back to Act.c from its gate in the rows that the shorter one does not reach."""
+    rules = drawing.rules
+    nm, grid = rules.nm, rules.grid_nm
+    last, first = left.gates().right, right.gates().left
+    one, two = left.box("Activ"), right.box("Activ")
+    if one.bottom >= two.bottom and one.top <= two.top:
+        short, tall = left, right
+    elif two.bottom >= one.bottom and two.top <= one.top:
+        short, tall = right, left
+    else:
+        raise BuildError(f"{drawing.name}: {left.device.name} and {right.device.name} cannot share a stripe, "
+                         "since neither Activ spans the other's height")
+
+    kept = outer_stripe(short, "right" if short is left else "left")
+    contacts = short.region("Cont").inside(db.Region(kept)).bbox()
+    column = last + (first - last - nm("Cnt.a")) // 2 // grid * grid
+    moved = move_stripe(short, kept, column - contacts.left)
+    dropped = outer_stripe(tall, "left" if tall is right else "right")
+    gone = tall.region("Cont").inside(db.Region(dropped))
+    tall.shapes["Cont"] = tall.region("Cont") - gone
+    tall.shapes["Metal1"] = (tall.region("Metal1") - tall.region("Metal1").interacting(db.Region(dropped))) + \
+        short.region("Metal1").interacting(db.Region(moved))
+
+    reach = short.box("Activ")
+    short.shapes["Activ"].insert(db.Box(last, reach.bottom, first, reach.top))
+    for band in notch_bands(tall.box("Activ"), reach):
+        if tall is right:
+            cut = db.Box(band.left, band.bottom, first - nm("Act.c"), band.top)
+        else:
+            cut = db.Box(last + nm("Act.c"), band.bottom, band.right, band.top)
+        tall.shapes["Activ"] = tall.region("Activ") - db.Region(cut)
 
 
 def tie_gates(drawing, nets, part, side, supply):
@@ -375,6 +587,7 @@ def build(spec, rules, run_dir=None, magic="magic"):
     """The layout of one cell from its spec: the template, then whatever the cell's kind draws inside it.
     Devices come from Magic, run in run_dir."""
     kind = kinds.of(spec)
+    check_joins(spec)
     template = Template(rules, spec.sites)
     drawing = Drawing(spec.name, rules, template)
     draw_template(drawing, kind.solid)

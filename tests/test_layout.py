@@ -291,13 +291,23 @@ def test_no_poly_crosses_a_ring(logic_cells, name):
 
 
 def test_inverter_one_site_short_stops(tmp_path):
+    with pytest.raises(BuildError, match=r"MN/MP in the rings does not fit: pSD\.j is short by 0\.11 um"):
+        build_inverter(rules.load(), tmp_path, sites=5)
+
+
+def test_inverter_without_butts_stops_on_six_sites(tmp_path):
+    table = rules.load()
+    one = spec.load(ROOT / "cells" / "bw_inv_8.yaml", table)
+    for device in one.devices:
+        device.butt = ()
     with pytest.raises(BuildError, match=r"MN/MP in the rings does not fit: Act\.b is short by"):
-        build_inverter(rules.load(), tmp_path, sites=6)
+        layout.build(one, table, run_dir=tmp_path)
 
 
 def test_stage_with_source_off_its_rail_stops(tmp_path):
     table = rules.load()
     one = spec.load(ROOT / "cells" / "bw_inv_8.yaml", table)
+    one.devices[0].butt = ()
     one.devices[0].terminals["s"] = "Y"
     with pytest.raises(BuildError, match=r"MN\.s must be on VSS"):
         layout.build(one, table, run_dir=tmp_path)
@@ -321,12 +331,21 @@ def cell_with(name, edit, sites=None):
 
 
 @pytest.mark.parametrize("name, sites, message", [
-    ("bw_buf_8", 9, r"MN1/MN2/MP1/MP2 in the rings does not fit: Act\.b is short by"),
+    ("bw_buf_8", 7, r"MN1/MN2/MP1/MP2 in the rings does not fit: pSD\.j is short by 0\.14 um"),
     ("bw_tiehilo", 5, r"5 sites cannot hold the Metal2 bar of HI and the next 0\.24 um apart"),
 ])
 def test_columns_one_site_short_stop(tmp_path, name, sites, message):
     one, table = cell_with(name, lambda devices, cell: None, sites)
     with pytest.raises(BuildError, match=message):
+        layout.build(one, table, run_dir=tmp_path)
+
+
+def test_tie_pair_stops_on_five_sites_with_its_sources_butted(tmp_path):
+    """The two pin bars, not the devices, keep bw_tiehilo on six sites."""
+    def edit(devices, cell):
+        devices["MN"].butt = devices["MP"].butt = ("left",)
+    one, table = cell_with("bw_tiehilo", edit, 5)
+    with pytest.raises(BuildError, match=r"5 sites cannot hold the Metal2 bar of HI and the next 0\.24 um apart"):
         layout.build(one, table, run_dir=tmp_path)
 
 
@@ -341,6 +360,7 @@ def test_column_that_takes_another_net_stops(tmp_path):
 def test_unpaired_transistor_stops(tmp_path):
     def edit(devices, cell):
         cell.devices.remove(devices["MP2"])
+        devices["MP1"].share = ""
     one, table = cell_with("bw_buf_8", edit)
     with pytest.raises(BuildError, match="one NMOS and one PMOS, not 2 NMOS and 1 PMOS"):
         layout.build(one, table, run_dir=tmp_path)
@@ -406,22 +426,35 @@ def test_given_shift_is_checked_against_lower_bounds():
     assert layout.shift_within("MN", [(0, 200, "Act.b")], [], 5, start=200) == 200
 
 
-def test_gap_widens_until_the_wiring_clears(tmp_path, monkeypatch):
-    """Three refused gaps put the buffer's stages three grid steps further apart."""
+@pytest.mark.parametrize("share", [True, False])
+def test_gap_widens_until_the_wiring_clears(tmp_path, monkeypatch, share):
+    """Three refused gaps put the buffer's stages three grid steps further apart, gate to gate across their
+    shared stripe, or Activ to Activ without it (on ten sites)."""
     table = rules.load()
     real = logic.wire_columns
     gaps = []
 
     def refuse_three(drawing, cell, columns):
-        gaps.append(columns[1].nmos.box("Activ").left - columns[0].nmos.box("Activ").right)
+        one, two = columns[0].nmos, columns[1].nmos
+        if share:
+            gaps.append(two.gates().left - one.gates().right)
+        else:
+            gaps.append(two.box("Activ").left - one.box("Activ").right)
         if len(gaps) <= 3:
             raise BuildError("planted wiring fault")
         return real(drawing, cell, columns)
 
+    def edit(devices, cell):
+        if not share:
+            devices["MN1"].share = devices["MP1"].share = ""
+
     monkeypatch.setattr(logic, "wire_columns", refuse_three)
-    layout.build(spec.load(ROOT / "cells" / "bw_buf_8.yaml", table), table, run_dir=tmp_path)
+    one, table = cell_with("bw_buf_8", edit, None if share else 10)
+    layout.build(one, table, run_dir=tmp_path)
     step = table.grid_nm
-    assert gaps == [table.nm("Act.b") + count * step for count in range(4)]
+    # MN1's gate head reaches 85 nm past its gate into the rows where MN2's Activ is notched
+    first = 85 + table.nm("Gat.d") + table.nm("Act.c") if share else table.nm("Act.b")
+    assert gaps == [first + count * step for count in range(4)]
 
 
 def test_single_column_does_not_search(tmp_path, monkeypatch):
@@ -472,7 +505,8 @@ def test_esd_poly_stays_inside_the_rings(esd_cell):
     ("pSD.d", {layout.LAYERS["GatPoly"], layout.LAYERS["Activ"]}),
 ])
 def test_edited_rule_moves_the_esd_cell(tmp_path, esd_cell, rule, layers):
-    path = table_copy(tmp_path, lambda data: data["rules"].__setitem__(rule, data["rules"][rule] + 0.25))
+    # the butted NMOS leaves 0.13 um beside it on 39 sites, so the edit stays under that
+    path = table_copy(tmp_path, lambda data: data["rules"].__setitem__(rule, data["rules"][rule] + 0.1))
     table = rules.load(path)
     moved = layout.build(spec.load(ROOT / "cells" / "bw_esd_sec.yaml", table), table, run_dir=tmp_path / "magic")
     assert layers <= differing_layers(esd_cell, moved)
@@ -510,7 +544,7 @@ def test_resistor_in_a_logic_cell_stops(tmp_path):
 def test_esd_cell_one_site_short_stops(tmp_path):
     one, table = cell_with("bw_esd_sec", lambda devices, cell: None)
     one.sites -= 1
-    with pytest.raises(BuildError, match=r"MN beside R does not fit: Act\.b is short by"):
+    with pytest.raises(BuildError, match=r"MN beside R does not fit: Cnt\.g1 is short by 0\.35 um"):
         layout.build(one, table, run_dir=tmp_path)
 
 

@@ -39,6 +39,11 @@ def draw(drawing, spec, parts):
         if part.device.terminals[terminal] != net:
             raise BuildError(f"{spec.name}: {part.device.name}.{terminal} must be on {net}")
 
+    # the NMOS can butt only its right source into the ring, since its left faces the resistor and the
+    # PMOS stands over it
+    if nmos.device.butt not in ((), ("right",)) or pmos.device.butt or nmos.device.share or pmos.device.share:
+        raise BuildError(f"{spec.name}: the ESD generator butts only {nmos.device.name}'s right stripe")
+
     strap_height = nm("V1.a") + 2 * nm("V1.c1")
     place_nmos(drawing, nmos, strap_height)
     place_pmos(drawing, pmos, strap_height)
@@ -50,15 +55,25 @@ def draw(drawing, spec, parts):
 
     # clamps right of the resistor, the PMOS over the NMOS
     activ = nmos.box("Activ")
+    butted = "right" in nmos.device.butt
+    if butted:
+        stripe = layout.outer_stripe(nmos, "right")
+        metal = db.Box()
+        for polygon in nmos.region("Metal1").each():
+            if polygon.bbox() != stripe:
+                metal += polygon.bbox()
+        right = layout.butt_bounds(template, nmos, "right")
+    else:
+        metal = nmos.box("Metal1")
+        right = [(activ.right, inner.right - nm("Act.b"), "Act.b")]
     dx = shift_within(f"{nmos.device.name} beside {resistor.device.name}", [
         (activ.left, block.right + nm("pSD.d") - nm("Rppd.d") + nm("Rppd.b") , "pSD.d"),
         (activ.left, resistor.box("SalBlock").right + nm("Sal.d"), "Sal.d"),
         (nmos.box("Metal1").left, resistor.box("Metal1").right + nm("M1.b"), "M1.b"),
         (nmos.box("GatPoly").left, resistor.box("SalBlock").right + nm("Sal.d"), "Sal.d"),
-    ], [
-        (activ.right, inner.right - nm("Act.b"), "Act.b"),
+    ], right + [
         (nmos.box("GatPoly").right, inner.right - nm("Gat.d"), "Gat.d"),
-        (nmos.box("Metal1").right, template.width - ring_metal, "M1.b"),
+        (metal.right, template.width - ring_metal, "M1.b"),
     ], grid)
     nmos.move(dx, 0)
     high = template.ntap().inner
@@ -72,6 +87,8 @@ def draw(drawing, spec, parts):
         (pmos.box("Metal1").right, template.width - ring_metal, "M1.b"),
     ], grid, centre)
     pmos.move(centre, 0)
+    if butted:
+        layout.butt_source(drawing, nmos, "right")
 
     nets = layout.template_nets(drawing)
 

@@ -6,9 +6,9 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import BuildError, layout
-from ..layout import Drawing, Part, centred, gate_strap, place_nmos, place_pmos, snap_up, union
+from ..layout import Drawing, Part, gate_strap, place_nmos, place_pmos, shift_within, snap_up, union
 from ..rules import to_um
-from ..spec import NMOS, PMOS, TRANSISTORS
+from ..spec import NMOS, PMOS, SIDES, TRANSISTORS
 from . import Kind, Timing
 
 
@@ -20,6 +20,7 @@ class Column:
     pmos: Part
     left: str
     right: str
+    shares: bool = False            # shares its right source stripe with the next column
 
     def net(self, part, terminal):
         return part.device.terminals[terminal]
@@ -53,45 +54,120 @@ def logic_columns(spec, parts):
         if one.right != two.left:
             raise BuildError(f"{spec.name}: {one.nmos.device.name} drives {one.right}, "
                              f"but {two.nmos.device.name} beside it takes {two.left}")
+
+    # butts only at the row ends, shares only with the next column, and in both rows at once
+    for index, column in enumerate(columns):
+        following = columns[index + 1] if index + 1 < len(columns) else None
+        for part, other in ((column.nmos, following and following.nmos), (column.pmos, following and following.pmos)):
+            device = part.device
+            for side in device.butt:
+                if (side == "left" and index > 0) or (side == "right" and following is not None):
+                    raise BuildError(f"{spec.name}: {device.name}'s {side} stripe faces another column, "
+                                     "not the ring's wall")
+            if device.share and (other is None or device.share != other.device.name):
+                raise BuildError(f"{spec.name}: {device.name} shares its stripe with {device.share}, "
+                                 "which is not the device of the next column")
+        shared = [bool(part.device.share) for part in (column.nmos, column.pmos)]
+        if shared[0] != shared[1]:
+            raise BuildError(f"{spec.name}: {column.nmos.device.name} and {column.pmos.device.name} must both "
+                             "share their right stripe with the next column, or neither")
+        column.shares = shared[0]
     return columns
 
 
-def place_columns(drawing, columns, gap):
-    """Columns side by side, gap apart in Activ, the whole group centred in the rings."""
+def row_bounds(drawing, parts, nmos):
+    """Bounds in x on a row of devices inside its ring, left and right, as shift_within takes them.
+    A butted end keeps its gate clear of the moved contacts in place of Act.b from the ring."""
+    template, nm = drawing.template, drawing.rules.nm
+    inner = (template.ptap() if nmos else template.ntap()).inner
+    ring_metal = template.contact_metal_half + nm("M1.b")
+    gates = db.Box()
+    for part in parts:
+        gates += part.gates()
+    poly, activ = union(parts, "GatPoly"), union(parts, "Activ")
+    bounds = {}
+    for side, end in (("left", parts[0]), ("right", parts[-1])):
+        left = side == "left"
+        inward = 1 if left else -1
+        wall = inner.left if left else inner.right
+
+        def edge(box):
+            return box.left if left else box.right
+
+        def limit(distance):
+            return wall + inward * distance
+
+        found = [(edge(poly), limit(nm("Gat.d")), "Gat.d")]
+        metal = union(parts, "Metal1")
+        if nmos:
+            found.append((edge(gates), limit(nm("pSD.c1") + nm("pSD.j")), "pSD.j"))
+        if side in end.device.butt:
+            found += layout.butt_bounds(template, end, side)
+            butted = layout.outer_stripe(end, side)
+            metal = db.Box()
+            for part in parts:
+                for polygon in part.region("Metal1").each():
+                    if part is not end or polygon.bbox() != butted:
+                        metal += polygon.bbox()
+        else:
+            found.append((edge(activ), limit(nm("Act.b")), "Act.b"))
+            if nmos:
+                found.append((edge(activ), limit(nm("pSD.c1") + nm("pSD.d")), "pSD.d"))
+            else:
+                found.append((edge(union(parts, "pSD")), limit(nm("pSD.d1")), "pSD.d1"))
+        found.append((edge(metal), ring_metal if left else template.width - ring_metal, "M1.b"))
+        bounds[side] = found
+    return bounds["left"], bounds["right"]
+
+
+def place_columns(drawing, columns, widen):
+    """Columns side by side, the whole group centred in the rings. Columns that share a source stripe stand
+    their least shared gap apart, gate to gate, and other columns Act.b apart, Activ to Activ; widen
+    (a whole number of grid steps) is added to every gap. Butted and shared stripes are then drawn."""
     template, rules = drawing.template, drawing.rules
     nm, grid = rules.nm, rules.grid_nm
     strap_height = nm("V1.a") + 2 * nm("V1.c1")
 
-    x = 0
+    previous = None
     for column in columns:
         place_nmos(drawing, column.nmos, strap_height)
         place_pmos(drawing, column.pmos, strap_height)
-        activ = column.nmos.box("Activ")
-        column.nmos.move(x - activ.left, 0)
+        if previous is None:
+            column.nmos.move(-column.nmos.box("Activ").left, 0)
+        elif previous.shares:
+            gap = max(layout.share_gap(drawing, previous.nmos, column.nmos),
+                      layout.share_gap(drawing, previous.pmos, column.pmos)) + widen
+            column.nmos.move(previous.nmos.gates().right + gap - column.nmos.gates().left, 0)
+        else:
+            column.nmos.move(previous.nmos.box("Activ").right + nm("Act.b") + widen - column.nmos.box("Activ").left, 0)
         column.pmos.move(column.nmos.box("Activ").center().x - column.pmos.box("Activ").center().x, 0)
-        x = column.nmos.box("Activ").right + gap
+        if previous is not None and previous.shares:
+            least = layout.share_gap(drawing, previous.pmos, column.pmos)
+            if column.pmos.gates().left - previous.pmos.gates().right < least:
+                raise BuildError(f"{drawing.name}: {previous.pmos.device.name} and {column.pmos.device.name} "
+                                 "stand closer than their shared stripe allows")
+        previous = column
 
     nmos, pmos = [column.nmos for column in columns], [column.pmos for column in columns]
-    low, high = template.ptap().inner, template.ntap().inner
-    hole = low.enlarged(-nm("pSD.c1"), -nm("pSD.c1"))
-    gates = db.Box()
-    for part in nmos:
-        gates += part.gates()
-    ring_metal = template.contact_metal_half + nm("M1.b")
+    lower, upper = [], []
+    for parts, low in ((nmos, True), (pmos, False)):
+        left, right = row_bounds(drawing, parts, low)
+        lower += left
+        upper += right
     names = "/".join(part.device.name for part in nmos + pmos)
-    shift = centred(f"{names} in the rings", [
-        (union(nmos, "GatPoly"), low.left + nm("Gat.d"), low.right - nm("Gat.d"), "Gat.d"),
-        (union(nmos, "Activ"), low.left + nm("Act.b"), low.right - nm("Act.b"), "Act.b"),
-        (union(nmos, "Activ"), hole.left + nm("pSD.d"), hole.right - nm("pSD.d"), "pSD.d"),
-        (gates, hole.left + nm("pSD.j"), hole.right - nm("pSD.j"), "pSD.j"),
-        (union(nmos, "Metal1"), ring_metal, template.width - ring_metal, "M1.b"),
-        (union(pmos, "GatPoly"), high.left + nm("Gat.d"), high.right - nm("Gat.d"), "Gat.d"),
-        (union(pmos, "Activ"), high.left + nm("Act.b"), high.right - nm("Act.b"), "Act.b"),
-        (union(pmos, "pSD"), high.left + nm("pSD.d1"), high.right - nm("pSD.d1"), "pSD.d1"),
-        (union(pmos, "Metal1"), ring_metal, template.width - ring_metal, "M1.b"),
-    ], template.width // 2 - union(nmos, "Activ").center().x, grid)
+    shift = shift_within(f"{names} in the rings", lower, upper, grid,
+                         snap_up(template.width // 2 - union(nmos, "Activ").center().x, grid))
     for part in nmos + pmos:
         part.move(shift, 0)
+
+    for column, following in zip(columns, columns[1:]):
+        if column.shares:
+            layout.share_source(drawing, column.nmos, following.nmos)
+            layout.share_source(drawing, column.pmos, following.pmos)
+    for parts in (nmos, pmos):
+        for side, end in zip(SIDES, (parts[0], parts[-1])):
+            if side in end.device.butt:
+                layout.butt_source(drawing, end, side)
 
 
 def wire_columns(drawing, spec, columns):
@@ -115,8 +191,13 @@ def wire_columns(drawing, spec, columns):
         elif index == len(slots) - 1:
             left = template.width - edge - width
         else:
-            between = columns[index - 1].nmos.box("Activ").right + columns[index].nmos.box("Activ").left
-            left = (between - width) // 2 // grid * grid
+            # between the columns, or right of a pin bar by M2.e where a shared stripe leaves no gap
+            one, two = columns[index - 1].nmos, columns[index].nmos
+            if columns[index - 1].shares:
+                between = one.gates().right + two.gates().left
+            else:
+                between = one.box("Activ").right + two.box("Activ").left
+            left = max((between - width) // 2 // grid * grid, bars[-1][1] + nm("M2.e"))
         bars.append([left, left + width])
     for (net, one), two in zip(zip(slots, bars), bars[1:]):
         if one[1] + nm("M2.e") > two[0]:
@@ -147,10 +228,15 @@ def wire_columns(drawing, spec, columns):
             for polygon in part.region("Metal1").not_interacting(part.region("Activ")).each():
                 nets.add("Metal1", net, polygon)
 
-        # drains
+        # drains: an inner bar spans only the inner ends of its drains, and the outer bars' straps keep to
+        # the outer ends, so that an inner bar never crosses a strap of the next column
         for part in (column.nmos, column.pmos):
             net = column.net(part, "d")
-            spans[slot(net)].append(layout.drain_strap(drawing, nets, part, net, bars[slot(net)]))
+            if len(columns) == 1:
+                at = "middle"
+            else:
+                at = "inner" if 0 < slot(net) < len(slots) - 1 else "outer"
+            spans[slot(net)].append(layout.drain_strap(drawing, nets, part, net, bars[slot(net)], at))
 
     layout.sources_to_rails(drawing, nets, [column.nmos for column in columns], [column.pmos for column in columns])
 
@@ -172,7 +258,7 @@ def wire_columns(drawing, spec, columns):
 
 
 def draw(drawing, spec, parts):
-    """Place and wire the columns, widening the gap between them until the wiring clears every net.
+    """Place and wire the columns, widening the gaps between them until the wiring clears every net.
 
     A wider gap only moves the devices closer to the ring walls, so the search ends where placement fails.
     """
@@ -183,8 +269,8 @@ def draw(drawing, spec, parts):
         trial.regions = {layer: region.dup() for layer, region in drawing.regions.items()}
         trial.labels = list(drawing.labels)
         placed = [Column(Part(column.nmos.device, column.nmos.shapes), Part(column.pmos.device, column.pmos.shapes),
-                         column.left, column.right) for column in columns]
-        place_columns(trial, placed, rules.nm("Act.b") + attempt * rules.grid_nm)
+                         column.left, column.right, column.shares) for column in columns]
+        place_columns(trial, placed, attempt * rules.grid_nm)
         try:
             wire_columns(trial, spec, placed)
         except BuildError:
