@@ -1,5 +1,6 @@
 """Tests of the pin access check, on the cases under tests/cases/access, the committed LEFs and OpenROAD."""
 
+import math
 import os
 from pathlib import Path
 
@@ -325,6 +326,30 @@ def test_main_exits_1_on_a_missing_folder(without_openroad, tmp_path, capsys):
     assert access.main(["--lef", str(tmp_path / "nothing"), "--report", str(tmp_path / "access.md")]) == 1
     assert "does not exist" in capsys.readouterr().err
     assert not (tmp_path / "access.md").exists()
+
+
+@pytest.mark.parametrize("sites, step", [(6, 8), (7, 8), (13, 15), (5, 6)])
+def test_comparison_step_is_coprime_with_the_track_period(library, tracks, sites, step):
+    site = library[0]
+    columns = access.period(site.width, [tracks[layer].x_pitch for layer in access.LAYERS])
+    assert columns == 7
+    assert access.column_step(sites, columns) == step
+    assert math.gcd(step, columns) == 1
+
+
+@pytest.mark.parametrize("sites, columns", [(0, 7), (6, 0)])
+def test_comparison_step_without_a_cell_or_period_fails(sites, columns):
+    with pytest.raises(BuildError, match="no column step"):
+        access.column_step(sites, columns)
+
+
+def test_six_site_inverter_is_placed_eight_sites_apart(library, tracks):
+    site = library[0]
+    cell = views.Cell("bw_inv_8", Path("bw_inv_8.lef"), 6 * site.width, site.height, site.name)
+    layout = access.comparison_layout(site, cell, tracks)
+    row = sorted(placement.column for name, placement in layout.items() if name.startswith("r0_"))
+    assert [two - one for one, two in zip(row, row[1:])] == [8] * 13
+    assert {column % 7 for column in row} == set(range(7))
 
 
 def test_missing_openroad_fails(monkeypatch, tmp_path):

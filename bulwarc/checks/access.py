@@ -330,12 +330,21 @@ class Compared:
         return [point for point in self.dropped if point in self.fitting]
 
 
+def column_step(sites, columns):
+    """Sites from one instance to the next: at least the cell and one free site, and coprime with the column
+    period, so that the instances of a row fall on every column phase."""
+    if sites < 1 or columns < 1:
+        raise BuildError(f"no column step for a cell of {sites} sites and a period of {columns} columns")
+    step = sites + 1
+    while math.gcd(step, columns) != 1:
+        step += 1
+    return step
+
+
 def comparison_layout(site, cell, tracks, core_row=CORE_ROW):
     """{instance: Placement}: the cell at every column phase, unmirrored and mirrored, in each compared row."""
     columns = period(site.width, [tracks[layer].x_pitch for layer in LAYERS])
-    step = cell.width // site.width + 1
-    if math.gcd(step, columns) != 1:
-        raise BuildError(f"{cell.name}: instances {step} sites apart would not reach every column phase")
+    step = column_step(cell.width // site.width, columns)
     layout = {}
     for row in COMPARED_ROWS:
         for index in range(2 * columns):
