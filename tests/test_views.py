@@ -149,3 +149,9 @@ def test_template_page_edges(table):
     assert "| NWell bottom edge | y = 3.36 |" in page
     assert "| ptap ring, upper segment | y = 2.82 to 3.12 |" in page
     assert "| ntap ring, lower segment | y = 3.6 to 3.9 |" in page
+
+
+def test_template_page_butts(table):
+    page = views.template_page(table)
+    assert "| NMOS source butted into the ptap wall | implant edge 0.03 um inside the hole, contacts 0.09 um" in page
+    assert "| PMOS source butted into the ntap wall | implant edge 0.03 um inside the hole, contacts 0.09 um" in page
