@@ -73,7 +73,7 @@ def test_inverter_lef_pins_and_obstructions_cover_all_metal(tmp_path, table):
     path = built(tmp_path, "bw_inv_8", table)
     text = views.lef(cell("bw_inv_8", table), table, path)
     assert re.findall(r"^  PIN (\S+)", text, re.M) == ["A", "Y", "VDD", "VSS"]
-    assert "SIZE 3.36 BY 7.56 ;" in text
+    assert "SIZE 2.88 BY 7.56 ;" in text
 
     covered = {}
     for start, end in (("PIN A", "END A"), ("PIN Y", "END Y"), ("PIN VDD", "END VDD"), ("PIN VSS", "END VSS"),
