@@ -9,6 +9,6 @@ module bw_buf_8 (A, X);
 
   // (rise, fall) are the cell_rise and cell_fall entries of bulwarc_typ_1p20V_25C at input slew 0.0186 ns and load 0.1872 pF
   specify
-    (A => X) = (0.116324, 0.111785);
+    (A => X) = (0.117127, 0.112746);
   endspecify
 endmodule

@@ -9,6 +9,6 @@ module bw_esd_sec (PAD, CORE);
 
   // (rise, fall) are the cell_rise and cell_fall entries of bulwarc_typ_1p20V_25C at input slew 0.0186 ns and load 0.1872 pF
   specify
-    (PAD => CORE) = (0.261304, 0.261466);
+    (PAD => CORE) = (0.261228, 0.261391);
   endspecify
 endmodule

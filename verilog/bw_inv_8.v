@@ -9,6 +9,6 @@ module bw_inv_8 (A, Y);
 
   // (rise, fall) are the cell_rise and cell_fall entries of bulwarc_typ_1p20V_25C at input slew 0.0186 ns and load 0.1872 pF
   specify
-    (A => Y) = (0.0820355, 0.0634383);
+    (A => Y) = (0.0821023, 0.0634927);
   endspecify
 endmodule

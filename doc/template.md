@@ -16,7 +16,11 @@ Heights are in um in cell coordinates, with VSS at y = 0.
 | pSD over the ptap ring | ring grown by 0.03 um, up to y = 3.15 | pSD.c1 |
 | ring contacts | one a site along the segments, 0.34 um or more apart up the walls | Cnt.a, Cnt.b |
 | smallest signal pin | Metal1 0.48 um tall, or Metal2 0.84 um wide | template |
+| NMOS source butted into the ptap wall | implant edge 0.03 um inside the hole, contacts 0.09 um inside the edge | pSD.c1, pSD.e, Cnt.g1 |
+| PMOS source butted into the ntap wall | implant edge 0.03 um inside the hole, contacts 0.09 um inside the edge | pSD.d1, pSD.f, Cnt.g1 from the wall's contacts, Cnt.g2 |
 
 Both rings are closed in every cell. Their side walls are centred on the cell's left and right edges, so abutted cells share one wall, and a ring with a hole needs the wall width plus Act.b (0.51 um). A one-site cell is therefore solid tap (bw_fill).
+
+A device's outer source on the ring's own net may butt into a side wall, as the kit's abutted ties do. Its Activ then reaches the ring, the silicide joins source and tie, and its contacts sit the distance in the table inside the implant edge. The ptap ring's upper segment and the ntap ring's lower segment never butt each other, since P+ against N+ there would join VDD to VSS.
 
 Note that the walls' Activ, pSD, Metal1 and NWell reach past the cell's side edges (the NWell by 0.39 um). Abutted cells cover the same ground, but a row end that faces another NWell net, as at the 3.3 V section, needs the railbreak cell, whose NWell stops short of its outer edge.
