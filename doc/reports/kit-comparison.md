@@ -6,12 +6,12 @@ This report sets our typical Liberty beside the kit's standard cells of the same
 
 | Run | |
 | --- | --- |
-| command | `python3 -m bulwarc.kitcompare --ours build/lib/bulwarc_typ_1p20V_25C.lib --kit $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib --out doc/reports/kit-comparison.md --run 'make report at commit ae5bcd5, Liberty from make'` |
+| command | `python3 -m bulwarc.kitcompare --ours build/lib/bulwarc_typ_1p20V_25C.lib --kit $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib --out doc/reports/kit-comparison.md --run 'make report at commit 4820e07, Liberty from make'` |
 | our Liberty | build/lib/bulwarc_typ_1p20V_25C.lib (library bulwarc_typ_1p20V_25C) |
 | kit Liberty | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib (library sg13g2_stdcell_typ_1p20V_25C) |
 | our thresholds | delay at 50 %, slew from 20 % to 80 % |
 | kit thresholds | delay at 50 %, slew from 20 % to 80 % |
-| run | make report at commit ae5bcd5, Liberty from make |
+| run | make report at commit 4820e07, Liberty from make |
 
 Delays, slews and energies are read at an input slew of 18.6 ps and a load of 187.2 fF, which is an entry of the kit's own index for sg13g2_inv_8 and sg13g2_buf_8. Each library's delays and slews are measured at its own thresholds, given above. The internal energy is the arc's rise_power plus fall_power at that point. The switching energy adds the C V² that the supply gives to charge the load once per cycle, at nom_voltage (1.2 V).
 
@@ -19,29 +19,29 @@ Delays, slews and energies are read at an input slew of 18.6 ps and a load of 18
 
 | Figure | Unit | bw_inv_8 | sg13g2_inv_8 | Ratio |
 | --- | --- | --- | --- | --- |
-| area | um² | 25.4 | 18.14 | 1.400 |
-| input capacitance (A) | fF | 24.25 | 22.45 | 1.080 |
-| delay, output rising (A to Y) | ps | 82.04 | 84.63 | 0.969 |
-| delay, output falling (A to Y) | ps | 63.44 | 72.31 | 0.877 |
-| output slew, rising (A to Y) | ps | 101.5 | 100.3 | 1.012 |
-| output slew, falling (A to Y) | ps | 69.25 | 75.24 | 0.920 |
+| area | um² | 21.77 | 18.14 | 1.200 |
+| input capacitance (A) | fF | 24.62 | 22.45 | 1.097 |
+| delay, output rising (A to Y) | ps | 82.1 | 84.63 | 0.970 |
+| delay, output falling (A to Y) | ps | 63.49 | 72.31 | 0.878 |
+| output slew, rising (A to Y) | ps | 101.4 | 100.3 | 1.011 |
+| output slew, falling (A to Y) | ps | 69.2 | 75.24 | 0.920 |
 | leakage (cell_leakage_power) | pW | 473.9 | 503.8 | 0.941 |
-| internal energy, rise plus fall | fJ | 27.18 | 28.48 | 0.955 |
+| internal energy, rise plus fall | fJ | 27.24 | 28.48 | 0.957 |
 | switching energy, with the load's C V² | fJ | 296.8 | 298 | 0.996 |
 
 ## bw_buf_8 against sg13g2_buf_8
 
 | Figure | Unit | bw_buf_8 | sg13g2_buf_8 | Ratio |
 | --- | --- | --- | --- | --- |
-| area | um² | 36.29 | 23.59 | 1.538 |
-| input capacitance (A) | fF | 10.03 | 8.566 | 1.171 |
-| delay, output rising (A to X) | ps | 116.3 | 128.7 | 0.904 |
-| delay, output falling (A to X) | ps | 111.8 | 128.6 | 0.869 |
-| output slew, rising (A to X) | ps | 104.5 | 104.5 | 0.999 |
-| output slew, falling (A to X) | ps | 76.38 | 84.23 | 0.907 |
+| area | um² | 29.03 | 23.59 | 1.231 |
+| input capacitance (A) | fF | 10.96 | 8.566 | 1.279 |
+| delay, output rising (A to X) | ps | 117.1 | 128.7 | 0.910 |
+| delay, output falling (A to X) | ps | 112.7 | 128.6 | 0.877 |
+| output slew, rising (A to X) | ps | 104.6 | 104.5 | 1.000 |
+| output slew, falling (A to X) | ps | 76.51 | 84.23 | 0.908 |
 | leakage (cell_leakage_power) | pW | 649.9 | 692.7 | 0.938 |
-| internal energy, rise plus fall | fJ | 72.38 | 81.1 | 0.892 |
-| switching energy, with the load's C V² | fJ | 341.9 | 350.7 | 0.975 |
+| internal energy, rise plus fall | fJ | 73.44 | 81.1 | 0.905 |
+| switching energy, with the load's C V² | fJ | 343 | 350.7 | 0.978 |
 
 ## bw_tiehilo against sg13g2_tiehi plus sg13g2_tielo
 
