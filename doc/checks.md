@@ -98,12 +98,12 @@ For example, a Metal1 bar 0.84 um wide and 0.48 um tall at y = 1.92 um holds two
 
 The check does not look at the via's spacing to the cell's other shapes, and it counts Metal1 and Metal2 shapes only. A missing or garbled make_tracks.tcl or LEF, a pin without a shape, or a line it cannot read stops it with an error.
 
-One point is compared with OpenROAD's own pin access, in a test that runs OpenROAD once: bw_inv_8 placed at every column phase, unmirrored and mirrored, in rows 0 and 3. OpenROAD reaches a Metal2 pin from Metal3, so its points lie on the Metal3 y tracks (0.48 um apart) and only have to lie inside the pin with a clean via. In that run its points were exactly those of our own enumeration on that grid, less two points on a corner of Y where no landing fits either, and both gave every pin at least two points. The counts themselves differ by definition. OpenROAD's Python interface returns no per-pin access points, so the script reads the standard library's vector layout behind the object it returns, and it stops unless every pointer found is one of the block's own access points and together they are all of them.
+One point is compared with OpenROAD's own pin access, in a test that runs OpenROAD once: bw_inv_8 placed at every column phase, unmirrored and mirrored, in rows 0 and 3. The instances of a row stand the cell's width and at least one free site apart, and the step is the least such number of sites that is coprime with the seven-column period, so that seven unmirrored and seven mirrored instances each fall on every phase (eight sites for the six-site bw_inv_8, whose step of seven would repeat one phase). OpenROAD reaches a Metal2 pin from Metal3, so its points lie on the Metal3 y tracks (0.48 um apart) and only have to lie inside the pin with a clean via. In that run its points were exactly those of our own enumeration on that grid, less two points on a corner of Y where no landing fits either, and both gave every pin at least two points. The counts themselves differ by definition. OpenROAD's Python interface returns no per-pin access points, so the script reads the standard library's vector layout behind the object it returns, and it stops unless every pointer found is one of the block's own access points and together they are all of them.
 
 | Cell | Pin | Least count |
 | --- | --- | --- |
 | bw_buf_8 | A | 12 |
-| bw_buf_8 | X | 24 |
+| bw_buf_8 | X | 28 |
 | bw_inv_8 | A | 10 |
 | bw_inv_8 | Y | 24 |
 | bw_tiehilo | HI | 19 |

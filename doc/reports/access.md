@@ -38,11 +38,11 @@ Each pin's least count is given with the first placement at which it falls, and 
 | Cell | Pin | Layer | Least | At | Greatest |
 | --- | --- | --- | --- | --- | --- |
 | bw_buf_8 | A | Metal2 | 12 | column 0, row 0, N | 18 |
-| bw_buf_8 | X | Metal2 | 24 | column 0, row 0, N | 35 |
+| bw_buf_8 | X | Metal2 | 28 | column 0, row 0, N | 42 |
 | bw_esd_sec | PAD | Metal2 | 20 | column 0, row 0, N | 30 |
 | bw_esd_sec | CORE | Metal2 | 66 | column 4, row 0, N | 77 |
 | bw_inv_8 | A | Metal2 | 10 | column 0, row 0, N | 15 |
-| bw_inv_8 | Y | Metal2 | 24 | column 2, row 0, N | 35 |
+| bw_inv_8 | Y | Metal2 | 24 | column 0, row 0, N | 35 |
 | bw_tiehilo | HI | Metal2 | 19 | column 2, row 0, FN | 28 |
 | bw_tiehilo | LO | Metal2 | 16 | column 0, row 0, N | 24 |
 
@@ -60,37 +60,37 @@ bw_inv_8 was placed in OpenROAD 26Q2 in rows 0 and 3 of a four-row core, so one 
 
 OpenROAD reaches a Metal2 pin from Metal3. Its points lie on the Metal2 x tracks and the Metal3 y tracks (0.48 um apart), and a point has only to lie inside the pin with a via that is clean against its surroundings. Our points lie on the Metal2 y tracks (0.42 um apart) and need the whole landing inside the pin. The counts therefore differ by definition, and the table gives both.
 
-At all 28 instances, OpenROAD kept exactly the points of its own grid that lie inside the pin, as our enumeration finds them for the same placement, less 2 points (Y at 3.24, 1.08 um in r0_1, Y at 3.24, 1.08 um in r0_11) at which no landing lies inside the pin either. This confirms our placement of the tracks in every column, row and orientation.
+At all 28 instances, OpenROAD kept exactly the points of its own grid that lie inside the pin, as our enumeration finds them for the same placement, less 2 points (Y at 2.76, 1.08 um in r0_2, Y at 2.76, 1.08 um in r0_11) at which no landing lies inside the pin either. This confirms our placement of the tracks in every column, row and orientation.
 
 Both give every pin at least 2 points at every instance.
 
 | Instance | Placement | A ours | A OpenROAD | Y ours | Y OpenROAD |
 | --- | --- | --- | --- | --- | --- |
-| r0_0 | column 1, row 0, N | 10 | 12 | 25 | 23 |
-| r0_1 | column 9, row 0, N | 15 | 12 | 24 | 32 |
-| r0_2 | column 17, row 0, N | 15 | 12 | 24 | 33 |
-| r0_3 | column 25, row 0, N | 10 | 12 | 35 | 32 |
+| r0_0 | column 1, row 0, N | 10 | 12 | 24 | 22 |
+| r0_1 | column 9, row 0, N | 15 | 12 | 24 | 22 |
+| r0_2 | column 17, row 0, N | 15 | 12 | 24 | 31 |
+| r0_3 | column 25, row 0, N | 10 | 12 | 24 | 32 |
 | r0_4 | column 33, row 0, N | 10 | 12 | 35 | 32 |
-| r0_5 | column 41, row 0, N | 10 | 8 | 25 | 32 |
-| r0_6 | column 49, row 0, N | 10 | 8 | 25 | 23 |
-| r0_7 | column 57, row 0, FN | 10 | 8 | 25 | 32 |
-| r0_8 | column 65, row 0, FN | 10 | 12 | 35 | 32 |
+| r0_5 | column 41, row 0, N | 10 | 8 | 34 | 32 |
+| r0_6 | column 49, row 0, N | 10 | 8 | 24 | 32 |
+| r0_7 | column 57, row 0, FN | 10 | 8 | 24 | 32 |
+| r0_8 | column 65, row 0, FN | 10 | 8 | 34 | 32 |
 | r0_9 | column 73, row 0, FN | 10 | 12 | 35 | 32 |
-| r0_10 | column 81, row 0, FN | 15 | 12 | 24 | 33 |
-| r0_11 | column 89, row 0, FN | 15 | 12 | 24 | 32 |
-| r0_12 | column 97, row 0, FN | 10 | 12 | 25 | 23 |
-| r0_13 | column 105, row 0, FN | 10 | 8 | 25 | 23 |
-| r3_0 | column 1, row 3, FS | 10 | 15 | 25 | 26 |
-| r3_1 | column 9, row 3, FS | 15 | 15 | 24 | 36 |
-| r3_2 | column 17, row 3, FS | 15 | 15 | 24 | 36 |
-| r3_3 | column 25, row 3, FS | 10 | 15 | 35 | 34 |
+| r0_10 | column 81, row 0, FN | 10 | 12 | 24 | 32 |
+| r0_11 | column 89, row 0, FN | 15 | 12 | 24 | 31 |
+| r0_12 | column 97, row 0, FN | 15 | 12 | 24 | 22 |
+| r0_13 | column 105, row 0, FN | 10 | 12 | 24 | 22 |
+| r3_0 | column 1, row 3, FS | 10 | 15 | 24 | 24 |
+| r3_1 | column 9, row 3, FS | 15 | 15 | 24 | 24 |
+| r3_2 | column 17, row 3, FS | 15 | 15 | 24 | 34 |
+| r3_3 | column 25, row 3, FS | 10 | 15 | 24 | 34 |
 | r3_4 | column 33, row 3, FS | 10 | 15 | 35 | 34 |
-| r3_5 | column 41, row 3, FS | 10 | 10 | 25 | 34 |
-| r3_6 | column 49, row 3, FS | 10 | 10 | 25 | 26 |
-| r3_7 | column 57, row 3, S | 10 | 10 | 25 | 34 |
-| r3_8 | column 65, row 3, S | 10 | 15 | 35 | 34 |
+| r3_5 | column 41, row 3, FS | 10 | 10 | 34 | 34 |
+| r3_6 | column 49, row 3, FS | 10 | 10 | 24 | 34 |
+| r3_7 | column 57, row 3, S | 10 | 10 | 24 | 34 |
+| r3_8 | column 65, row 3, S | 10 | 10 | 34 | 34 |
 | r3_9 | column 73, row 3, S | 10 | 15 | 35 | 34 |
-| r3_10 | column 81, row 3, S | 15 | 15 | 24 | 36 |
-| r3_11 | column 89, row 3, S | 15 | 15 | 24 | 36 |
-| r3_12 | column 97, row 3, S | 10 | 15 | 25 | 26 |
-| r3_13 | column 105, row 3, S | 10 | 10 | 25 | 26 |
+| r3_10 | column 81, row 3, S | 10 | 15 | 24 | 34 |
+| r3_11 | column 89, row 3, S | 15 | 15 | 24 | 34 |
+| r3_12 | column 97, row 3, S | 15 | 15 | 24 | 24 |
+| r3_13 | column 105, row 3, S | 10 | 15 | 24 | 24 |
