@@ -443,15 +443,16 @@ def butt_source(drawing, part, side):
     nmos = part.device.device in NMOS
     ring = template.ptap() if nmos else template.ntap()
     left = side == "left"
+    inward = 1 if left else -1
     edge, contact = butt_edges(template, nmos, side)
     name = f"{part.device.name} butted {side}"
 
     stripe = outer_stripe(part, side)
     contacts = part.region("Cont").inside(db.Region(stripe)).bbox()
     dx = contact - (contacts.left if left else contacts.right)
-    if (dx > 0) == left and dx:
-        raise BuildError(f"{name}: its contacts lie {to_um(abs(dx)):g} um outside the implant edge plus "
-                         f"{'Cnt.g1' if nmos else 'Cnt.g2'}")
+    if dx * inward > 0:
+        raise BuildError(f"{name}: its contacts stand {to_um(dx * inward):g} um nearer the wall than "
+                         f"{'Cnt.g1' if nmos else 'Cnt.g2'} inside the implant edge")
     moved = move_stripe(part, stripe, dx)
 
     activ = part.box("Activ")

@@ -222,6 +222,43 @@ def test_shared_activ_spanning_neither_height_stops():
         layout.share_source(drawing(), left, right)
 
 
+@pytest.mark.parametrize("offset, ok", [(0, True), (5, False)])
+def test_butt_with_contacts_nearer_the_wall_stops(offset, ok):
+    """A part placed so that its outer contacts sit at the implant edge plus Cnt.g1, or one grid step nearer."""
+    canvas = drawing()
+    _, contact = layout.butt_edges(canvas.template, True, "left")
+    one = part("MN", db.Box(0, 500, 1320, 1500), True)
+    one.move(contact - offset - one.region("Cont").bbox().left, 0)
+    if ok:
+        layout.butt_source(canvas, one, "left")
+        assert one.region("Cont").bbox().left == contact
+        assert one.box("Activ").left == canvas.template.ptap().inner.left
+    else:
+        with pytest.raises(BuildError, match=r"MN butted left: its contacts stand 0\.005 um nearer the wall than "
+                                             r"Cnt\.g1 inside the implant edge"):
+            layout.butt_source(canvas, one, "left")
+
+
+@pytest.mark.parametrize("area, ok", [(0.485, True), (0.49, False)])
+def test_tie_beside_the_inverter_under_psd_g_stops(tmp_path, area, ok):
+    """MN's tie beside its butt is 1.48 um by 0.33 um (0.4884 um2), the smallest Activ at any of its butts."""
+    table = table_copy(tmp_path, set_rule("pSD.g", area))
+    one, _ = cell("bw_inv_8", table)
+    if ok:
+        layout.build(one, table, run_dir=tmp_path / "magic")
+    else:
+        with pytest.raises(BuildError, match=r"MN butted left: the Activ on one side of the implant edge is under "
+                                             r"pSD\.g"):
+            layout.build(one, table, run_dir=tmp_path / "magic")
+
+
+def test_pmos_pair_closer_than_its_shared_stripe_stops(tmp_path):
+    """A four-finger MP1 centred over the two-finger MN1 reaches past the shared gap."""
+    one, table = cell("bw_buf_8", edit=lambda devices, cell: devices["MP1"].sizes.__setitem__("nf", 4))
+    with pytest.raises(BuildError, match="MP1 and MP2 stand closer than their shared stripe allows"):
+        layout.build(one, table, run_dir=tmp_path)
+
+
 # the built cells
 
 def butted_contacts(found, template, nmos):
