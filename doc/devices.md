@@ -62,13 +62,34 @@ Each kind of cell has one module under bulwarc/kinds, and the build finds it thr
 | logic.py | logic, columns straight or crossed (the tie pair is a crossed column) | bw_inv_8, bw_buf_8, bw_tiehilo |
 | esd.py | esd | bw_esd_sec |
 
-The steps that every kind shares are functions of bulwarc/layout.py: the template with its rings and rails (draw_template), the placement of an NMOS in the ptap ring and a PMOS in the ntap ring (place_nmos, place_pmos), the gate tie over the inner ring segment (tie_gates), drain straps (drain_strap), sources to the rails (sources_to_rails), pin bars (pin_bar_width, bar_margin, draw_pin_bar) and the resistor in the ptap ring (place_resistor). Magic's generator options and the CDL form of each kit device stand in the device table of bulwarc/spec.py. A new kind therefore touches its own module, its cell spec and its benches.
+The steps that every kind shares are functions of bulwarc/layout.py: the template with its rings and rails (draw_template), the placement of an NMOS in the ptap ring and a PMOS in the ntap ring (place_nmos, place_pmos), butted and shared source stripes (check_joins, butt_bounds, butt_source, share_gap, share_source, described below), the gate tie over the inner ring segment (tie_gates), drain straps (drain_strap), sources to the rails (sources_to_rails), pin bars (pin_bar_width, bar_margin, draw_pin_bar) and the resistor in the ptap ring (place_resistor). Magic's generator options and the CDL form of each kit device stand in the device table of bulwarc/spec.py. A new kind therefore touches its own module, its cell spec and its benches.
+
+## Butted and shared sources
+
+Inside a ring a device normally keeps Act.b (0.21 um) from the ring's Activ, and its outer stripe needs Cnt.c + Cnt.a + Cnt.f (0.34 um) from the Activ edge to the gate. When the outer stripe is a source on the ring's own net (an NMOS source on VSS in the ptap ring, a PMOS source on VDD in the ntap ring), it can butt into the ring's side wall instead, as the kit's abutted ties do. The device's Activ is extended to the ring over the device's height, the silicide joins source and tie, and the stripe's contacts and Metal1 move outwards until the contacts' outer edge lies Cnt.g1 (N+ source) or Cnt.g2 (P+ source) inside the implant edge. The stripe then costs 0.39 um from the ring to the gate in place of 0.55 um. Metal1 joins the moved stripe to the wall's Metal1, which is on the same net and would otherwise leave a notch under M1.b. The ring itself is not touched, so it stays a closed loop with every contact on the template's rows and abuts bw_tap and bw_fill as before.
+
+| Ring | Implant edge | Kept by the tie |
+| --- | --- | --- |
+| ptap (NMOS source) | the ring's own pSD, pSD.c1 (0.03 um) inside the hole | P+ of ring width plus pSD.c1 (0.33 um), at least pSD.e |
+| ntap (PMOS source) | the PMOS's pSD, cut pSD.d1 inside the hole, Cnt.g1 from the wall's contacts and pSD.f past the wall's outer edge, whichever lies furthest in (0.03 um inside the hole) | N+ of 0.33 um beyond the pSD edge, at least pSD.f |
+
+On a butted side the device's outer gate must stand Cnt.a + Cnt.f inside the moved contacts, which takes the place of Act.b, pSD.d and pSD.d1 from the ring. The build names Cnt.g1 or Cnt.g2 when that is short, and a PMOS gate also keeps pSD.i from its cut implant. Both sides of the implant edge must hold pSD.g of Activ beside the device. Magic's extraction takes the whole ring's Activ as the source of a butted finger (as = 2.44 pm2 for each outer finger of bw_inv_8's NMOS in build/extracted/bw_inv_8.spice of `make`), with no extra device and no short. Source and bulk are one net, so this changes nothing electrically. Note that the ptap ring's upper segment and the ntap ring's lower segment never butt each other, because P+ against N+ there would join VDD to VSS through the silicide, which the kit's LVS cannot see.
+
+Two devices of one kind whose facing outer stripes are sources on the same net can share that stripe in one Activ, as the two stages of bw_buf_8 do. Their gates stand the least distance apart that holds one column of contacts with Cnt.f on both sides (0.38 um). Where one Activ is taller, the taller device's Activ is notched back to Act.c (0.23 um) before its own gate in the rows that the shorter one does not reach, and that edge must keep Gat.d from the shorter device's poly. In bw_buf_8 the gate heads of the first stage reach 0.085 um past their gates at the height of the second stage's Activ, so its shared stripe is 0.385 um, one grid step wider than a stripe inside a device. The shorter device's contacts are kept at the middle of the stripe and the taller device's are dropped, since the notch leaves no room for a contact with Cnt.c. The taller device's Metal1 stripe is laid over the kept one.
+
+The spec asks for each butt and share (doc/specs.md), and the build stops when the stripe is a drain or its source is on another net than the ring or the neighbour, naming the device and both nets:
+
+```
+bw_tiehilo: MN cannot butt its right stripe into the ptap ring, since that stripe is its drain on LO and the ring is on VSS
+```
+
+Magic starts every device with a source on the left, so a right stripe is a source only when the finger count is even.
 
 ## Logic cells
 
 A logic cell is a row of columns, each an NMOS in the ptap ring under a PMOS in the ntap ring. The two devices of a column share their gate and drain nets, either straight (an inverting stage, as in bw_inv_8 and both stages of bw_buf_8) or crossed (the tie pair of bw_tiehilo, where each output drives the gate of the other device). Devices are paired into columns in the order of the spec, and the drain net of one column must be the gate net of the next. The build stops when the counts differ, when a source or body is off its rail, or when a column takes another net than its neighbour drives.
 
-Each device is moved up or down by the least amount that meets every lower bound below. The columns are then set side by side, Activ to Activ, and the whole group is centred in x. The build stops when that breaks an upper bound, naming the rule and the shortfall (bw_inv_8 on six sites and bw_buf_8 on nine both stop on Act.b).
+Each device is moved up or down by the least amount that meets every lower bound below. The columns are then set side by side, Act.b apart Activ to Activ, or gate to gate across a shared stripe, and the whole group is centred in x. The build stops when that breaks an upper bound, naming the rule and the shortfall. bw_inv_8 on five sites and bw_buf_8 on seven both stop on pSD.j, and bw_inv_8 on six sites without its butts stops on Act.b. A butted end of a row is kept from the ring by the butt's rules (above) in place of the Activ rows of the table.
 
 | Edge | Kept from | Rule |
 | --- | --- | --- |
@@ -80,17 +101,21 @@ Each device is moved up or down by the least amount that meets every lower bound
 | device Metal1 | rails, ring Metal1 | M1.b |
 | Magic's PMOS NWell | inside the template's NWell | |
 
-Poly stays inside the rings. The gate contacts are joined by a Metal1 strap tall enough for a Via1 with V1.c1 on both sides, and each drain stripe gets a Via1 at the middle of the diffusion. Every net that joins an NMOS to a PMOS runs on a vertical Metal2 bar over the inner ring segments: one bar left of the first column, one right of the last, and one in the gap between each pair of columns. A gate strap is run out in Metal1 to the Via1 under its bar, and a Metal2 strap joins the drains of each device to theirs. Source stripes run straight into their rails, and one rectangle of pSD covers all PMOS, so that PMOS of different widths leave no notch (pSD.b).
+Poly stays inside the rings. The gate contacts are joined by a Metal1 strap tall enough for a Via1 with V1.c1 on both sides, and each drain stripe gets a Via1. Every net that joins an NMOS to a PMOS runs on a vertical Metal2 bar over the inner ring segments: one bar left of the first column, one right of the last, and one between each pair of columns. A gate strap is run out in Metal1 to the Via1 under its bar, and a Metal2 strap joins the drains of each device to theirs. Source stripes run straight into their rails, and one rectangle of pSD covers all PMOS, so that PMOS of different widths leave no notch (pSD.b). The rectangle follows a PMOS implant cut at a butt.
+
+A cell of one column straps its drains at the middle of the diffusion. Columns that share a stripe leave no gap for the bar between them, so that bar is placed M2.e right of the pin bar before it, over the second column. Its own drains are therefore strapped at the inner ends of their stripes (the top of an NMOS, the bottom of a PMOS), and the drains of the outer bars at the outer ends. The inner bar spans only its straps and gate vias, so it never crosses a strap of the next column.
 
 A bar whose net is a pin carries Metal2.pin and the label at its centre. It is the template's smallest Metal2 pin (0.84 um) plus a Via1 landing with M2.c1 on each side, 1.13 um in all, so at least two Metal2 tracks of 0.42 um pitch lie inside it with room for a via at every placement offset. The outer bars keep half of M2.e from the cell edges, so that the bars of two abutted cells keep M2.e between them. An inner net (n1 of bw_buf_8) gets a bar one Via1 landing wide.
 
 Before the drawing is kept, the generator sorts Metal1 and Metal2 by net and stops on two nets that touch or come closer than M1.b or M2.b (Euclidean, as the deck measures). Between columns it starts from a gap of Act.b and widens it one grid step at a time while that check fails. A wider gap only pushes the devices towards the ring walls, so the search ends where placement fails. The cells of the first release are all wired at the first gap.
 
-| Cell | Sites | Columns (NMOS over PMOS, fingers by width, all at 0.13 um) | Area |
-| --- | --- | --- | --- |
-| bw_inv_8 | 7 | 4 x 1.48 um under 4 x 2.24 um | 25.40 um2 |
-| bw_buf_8 | 10 | 2 x 1.11 um under 2 x 1.68 um, then 4 x 1.48 um under 4 x 2.24 um | 36.29 um2 |
-| bw_tiehilo | 6 | 1 x 0.88 um under 1 x 1.16 um, crossed | 21.77 um2 |
+| Cell | Sites | Columns (NMOS over PMOS, fingers by width, all at 0.13 um) | Sources | Area |
+| --- | --- | --- | --- | --- |
+| bw_inv_8 | 6 | 4 x 1.48 um under 4 x 2.24 um | both outer sources butted | 21.77 um2 |
+| bw_buf_8 | 8 | 2 x 1.11 um under 2 x 1.68 um, then 4 x 1.48 um under 4 x 2.24 um | outer sources butted, one stripe shared by the stages | 29.03 um2 |
+| bw_tiehilo | 6 | 1 x 0.88 um under 1 x 1.16 um, crossed | none butted | 21.77 um2 |
+
+bw_inv_8 keeps 0.07 um beside each butted stripe, and bw_buf_8 0.04 um on the left and 0.035 um on the right, because its A bar is the whole 1.13 um pin bar and its inner bar clears the output straps by height. bw_tiehilo stays on six sites, since its two pin bars with M2.e between them and half of M2.e at each edge need 2.74 um and five sites give 2.40 um, whether or not its sources butt.
 
 The areas are the figures `CELL.area_um2` of `signoff run signoff/bulwarc.toml` as `make check` runs it, which also passes drc, lvs, pex, lef, abutment and original for the three cells. The kit's sg13g2_inv_8 takes 18.14 um2 and sg13g2_buf_8 23.59 um2 on a 3.78 um row, and sg13g2_tiehi and sg13g2_tielo 7.26 um2 each. The difference is mostly the two full guard rings on a 7.56 um row. The kit comparison report under doc/reports sets delay, capacitance, leakage and energy beside the kit's.
 
@@ -100,9 +125,11 @@ bw_esd_sec puts a series rppd between PAD and CORE and clamps CORE with a ground
 
 The NMOS is placed right of the resistor, pSD.d from the resistor's implant, and the PMOS stands over it in the ntap ring. Their gate straps run into the ring segment that faces them, the NMOS gates into the ptap ring's upper segment (VSS) and the PMOS gates into the ntap ring's lower segment (VDD), so neither gate reaches a pin. PAD's Metal2 bar lies over the resistor's left head and CORE's over its right head, each with a Via1 on a Metal1 landing, and the drains of both clamps join CORE's bar on Metal2 straps as in the logic cells. Both bars are the template's smallest Metal2 pin with its via landing, and PAD's bar reaches as high as CORE's.
 
+The NMOS row sets the cell's width, so the NMOS butts its right source into the ring's wall, which saves one site and leaves 0.13 um beside the butted stripe. Its left faces the resistor. The PMOS ends in a drain on the right, and its left source would butt only if the PMOS stood at the left wall, away from the NMOS, which saves nothing, so it does not butt.
+
 | Cell | Sites | Devices | Area |
 | --- | --- | --- | --- |
-| bw_esd_sec | 40 | rppd 1 by 6 um, sg13_lv_nmos 20 x 1.5 um and sg13_lv_pmos 15 x 2.0 um at 0.13 um | 145.15 um2 |
+| bw_esd_sec | 39 | rppd 1 by 6 um, sg13_lv_nmos 20 x 1.5 um and sg13_lv_pmos 15 x 2.0 um at 0.13 um | 141.52 um2 |
 
 The area is the figure `bw_esd_sec.area_um2` of `signoff run signoff/bulwarc.toml`. The reasons for the sizes are in the design note of the cell (doc/esd_sec.md).
 
