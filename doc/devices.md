@@ -115,7 +115,7 @@ Before the drawing is kept, the generator sorts Metal1 and Metal2 by net and sto
 | bw_buf_8 | 8 | 2 x 1.11 um under 2 x 1.68 um, then 4 x 1.48 um under 4 x 2.24 um | outer sources butted, one stripe shared by the stages | 29.03 um2 |
 | bw_tiehilo | 6 | 1 x 0.88 um under 1 x 1.16 um, crossed | none butted | 21.77 um2 |
 
-bw_inv_8 keeps 0.07 um beside each butted stripe, and bw_buf_8 0.04 um on the left and 0.035 um on the right, because its A bar is the whole 1.13 um pin bar and its inner bar clears the output straps by height. bw_tiehilo stays on six sites, since its two pin bars with M2.e between them and half of M2.e at each edge need 2.74 um and five sites give 2.40 um, whether or not its sources butt.
+On the layouts of `make`, bw_inv_8 keeps 0.07 um beside each butted stripe, and bw_buf_8 0.04 um on the left and 0.035 um on the right, because its A bar is the whole 1.13 um pin bar and its inner bar clears the output straps by height. bw_tiehilo stays on six sites, since its two pin bars with M2.e between them and half of M2.e at each edge need 2.74 um and five sites give 2.40 um, whether or not its sources butt.
 
 The areas are the figures `CELL.area_um2` of `signoff run signoff/bulwarc.toml` as `make check` runs it, which also passes drc, lvs, pex, lef, abutment and original for the three cells. The kit's sg13g2_inv_8 takes 18.14 um2 and sg13g2_buf_8 23.59 um2 on a 3.78 um row, and sg13g2_tiehi and sg13g2_tielo 7.26 um2 each. The difference is mostly the two full guard rings on a 7.56 um row. The kit comparison report under doc/reports sets delay, capacitance, leakage and energy beside the kit's.
 
@@ -125,7 +125,7 @@ bw_esd_sec puts a series rppd between PAD and CORE and clamps CORE with a ground
 
 The NMOS is placed right of the resistor, pSD.d from the resistor's implant, and the PMOS stands over it in the ntap ring. Their gate straps run into the ring segment that faces them, the NMOS gates into the ptap ring's upper segment (VSS) and the PMOS gates into the ntap ring's lower segment (VDD), so neither gate reaches a pin. PAD's Metal2 bar lies over the resistor's left head and CORE's over its right head, each with a Via1 on a Metal1 landing, and the drains of both clamps join CORE's bar on Metal2 straps as in the logic cells. Both bars are the template's smallest Metal2 pin with its via landing, and PAD's bar reaches as high as CORE's.
 
-The NMOS row sets the cell's width, so the NMOS butts its right source into the ring's wall, which saves one site and leaves 0.13 um beside the butted stripe. Its left faces the resistor. The PMOS ends in a drain on the right, and its left source would butt only if the PMOS stood at the left wall, away from the NMOS, which saves nothing, so it does not butt.
+The NMOS row sets the cell's width, so the NMOS butts its right source into the ring's wall, which saves one site and leaves 0.13 um beside the butted stripe on the layout of `make`. Its left faces the resistor. The PMOS ends in a drain on the right, and its left source would butt only if the PMOS stood at the left wall, away from the NMOS, which saves nothing, so it does not butt.
 
 | Cell | Sites | Devices | Area |
 | --- | --- | --- | --- |
