@@ -6,12 +6,12 @@ This report sets our typical Liberty beside the kit's standard cells of the same
 
 | Run | |
 | --- | --- |
-| command | `python3 -m bulwarc.kitcompare --ours build/lib/bulwarc_typ_1p20V_25C.lib --kit $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib --out doc/reports/kit-comparison.md --run 'make report at commit 4820e07, Liberty from make'` |
+| command | `python3 -m bulwarc.kitcompare --ours build/lib/bulwarc_typ_1p20V_25C.lib --kit $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib --out doc/reports/kit-comparison.md --run 'make report at commit 9c72055, Liberty from make'` |
 | our Liberty | build/lib/bulwarc_typ_1p20V_25C.lib (library bulwarc_typ_1p20V_25C) |
 | kit Liberty | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib (library sg13g2_stdcell_typ_1p20V_25C) |
 | our thresholds | delay at 50 %, slew from 20 % to 80 % |
 | kit thresholds | delay at 50 %, slew from 20 % to 80 % |
-| run | make report at commit 4820e07, Liberty from make |
+| run | make report at commit 9c72055, Liberty from make |
 
 Delays, slews and energies are read at an input slew of 18.6 ps and a load of 187.2 fF, which is an entry of the kit's own index for sg13g2_inv_8 and sg13g2_buf_8. Each library's delays and slews are measured at its own thresholds, given above. The internal energy is the arc's rise_power plus fall_power at that point. The switching energy adds the C V² that the supply gives to charge the load once per cycle, at nom_voltage (1.2 V).
 
