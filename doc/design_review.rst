@@ -261,3 +261,46 @@ Its numbers are its own, and its probes were not run again here.
        A notch from outside deeper than the ring width into solid tap is taken for a cut, which is a listed miss of the tests.
      - none
 
+Fourth review: butted sources for area
+--------------------------------------
+
+This review read the area work item (bw_inv_8 on six sites and bw_buf_8 on eight, with the outer sources butted into the ring walls) and took a six-site inverter drawn with klayout.db through signoff's lvs, pex, drc and abutment in place of bw_inv_8.
+Its numbers are its own, and its probes were not run again here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 33 7 23 24 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+     - Pending key
+   * - 21
+     - The access check's OpenROAD comparison places copies of bw_inv_8 a cell width plus one site apart and stops unless that step is coprime with the seven-column track period.
+       At six sites the step is seven, so ``make check`` fails.
+     - high
+     - The comparison takes the next coprime step (eight sites here).
+     - Covered by tests/test_access.py (the step at 6, 7 and 13 sites becomes 8, 8 and 15, and the six-site inverter is placed eight sites apart) and by the access check in ``make check``, where OpenROAD agrees with our count at all 28 instances.
+     - none
+   * - 22
+     - The work item drew bw_buf_8's first stage as fingers of 0.74 and 1.12 um, while the spec and the CDL say 2 x 1.11 and 2 x 1.68 um, and LVS failed on MN1 and MP1.
+     - high
+     - The layout draws the spec's fingers.
+     - Covered by the library run: lvs of the eight-site bw_buf_8 against its unchanged CDL (4 devices).
+     - none
+   * - 23
+     - With the ring butt alone, the two stages of bw_buf_8 need 4.27 um, which is nine sites.
+     - medium
+     - A second shared step: the two stages share one source stripe in a notched Activ, which keeps Gat.d from the first stage's poly heads and Act.c from the second stage's gate.
+     - Covered by tests/test_joins.py (the notch, Gat.d, one contact column, the inner bar clear of X's straps) and by drc, abutment and lvs of the eight-site bw_buf_8 in the library run.
+     - none
+   * - 24
+     - The edited-rule test named Cnt.g, which the table spells Cnt.g1 and Cnt.g2, and the inverter's outer contact had 0.07 um of slack, so a 0.01 um edit moved nothing.
+     - medium
+     - The outer contact sits at the implant edge plus Cnt.g1 (NMOS) or Cnt.g2 (PMOS), so an edit of either moves it.
+     - Covered by tests/test_joins.py: Cnt.g1 0.01 um larger moves bw_inv_8's butted stripes, and bw_buf_8 stops naming Cnt.g1 once the edit passes its slack (0.035 um builds, 0.040 um stops).
+       The work item expected the 0.01 um edit to stop bw_buf_8, which has 0.035 um of slack as drawn, and that case stays in the tests as a listed miss.
+     - none
+
