@@ -77,6 +77,8 @@ The rppd's effective width is the drawn width plus 0.006 um from the subcircuit 
 
 The tests compare the drop past the rail (vcore_max_v less VDD, and 0 V less vcore_min_v), not the peak. The rail is most of the peak (1.2 V of 2.08 V at the typical corner), so a hand drop of half the right size would still give a peak within 0.7 to 1.4 of the bench. Each figure must lie between 0.7 and 1.4 times its hand figure, which a factor of 2 or a figure of the wrong sign leaves. tests/test_esd.py runs the bench through `signoff sim ... --at vdd=V --at temp=T` at the supply and temperature of the row, and checks the leakage at the slow corner and 1.32 V, and at the fast process and 125 C at both supplies.
 
+The tables below were run on the 40-site drawing, before the NMOS's right source was butted into the ptap ring's wall, which brought the cell to 39 sites (doc/devices.md). The library run on the 39-site cell (`signoff run signoff/bulwarc.toml` in .ci/run at commit 23f8694) gave the same worst figures: 13.908 nA, 409.347 nA at 125 C, 2.143 V (fast corner) and -0.790 V (typical corner).
+
 The leakage bench figures below are from `signoff sim tests/cases/esd/benches.toml esd_sec_leak --corner typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C --at vdd=1.2,1.32`, which runs both rows (the corner's own temperature and 125 C), on the extracted bw_esd_sec of the present build. The hand figures are from `python3 -m bulwarc.esd`.
 
 | Corner | VDD (V) | i_na, bench (nA) | hand | ratio | i_na at 125 C, bench (nA) | hand | ratio |
