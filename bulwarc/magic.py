@@ -40,6 +40,8 @@ def script(requests, run_dir):
             if device.sizes["b"]:
                 raise BuildError(f"{device.name}: the Magic script draws a straight rppd only, not one with {device.sizes['b']} bends")
             options = {"w": device.sizes["w"], "l": device.sizes["l"], **form}
+        elif device.device == "dantenna":
+            options = {"w": device.sizes["w"], "l": device.sizes["l"], **form}
         elif request.gate_side not in ("top", "bottom"):
             raise BuildError(f"{device.name}: gate contacts go on the top or bottom side, not {request.gate_side!r}")
         else:
@@ -128,6 +130,8 @@ def compare(device, shapes):
     """Stop when Magic drew another device than the spec asks for."""
     if device.device == "rppd":
         return compare_resistor(device, shapes)
+    if device.device == "dantenna":
+        return compare_diode(device, shapes)
     empty = db.Region()
     gates = (shapes.get("GatPoly", empty) & shapes.get("Activ", empty)).merged()
     boxes = sorted((polygon.bbox() for polygon in gates.each()), key=lambda box: box.left)
@@ -170,3 +174,22 @@ def compare_resistor(device, shapes):
     if heads.count() != 2:
         raise BuildError(f"{device.name} (rppd): Magic drew {heads.count()} heads, not two")
 
+
+
+def compare_diode(device, shapes):
+    """A dantenna is one piece of Activ under Recog.diode, w along x and l along y, outside pSD, with contacts."""
+    empty = db.Region()
+    diode = (shapes.get("Activ", empty) & shapes.get("Recog.diode", empty)).merged()
+    if diode.count() != 1:
+        raise BuildError(f"{device.name} (dantenna): Magic drew {diode.count()} diodes, not one")
+    box = diode.bbox()
+    if not diode.is_box():
+        raise BuildError(f"{device.name} (dantenna): Magic drew a diode that is no rectangle")
+    for size, drawn in (("w", box.width()), ("l", box.height())):
+        if drawn != to_nm(device.sizes[size]):
+            raise BuildError(f"{device.name} (dantenna): Magic drew {size} = {to_um(drawn):g} um, "
+                             f"the spec asks for {size} = {device.sizes[size]:g} um")
+    if not (diode & shapes.get("pSD", empty)).is_empty():
+        raise BuildError(f"{device.name} (dantenna): Magic put the diode under pSD")
+    if shapes.get("Cont", empty).inside(diode).is_empty():
+        raise BuildError(f"{device.name} (dantenna): Magic drew no contact on the diode")

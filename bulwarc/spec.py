@@ -2,6 +2,7 @@
 
 import math
 import re
+import string
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -60,9 +61,27 @@ RPPD_OPTIONS = {
     "doports": 0,
 }
 
-# CDL in the kit's form: a MOS with its total width and the finger count as ng, an rppd as the kit's subcircuit
+# dantenna: one diode with no end contacts and no Via1. Magic still draws the Activ and pSD of the end
+# ring, which the kind module leaves out because the cell's ptap ring takes its place.
+DANTENNA_OPTIONS = {
+    "nx": 1,
+    "ny": 1,
+    "elc": 0,
+    "erc": 0,
+    "etc": 0,
+    "ebc": 0,
+    "guard": 0,
+    "vias": 0,
+    "full_metal": 0,
+    "doverlap": 0,
+    "doports": 0,
+}
+
+# CDL in the kit's form: a MOS with its total width and the finger count as ng, an rppd and a dantenna
+# as the kit's subcircuits
 MOS_NETLIST = ("M", "{model} w={width:g}u l={l:g}u ng={nf} m=1")
 RPPD_NETLIST = ("X", "rppd w={w:g}u l={l:g}u b={b} m=1")
+DANTENNA_NETLIST = ("X", "dantenna w={w:g}u l={l:g}u")
 
 # Device kinds, terminals in the kit's netlist order
 MOS = ("d", "g", "s", "b")
@@ -74,7 +93,8 @@ DEVICES = {
     "sg13_hv_pmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a4", "nf": 1}, magic=MOS_OPTIONS, netlist=MOS_NETLIST),
     "rppd": DeviceKind(("plus", "minus", "bn"), {"w": "Rppd.a", "l": "Rppd.e", "b": 0},
                        optional={"b": 0}, magic=RPPD_OPTIONS, netlist=RPPD_NETLIST),
-    "dantenna": DeviceKind(("anode", "cathode"), {"w": "dantenna_minW", "l": "dantenna_minL"}),
+    "dantenna": DeviceKind(("anode", "cathode"), {"w": "dantenna_minW", "l": "dantenna_minL"},
+                           magic=DANTENNA_OPTIONS, netlist=DANTENNA_NETLIST),
     "ntap1": DeviceKind(("tie", "well"), {"w": "ntap1_minLW", "l": "ntap1_minLW"}),
     "ptap1": DeviceKind(("tie", "sub"), {"w": "ptap1_minLW", "l": "ptap1_minLW"}),
 }
@@ -96,6 +116,28 @@ GENERATOR_MINIMUMS = {
     "ntap1_minLW": 0.78,
     "ptap1_minLW": 0.78,
 }
+
+
+def check_devices(devices=None):
+    """Stops on an entry of the device table whose Magic options or CDL form the generator cannot use."""
+    devices = DEVICES if devices is None else devices
+    for model, kind in devices.items():
+        given = set(kind.minimums) | set(kind.terminals)
+        for option, value in (kind.magic or {}).items():
+            if option in given:
+                raise BuildError(f"device table: {model}: Magic option {option} is a size or terminal of the spec")
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise BuildError(f"device table: {model}: Magic option {option} = {value!r} is not a number")
+        if kind.netlist is None:
+            continue
+        prefix, text = kind.netlist
+        if not re.fullmatch(r"[A-Z]", prefix):
+            raise BuildError(f"device table: {model}: CDL prefix {prefix!r} is not one capital letter")
+        fields = {name for _, name, _, _ in string.Formatter().parse(text) if name}
+        unknown = sorted(fields - set(kind.minimums) - {"model", "width"})
+        if unknown:
+            raise BuildError(f"device table: {model}: the CDL form names {', '.join(unknown)}, "
+                             f"which is no size of {model}")
 
 
 @dataclass
@@ -217,6 +259,7 @@ def parse(path, data, rules=None):
     path = Path(path)
     if rules is None:
         rules = rule_table.load()
+    check_devices()
     return _check(path, data, _Checker(path, rules))
 
 

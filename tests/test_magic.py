@@ -80,6 +80,94 @@ def test_read_back_stops_on_wrong_kind(generated):
         magic.compare(mos("MN", "sg13_hv_nmos", 1.48, 0.13, 4), shapes["MN"])
 
 
+# the antenna diode
+
+def dantenna(w, l, name="D"):
+    return Device(name, "dantenna", {"anode": "VSS", "cathode": "A"}, {"w": w, "l": l})
+
+
+@pytest.fixture(scope="module")
+def diode(tmp_path_factory):
+    """One Magic run of bw_antenna's diode, shared by the diode read-back tests."""
+    return magic.run([magic.Request(dantenna(1.2, 1.68), "bottom")], tmp_path_factory.mktemp("diode"))["D"]
+
+
+def test_script_draws_the_diode_without_end_contacts_or_vias():
+    text = magic.script([magic.Request(dantenna(1.2, 1.68), "bottom")], "/run")
+    assert "magic::gencell sg13g2::dantenna D w 1.2 l 1.68 " in text
+    for option in ("elc 0", "erc 0", "etc 0", "ebc 0", "vias 0", "guard 0", "full_metal 0", "nx 1", "ny 1"):
+        assert f" {option}" in text
+
+
+def test_generated_diode_matches(diode):
+    body = (diode["Activ"] & diode["Recog.diode"]).merged()
+    assert [(box.width(), box.height()) for box in (polygon.bbox() for polygon in body.each())] == [(1200, 1680)]
+    assert (body & diode["pSD"]).is_empty()
+    assert "Via1" not in diode and "Metal2" not in diode
+    magic.compare(dantenna(1.2, 1.68), diode)
+
+
+@pytest.mark.parametrize("size, value, message", [
+    ("w", 1.195, r"D \(dantenna\): Magic drew w = 1\.2 um, the spec asks for w = 1\.195 um"),
+    ("w", 1.205, r"D \(dantenna\): Magic drew w = 1\.2 um, the spec asks for w = 1\.205 um"),
+    ("l", 1.675, r"D \(dantenna\): Magic drew l = 1\.68 um, the spec asks for l = 1\.675 um"),
+    ("l", 1.685, r"D \(dantenna\): Magic drew l = 1\.68 um, the spec asks for l = 1\.685 um"),
+])
+def test_diode_read_back_stops_on_each_size(diode, size, value, message):
+    wanted = dantenna(1.2, 1.68)
+    wanted.sizes[size] = value
+    with pytest.raises(BuildError, match=message):
+        magic.compare(wanted, diode)
+
+
+def test_diode_turned_a_quarter_stops(diode):
+    with pytest.raises(BuildError, match=r"Magic drew w = 1\.2 um, the spec asks for w = 1\.68 um"):
+        magic.compare(dantenna(1.68, 1.2), diode)
+
+
+def test_diode_that_magic_clamps_stops_at_read_back(tmp_path):
+    # Magic draws no diode shorter than 0.45 um and says so only in its log
+    with pytest.raises(BuildError, match=r"D \(dantenna\): Magic drew l = 0\.45 um, the spec asks for l = 0\.3 um"):
+        magic.run([magic.Request(dantenna(1.2, 0.3), "bottom")], tmp_path)
+
+
+def edited(diode, layer, change):
+    shapes = {name: region.dup() for name, region in diode.items()}
+    shapes[layer] = change(shapes.get(layer, db.Region()))
+    return shapes
+
+
+@pytest.mark.parametrize("layer, change, message", [
+    ("pSD", lambda region: region + db.Region(db.Box(0, 0, 3000, 3000)), "under pSD"),
+    ("Cont", lambda region: db.Region(), "no contact on the diode"),
+    ("Recog.diode", lambda region: db.Region(), "0 diodes, not one"),
+])
+def test_diode_read_back_stops_on_a_wrong_drawing(diode, layer, change, message):
+    with pytest.raises(BuildError, match=message):
+        magic.compare(dantenna(1.2, 1.68), edited(diode, layer, change))
+
+
+def test_activ_outside_the_marking_is_no_diode(diode):
+    # Magic's end ring is Activ too, and only Activ under Recog.diode counts
+    shapes = edited(diode, "Activ", lambda region: region + db.Region(db.Box(5000, 5000, 6000, 6000)))
+    magic.compare(dantenna(1.2, 1.68), shapes)
+
+
+def test_two_diodes_under_the_marking_stop(diode):
+    shapes = edited(diode, "Recog.diode", lambda region: region + db.Region(db.Box(5000, 5000, 6000, 6000)))
+    shapes["Activ"] = shapes["Activ"] + db.Region(db.Box(5000, 5000, 6000, 6000))
+    with pytest.raises(BuildError, match="Magic drew 2 diodes, not one"):
+        magic.compare(dantenna(1.2, 1.68), shapes)
+
+
+def test_diode_that_is_no_rectangle_stops(diode):
+    body = (diode["Activ"] & diode["Recog.diode"]).bbox()
+    notch = db.Box(body.left, body.top - 100, body.left + 100, body.top)
+    shapes = edited(diode, "Activ", lambda region: region - db.Region(notch))
+    with pytest.raises(BuildError, match="no rectangle"):
+        magic.compare(dantenna(1.2, 1.68), shapes)
+
+
 # Magic missing or failing
 
 def test_missing_magic_stops(tmp_path):
@@ -123,8 +211,8 @@ def test_unknown_layer_stops(tmp_path):
 
 
 def test_device_without_magic_form_stops():
-    device = Device("D1", "dantenna", {"anode": "A", "cathode": "B"}, {"w": 0.48, "l": 0.48})
-    with pytest.raises(BuildError, match="no form for dantenna"):
+    device = Device("T1", "ptap1", {"tie": "A", "sub": "B"}, {"w": 0.78, "l": 0.78})
+    with pytest.raises(BuildError, match="no form for ptap1"):
         magic.script([magic.Request(device, "top")], "/run")
 
 
