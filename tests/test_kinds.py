@@ -92,3 +92,21 @@ def test_every_spec_has_committed_views(rebuilt):
                                         + ["lef/bulwarc_tech.lef", "doc/template.md"]))
 def test_rebuilt_view_equals_the_committed_one(rebuilt, name):
     assert rebuilt[name] == (ROOT / name).read_text()
+
+
+# the Liberty view of a kind
+
+def test_antenna_kind_takes_the_load_view():
+    found = kinds.of(shipped("bw_antenna"))
+    assert (found.liberty, found.timing, found.lef_class) == ("load", None, "CORE ANTENNACELL")
+
+
+def test_unknown_liberty_view_stops():
+    with pytest.raises(BuildError, match=r"kinds/odd\.py: Liberty view 'timed' is not one of None, load"):
+        kinds.table([module("odd", kinds.Kind("odd", liberty="timed"))])
+
+
+def test_load_view_with_timing_stops():
+    timing = kinds.Timing("7x7", settle_per_farad=1.0, supply_charges_load=True)
+    with pytest.raises(BuildError, match=r"kinds/odd\.py: a kind with timing has arcs and cannot take the load view"):
+        kinds.table([module("odd", kinds.Kind("odd", liberty="load", timing=timing))])

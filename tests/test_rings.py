@@ -503,3 +503,26 @@ def test_planted_ring_segment_fault_is_caught(tmp_path):
     clean = build_and_check(project_copy(tmp_path / "clean"))
     assert clean.returncode == 0, clean.stdout + clean.stderr
     assert "ring break" not in clean.stdout
+
+
+# the antenna diode, which the ptap ring must hold
+
+def test_antenna_diode_is_held_by_the_ptap_ring():
+    cell = geometry.read(geometry.cell_path("bw_antenna"), "bw_antenna")
+    diode = rings.devices(cell, "ptap")["diode"]
+    assert [str(polygon.bbox()) for polygon in diode.each()] == ["(360,645;1560,2325)"]
+    assert rings.devices(cell, "ntap")["diode"].is_empty()
+    alone, paired = rings.check_cell(cell)
+    assert alone.passed and paired.passed
+
+
+@pytest.mark.parametrize("box, says", [
+    ((1.77, 1.0, 2.07, 1.3), "ptap ring break at (2.07, 1.15)"),     # right wall
+    ((0.8, -0.15, 1.1, 0.15), "ptap ring break at (0.95, -0.15)"),   # lower segment, under VSS
+    ((0.8, 2.82, 1.1, 3.12), "ptap ring break at (0.95, 3.12)"),     # upper segment
+])
+def test_antenna_with_its_ptap_ring_cut_fails(box, says):
+    cell = geometry.read(geometry.cell_path("bw_antenna"), "bw_antenna")
+    cell.regions["Activ"] -= db.Region(db.DBox(*box).to_itype(geometry.DBU))
+    alone, _ = rings.check_cell(cell)
+    assert [str(finding) for finding in alone.findings] == [says]

@@ -1,4 +1,6 @@
 import copy
+import dataclasses
+import re
 
 import pytest
 import yaml
@@ -428,3 +430,59 @@ def test_logic_cell_without_a_function(tmp_path):
     data = base()
     del data["pins"][1]["function"]
     fails(tmp_path, data, "pins", "a logic cell is characterised through its outputs and needs one with a function")
+
+
+# the device table: Magic options and CDL forms
+
+def test_device_table_passes():
+    spec.check_devices()
+    assert spec.DEVICES["dantenna"].magic is spec.DANTENNA_OPTIONS
+    assert spec.DEVICES["dantenna"].netlist == ("X", "dantenna w={w:g}u l={l:g}u")
+
+
+def edited_table(model, **changes):
+    return {model: dataclasses.replace(spec.DEVICES[model], **changes)}
+
+
+@pytest.mark.parametrize("option", ["w", "l", "anode", "cathode"])
+def test_magic_option_that_the_spec_gives_stops(option):
+    table = edited_table("dantenna", magic={**spec.DANTENNA_OPTIONS, option: 1})
+    with pytest.raises(BuildError, match=rf"dantenna: Magic option {option} is a size or terminal of the spec"):
+        spec.check_devices(table)
+
+
+@pytest.mark.parametrize("value", ["0", True, None])
+def test_magic_option_that_is_no_number_stops(value):
+    table = edited_table("dantenna", magic={**spec.DANTENNA_OPTIONS, "vias": value})
+    with pytest.raises(BuildError, match=r"dantenna: Magic option vias = .* is not a number"):
+        spec.check_devices(table)
+
+
+@pytest.mark.parametrize("netlist, says", [
+    (("X", "dantenna w={w:g}u l={l:g}u a={area}p"), "names area, which is no size of dantenna"),
+    (("X", "dantenna w={w:g}u l={l:g}u nf={nf}"), "names nf, which is no size of dantenna"),
+    (("x", "dantenna w={w:g}u l={l:g}u"), "prefix 'x' is not one capital letter"),
+    (("XD", "dantenna w={w:g}u l={l:g}u"), "prefix 'XD' is not one capital letter"),
+])
+def test_cdl_form_that_the_writer_cannot_fill_stops(netlist, says):
+    with pytest.raises(BuildError, match=re.escape(says)):
+        spec.check_devices(edited_table("dantenna", netlist=netlist))
+
+
+def test_antenna_spec_loads():
+    loaded = spec.load(ROOT / "cells" / "bw_antenna.yaml", RULES)
+    assert (loaded.kind, loaded.sites) == ("antenna", 4)
+    diode, = loaded.devices
+    assert (diode.device, diode.terminals, diode.sizes) == ("dantenna", {"anode": "VSS", "cathode": "A"},
+                                                          {"w": 1.2, "l": 1.68})
+
+
+@pytest.mark.parametrize("key, value, says", [
+    ("nf", 2, "unknown key"),
+    ("w", 1.2025, "off the 0.005 um grid"),
+    ("l", "1.68", "is not a number"),
+])
+def test_diode_entry_that_is_no_dantenna_stops(tmp_path, key, value, says):
+    data = base()
+    device(data, "dantenna")[key] = value
+    fails(tmp_path, data, f"devices[{INDEX['dantenna']}].{key}", says)

@@ -44,14 +44,19 @@ def test_cdl_names_a_mos_with_m(table):
 
 def test_cdl_of_unknown_form_stops(table):
     one = cell("bw_inv_8", table)
-    one.devices[0].device = "dantenna"
-    with pytest.raises(BuildError, match="no form for dantenna"):
+    one.devices[0].device = "ptap1"
+    with pytest.raises(BuildError, match="no form for ptap1"):
         views.cdl(one, "cells/bw_inv_8.yaml")
 
 
 def test_cdl_of_the_resistor(table):
     text = views.cdl(cell("bw_esd_sec", table), "cells/bw_esd_sec.yaml")
     assert "XR PAD CORE VSS rppd w=1u l=6u b=0 m=1" in text
+
+
+def test_cdl_of_the_antenna_diode_anode_first(table):
+    lines = views.cdl(cell("bw_antenna", table), "cells/bw_antenna.yaml").splitlines()
+    assert lines[1:4] == [".SUBCKT bw_antenna A VDD VSS", "XD VSS A dantenna w=1.2u l=1.68u", ".ENDS bw_antenna"]
 
 
 # LEF
@@ -110,6 +115,23 @@ def test_lef_size_and_class(tmp_path, table):
     assert "SIZE 0.96 BY 7.56 ;" in text
     assert "CLASS CORE WELLTAP ;" in text
     assert "SITE bw_site ;" in text
+
+
+def test_antenna_lef_is_an_antenna_cell_with_its_pin_on_the_diode(tmp_path, table):
+    text = views.lef(cell("bw_antenna", table), table, built(tmp_path, "bw_antenna", table))
+    assert "CLASS CORE ANTENNACELL ;" in text
+    assert "SIZE 1.92 BY 7.56 ;" in text
+    pin = re.search(r"(?s)  PIN A\n(.*?)  END A", text)[1]
+    assert "DIRECTION INPUT ;" in pin
+    (left, bottom, right, top), = [tuple(float(value) for value in found)
+                                   for found in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", pin)]
+    assert top - bottom >= table.template["pin_metal1_height"]
+    found = db.Layout()
+    found.read(str(tmp_path / "bw_antenna.gds"))
+    diode = (db.Region(found.top_cell().shapes(found.layer(*layout.LAYERS["Activ"])))
+             & db.Region(found.top_cell().shapes(found.layer(*layout.LAYERS["Recog.diode"]))))
+    assert diode.bbox() == db.Box(360, 645, 1560, 2325)
+    assert db.Box(round(left * 1000), round(bottom * 1000), round(right * 1000), round(top * 1000)).inside(diode.bbox())
 
 
 def test_lef_of_garbled_gds_stops(tmp_path, table):

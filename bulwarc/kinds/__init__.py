@@ -27,6 +27,11 @@ class Kind:
     lef_class: str = "CORE"
     timing: Timing = None           # None: area and power pins only
     extracted: bool = False         # netlist from signoff extract, for characterisation or benches
+    liberty: str = None             # "load": input capacitance and leakage by state, no arcs
+
+
+# Liberty views besides the timed one (a kind with timing) and the physical one (None)
+LIBERTY_VIEWS = (None, "load")
 
 
 def _shown(path):
@@ -49,6 +54,10 @@ def table(modules=None):
         kind = getattr(module, "KIND", None)
         if not isinstance(kind, Kind):
             raise BuildError(f"{where}: no KIND of the kind table")
+        if kind.liberty not in LIBERTY_VIEWS:
+            raise BuildError(f"{where}: Liberty view {kind.liberty!r} is not one of {', '.join(map(str, LIBERTY_VIEWS))}")
+        if kind.liberty is not None and kind.timing is not None:
+            raise BuildError(f"{where}: a kind with timing has arcs and cannot take the {kind.liberty} view")
         if kind.name in kinds:
             raise BuildError(f"{where}: kind {kind.name} is already drawn by {owners[kind.name]}")
         kinds[kind.name] = kind

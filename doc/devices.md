@@ -27,6 +27,8 @@ Magic changes a size it does not accept, prints a warning and goes on (asked for
 MH (sg13_hv_nmos): Magic drew l = 0.45 um, the spec asks for l = 0.445 um
 ```
 
+The antenna diode (sg13g2::dantenna) is drawn with its own options: one diode (`nx`, `ny` 1), no end contacts (`elc`, `erc`, `etc`, `ebc` 0), no Via1 (`vias 0`), no guard ring or ring metal (`guard 0`, `full_metal 0`), `doverlap 0` and `doports 0`. Its read-back takes the Activ under Recog.diode, which must be one rectangle of `w` along x and `l` along y, outside pSD, with contacts on it. Magic draws the Activ and pSD of the diode's end ring whatever the options say, and the antenna kind leaves them out (doc/antenna.md).
+
 The build also stops when Magic is missing, exits with an error, stops in the script ("Error parsing"), writes no GDS for a device, writes a file that is no GDS, or draws on a layer that `bulwarc/layers.py` does not name.
 
 ## Devices drawn in klayout.db
@@ -54,6 +56,7 @@ Each kind of cell has one module under bulwarc/kinds, and the build finds it thr
 | lef_class | views.lef | the LEF CLASS of the macro |
 | timing | characterise, spec | the load axis and settling of its index; a kind without one gets area and power pins only, and a kind with one needs an output function |
 | extracted | the Makefile, through `python3 -m bulwarc cells` | the cell's netlist comes from `signoff extract`, for characterisation or benches |
+| liberty | characterise, the kind table | `load` for a cell with inputs and no output: input capacitance and leakage by state, no arcs (doc/characterisation.md); a kind with timing cannot take it |
 
 | Module | Kind | Cells |
 | --- | --- | --- |
@@ -61,6 +64,7 @@ Each kind of cell has one module under bulwarc/kinds, and the build finds it thr
 | fill.py | fill | bw_fill |
 | logic.py | logic, columns straight or crossed (the tie pair is a crossed column) | bw_inv_8, bw_buf_8, bw_tiehilo |
 | esd.py | esd | bw_esd_sec |
+| antenna.py | antenna | bw_antenna |
 
 The steps that every kind shares are functions of bulwarc/layout.py: the template with its rings and rails (draw_template), the placement of an NMOS in the ptap ring and a PMOS in the ntap ring (place_nmos, place_pmos), the gate tie over the inner ring segment (tie_gates), drain straps (drain_strap), sources to the rails (sources_to_rails), pin bars (pin_bar_width, bar_margin, draw_pin_bar) and the resistor in the ptap ring (place_resistor). Magic's generator options and the CDL form of each kit device stand in the device table of bulwarc/spec.py. A new kind therefore touches its own module, its cell spec and its benches.
 
@@ -105,6 +109,16 @@ The NMOS is placed right of the resistor, pSD.d from the resistor's implant, and
 | bw_esd_sec | 40 | rppd 1 by 6 um, sg13_lv_nmos 20 x 1.5 um and sg13_lv_pmos 15 x 2.0 um at 0.13 um | 145.15 um2 |
 
 The area is the figure `bw_esd_sec.area_um2` of `signoff run signoff/bulwarc.toml`. The reasons for the sizes are in the design note of the cell (doc/esd_sec.md).
+
+## The antenna cell
+
+bw_antenna holds one dantenna from A (cathode) to VSS (anode), centred in the ptap ring's hole. It keeps Act.b from the ring's Activ, pSD.d from the ring's pSD and M1.b from the rails and the ring's Metal1. The diode's own Metal1, grown to M1.c1 around its contacts, is the A pin, and the build stops when it is shorter than the template's smallest Metal1 pin. The LEF class is `CORE ANTENNACELL`.
+
+| Cell | Sites | Device | Area |
+| --- | --- | --- | --- |
+| bw_antenna | 4 | dantenna 1.2 by 1.68 um | 14.515 um2 |
+
+The area is the figure `bw_antenna.area_um2` of `signoff run signoff/bulwarc.toml`, and the design note of the cell (doc/antenna.md) gives the reasons for its size.
 
 ## Planted-limit cases
 

@@ -37,6 +37,7 @@ Each pin's least count is given with the first placement at which it falls, and 
 
 | Cell | Pin | Layer | Least | At | Greatest |
 | --- | --- | --- | --- | --- | --- |
+| bw_antenna | A | Metal1 | 3 | column 0, row 0, N | 3 |
 | bw_buf_8 | A | Metal2 | 12 | column 0, row 0, N | 18 |
 | bw_buf_8 | X | Metal2 | 24 | column 0, row 0, N | 35 |
 | bw_esd_sec | PAD | Metal2 | 20 | column 0, row 0, N | 30 |
