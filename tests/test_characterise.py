@@ -533,3 +533,135 @@ def test_a_small_esd_grid_into_liberty(tmp_path, monkeypatch):
     limit, worst = libfile.output_slews(library, "bw_esd_sec")["PAD"]
     assert 2.3e-9 < limit < 2.5074e-9
     assert 2.5e-9 < worst <= 2.5074e-9
+
+
+# Cells with inputs and no output: the load view
+
+def antenna():
+    return shipped("bw_antenna")
+
+
+def netlist_with(tmp_path, *lines):
+    path = tmp_path / "bw_antenna.spice"
+    path.write_text("* case\n.subckt bw_antenna A VDD VSS\n" + "\n".join(lines) + "\n.ends bw_antenna\n")
+    return path
+
+
+@pytest.mark.parametrize("name, view", [("bw_antenna", "load"), ("bw_inv_8", "timed"), ("bw_tap", "physical")])
+def test_view_of_each_kind(name, view):
+    assert characterise.view(shipped(name)) == view
+
+
+def test_holders_of_the_antenna_netlist():
+    found = characterise.holders(CASES / "bw_antenna.spice", "bw_antenna")
+    assert found == [characterise.Holder("x0", ("VSS", "A")), characterise.Holder("cw0", ("A", "VSS"), 5.6e-16),
+                     characterise.Holder("cw1", ("VDD", "VSS"), 5.1e-16)]
+
+
+@pytest.mark.parametrize("lines, says", [
+    (["X0 VSS A dantenna l=1.68u w=1.2u", "X1 A A VSS VSS sg13_lv_nmos w=1u l=0.13u"], "neither a kit diode nor a capacitor"),
+    (["X0 VSS A dantenna l=1.68u w=1.2u", "Cw0 A VSS x5.6"], "no readable capacitance"),
+    (["Cw0 A VSS 5.6e-16"], "holds no kit diode"),
+])
+def test_holders_stop_on_what_they_cannot_read(tmp_path, lines, says):
+    stops([says], characterise.holders, netlist_with(tmp_path, *lines), "bw_antenna")
+
+
+def test_holders_stop_without_the_subcircuit(tmp_path):
+    stops(["holds no .subckt bw_antenna"], characterise.holders, CASES / "bw_case.spice", "bw_antenna")
+
+
+def charge_output(rest, high):
+    """Two `show d : charge` tables as ngspice prints them, three diodes a table."""
+    def table(values):
+        return ("\n Diode: Junction Diode model\n     device         d.xcell.x0.d3         d.xcell.x0.d2         "
+                "d.xcell.x0.d1\n      model               dcorner                dperim                 darea\n"
+                f"     charge  {'  '.join(values)}\n")
+    return f"charges at rest\n{table(rest)}charges at vdd\n{table(high)}"
+
+
+def charge_deck(tmp_path, netlist=CASES / "bw_antenna.spice"):
+    return characterise.charge_deck(antenna(), TYPICAL, netlist, ["A", "VDD", "VSS"], "A", tmp_path / "charge")
+
+
+def test_charge_deck_reads_two_operating_points(tmp_path):
+    text = charge_deck(tmp_path).text
+    assert "cornerDIO.lib dio_tt" in text
+    assert "\nvin a 0 0\n.control\nop\necho charges at rest\nshow d : charge\nalter vin dc = 1.2\nop\n" in text
+    assert ".tran" not in text
+
+
+@pytest.mark.parametrize("high, charge", [
+    # the diode's charge falls as reverse bias grows, so the input gives charge to it
+    (("-0", "-1e-16", "-2e-15"), 2.1e-15 + 5.6e-16 * 1.2),
+    (("-0", "-2e-15", "-1e-16"), 2.1e-15 + 5.6e-16 * 1.2),
+    (("-0", "-1e-16", "-1e-15"), 1.1e-15 + 5.6e-16 * 1.2),
+])
+def test_input_charge_from_the_diodes_and_the_wiring(tmp_path, high, charge):
+    deck = charge_deck(tmp_path)
+    assert characterise.input_charge(deck, charge_output(("0", "0", "0"), high)) == pytest.approx(charge)
+
+
+def test_input_charge_of_a_diode_with_its_anode_on_the_input(tmp_path):
+    deck = charge_deck(tmp_path, netlist_with(tmp_path, "X0 A VSS dantenna l=1.68u w=1.2u"))
+    assert characterise.input_charge(deck, charge_output(("0", "0", "0"), ("0", "1e-16", "2e-15"))) == pytest.approx(2.1e-15)
+
+
+@pytest.mark.parametrize("output, says", [
+    (charge_output(("0", "0", "0"), ("0", "0", "0")).split("charges at vdd")[0], "lacks the two tables"),
+    (charge_output(("0", "0", "0"), ("0", "x", "0")), "is not a row of charges"),
+    (charge_output(("0", "0", "0"), ("0", "0")), "does not fit its devices"),
+    ("", "lacks the two tables"),
+])
+def test_input_charge_stops_on_a_garbled_output(tmp_path, output, says):
+    stops([says], characterise.input_charge, charge_deck(tmp_path), output)
+
+
+def test_input_charge_stops_when_a_diode_is_not_listed(tmp_path):
+    deck = charge_deck(tmp_path, netlist_with(tmp_path, "X7 VSS A dantenna l=1.68u w=1.2u"))
+    stops(["ngspice lists no diode of x7"], characterise.input_charge, deck, charge_output(("0",) * 3, ("0",) * 3))
+
+
+def unbiased_deck(tmp_path):
+    deck = characterise.leakage_deck(antenna(), TYPICAL, CASES / "bw_antenna.spice", ["A", "VDD", "VSS"], {"A": 0},
+                                     tmp_path / "leakage")
+    return deck
+
+
+@pytest.mark.parametrize("current, unbiased, passes", [
+    (0.0, True, True), (0.0, False, False), (1e-30, True, False), (-1e-12, False, True),
+])
+def test_leakage_of_a_state_with_no_bias(tmp_path, current, unbiased, passes):
+    deck = unbiased_deck(tmp_path)
+    found = {"supply_current": current, "input_current_a": 0.0}
+    if passes:
+        assert characterise.leakage(deck, found, unbiased) == pytest.approx(-1.2 * current)
+    else:
+        stops(["the sources deliver"], characterise.leakage, deck, found, unbiased)
+
+
+def test_load_plan_stops_on_a_cell_with_an_output(tmp_path):
+    stops(["takes a cell with inputs and no output function"], characterise.load_plan, case_inverter(), TYPICAL,
+          tmp_path / "runs", CASES)
+
+
+def test_antenna_into_liberty(tmp_path):
+    one = characterise.load_plan(antenna(), TYPICAL, tmp_path / "runs", CASES)
+    decks = [*one.charges.values(), *(deck for _, deck in one.leakage)]
+    assert len(decks) == 3
+    view = characterise.load_view(one, characterise.run_all(decks, 2), CASES)
+    pin, = view.pins
+    assert (pin.name, pin.direction, pin.timings) == ("A", "input", [])
+    rise, fall = pin.capacitance
+    assert rise == fall
+    # the diode holds about 2.1 fC at 1.2 V, and the wiring 0.56 fF
+    assert 2.2e-15 < rise < 2.4e-15
+    assert view.leakage["!A"] == 0.0
+    assert view.leakage["A"] == pytest.approx(1.2 * 88.6e-12, rel=0.01)
+    group = libfile.library(characterise.conditions(TYPICAL), [view])
+    header = characterise.header(TYPICAL, ["bw_antenna"], unloaded=["bw_antenna"], diodes=["bw_antenna"])
+    path = libfile.write(tmp_path / "bulwarc_typ_1p20V_25C.lib", group, header)
+    cell = libfile.read(path).cell("bw_antenna")
+    assert not cell.get_group("pin", "A").get_groups("timing")
+    assert "In bw_antenna no pin is an output, so there are no arcs." in path.read_text()
+    assert "and dio_tt (cornerDIO.lib) for bw_antenna." in path.read_text()

@@ -19,7 +19,7 @@ The corners are read from the locked specification (signoff/bulwarc.limits.toml,
 | slow_1p08V_125C | ss | 1.08 V | 125 C |
 | fast_1p32V_m40C | ff | 1.32 V | -40 C |
 
-Each deck also loads cornerRES.lib at the corner's res section (res_typ, res_wcs or res_bcs, typical when the corner names none), and cornerCAP.lib at its cap section when the netlist holds a MIM capacitor. The Liberty header names the sections that were loaded.
+Each deck also loads cornerRES.lib at the corner's res section (res_typ, res_wcs or res_bcs, typical when the corner names none), cornerCAP.lib at its cap section when the netlist holds a MIM capacitor, and cornerDIO.lib at the process section (`dio_tt`, `dio_ss` or `dio_ff`) when it holds a dantenna or dpantenna. The Liberty header names the sections that were loaded.
 
 ## Decks
 
@@ -38,7 +38,7 @@ The input is an ideal PWL source with a straight ramp whose 20% to 80% time is t
 
 We run with `method=gear reltol=1e-3`. ngspice's own step control lets a quick output edge through with errors near 2 ps, which is the whole tolerance of the comparison at light loads, so we also bound the step. It is a twentieth of the input ramp or 2 ps plus 10 ps per pF of load, whichever is smaller, and never under 1 ps or over 10 ps. At the grid points of bw_inv_8 that we compared with runs at a 0.1 ps or 0.2 ps step (fast and slow corners, loads up to 0.86 pF), delays and slews stayed within 0.25 ps of them. The stop time is a whole number of steps, because ngspice otherwise ends some runs on a sliver of a step and aborts with "Timestep too small".
 
-Cells of kind esd with an output function (bw_esd_sec) are characterised as logic cells. A cell with no inputs (bw_tiehilo) has no timing decks. The physical cells (bw_tap, bw_fill, and later bw_railbreak) get only their area and supply pins, and the other kinds stop with a message until they have a characterisation of their own.
+Cells of kind esd with an output function (bw_esd_sec) are characterised as logic cells. A cell with no inputs (bw_tiehilo) has no timing decks. The physical cells (bw_tap, bw_fill, and later bw_railbreak) get only their area and supply pins, and bw_antenna gets the view of a cell with no output (below).
 
 ## What is measured
 
@@ -58,6 +58,14 @@ Note that the `fall_power` of bw_inv_8 is negative at short input slews. Its ris
 
 The units are those of the kit's Liberty: 1 ns, 1 pF, 1 V, 1 mA and 1 pW, so internal energy is in pJ. The thresholds are stated in the header attributes, and the comment at the top of each file states the driver waveform and the definitions above.
 
+## Cells with no output
+
+A kind whose KIND has `liberty = "load"` (bw_antenna) has inputs and no output, so it has no arcs. Its Liberty cell carries each input pin with its capacitance and one `leakage_power` group for each input state, and no timing or power tables. Each input gets the library's max_transition.
+
+The input's capacitance is still charge over swing, but not from an input edge. The kit's dantenna stores 0.7 us times its current as diffusion charge, and its reverse current steps by tens of picoamps at three thermal voltages of reverse bias, so the stored charge steps too. In our first charge deck, a ramp at the smallest index slew like the logic cells' (its runs were not kept), ngspice stopped with "Timestep too small" at -40 C and integrated 21.6 fC at 25 C, ten times what the junctions hold. The charge deck therefore runs two DC operating points, with the input at VSS and then at VDD and every other input at VSS, and lists the charge of every diode with `show d : charge`. The charge into the input is the change of the diodes' stored charge (a kit diode's anode is its subcircuit's first pin) plus the extracted capacitors from the input to a fixed net times VDD, and the capacitance is that charge over VDD, the same for both edges. The deck stops on a netlist part that is neither a kit diode nor a capacitor, on a netlist with no kit diode, and on an output that lacks either table or holds a row it cannot read.
+
+With its input at VSS the antenna diode has no bias, and the sources deliver no power. Such a state, with every input at VSS, may state a leakage of zero, though never less.
+
 ## Input max_transition
 
 The library's max_transition is the last index slew, 2.5074 ns, written as `default_max_transition`. bw_esd_sec passes its input edge to CORE and adds its own RC edge, so at an input slew of 2.5074 ns CORE's transition is 2.507 to 2.573 ns, and STA would report a slew violation that the cell makes itself. For this reason every input pin carries a max_transition of its own. It is the input slew at which the first rise or fall transition of the input's arcs reaches the library's figure, at any load of the index, read linearly in slew between index points as STA reads the table, and rounded down to 1 ps. An input whose outputs never reach the library's figure keeps it, as bw_inv_8 and bw_buf_8 do at every corner. The build stops when an output is over the library's figure already at the smallest index slew.
@@ -74,13 +82,13 @@ The figures below are in the Liberty files of `make build/lib.ok` that are commi
 
 ## When the build stops
 
-The build stops with a `BuildError` that names the deck's folder when ngspice writes no output, prints an error line (an unknown subckt, "Timestep too small", an aborted run), exits with an error code, or when a measure fails, is missing, appears twice or is not a finite number. A figure is never replaced by zero. It also stops when an output ends a window, or sits in a leakage state, more than 10% of the swing from the rail that the function asks for, when the sources deliver no power at rest, and when an input takes no charge on an edge.
+The build stops with a `BuildError` that names the deck's folder when ngspice writes no output, prints an error line (an unknown subckt, "Timestep too small", an aborted run), exits with an error code, or when a measure fails, is missing, appears twice or is not a finite number. A figure is never replaced by zero. It also stops when an output ends a window, or sits in a leakage state, more than 10% of the swing from the rail that the function asks for, when the sources deliver no power at rest (or less than none in the unbiased state of a cell with no output), and when an input takes no charge on an edge.
 
 The logic comes from each output's `function` in the cell spec. An arc must have exactly one state of the other inputs in which the output follows the input. Cells whose arcs need more than one side state (XOR, multiplexers) stop with a message until side states are characterised.
 
 ## Second opinions
 
-Signoff re-simulates pin capacitance, leakage and internal energy, but it accepts each within a factor of 1.35, and it adds rise and fall energy together. A factor of 2 in a step that the characteriser and signoff share could therefore pass, and so could a swapped edge or a swapped input state. We work each of these figures out a second way in `bulwarc/second.py` and hold the typical Liberty to it in `tests/test_second_opinion.py`.
+Signoff re-simulates pin capacitance, leakage and internal energy, but it accepts each within a factor of 1.35, and it adds rise and fall energy together. A factor of 2 in a step that the characteriser and signoff share could therefore pass, and so could a swapped edge or a swapped input state. We work each of these figures out a second way in `bulwarc/second.py` and hold the typical Liberty to it in `tests/test_second_opinion.py`. bw_antenna, which signoff does not re-simulate at all, has its own second opinion from the dantenna model card in `tests/test_antenna.py` at every corner (doc/antenna.md).
 
 The second way never simulates the whole cell. Each transistor of the spec is run alone in ngspice, in each static state it takes in the cell, with its nets held at the rails. Its DC terminal currents give leakage, and slow ramps along a path with no channel current give its terminal charges. Because charge depends only on the terminal voltages, the cell's figures follow from the two static states on either side of an edge, plus the extracted wiring capacitors.
 
