@@ -215,9 +215,8 @@ Its numbers are its own, and its probes were not run again here.
        A hand figure from the area and perimeter saturation currents is 4e4 to 4e13 times low, so no factor-of-2 test can pass, and no diode area meets a leakage target.
      - high
      - The hand figure is the breakdown term of each junction plus gmin across it, and the diode is sized for the antenna charge it drains, from the technology LEF's ratios.
-     - Not covered yet.
-       The antenna_leak bench with its hand figure, within the band that catches a factor of 2, comes with bw_antenna.
-     - ``bulwarc:spec:antenna_leak``, ``plan:hand:benches``
+     - tests/test_antenna.py: the antenna_leak bench against the hand figure at five points of the two rows, within 0.7 to 1.4, which leaves the figure doubled, halved and with the diode turned round; the hand figure against lone diodes of 0.78, 1.2 and 10 um at -40, 25 and 125 C; the diode's area against sg13g2_antennanp's ANTENNADIFFAREA and the technology LEF's PWL (doc/antenna.md).
+     - none
    * - 17
      - The power-up test of bw_clamp_rc had its senses swapped.
        A schematic probe (rppd 101.7 kohm, 0.84 pF thick-oxide capacitor, inverter 20/2 um, clamp 100 um) met all five rows at three corners.

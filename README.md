@@ -32,7 +32,7 @@ The files under signoff/ ending in `.limits.toml` are locked copies of the speci
 | benches/ | ngspice benches of the protection cells, which signoff runs at every corner |
 | block/ | the protection strip bw_strip: its netlist, supply table and OpenROAD flow configuration (doc/strip.md) |
 | signoff/ | sign-off configurations and the pending list |
-| doc/ | design notes (devices.md for device generation and logic cell layout, characterisation.md for Liberty), the generated template page, reports and the design review |
+| doc/ | design notes (devices.md for device generation and logic cell layout, characterisation.md for Liberty, esd_sec.md and antenna.md for those cells), the generated template page, reports and the design review |
 | tests/ | pytest; tests/cases holds inputs written here (the case cell specs under tests/cases/cells), tests/faults the planted faults |
 
 ## Tools
