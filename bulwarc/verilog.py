@@ -146,7 +146,8 @@ def module(one, library, source):
     lines.append(f"module {one.name} ({', '.join(pin.name for pin in signals)});")
     lines += [f"  input {name};" for name in inputs]
     lines += [f"  output {pin.name};" for pin in outputs]
-    lines.append("")
+    if outputs:
+        lines.append("")
     for pin in outputs:
         lines.append(f"  assign {pin.name} = {expression(pin.function, f'{source}: {pin.name}')};")
 

@@ -82,6 +82,12 @@ def test_secondary_esd_passes_its_input(written):
     assert "assign CORE = PAD;" in text
 
 
+def test_antenna_takes_its_input_and_drives_nothing(written):
+    text = written["bw_antenna"]
+    assert "\nmodule bw_antenna (A);\n  input A;\nendmodule\n" in text
+    assert "assign" not in text and "specify" not in text and "output" not in text
+
+
 # Specify delays
 
 @pytest.mark.parametrize("cell, arc, rise, fall", [
@@ -146,8 +152,8 @@ def test_liberty_without_the_esd_cell_stops(tmp_path, specs):
 
 
 def test_cells_without_arcs_need_no_liberty(tmp_path, specs):
-    paths = verilog.write([specs["bw_tap"], specs["bw_tiehilo"]], CASES / "absent.lib", tmp_path)
-    assert [path.name for path in paths] == ["bw_tap.v", "bw_tiehilo.v"]
+    paths = verilog.write([specs["bw_tap"], specs["bw_tiehilo"], specs["bw_antenna"]], CASES / "absent.lib", tmp_path)
+    assert [path.name for path in paths] == ["bw_tap.v", "bw_tiehilo.v", "bw_antenna.v"]
 
 
 def test_inout_signal_stops(specs):
