@@ -518,3 +518,38 @@ def test_same_esd_cell_twice(tmp_path, esd_cell):
     table = rules.load()
     again = layout.build(spec.load(ROOT / "cells" / "bw_esd_sec.yaml", table), table, run_dir=tmp_path / "magic")
     assert layout.write(esd_cell, tmp_path / "a.gds").read_bytes() == layout.write(again, tmp_path / "b.gds").read_bytes()
+
+
+# the antenna cell
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda devices, cell: devices["D"].terminals.__setitem__("anode", "A"), r"D\.anode must be on VSS"),
+    (lambda devices, cell: devices["D"].terminals.__setitem__("cathode", "VDD"), r"D\.cathode must be on an input pin"),
+    (lambda devices, cell: cell.devices.append(devices["D"]), "draws exactly one dantenna"),
+])
+def test_antenna_cell_with_its_diode_off_its_place_stops(tmp_path, edit, message):
+    one, table = cell_with("bw_antenna", edit)
+    with pytest.raises(BuildError, match=message):
+        layout.build(one, table, run_dir=tmp_path)
+
+
+def test_antenna_cell_one_site_short_stops(tmp_path):
+    one, table = cell_with("bw_antenna", lambda devices, cell: None)
+    one.sites -= 1
+    with pytest.raises(BuildError, match=r"D in the ptap ring does not fit: Act\.b is short by 0\.24 um"):
+        layout.build(one, table, run_dir=tmp_path)
+
+
+def pin_box(built):
+    cell = built.top_cell()
+    return db.Region(cell.shapes(built.layer(*layout.LAYERS["Metal1.pin"]))).merged().interacting(
+        db.Region(cell.shapes(built.layer(*layout.LAYERS["Recog.diode"])))).bbox()
+
+
+def test_edited_rule_grows_the_antenna_pin(tmp_path):
+    # Magic leaves 0.06 um of Metal1 past the contacts at the diode's ends, so M1.c1 at 0.07 um adds 0.01 um there
+    table = rules.load()
+    path = table_copy(tmp_path, lambda data: data["rules"].__setitem__("M1.c1", 0.07))
+    before, after = pin_box(build("bw_antenna", table)), pin_box(build("bw_antenna", rules.load(path)))
+    assert (before.left, before.bottom, before.right, before.top) == (430, 665, 1490, 2305)
+    assert (after.left, after.bottom, after.right, after.top) == (430, 655, 1490, 2315)

@@ -1,7 +1,5 @@
 """Antenna diode cells: one dantenna from the input to VSS in the ptap ring, the pin on the diode's own Metal1."""
 
-import klayout.db as db
-
 from .. import BuildError, layout
 from ..layout import Part, centred, transposed
 from ..rules import to_um
