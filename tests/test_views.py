@@ -149,3 +149,92 @@ def test_template_page_edges(table):
     assert "| NWell bottom edge | y = 3.36 |" in page
     assert "| ptap ring, upper segment | y = 2.82 to 3.12 |" in page
     assert "| ntap ring, lower segment | y = 3.6 to 3.9 |" in page
+
+
+# antenna figures
+
+def spec_gate_area(one, pin):
+    """Sum of w times l over the fingers whose gate is on pin, in nm2, from the spec alone."""
+    return sum(round(device.total_width * 1000) * round(device.sizes["l"] * 1000)
+               for device in one.devices if device.device in spec.TRANSISTORS and device.terminals["g"] == pin)
+
+
+def test_inverter_gate_area_is_its_fingers_w_times_l(tmp_path, table):
+    one = cell("bw_inv_8", table)
+    path = views.write(tmp_path / "bw_inv_8.lef", views.lef(one, table, built(tmp_path, "bw_inv_8", table)))
+    pins = {pin.name: pin for pin in views.read_lef(path)[1]["bw_inv_8"].pins}
+    # 4 x 1.48 um and 4 x 2.24 um at 0.13 um
+    assert spec_gate_area(one, "A") == 1934400
+    assert pins["A"].gate_area == spec_gate_area(one, "A")
+    assert pins["Y"].gate_area == 0 and pins["A"].diffusion_area == 0
+
+    # Y: two drain stripes a device, each Cnt.f + Cnt.a + Cnt.f wide between two gates
+    stripe = 2 * table.nm("Cnt.f") + table.nm("Cnt.a")
+    drains = sum(round(device.sizes["w"] * 1000) * device.sizes["nf"] // 2 for device in one.devices)
+    assert pins["Y"].diffusion_area == drains * stripe
+    assert pins["VDD"].gate_area == pins["VDD"].diffusion_area == 0
+
+
+def test_input_without_a_gate_has_no_gate_area(tmp_path, table):
+    text = views.lef(cell("bw_esd_sec", table), table, built(tmp_path, "bw_esd_sec", table))
+    pad = text[text.index("PIN PAD"):text.index("END PAD")]
+    core = text[text.index("PIN CORE"):text.index("END CORE")]
+    assert "ANTENNA" not in pad
+    assert "ANTENNADIFFAREA" in core and "ANTENNAGATEAREA" not in core
+
+
+def net_case(tmp_path, linked):
+    """A Metal2 pin, a Via1 to Metal1, and a contact on the poly of one of two gates; linked joins the
+    second gate's Metal1 to the first."""
+    layout_ = db.Layout()
+    layout_.dbu = 0.001
+    top = layout_.create_cell("bw_case")
+
+    def add(name, *box):
+        top.shapes(layout_.layer(*layout.LAYERS[name])).insert(db.Box(*box))
+
+    add("Metal2", 0, 0, 400, 2000)
+    add("Via1", 100, 1800, 290, 1990)
+    for x, dx in ((0, 0), (3000, 3000)):
+        add("Metal1", dx, 1700, dx + 400, 2100)
+        add("Cont", dx + 100, 1800, dx + 260, 1960)
+        add("GatPoly", dx + 100, 0, dx + 230, 2000)
+        add("Activ", dx - 500, 200, dx + 800, 1200)
+    if linked:
+        add("Metal1", 0, 1700, 3400, 2000)
+    top.shapes(layout_.layer(*layout.LAYERS["Metal2.text"])).insert(db.Text("A", db.Trans(db.Point(200, 1000))))
+    return layout_, top
+
+
+@pytest.mark.parametrize("linked, gates", [(False, 1), (True, 2)])
+def test_antenna_area_follows_the_net_through_every_layer(tmp_path, linked, gates):
+    layout_, top = net_case(tmp_path, linked)
+    pin = {"Metal2": db.Region(db.Box(0, 0, 400, 2000))}
+    gate, diffusion = views.antenna_areas(layout_, top, {"A": pin})["A"]
+    assert gate == gates * 130 * 1000
+    assert diffusion == 0
+
+
+def test_reader_takes_antenna_figures():
+    pins = {pin.name: pin for pin in views.read_lef(ROOT / "tests" / "cases" / "lef" / "antenna.lef")[1]["bw_case"].pins}
+    assert (pins["A"].gate_area, pins["A"].diffusion_area) == (1934400, 0)
+    assert (pins["Y"].gate_area, pins["Y"].diffusion_area) == (0, 2827200)
+
+
+@pytest.mark.parametrize("line, says", [
+    ("ANTENNAGATEAREA 1.9344 LAYER Metal2 ;", None),
+    ("ANTENNAGATEAREA 1.9344 ;", "cannot read"),
+    ("ANTENNAGATEAREA wide LAYER Metal2 ;", "not a number"),
+    ("ANTENNAGATEAREA 0 LAYER Metal2 ;", "not a positive area"),
+    ("ANTENNAGATEAREA 1.9344 FOR Metal2 ;", "cannot read"),
+    ("ANTENNADIFFAREA 0.0000001 LAYER Metal2 ;", "not a positive area on the 1 nm grid"),
+])
+def test_reader_stops_on_garbled_antenna_figures(tmp_path, line, says):
+    text = (ROOT / "tests" / "cases" / "lef" / "antenna.lef").read_text()
+    path = tmp_path / "case.lef"
+    path.write_text(text.replace("ANTENNAGATEAREA 1.9344 LAYER Metal2 ;", line))
+    if says is None:
+        views.read_lef(path)
+        return
+    with pytest.raises(BuildError, match=says):
+        views.read_lef(path)

@@ -126,3 +126,14 @@ A single gate contact with M1.c1 around it gives 0.26 by 0.26 um of Metal1, unde
 
 case_cnt_array carries an NMOS only because signoff's LVS refuses an analog cell whose schematic holds no device. The array is that NMOS's body tie.
 
+
+## LEF abstracts
+
+`python3 -m bulwarc views` writes each cell's LEF from its layout. A pin is the labelled Metal1 or Metal2 shape under its label, all other metal is OBS, and the CLASS comes from the cell's kind. Every signal pin carries its antenna figures, found by following the pin's net from its metal through Metal1, Via1 and Metal2 down to the contacts:
+
+| Figure | Area under the net's contacts |
+| --- | --- |
+| ANTENNAGATEAREA (with ANTENNAMODEL OXIDE1) | GatPoly over Activ of every poly piece that a contact of the net lands on |
+| ANTENNADIFFAREA | every piece of Activ less GatPoly (a source or drain stripe) that a contact of the net lands on |
+
+A figure of zero is left out, so PAD of bw_esd_sec, which meets only the rppd's head, carries none. Supply pins carry none, as in the kit's own LEF. For bw_inv_8 the tests hold A's gate area to the spec's fingers (4 x 1.48 um and 4 x 2.24 um at 0.13 um, 1.9344 um2), and Y's diffusion to four drain stripes of Cnt.f + Cnt.a + Cnt.f (0.38 um) across the fingers' widths (2.8272 um2). The kit's sg13g2_inv_8 states 1.9344 um2 and 2.8458 um2.
