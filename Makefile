@@ -111,9 +111,10 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# own checks: the routed strip against bw_strip.v, then rings, LU.a distance, contact arrays and pin access on every built cell
+# own checks: the routed strip against bw_strip.v and its antenna count, then rings, LU.a distance, contact arrays and pin access on every built cell
 own-checks: views strip
 	$(PYTHON) -m bulwarc.checks.strip $(STRIP_ODB)
+	$(PYTHON) -m bulwarc.checks.antennas $(STRIP_ODB)
 	$(PYTHON) -m bulwarc.checks.rings
 	$(PYTHON) -m bulwarc.checks.latchup
 	$(PYTHON) -m bulwarc.checks.arrays

@@ -10,6 +10,7 @@ The ring and latch-up checks look at a cell alone and in a row pair. The row is 
 | `python3 -m bulwarc.checks.latchup [CELLS]` | every GDS under build/gds | 1 when any cell or the library row fails |
 | `python3 -m bulwarc.checks.arrays [CELLS]` | every GDS under build/gds | 1 when any cell fails |
 | `python3 -m bulwarc.checks.strip ODB` | block/bw_strip.v and block/supplies.csv | 1 on any fault |
+| `python3 -m bulwarc.checks.antennas ODB` | the routed strip's database | 1 on any antenna violation |
 
 Both print one line per cell and a last line with the library row and the verdict. A missing file, a file that is not GDS, a GDS that does not read, more than one top cell, no prBoundary or no shapes on Activ, pSD or NWell stops the check with exit status 1 and a message on stderr. The ring check also stops when the rule table has no ring_width in its template section.
 
@@ -152,6 +153,12 @@ The netlist reader takes one module with its ports declared in the header or in 
 Supply pins are connected by the power grid step, and the fill by the flow's last global connection. The check therefore fails on every supply pin at stages before 2_4_floorplan_pdn and on the fill at 5_3_fillcell, and passes on the clean flow from 2_4_floorplan_pdn on (except 5_3_fillcell) and on 6_final. A planted fault that reads an earlier stage must read one of those stages.
 
 The tests build a small strip with OpenROAD from the committed LEFs and change it with odb's Python API, and make the same changes to a copy of the routed strip: an instance removed, a master swapped, two pins' nets swapped, a buffer added, and a supply pin moved to the other net. The clean copies pass, and each change fails with a line that names the instance.
+
+## Strip antennas
+
+`python3 -m bulwarc.checks.antennas ODB` runs OpenROAD's own check_antennas on the routed strip's final database, in a run folder of its own under build/antennas. The antenna rules come from the kit's technology LEF, which the database holds, and the gate and diffusion areas from our cell LEFs (ANTENNAGATEAREA and ANTENNADIFFAREA, see doc/devices.md). The check reads the two counts that check_antennas logs (ANT-0002 for nets, ANT-0001 for pins) and writes build/reports/strip.md with them, the die and core sizes and the instances of each master. `make check` runs it after the strip netlist check, and signoff's rebuilt check holds the committed copy under doc/reports to it.
+
+It exits with 1 when either count is above zero. A missing database, an openroad run that fails, a log with no count, a count given twice and any ANT line it cannot read stop it with exit status 1, so a run that did not happen is never read as zero.
 
 ## Planted-limit cases
 
