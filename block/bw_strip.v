@@ -29,21 +29,29 @@ module bw_strip (PAD_IN, CORE_IN, CORE_OUT, PAD_OUT, TIE_HI, TIE_LO);
   bw_esd_sec in_esd_7 (.PAD(PAD_IN[7]), .CORE(in_protected[7]));
   bw_buf_8 in_buf_7 (.A(in_protected[7]), .X(CORE_IN[7]));
 
-  // core to pad: two inverters
+  // core to pad: an antenna diode on the long route from the core, then two inverters
+  bw_antenna out_ant_0 (.A(CORE_OUT[0]));
   bw_inv_8 out_inv_a_0 (.A(CORE_OUT[0]), .Y(out_inverted[0]));
   bw_inv_8 out_inv_b_0 (.A(out_inverted[0]), .Y(PAD_OUT[0]));
+  bw_antenna out_ant_1 (.A(CORE_OUT[1]));
   bw_inv_8 out_inv_a_1 (.A(CORE_OUT[1]), .Y(out_inverted[1]));
   bw_inv_8 out_inv_b_1 (.A(out_inverted[1]), .Y(PAD_OUT[1]));
+  bw_antenna out_ant_2 (.A(CORE_OUT[2]));
   bw_inv_8 out_inv_a_2 (.A(CORE_OUT[2]), .Y(out_inverted[2]));
   bw_inv_8 out_inv_b_2 (.A(out_inverted[2]), .Y(PAD_OUT[2]));
+  bw_antenna out_ant_3 (.A(CORE_OUT[3]));
   bw_inv_8 out_inv_a_3 (.A(CORE_OUT[3]), .Y(out_inverted[3]));
   bw_inv_8 out_inv_b_3 (.A(out_inverted[3]), .Y(PAD_OUT[3]));
+  bw_antenna out_ant_4 (.A(CORE_OUT[4]));
   bw_inv_8 out_inv_a_4 (.A(CORE_OUT[4]), .Y(out_inverted[4]));
   bw_inv_8 out_inv_b_4 (.A(out_inverted[4]), .Y(PAD_OUT[4]));
+  bw_antenna out_ant_5 (.A(CORE_OUT[5]));
   bw_inv_8 out_inv_a_5 (.A(CORE_OUT[5]), .Y(out_inverted[5]));
   bw_inv_8 out_inv_b_5 (.A(out_inverted[5]), .Y(PAD_OUT[5]));
+  bw_antenna out_ant_6 (.A(CORE_OUT[6]));
   bw_inv_8 out_inv_a_6 (.A(CORE_OUT[6]), .Y(out_inverted[6]));
   bw_inv_8 out_inv_b_6 (.A(out_inverted[6]), .Y(PAD_OUT[6]));
+  bw_antenna out_ant_7 (.A(CORE_OUT[7]));
   bw_inv_8 out_inv_a_7 (.A(CORE_OUT[7]), .Y(out_inverted[7]));
   bw_inv_8 out_inv_b_7 (.A(out_inverted[7]), .Y(PAD_OUT[7]));
 

@@ -19,6 +19,12 @@ export DONT_BUFFER_PORTS = 1
 export PRE_FLOORPLAN_TCL = $(BULWARC_HOME)/block/dont_touch.tcl
 export SKIP_REPAIR_TIE_FANOUT = 1
 
+# The strip's antenna diodes come from bw_strip.v alone: any diode that the flow's repair added would be
+# an instance that the strip netlist check refuses, so every form of the repair is off.
+export SKIP_ANTENNA_REPAIR = 1
+export SKIP_ANTENNA_REPAIR_PRE_GRT = 1
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+
 # The floorplan snaps the core up to a whole row height, so a margin above zero and up to 7.56 um puts
 # the first row at y = 7.56 um, where the access check takes it.
 export CORE_UTILIZATION = 40
