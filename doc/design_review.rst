@@ -46,9 +46,10 @@ Every other row is open under the pending key in its last column until the test 
      - The flow's synthesis (read_liberty -lib, synth -run :fine, opt_clean -purge) dropped bw_clamp_rc, which has only supply pins, and bw_antenna, which has one input, from a probe strip.
      - high
      - The flow takes bw_strip.v unchanged as its netlist (SYNTH_NETLIST_FILES).
-     - Half covered.
-       The flow takes bw_strip.v unchanged, and the strip netlist check finds all 33 instances of the six first-release cells in the routed block.
-       The four cells that the strip does not hold yet (bw_antenna, bw_clamp_rc, bw_clamp_gghv, bw_railbreak) join it with their own issues.
+     - Covered for seven cells.
+       The flow takes bw_strip.v unchanged, and the strip netlist check in ``make check`` finds all 41 instances of the six first-release cells and bw_antenna in the routed block.
+       bw_antenna, which has one input and no output, is among them: the routed strip of the library run holds its eight instances, and signoff's routed use item of bw_antenna passes.
+       The three cells that the strip does not hold yet (bw_clamp_rc, bw_clamp_gghv, bw_railbreak) join it with their own issues.
      - ``plan:review:3``
    * - 4
      - create_voltage_domain always leaves a gap (it refuses 0 and leaves one site when asked for 0.005 um), so bw_railbreak can never abut both sections.
@@ -245,9 +246,8 @@ Its numbers are its own, and its probes were not run again here.
      - "41 instances of seven cells" cannot hold: the netlist has five cell types once the antennas join, and counting the flow's taps and fill gives far more than 41.
      - low
      - The strip is described as 41 netlist instances of five cells, plus the flow's taps and fill.
-     - Not covered yet.
-       The strip holds 33 netlist instances of the first-release cells, and the antennas join it with bw_antenna.
-     - ``plan:review:3``
+     - Covered by the strip netlist check in ``make check``, which finds 41 instances of bw_strip.v (five cells) beside 8 bw_tap and 506 bw_fill from the flow, and by doc/strip.md, which counts them that way.
+     - none
    * - draw
      - The random fault draw on the six built cells (seed 20261220, 40 faults, and seed 20261221, 200 faults) caught every cut ring around a gate and none of the cuts in bw_tap, for example its right wall cut from (0.81, 1.57) to (1.11, 1.865) um and its bottom wall cut from (0.195, -0.15) to (0.71, 0.15) um and from (0.31, -0.15) to (0.415, 0.15) um.
        The ring check followed breaks out from gates, and bw_tap has none.

@@ -1,8 +1,8 @@
 # Protection strip
 
-The strip bw_strip is a block of structural Verilog that uses every row cell, placed and routed by OpenROAD through OpenROAD flow scripts. Its first release holds the first-release cells only. Eight pad-side inputs each pass a bw_esd_sec and a bw_buf_8 to the core, eight core outputs each pass two bw_inv_8 in series to the pad side, and one bw_tiehilo gives the constant levels that a pad cell's enables take.
+The strip bw_strip is a block of structural Verilog that uses every row cell, placed and routed by OpenROAD through OpenROAD flow scripts. It holds the first-release cells and bw_antenna so far. Eight pad-side inputs each pass a bw_esd_sec and a bw_buf_8 to the core, eight core outputs each pass two bw_inv_8 in series to the pad side, with a bw_antenna on each core-side input net, and one bw_tiehilo gives the constant levels that a pad cell's enables take.
 
-Later releases add the rest of the library. Core outputs will pass bw_buf_8 in place of the two inverters and be clamped by bw_antenna on the pad side, bw_clamp_rc guards VDD, and bw_clamp_gghv guards VDDH in a 3.3 V section of whole row pairs closed by bw_railbreak.
+Later work adds the rest of the library: bw_clamp_rc guards VDD, and bw_clamp_gghv guards VDDH in a 3.3 V section of whole row pairs closed by bw_railbreak.
 
 ## Ports and instances
 
@@ -10,7 +10,7 @@ Later releases add the rest of the library. Core outputs will pass bw_buf_8 in p
 | --- | --- | --- | --- |
 | PAD_IN[7:0] | input | bottom (pad side) | in_esd_i (bw_esd_sec), then in_buf_i (bw_buf_8), to CORE_IN[i] |
 | CORE_IN[7:0] | output | top (core side) | |
-| CORE_OUT[7:0] | input | top | out_inv_a_i, then out_inv_b_i (both bw_inv_8), to PAD_OUT[i] |
+| CORE_OUT[7:0] | input | top | out_inv_a_i, then out_inv_b_i (both bw_inv_8), to PAD_OUT[i], with the diode out_ant_i (bw_antenna) on the net |
 | PAD_OUT[7:0] | output | bottom | |
 | TIE_HI, TIE_LO | output | top | HI and LO of the instance tie (bw_tiehilo) |
 | VDD, VSS | supply | TopMetal1 straps | |
@@ -20,6 +20,7 @@ Later releases add the rest of the library. Core outputs will pass bw_buf_8 in p
 | in_esd_0 to in_esd_7 | bw_esd_sec | 8 |
 | in_buf_0 to in_buf_7 | bw_buf_8 | 8 |
 | out_inv_a_0 to out_inv_a_7, out_inv_b_0 to out_inv_b_7 | bw_inv_8 | 16 |
+| out_ant_0 to out_ant_7 | bw_antenna | 8 |
 | tie | bw_tiehilo | 1 |
 | TAP_* (added by tapcell) | bw_tap | one at each row end |
 | FILLER_* (added by filler placement) | bw_fill | every free site |
@@ -77,13 +78,14 @@ Supply pins are connected by instance, never by the pin name. The script reads b
 
 | Figure | Value | From |
 | --- | --- | --- |
-| die | 129.955 um by 42.345 um (5503 um2) | the floorplan log of the flow run below |
-| core | 124.8 um by 30.24 um (3774 um2), 4 rows of 260 sites | the same log |
-| instances | 33 of bw_strip.v, 8 bw_tap, 506 bw_fill | the routed database |
-| cell area without fill | 1938 um2 (1880 um2 of strip cells and 58 um2 of taps) | the final report of the same run |
+| die | 128.985 um by 42.055 um (5424 um2) | the floorplan log of the flow run below |
+| core | 123.84 um by 30.24 um (3745 um2), 4 rows of 258 sites | the same log |
+| instances | 41 of bw_strip.v (five cells), 8 bw_tap, 506 bw_fill | the routed database |
+| cell area without fill | 1909 um2 (1851 um2 of strip cells and 58 um2 of taps) | the final report of the same run |
 | utilisation | 51% of the core | the same report |
 | router violations | 0 | the detailed router's report |
-| flow wall time | 45 s on 8 cores with 4 OpenROAD threads | `make -j1 -C $FLOW_HOME DESIGN_CONFIG=$PWD/block/config.mk` from an empty build/strip, timed around the command |
+| antenna violations | 0 nets, 0 pins | `python3 -m bulwarc.checks.antennas` on the final database (doc/reports/strip.md) |
+| flow wall time | 33 s on 8 cores with 4 OpenROAD threads | `make -j1 -C $FLOW_HOME DESIGN_CONFIG=$PWD/block/config.mk` from an empty build/strip, timed around the command |
 
 All figures are from that one run, with OpenROAD 26Q2. A second run from an empty run folder gave the same database checksum after every step and the same final DEF.
 
