@@ -20,7 +20,8 @@ LOAD = 187.2e-15
 
 PAIRS = [("bw_inv_8", ("sg13g2_inv_8",)),
          ("bw_buf_8", ("sg13g2_buf_8",)),
-         ("bw_tiehilo", ("sg13g2_tiehi", "sg13g2_tielo"))]
+         ("bw_tiehilo", ("sg13g2_tiehi", "sg13g2_tielo")),
+         ("bw_antenna", ("sg13g2_antennanp",))]
 
 
 # Lookups
@@ -126,14 +127,27 @@ def compare_summed(ours, kit, our_cell, kit_cells):
             Figure("leakage (cell_leakage_power)", "pW", 1e12, leakage(ours, [our_cell]), leakage(kit, kit_cells))]
 
 
+def compare_inputs(ours, kit, our_cell, kit_cell):
+    """Area, the capacitance of every input and leakage, for a cell with no arcs (an antenna diode)."""
+    pins = [libfile.text(pin.args[0]) for pin in ours.cell(our_cell).get_groups("pin")]
+    rows = [Figure("area", "um²", 1.0, ours.number(ours.cell(our_cell), "area", f"{ours.shown}: {our_cell}"),
+                   kit.number(kit.cell(kit_cell), "area", f"{kit.shown}: {kit_cell}"))]
+    rows += [Figure(f"input capacitance ({pin})", "fF", 1e15, capacitance_of(ours, our_cell, pin),
+                    capacitance_of(kit, kit_cell, pin)) for pin in pins]
+    rows.append(Figure("leakage (cell_leakage_power)", "pW", 1e12, leakage(ours, [our_cell]), leakage(kit, [kit_cell])))
+    return rows
+
+
 def compare(ours, kit):
     """[(our cell, kit cells, figures)] for every pair."""
     found = []
     for our_cell, kit_cells in PAIRS:
-        if len(kit_cells) == 1:
+        if len(kit_cells) > 1:
+            figures = compare_summed(ours, kit, our_cell, kit_cells)
+        elif ours.arcs(our_cell):
             figures = compare_logic(ours, kit, our_cell, kit_cells[0])
         else:
-            figures = compare_summed(ours, kit, our_cell, kit_cells)
+            figures = compare_inputs(ours, kit, our_cell, kit_cells[0])
         for figure in figures:
             if figure.kit == 0:
                 raise BuildError(f"{kit.shown}: the {figure.name} of {' plus '.join(kit_cells)} is zero, "
@@ -189,6 +203,10 @@ def report(ours, kit, out, run):
         if len(kit_cells) > 1:
             lines += ["The kit has a separate cell for each tie level, so their area and leakage are summed. "
                       "A tie cell has no arcs.", ""]
+        elif not ours.arcs(our_cell):
+            lines += ["An antenna cell has no arcs, so its input capacitance and leakage are compared with its area. "
+                      "The kit's cell holds an N and a P diode, ours one N diode of the same area "
+                      "(doc/antenna.md).", ""]
         lines += [f"| Figure | Unit | {our_cell} | {against} | Ratio |", "| --- | --- | --- | --- | --- |"]
         for figure in figures:
             mark = " *" if figure.interpolated else ""

@@ -89,6 +89,22 @@ def test_tie_sums_both_kit_cells():
     assert close(tie["leakage (cell_leakage_power)"].ratio, 120 / 115)
 
 
+def test_antenna_compares_area_input_capacitance_and_leakage():
+    diode = figures()["bw_antenna"]
+    assert list(diode) == ["area", "input capacitance (A)", "leakage (cell_leakage_power)"]
+    assert close(diode["area"].ratio, 14.5152 / 5.4432)
+    assert close(diode["input capacitance (A)"].ours, 2e-15) and close(diode["input capacitance (A)"].ratio, 2.0)
+    assert close(diode["leakage (cell_leakage_power)"].kit, 4e-12)
+    assert close(diode["leakage (cell_leakage_power)"].ratio, 12.5)
+
+
+def test_antenna_with_no_input_capacitance_in_the_kit_stops(tmp_path):
+    kit = tmp_path / "kit.lib"
+    kit.write_text((CASES / "kit_good.lib").read_text().replace("capacitance : 1;", "capacitance : 0;"))
+    with pytest.raises(BuildError, match="input capacitance .A. of sg13g2_antennanp is zero"):
+        kitcompare.compare(library("ours_good.lib"), libfile.read(kit))
+
+
 # Interpolation
 
 def test_load_between_entries_is_interpolated_and_marked():
@@ -200,7 +216,8 @@ def test_kit_against_itself(tmp_path):
     """The kit's typical Liberty with its inv_8, buf_8 and tiehi renamed to ours gives ratios of 1 (tie: 1/2 for area)."""
     kit = pdk_root() / kitcompare.KIT_LIBERTY
     written = kit.read_text()
-    for theirs, ours in (("sg13g2_inv_8", "bw_inv_8"), ("sg13g2_buf_8", "bw_buf_8"), ("sg13g2_tiehi", "bw_tiehilo")):
+    for theirs, ours in (("sg13g2_inv_8", "bw_inv_8"), ("sg13g2_buf_8", "bw_buf_8"), ("sg13g2_tiehi", "bw_tiehilo"),
+                         ("sg13g2_antennanp", "bw_antenna")):
         written = written.replace(f"cell ({theirs})", f"cell ({ours})", 1)
     stand_in = tmp_path / "stand_in.lib"
     stand_in.write_text(written)
@@ -214,6 +231,7 @@ def test_kit_against_itself(tmp_path):
     # sg13g2_inv_8 cell_rise, first slew and second load of its table
     assert close(found["bw_inv_8"]["delay, output rising (A to Y)"].kit, 0.0846279e-9)
     assert close(found["bw_tiehilo"]["area"].ratio, 0.5)
+    assert [figure.ratio for figure in found["bw_antenna"].values()] == [1.0, 1.0, 1.0]
 
 
 # the committed report against the Liberty that make just built

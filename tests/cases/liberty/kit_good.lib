@@ -125,4 +125,12 @@ library (kit_case_typ) {
       function : "0";
     }
   }
+  cell (sg13g2_antennanp) {
+    area : 5.4432;
+    cell_leakage_power : 0.004;
+    pin (A) {
+      direction : "input";
+      capacitance : 1;
+    }
+  }
 }

@@ -165,4 +165,12 @@ library (bulwarc_case_typ) {
       }
     }
   }
+  cell (bw_antenna) {
+    area : 14.5152;
+    cell_leakage_power : 50;
+    pin (A) {
+      direction : input;
+      capacitance : 0.002;
+    }
+  }
 }

@@ -114,4 +114,12 @@ library (bulwarc_case_typ) {
       function : "0";
     }
   }
+  cell (bw_antenna) {
+    area : 14.5152;
+    cell_leakage_power : 50;
+    pin (A) {
+      direction : input;
+      capacitance : 0.002;
+    }
+  }
 }
