@@ -6,12 +6,12 @@ This report sets our typical Liberty beside the kit's standard cells of the same
 
 | Run | |
 | --- | --- |
-| command | `python3 -m bulwarc.kitcompare --ours build/lib/bulwarc_typ_1p20V_25C.lib --kit $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib --out doc/reports/kit-comparison.md --run 'make report at commit 9c72055, Liberty from make'` |
+| command | `python3 -m bulwarc.kitcompare --ours build/lib/bulwarc_typ_1p20V_25C.lib --kit $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib --out doc/reports/kit-comparison.md --run 'make report at commit 497ea9f, Liberty from make'` |
 | our Liberty | build/lib/bulwarc_typ_1p20V_25C.lib (library bulwarc_typ_1p20V_25C) |
 | kit Liberty | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib (library sg13g2_stdcell_typ_1p20V_25C) |
 | our thresholds | delay at 50 %, slew from 20 % to 80 % |
 | kit thresholds | delay at 50 %, slew from 20 % to 80 % |
-| run | make report at commit 9c72055, Liberty from make |
+| run | make report at commit 497ea9f, Liberty from make |
 
 Delays, slews and energies are read at an input slew of 18.6 ps and a load of 187.2 fF, which is an entry of the kit's own index for sg13g2_inv_8 and sg13g2_buf_8. Each library's delays and slews are measured at its own thresholds, given above. The internal energy is the arc's rise_power plus fall_power at that point. The switching energy adds the C V² that the supply gives to charge the load once per cycle, at nom_voltage (1.2 V).
 
@@ -51,3 +51,13 @@ The kit has a separate cell for each tie level, so their area and leakage are su
 | --- | --- | --- | --- | --- |
 | area | um² | 21.77 | 14.52 | 1.500 |
 | leakage (cell_leakage_power) | pW | 48.54 | 115.9 | 0.419 |
+
+## bw_antenna against sg13g2_antennanp
+
+An antenna cell has no arcs, so its input capacitance and leakage are compared with its area. The kit's cell holds an N and a P diode, ours one N diode of the same area (doc/antenna.md).
+
+| Figure | Unit | bw_antenna | sg13g2_antennanp | Ratio |
+| --- | --- | --- | --- | --- |
+| area | um² | 14.52 | 5.443 | 2.667 |
+| input capacitance (A) | fF | 2.303 | 1.08 | 2.132 |
+| leakage (cell_leakage_power) | pW | 53.14 | 4.32 | 12.302 |
