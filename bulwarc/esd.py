@@ -1,25 +1,21 @@
-"""Hand figures for bw_esd_sec beside its two benches, and a strict reader of what a bench prints."""
+"""Hand figures for bw_esd_sec beside its two benches."""
 
 import argparse
 import dataclasses
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, BuildError, characterise, libfile, second
+from . import ROOT, BuildError, libfile, second
 from . import spec as cell_spec
-from .kitcheck import pdk_root
+from .hand import (LIMITS, MODELS, Corner, corner, corners, kit_root, read_log, read_output, rppd, run_deck,
+                   spiceinit)
 
 CELL = "bw_esd_sec"
 SPEC = ROOT / "cells" / f"{CELL}.yaml"
-LIMITS = characterise.LIMITS
 RUNS = ROOT / "build" / "esd"
-MODELS = Path("libs.tech") / "ngspice" / "models"
 
 
 # the locked pulse and leakage rows
@@ -31,82 +27,6 @@ SUPPLIES = (1.2, 1.32)
 # Clamp sweep of one finger, in volts beyond its rail
 SWEEP_END = 2.5
 SWEEP_STEP = 0.01
-
-# The rppd model card sets no tnom, so ngspice's 27 C is where its temperature terms vanish.
-TNOM = 27.0
-
-
-# Corners
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    res: str
-    vdd: float
-    temp: float
-    locked_vdd: float
-    locked_temp: float
-
-    @property
-    def changes(self):
-        """What differs from the locked corner, as ["125 C", "1.32 V"]."""
-        found = []
-        if self.temp != self.locked_temp:
-            found.append(f"{self.temp:g} C")
-        if self.vdd != self.locked_vdd:
-            found.append(f"{self.vdd:g} V")
-        return found
-
-    @property
-    def moved(self):
-        return bool(self.changes)
-
-    @property
-    def label(self):
-        return f"{self.name} at {' and '.join(self.changes)}" if self.moved else self.name
-
-    @property
-    def folder(self):
-        return "_".join([self.name] + [change.replace(" ", "") for change in self.changes])
-
-
-def corners(limits=LIMITS):
-    """The locked corners, each with the resistor corner that the characteriser reads for it."""
-    return [Corner(corner.name, corner.process, corner.res, corner.vdd, corner.temp, corner.vdd, corner.temp)
-            for corner in characterise.corners(limits)]
-
-
-def corner(name, temp=None, vdd=None, limits=LIMITS):
-    """One locked corner by name, at another temperature or supply where temp or vdd is given."""
-    for found in corners(limits):
-        if found.name != name:
-            continue
-        if temp is not None:
-            found = dataclasses.replace(found, temp=_setting(temp, "temperature", name))
-        if vdd is not None:
-            found = dataclasses.replace(found, vdd=_setting(vdd, "supply", name))
-            if found.vdd <= 0:
-                raise BuildError(f"{name}: a supply of {found.vdd:g} V is not positive")
-        return found
-    raise BuildError(f"{libfile.shown(limits)}: no corner named {name}")
-
-
-def _setting(value, what, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise BuildError(f"{name}: the {what} {value!r} is not a number") from None
-    if not math.isfinite(value):
-        raise BuildError(f"{name}: the {what} {value!r} is not a number")
-    return value
-
-
-def kit_root(limits=LIMITS):
-    root = pdk_root() / second.kit(limits)
-    if not (root / MODELS).is_dir():
-        raise BuildError(f"{root / MODELS}: the kit's ngspice models do not exist")
-    return root
 
 
 # The cell's devices
@@ -163,70 +83,6 @@ def extracted_resistor(path, cell=CELL):
     if multiple != 1 or int(second.spice_number(sizes.get("b", "0"))) != 0:
         raise BuildError(f"{libfile.shown(path)}: the rppd is not one plain section: '{' '.join(found[0])}'")
     return width, length
-
-
-# The series resistor
-
-@dataclass(frozen=True)
-class Rppd:
-    """The kit's rppd at one resistor corner. Lengths in um, sheet in ohm, heads in ohm um each end."""
-
-    sheet: float
-    head: float
-    widening: float
-    tc1: float
-    tc2: float
-    tc1_head: float
-
-    def ohms(self, width, length, temp):
-        delta = temp - TNOM
-        body = self.sheet * length / (width + self.widening) * (1 + self.tc1 * delta + self.tc2 * delta ** 2)
-        heads = 2 * self.head / width * (1 + self.tc1_head * delta)
-        return body + heads
-
-
-def _parameters(text):
-    return {name.lower(): value for name, value in re.findall(r"(\w+)\s*=\s*([^\s;]+)", text)}
-
-
-def _number(table, name, where):
-    if name not in table:
-        raise BuildError(f"{where}: no {name}")
-    try:
-        return second.spice_number(table[name])
-    except ValueError:
-        raise BuildError(f"{where}: {name} = {table[name]} is not a number") from None
-
-
-def rppd(res, root):
-    """The rppd's sheet and head resistance and their temperature terms, read from the kit's model files."""
-    corners_path, models_path = root / MODELS / "cornerRES.lib", root / MODELS / "resistors_mod.lib"
-    for path in (corners_path, models_path):
-        if not path.is_file():
-            raise BuildError(f"{path}: the kit's resistor models are missing")
-
-    section = re.search(rf"(?ims)^\.lib\s+res_{re.escape(res)}\s*$(.*?)^\.endl", corners_path.read_text(errors="replace"))
-    if not section:
-        raise BuildError(f"{corners_path}: no section res_{res}")
-    sheet = _number(_parameters(section[1]), "rsh_rppd", f"{corners_path} res_{res}")
-
-    subckt = re.search(r"(?ims)^\.subckt\s+rppd\b(.*?)^\.ends", models_path.read_text(errors="replace"))
-    if not subckt:
-        raise BuildError(f"{models_path}: no subcircuit rppd")
-    where = f"{models_path} rppd"
-    card = re.search(r"(?ims)^\.model\s+res_rppd\s+r3_cmc\s*\n((?:\+[^\n]*\n?)*)", subckt[1])
-    if not card:
-        raise BuildError(f"{where}: no r3_cmc model card res_rppd")
-    model = _parameters(card[1])
-    head_spec = _number(_parameters(subckt[1]), "rzspec", where)
-    grown = re.search(r"(?im)^\+?\s*weff\s*=\s*w\s*\+\s*(\S+)\s*$", subckt[1])
-    if not grown:
-        raise BuildError(f"{where}: no weff = w + offset")
-    # The subcircuit widens weff in metres and the card's xw widens it again in microns. Both
-    # count, as a lone rppd in ngspice shows (1611.5 ohm for w 1 l 6 um, typical, at 27 C).
-    widening = second.spice_number(grown[1]) * 1e6 + _number(model, "xw", where)
-    return Rppd(sheet, head_spec * 1e6, widening, _number(model, "tc1", where), _number(model, "tc2", where),
-                _number(model, "tc1rc", where))
 
 
 def resistance(resistor, where, root, netlist=None):
@@ -293,34 +149,11 @@ def finger_deck(one, where, root):
     ]) + "\n"
 
 
-def spiceinit(root):
-    lines = ["* written by bulwarc (bulwarc/esd.py)", "set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi '{path}'" for path in sorted((root / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))]
-    return "\n".join(lines) + "\n"
-
-
 def run_finger(one, where, run_root=RUNS, limits=LIMITS):
     """The off current and the clamp sweep of one finger, from its own ngspice run."""
-    if shutil.which("ngspice") is None:
-        raise BuildError("ngspice is not installed")
-    root = kit_root(limits)
     folder = Path(run_root) / where.folder / one.label
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(spiceinit(root))
-    (folder / "deck.sp").write_text(finger_deck(one, where, root))
-    environment = dict(os.environ, PDK=second.kit(limits), OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log = folder / "deck.log"
-    log.write_text(done.stdout)
-    if done.returncode:
-        raise BuildError(f"{libfile.shown(log)}: ngspice exited with code {done.returncode}")
-    problems = [line for line in done.stdout.splitlines() if re.match(r"(?i)\s*(error|fatal)\b", line)]
-    if problems:
-        raise BuildError(f"{libfile.shown(log)}: ngspice says {problems[0].strip()}")
-    off = read_output(done.stdout, ["off_a"], libfile.shown(log))["off_a"]
+    log = run_deck(finger_deck(one, where, kit_root(limits)), folder, limits)
+    off = read_output(log, ["off_a"], libfile.shown(folder / "deck.log"))["off_a"]
     sweep = read_sweep(folder / "clamp.dat", round(SWEEP_END / SWEEP_STEP) + 1)
     return FingerRun(off, sweep, folder)
 
@@ -427,54 +260,6 @@ def hand_pulse(where, spec=None, netlist=None, run_root=RUNS, limits=LIMITS):
         drop, current = meeting(run_finger(one, where, run_root, limits).sweep, one.fingers, headroom, ohms)
         result[side] = Clamping(where, side, ohms, drop, current)
     return result
-
-
-# Bench output
-
-DATA_ROWS = re.compile(r"(?m)^\s*No\. of Data Rows\s*:\s*(\S+)\s*$")
-VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+\w+=.*)?\s*$")
-
-
-def read_output(text, names, where="the bench output"):
-    """{name: value} of the lines 'name = value' that a bench prints; stops on a missing or garbled
-    value, a name given twice with two values, a failed measure, or a run of no step."""
-    wanted = [name.lower() for name in names]
-    rows = DATA_ROWS.findall(text)
-    if not rows:
-        raise BuildError(f"{where}: the bench ran no step (no data rows)")
-    for count in rows:
-        if not count.isdigit() or int(count) == 0:
-            raise BuildError(f"{where}: the bench ran no step ({count} data rows)")
-
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        head = re.match(r"\s*([A-Za-z_]\w*)", line)
-        failed = re.match(r"(?i)\s*error:?\s*(?:measure\s+)?(\w+)", line)
-        if failed and failed[1].lower() in wanted:
-            raise BuildError(f"{where}:{number}: the measure {failed[1]} failed: '{line.strip()}'")
-        if not head or head[1].lower() not in wanted:
-            continue
-        name, match = head[1].lower(), VALUE_LINE.match(line)
-        try:
-            value = float(match[2]) if match else math.nan
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise BuildError(f"{where}:{number}: '{line.strip()}' gives {name} no number")
-        if name in found and found[name] != value:
-            raise BuildError(f"{where}:{number}: {name} is given twice, as {found[name]:g} and {value:g}")
-        found[name] = value
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise BuildError(f"{where}: no value for {', '.join(missing)}")
-    return found
-
-
-def read_log(path, names):
-    path = Path(path)
-    if not path.is_file():
-        raise BuildError(f"{libfile.shown(path)}: the bench log does not exist")
-    return read_output(path.read_text(errors="replace"), names, libfile.shown(path))
 
 
 # Command line
