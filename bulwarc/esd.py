@@ -10,8 +10,8 @@ from pathlib import Path
 
 from . import ROOT, BuildError, libfile, second
 from . import spec as cell_spec
-from .hand import (LIMITS, MODELS, Corner, corner, corners, kit_root, read_log, read_output, rppd, run_deck,
-                   spiceinit)
+from .hand import (LIMITS, MODELS, Corner, corner, corners, finger, kit_root, read_log, read_output, rppd,
+                   run_deck, spiceinit)
 
 CELL = "bw_esd_sec"
 SPEC = ROOT / "cells" / f"{CELL}.yaml"
@@ -93,26 +93,6 @@ def resistance(resistor, where, root, netlist=None):
 
 # One-finger runs
 
-@dataclass(frozen=True)
-class Finger:
-    model: str
-    width: float        # um
-    length: float
-    fingers: int
-
-    @property
-    def nmos(self):
-        return self.model in cell_spec.NMOS
-
-    @property
-    def label(self):
-        return f"{self.model}_w{self.width:g}_l{self.length:g}"
-
-
-def finger(device):
-    return Finger(device.device, device.sizes["w"], device.sizes["l"], device.sizes["nf"])
-
-
 @dataclass
 class FingerRun:
     off: float          # A from the drain with the drain at the other rail
@@ -125,12 +105,11 @@ def finger_deck(one, where, root):
     rail for the off current, one with the drain swept past the rail as CORE is in a pulse."""
     rail, other = (0.0, where.vdd) if one.nmos else (where.vdd, 0.0)
     away = -1 if one.nmos else 1
-    library = "cornerMOSlv.lib" if one.model.startswith("sg13_lv") else "cornerMOShv.lib"
     device = f"{one.model} w={one.width:g}u l={one.length:g}u ng=1"
     end = rail + away * SWEEP_END
     return "\n".join([
         f"* {one.label} at {where.label}: written by bulwarc (bulwarc/esd.py)",
-        f".lib {root / MODELS / library} mos_{where.process}",
+        f".lib {root / MODELS / one.library} mos_{where.process}",
         f".temp {where.temp:g}",
         f"vrail rail 0 {rail:g}",
         f"xoff off_d rail rail rail {device}",

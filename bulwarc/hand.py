@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import BuildError, characterise, libfile, second
+from . import spec as cell_spec
 from .kitcheck import pdk_root
 
 LIMITS = characterise.LIMITS
@@ -160,10 +161,35 @@ def rppd(res, root):
 
 # One-device runs
 
+@dataclass(frozen=True)
+class Finger:
+    model: str
+    width: float        # um
+    length: float
+    fingers: int
+
+    @property
+    def nmos(self):
+        return self.model in cell_spec.NMOS
+
+    @property
+    def label(self):
+        return f"{self.model}_w{self.width:g}_l{self.length:g}"
+
+    @property
+    def library(self):
+        return "cornerMOSlv.lib" if self.model.startswith("sg13_lv") else "cornerMOShv.lib"
+
+
+def finger(device):
+    return Finger(device.device, device.sizes["w"], device.sizes["l"], device.sizes["nf"])
+
+
 def spiceinit(root):
     lines = ["* written by bulwarc (bulwarc/hand.py)", "set num_threads=1", "set ng_nomodcheck"]
     lines += [f"osdi '{path}'" for path in sorted((root / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))]
     return "\n".join(lines) + "\n"
+
 
 def run_deck(text, folder, limits=LIMITS):
     """The log of one ngspice run of text, in folder, which is emptied first."""
