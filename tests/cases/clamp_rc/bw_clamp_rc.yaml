@@ -2,7 +2,7 @@
 # low for tens of nanoseconds after a fast rise of VDD, so the inverter turns the wide NMOS on
 cell: bw_clamp_rc
 kind: clamp_rc
-sites: 280
+sites: 310
 pins:
   - {name: VDD, direction: inout, use: power}
   - {name: VSS, direction: inout, use: ground}
