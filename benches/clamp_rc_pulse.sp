@@ -1,5 +1,4 @@
 * bw_clamp_rc: peak VDD for a 50 mA pulse into an unpowered VDD, VSS at 0 V
-.param vdd=1.2
 
 * VDD is driven by the pulse alone, so the deck takes no supply
 xdut vdd vss bw_clamp_rc

@@ -313,7 +313,8 @@ class Leakage:
 
 
 def total(currents):
-    """The sum of the devices' shares of the VDD current; a share that is not a number stops."""
+    """The sum of the devices' shares of the VDD current. A share that is not a number, or a sum that is
+    not positive, stops."""
     if not currents:
         raise BuildError("no device currents to add")
     for name, amps in currents.items():

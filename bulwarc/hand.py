@@ -1,6 +1,4 @@
-"""Shared pieces of the hand figures beside the protection cells' benches: corners at a row's supply
-and temperature, the kit's rppd, one-device ngspice runs in folders of their own, and a strict reader
-of what a bench prints."""
+"""Shared pieces of the hand figures beside the protection cells' benches, and a strict reader of bench output."""
 
 import dataclasses
 import math
