@@ -137,10 +137,10 @@ class Part:
         for region in self.shapes.values():
             region.move(dx, dy)
 
-    def turn(self):
-        """A quarter turn counter-clockwise about the origin."""
+    def turn(self, clockwise=False):
+        """A quarter turn about the origin, counter-clockwise unless clockwise."""
         for region in self.shapes.values():
-            region.transform(db.Trans(db.Trans.R90))
+            region.transform(db.Trans(db.Trans.R270 if clockwise else db.Trans.R90))
 
 
 def generate(spec, kind, run_dir=None, magic="magic"):
@@ -328,13 +328,115 @@ def drain_strap(drawing, nets, part, net, bar, at="middle"):
 def sources_to_rails(drawing, nets, nmos, pmos):
     """Source stripes on Metal1 straight down to VSS and up to VDD."""
     for part in nmos:
-        for stripe in part.stripes()[0::2]:
-            drawing.add("Metal1", db.Box(stripe.left, 0, stripe.right, stripe.bottom))
-            nets.add("Metal1", "VSS", stripe)
+        stripes_to_rail(drawing, nets, part.stripes()[0::2], "VSS")
     for part in pmos:
-        for stripe in part.stripes()[0::2]:
+        stripes_to_rail(drawing, nets, part.stripes()[0::2], "VDD")
+
+
+def stripes_to_rail(drawing, nets, stripes, supply):
+    """Stripes on Metal1 straight down to VSS or up to VDD."""
+    for stripe in stripes:
+        if supply == "VSS":
+            drawing.add("Metal1", db.Box(stripe.left, 0, stripe.right, stripe.bottom))
+        else:
             drawing.add("Metal1", db.Box(stripe.left, stripe.top, stripe.right, drawing.template.height))
-            nets.add("Metal1", "VDD", stripe)
+        nets.add("Metal1", supply, stripe)
+
+
+# drains of a rail clamp
+
+def via_column(drawing, x, bottom, top):
+    """Via1 at x from bottom to top on Metal1 that is as narrow as a Via1 with V1.c, so each via keeps
+    V1.c1 from the ends, at the least pitch V1.b allows. Returns the vias."""
+    nm, grid = drawing.rules.nm, drawing.rules.grid_nm
+    half = nm("V1.a") // 2
+    reach = half + nm("V1.c1")
+    pitch = nm("V1.a") + nm("V1.b")
+    if top - bottom < 2 * reach:
+        raise BuildError(f"{drawing.name}: {to_um(top - bottom):g} um of Metal1 at x = {to_um(x):g} um "
+                         "cannot hold a Via1 with V1.c1 at both ends")
+    count = (top - bottom - 2 * reach) // pitch + 1
+    first = snap_up(bottom + reach + (top - bottom - 2 * reach - (count - 1) * pitch) // 2, grid)
+    return [drawing.via1(x, first + index * pitch) for index in range(count)]
+
+
+def rise_to_vdd(drawing, nets, x, vias):
+    """A Metal2 bar from vias up into the ntap ring's hole, where a second column of Via1 lands on a Metal1
+    strap from the ring's lower segment to the VDD rail. Returns the bar.
+
+    The bar stops inside the hole, because a via on the rail itself would come within V1.b of the same via
+    in the flipped row above."""
+    template, nm = drawing.template, drawing.rules.nm
+    ring = template.ntap()
+    strap = db.Box(x - nm("V1.a") // 2 - nm("V1.c1"), ring.bottom, x + nm("V1.a") // 2 + nm("V1.c1"), template.height)
+    drawing.add("Metal1", strap)
+    nets.add("Metal1", "VDD", strap)
+    landed = via_column(drawing, x, ring.bottom, template.height - template.rail_width // 2)
+    side = nm("V1.a") // 2 + nm("M2.c1")
+    bar = db.Box(x - side, min(via.bottom for via in vias) - nm("M2.c"),
+                 x + side, max(via.top for via in landed) + nm("M2.c"))
+    drawing.add("Metal2", bar)
+    nets.add("Metal2", "VDD", bar)
+    return bar
+
+
+def drains_to_vdd(drawing, nets, part):
+    """Every drain of an NMOS clamp up to VDD: a column of Via1 along each drain stripe and a Metal2 bar over
+    it to the VDD rail. Returns the bars, left to right."""
+    nm = drawing.rules.nm
+    bars = []
+    for stripe in part.stripes()[1::2]:
+        if stripe.width() < nm("V1.a") + 2 * nm("V1.c"):
+            raise BuildError(f"{drawing.name}: a drain stripe of {part.device.name} is too narrow for Via1")
+        nets.add("Metal1", "VDD", stripe)
+        x = stripe.center().x
+        bars.append(rise_to_vdd(drawing, nets, x, via_column(drawing, x, stripe.bottom, stripe.top)))
+    return bars
+
+
+def row_bounds(drawing, parts, nmos):
+    """Bounds in x on a row of devices inside its ring, left and right, as shift_within takes them.
+    A butted end keeps its gate clear of the moved contacts in place of Act.b from the ring."""
+    template, nm = drawing.template, drawing.rules.nm
+    inner = (template.ptap() if nmos else template.ntap()).inner
+    ring_metal = template.contact_metal_half + nm("M1.b")
+    gates = db.Box()
+    for part in parts:
+        gates += part.gates()
+    poly, activ = union(parts, "GatPoly"), union(parts, "Activ")
+    bounds = {}
+    for side, end in (("left", parts[0]), ("right", parts[-1])):
+        left = side == "left"
+        inward = 1 if left else -1
+        wall = inner.left if left else inner.right
+
+        def edge(box):
+            return box.left if left else box.right
+
+        def limit(distance):
+            return wall + inward * distance
+
+        found = [(edge(poly), limit(nm("Gat.d")), "Gat.d")]
+        metal = union(parts, "Metal1")
+        if nmos:
+            found.append((edge(gates), limit(nm("pSD.c1") + nm("pSD.j")), "pSD.j"))
+        if side in end.device.butt:
+            found += butt_bounds(template, end, side)
+            butted = outer_stripe(end, side)
+            metal = db.Box()
+            for part in parts:
+                for polygon in part.region("Metal1").each():
+                    if part is not end or polygon.bbox() != butted:
+                        metal += polygon.bbox()
+        else:
+            found.append((edge(activ), limit(nm("Act.b")), "Act.b"))
+            if nmos:
+                found.append((edge(activ), limit(nm("pSD.c1") + nm("pSD.d")), "pSD.d"))
+            else:
+                found.append((edge(union(parts, "pSD")), limit(nm("pSD.d1")), "pSD.d1"))
+        found.append((edge(metal), ring_metal if left else template.width - ring_metal, "M1.b"))
+        bounds[side] = found
+    return bounds["left"], bounds["right"]
 
 
 # butted and shared sources
@@ -554,28 +656,72 @@ def tie_gates(drawing, nets, part, side, supply):
 def place_resistor(drawing, resistor):
     """Turn a resistor along x at the left of the ptap ring's hole, centred in y, kept from the ring's tap,
     implant and metal. Returns its EXTBlock, Rppd.d around the body."""
+    resistor.turn()
+    return place_resistors(drawing, [[resistor]])[0]
+
+
+def place_resistors(drawing, rows, side="left"):
+    """Resistors that lie along x, in rows at one side of the ptap ring's hole: end to end in a row, rows
+    one over the other from the bottom, the whole block centred in y and kept from the ring's tap, implant
+    and metal. Returns the EXTBlock of each resistor, Rppd.d around its body, row by row.
+
+    Neighbours stand twice Rppd.d apart, so that their EXTBlocks and implants join in one rectangle and
+    the SalBlocks of two rows merge. A gap would have to keep EXTB.b, and the hole has no room for it."""
     template, rules = drawing.template, drawing.rules
     nm, grid = rules.nm, rules.grid_nm
-    resistor.turn()
+    gap = 2 * nm("Rppd.d")
+    if gap < nm("Gat.b"):
+        raise BuildError(f"{drawing.name}: resistors twice Rppd.d apart would break Gat.b")
+
+    def extent(part):
+        return (part.region("GatPoly") + part.region("PolyRes")).bbox()
+
+    bottom = 0
+    for row in rows:
+        right = 0
+        for part in row:
+            body = extent(part)
+            part.move(right - body.left, bottom - body.bottom)
+            right += body.width() + gap
+        bottom += max(extent(part).height() for part in row) + gap
+    for lower, upper in zip(rows, rows[1:]):
+        below = db.Region()
+        for part in lower:
+            below += part.region("SalBlock")
+        if all((below & part.region("SalBlock")).is_empty() for part in upper):
+            raise BuildError(f"{drawing.name}: the SalBlocks of two rows of resistors do not merge")
+
+    parts = [part for row in rows for part in row]
     ring = template.ptap()
     inner = ring.inner
-    block = (resistor.region("GatPoly") + resistor.region("PolyRes")).bbox().enlarged(nm("Rppd.d"), nm("Rppd.d"))
-    salicide, metal = resistor.box("SalBlock"), resistor.box("Metal1")
+    block = db.Box()
+    for part in parts:
+        block += extent(part).enlarged(nm("Rppd.d"), nm("Rppd.d"))
+    salicide, metal = union(parts, "SalBlock"), union(parts, "Metal1")
     implant_edge = nm("pSD.c1") + nm("EXTB.c")
     ring_metal = template.contact_metal_half + nm("M1.b")
-    name = f"{resistor.device.name} in the ptap ring"
-    dx = shift_within(name, [
-        (block.left, inner.left + implant_edge, "EXTB.c"),
-        (salicide.left, inner.left + nm("Sal.d"), "Sal.d"),
-        (metal.left, ring_metal, "M1.b"),
-    ], [], grid)
+    name = f"{'/'.join(part.device.name for part in parts)} in the ptap ring"
+    if side == "left":
+        dx = shift_within(name, [
+            (block.left, inner.left + implant_edge, "EXTB.c"),
+            (salicide.left, inner.left + nm("Sal.d"), "Sal.d"),
+            (metal.left, ring_metal, "M1.b"),
+        ], [], grid)
+    else:
+        upper = [
+            (block.right, inner.right - implant_edge, "EXTB.c"),
+            (salicide.right, inner.right - nm("Sal.d"), "Sal.d"),
+            (metal.right, template.width - ring_metal, "M1.b"),
+        ]
+        dx = shift_within(name, [], upper, grid, min(limit - edge for edge, limit, _ in upper) // grid * grid)
     dy = centred(name, [
         (transposed(block), inner.bottom + implant_edge, inner.top - implant_edge, "EXTB.c"),
         (transposed(salicide), inner.bottom + nm("Sal.d"), inner.top - nm("Sal.d"), "Sal.d"),
         (transposed(metal), ring.bottom + ring_metal, ring.top - ring_metal, "M1.b"),
     ], (inner.bottom + inner.top) // 2 - block.center().y, grid)
-    resistor.move(dx, dy)
-    return block.moved(dx, dy)
+    for part in parts:
+        part.move(dx, dy)
+    return [extent(part).enlarged(nm("Rppd.d"), nm("Rppd.d")) for part in parts]
 
 
 def merge_parts(drawing, parts):

@@ -75,51 +75,6 @@ def logic_columns(spec, parts):
     return columns
 
 
-def row_bounds(drawing, parts, nmos):
-    """Bounds in x on a row of devices inside its ring, left and right, as shift_within takes them.
-    A butted end keeps its gate clear of the moved contacts in place of Act.b from the ring."""
-    template, nm = drawing.template, drawing.rules.nm
-    inner = (template.ptap() if nmos else template.ntap()).inner
-    ring_metal = template.contact_metal_half + nm("M1.b")
-    gates = db.Box()
-    for part in parts:
-        gates += part.gates()
-    poly, activ = union(parts, "GatPoly"), union(parts, "Activ")
-    bounds = {}
-    for side, end in (("left", parts[0]), ("right", parts[-1])):
-        left = side == "left"
-        inward = 1 if left else -1
-        wall = inner.left if left else inner.right
-
-        def edge(box):
-            return box.left if left else box.right
-
-        def limit(distance):
-            return wall + inward * distance
-
-        found = [(edge(poly), limit(nm("Gat.d")), "Gat.d")]
-        metal = union(parts, "Metal1")
-        if nmos:
-            found.append((edge(gates), limit(nm("pSD.c1") + nm("pSD.j")), "pSD.j"))
-        if side in end.device.butt:
-            found += layout.butt_bounds(template, end, side)
-            butted = layout.outer_stripe(end, side)
-            metal = db.Box()
-            for part in parts:
-                for polygon in part.region("Metal1").each():
-                    if part is not end or polygon.bbox() != butted:
-                        metal += polygon.bbox()
-        else:
-            found.append((edge(activ), limit(nm("Act.b")), "Act.b"))
-            if nmos:
-                found.append((edge(activ), limit(nm("pSD.c1") + nm("pSD.d")), "pSD.d"))
-            else:
-                found.append((edge(union(parts, "pSD")), limit(nm("pSD.d1")), "pSD.d1"))
-        found.append((edge(metal), ring_metal if left else template.width - ring_metal, "M1.b"))
-        bounds[side] = found
-    return bounds["left"], bounds["right"]
-
-
 def place_columns(drawing, columns, widen):
     """Columns side by side, the whole group centred in the rings. Columns that share a source stripe stand
     their least shared gap apart, gate to gate, and other columns Act.b apart, Activ to Activ; widen
@@ -151,7 +106,7 @@ def place_columns(drawing, columns, widen):
     nmos, pmos = [column.nmos for column in columns], [column.pmos for column in columns]
     lower, upper = [], []
     for parts, low in ((nmos, True), (pmos, False)):
-        left, right = row_bounds(drawing, parts, low)
+        left, right = layout.row_bounds(drawing, parts, low)
         lower += left
         upper += right
     names = "/".join(part.device.name for part in nmos + pmos)
