@@ -4,19 +4,23 @@ import argparse
 import dataclasses
 import math
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+import yaml
 
-from . import ROOT, BuildError, libfile, second, views
+from . import ROOT, BuildError, layout, libfile, second, views
+from . import rules as rule_table
+from .rules import to_nm
 from . import spec as cell_spec
+from .kinds.clamp_rc import parts
 from .hand import LIMITS, MODELS, Corner, corner, corners, finger, kit_root, read_output, rppd, run_deck
 
 CELL = "bw_clamp_rc"
-# The spec stays with the test cases until the cell is drawn, because make builds every spec under cells/.
-SPEC = ROOT / "tests" / "cases" / "clamp_rc" / f"{CELL}.yaml"
-CDL_COMMAND = "python3 -m bulwarc.clamp_rc cdl"
+SPEC = ROOT / "cells" / f"{CELL}.yaml"
+VARIANT_COMMAND = "python3 -m bulwarc.clamp_rc variant"
 RUNS = ROOT / "build" / "clamp_rc"
 
 # the locked rows
@@ -33,81 +37,6 @@ DIODE_END = 2.5
 THRESHOLD_PER_SQUARE = 1e-7
 
 TERMINALS = ("d", "g", "s", "b")
-
-
-# The cell's devices
-
-@dataclass(frozen=True)
-class Parts:
-    sections: tuple             # rppd devices from VDD to the RC node, in order
-    capacitor: cell_spec.Device
-    pmos: cell_spec.Device
-    nmos: cell_spec.Device
-    clamp: cell_spec.Device
-
-    @property
-    def node(self):
-        return self.capacitor.terminals["g"]
-
-    @property
-    def transistors(self):
-        return (self.clamp, self.capacitor, self.pmos, self.nmos)
-
-
-def parts(spec):
-    """The devices by their wiring: the clamp from VDD to VSS, the inverter on its gate, the capacitor
-    from the inverter's input to VSS, and the rppd chain from VDD to that input."""
-    where = libfile.shown(spec.path)
-
-    def pick(what, kinds, **nets):
-        found = [device for device in spec.devices if device.device in kinds
-                 and all(device.terminals[terminal] == net for terminal, net in nets.items())]
-        if len(found) != 1:
-            raise BuildError(f"{where}: {len(found)} devices are {what}, and the hand figures take exactly one")
-        return found[0]
-
-    clamp = pick("an NMOS from VDD to VSS", cell_spec.NMOS, d="VDD", s="VSS", b="VSS")
-    gate = clamp.terminals["g"]
-    pmos = pick(f"a PMOS from VDD to {gate}", cell_spec.PMOS, d=gate, s="VDD", b="VDD")
-    node = pmos.terminals["g"]
-    nmos = pick(f"an NMOS from {gate} to VSS with its gate on {node}", cell_spec.NMOS, d=gate, g=node, s="VSS", b="VSS")
-    capacitor = pick(f"an NMOS capacitor from {node} to VSS", cell_spec.NMOS, d="VSS", g=node, s="VSS", b="VSS")
-    return Parts(chain(spec, node), capacitor, pmos, nmos, clamp)
-
-
-def chain(spec, node):
-    """The rppd sections from VDD to node in order. Every rppd of the cell must be on the chain with its
-    body at VSS, and no other device may touch the chain's inner nets."""
-    where = libfile.shown(spec.path)
-    left = [device for device in spec.devices if device.device == "rppd"]
-    for section in left:
-        if section.terminals["bn"] != "VSS":
-            raise BuildError(f"{where}: the body of {section.name} is on {section.terminals['bn']}, not VSS")
-        if section.terminals["plus"] == section.terminals["minus"]:
-            raise BuildError(f"{where}: both ends of {section.name} are on {section.terminals['plus']}")
-
-    sections, net = [], "VDD"
-    while net != node:
-        found = [section for section in left if net in (section.terminals["plus"], section.terminals["minus"])]
-        if len(found) != 1:
-            raise BuildError(f"{where}: {len(found)} rppd sections go on from {net}, and the chain to {node} "
-                             "takes exactly one")
-        section = found[0]
-        left.remove(section)
-        sections.append(section)
-        net = section.terminals["minus"] if section.terminals["plus"] == net else section.terminals["plus"]
-        if net != node and net in ("VDD", "VSS"):
-            raise BuildError(f"{where}: the rppd chain from VDD reaches {net} before {node}")
-    if left:
-        raise BuildError(f"{where}: {', '.join(section.name for section in left)} lie off the rppd chain "
-                         f"from VDD to {node}")
-
-    inner = {section.terminals[end] for section in sections for end in ("plus", "minus")} - {"VDD", node}
-    for device in spec.devices:
-        touching = sorted(inner & set(device.terminals.values()))
-        if device.device != "rppd" and touching:
-            raise BuildError(f"{where}: {device.name} touches {touching[0]} inside the rppd chain")
-    return tuple(sections)
 
 
 def load_spec(path=SPEC):
@@ -538,28 +467,71 @@ def table(chosen, spec, run_root=RUNS, limits=LIMITS):
     return "\n\n".join("\n".join(rows) for rows in (leaks, pulses, ramps))
 
 
-def write_cdl(spec_path=SPEC, folder=None):
-    """The cell's CDL from its spec, beside the spec unless folder is given."""
-    spec_path = Path(spec_path)
-    spec = load_spec(spec_path)
-    path = Path(folder or spec_path.parent) / f"{spec.name}.cdl"
-    path.write_text(views.cdl(spec, libfile.shown(spec_path), CDL_COMMAND))
-    return path
+def variant(scale, folder, spec_path=SPEC):
+    """A copy of the cell with every rppd section scaled in length, in folder: its spec, its layout and its
+    CDL. The copy is widened by what each of the chain's two rows grows."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    data = yaml.safe_load(Path(spec_path).read_text())
+    table = rule_table.load()
+    growth = 0
+    for device in data["devices"]:
+        if device["device"] == "rppd":
+            longer = round(device["l"] * scale / table.grid) * table.grid
+            growth += to_nm(longer) - to_nm(device["l"])
+            device["l"] = round(longer, 6)
+    pitch = table.tpl_nm("site_width")
+    data["sites"] += max(0, -(-growth // 2 // pitch))
+    path = folder / Path(spec_path).name
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    spec = cell_spec.load(path, table)
+    layout.write(layout.build(spec, table, run_dir=folder / "magic"), folder / f"{spec.name}.gds")
+    (folder / f"{spec.name}.cdl").write_text(views.cdl(spec, libfile.shown(path), VARIANT_COMMAND))
+    return spec
+
+
+def locked_row(name, limits=LIMITS):
+    """A row of the locked specification that holds its figure to a maximum."""
+    try:
+        rows = tomllib.loads(Path(limits).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BuildError(f"{libfile.shown(limits)}: {error}") from None
+    found = [row for row in rows if row.get("name") == name]
+    if len(found) != 1:
+        raise BuildError(f"{libfile.shown(limits)}: {len(found)} rows named {name}")
+    most = found[0].get("max")
+    if isinstance(most, bool) or not isinstance(most, (int, float)) or not math.isfinite(most):
+        raise BuildError(f"{libfile.shown(limits)}: row {name} has no maximum")
+    return found[0]
+
+
+def over_limit(row, figures, names):
+    """The corners of names whose figure lies above the row's maximum. A corner without a figure, or a figure
+    that is not a number, stops."""
+    over = []
+    for name in names:
+        value = figures.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BuildError(f"row {row['name']}: {name} gives {value!r}, not a figure")
+        if value > row["max"]:
+            over.append(name)
+    return over
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m bulwarc.clamp_rc", description="bw_clamp_rc's hand figures and CDL")
+    parser = argparse.ArgumentParser(prog="python3 -m bulwarc.clamp_rc", description="bw_clamp_rc's hand figures and variants")
     commands = parser.add_subparsers(dest="command", required=True)
     figures = commands.add_parser("figures", help="hand figures at the locked corners")
     figures.add_argument("--corners", nargs="+", metavar="CORNER", help="corners (default: every locked corner)")
     figures.add_argument("--spec", type=Path, default=SPEC, help="the cell's spec")
-    netlist = commands.add_parser("cdl", help="write the CDL of the spec beside it")
-    netlist.add_argument("--spec", type=Path, default=SPEC, help="the cell's spec")
-    netlist.add_argument("--out", type=Path, help="folder for the CDL (default: the spec's)")
+    copy = commands.add_parser("variant", help="spec, layout and CDL of a copy with every rppd section scaled")
+    copy.add_argument("--scale", type=float, required=True, help="factor on every section's length")
+    copy.add_argument("--out", type=Path, required=True, help="folder for the copy")
     args = parser.parse_args(argv)
     try:
-        if args.command == "cdl":
-            print(f"wrote {libfile.shown(write_cdl(args.spec, args.out))}")
+        if args.command == "variant":
+            spec = variant(args.scale, args.out)
+            print(f"wrote {libfile.shown(args.out)}: {spec.name} on {spec.sites} sites")
         else:
             chosen = [corner(name) for name in args.corners] if args.corners else corners()
             print(table(chosen, load_spec(args.spec)))

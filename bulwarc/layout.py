@@ -688,7 +688,7 @@ def place_resistors(drawing, rows, side="left"):
         below = db.Region()
         for part in lower:
             below += part.region("SalBlock")
-        if all((below & part.region("SalBlock")).is_empty() for part in upper):
+        if all(below.interacting(part.region("SalBlock")).is_empty() for part in upper):
             raise BuildError(f"{drawing.name}: the SalBlocks of two rows of resistors do not merge")
 
     parts = [part for row in rows for part in row]

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 import yaml
 
-from bulwarc import ROOT, BuildError, clamp_rc, hand, second, views
+from bulwarc import ROOT, BuildError, clamp_rc, hand, rules, second
 from bulwarc.kinds import clamp_rc as clamp_rc_kind
 
 CASES = ROOT / "tests" / "cases" / "clamp_rc"
@@ -30,7 +30,7 @@ def agrees(bench, hand_figure):
     return LOW <= bench / hand_figure <= HIGH
 
 
-# Bench runs on the schematic, and hand figures
+# Bench runs on the extracted cell, and hand figures
 
 @pytest.fixture(scope="module")
 def work(tmp_path_factory):
@@ -39,18 +39,19 @@ def work(tmp_path_factory):
 
 
 @functools.cache
-def bench(work, name, corner_name, temp=None, vdd=None, schematics=None):
+def bench(work, name, corner_name, temp=None, vdd=None, copy=None):
+    """One figure of a bench at one point, on the extracted cell, or on a copy's own layout and CDL in the
+    folder copy."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not installed")
     where = hand.corner(corner_name, temp, vdd)
-    out = work / f"{name}_{corner_name}_{where.vdd:g}V_{where.temp:g}C_{schematics.name if schematics else 'spec'}"
-    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), name, "--corner", corner_name, "--schematic",
-               "--out", str(out)]
+    out = work / f"{name}_{corner_name}_{where.vdd:g}V_{where.temp:g}C_{copy.name if copy else 'cell'}"
+    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), name, "--corner", corner_name, "--out", str(out)]
     # The leakage rows sweep supply and temperature, so both are given and each run is one point.
     if name == "clamp_rc_leak":
         command += ["--at", f"vdd={where.vdd:g}", "--at", f"temp={where.temp:g}"]
-    if schematics:
-        command += ["-D", f"schematics={schematics}"]
+    if copy:
+        command += ["-D", f"layouts={copy}", "-D", f"schematics={copy}"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     # signoff sim exits 1 when a row misses, as the variants below are meant to
     if done.returncode not in (0, 1):
@@ -116,47 +117,88 @@ def test_band_catches_planted_bench_fault(work, kind, corner_name, temp, vdd, fa
     assert not agrees(planted(measured, fault), hand_figure)
 
 
-# The figures move the right way with R
+# The pulse row stands here, because signoff's library run does not measure it: the deck leaves VDD
+# unpowered, so it never uses {vdd}, and the locked row gives no reason for that.
 
-def variant(tmp_path, scale):
-    """A copy of the spec with every rppd section scaled in length, and its CDL, in a folder of its own."""
-    data = yaml.safe_load(clamp_rc.SPEC.read_text())
-    for device in data["devices"]:
-        if device["device"] == "rppd":
-            device["l"] = round(device["l"] * scale, 3)
-    folder = tmp_path / f"r_times_{scale:g}"
-    folder.mkdir()
-    path = folder / clamp_rc.SPEC.name
-    path.write_text(yaml.safe_dump(data, sort_keys=False))
-    clamp_rc.write_cdl(path)
-    return folder
+def test_vclamp_row_holds_at_every_corner(work):
+    row = clamp_rc.locked_row("clamp_rc_vclamp")
+    names = [where.name for where in hand.corners()]
+    figures = {name: bench(work, "clamp_rc_pulse", name) for name in names}
+    assert clamp_rc.over_limit(row, figures, names) == [], figures
 
+
+ROW = {"name": "clamp_rc_vclamp", "max": 1.8}
+
+
+@pytest.mark.parametrize("figures, over", [
+    ({"a": 1.8, "b": 1.5}, []),
+    ({"a": 1.8001, "b": 1.5}, ["a"]),
+    ({"a": 1.5, "b": 1.8001}, ["b"]),
+])
+def test_over_limit_takes_the_row_maximum_as_met(figures, over):
+    assert clamp_rc.over_limit(ROW, figures, ["a", "b"]) == over
+
+
+@pytest.mark.parametrize("figures", [{"a": 1.5}, {"a": 1.5, "b": float("nan")}, {"a": 1.5, "b": "1.5"}])
+def test_over_limit_stops_on_a_missing_or_garbled_figure(figures):
+    with pytest.raises(BuildError, match="not a figure"):
+        clamp_rc.over_limit(ROW, figures, ["a", "b"])
+
+
+@pytest.mark.parametrize("text, says", [
+    ('[[spec]]\nname = "clamp_rc_vclamp"\nmax = 1.8\n', None),
+    ('[[spec]]\nname = "other"\nmax = 1.8\n', "0 rows named clamp_rc_vclamp"),
+    ('[[spec]]\nname = "clamp_rc_vclamp"\nmin = 1.8\n', "has no maximum"),
+    ('[[spec]]\nname = "clamp_rc_vclamp"\nmax = "1.8"\n', "has no maximum"),
+    ('[[spec]\nname = "clamp_rc_vclamp"\n', "limits.toml: "),
+])
+def test_locked_row_reads_one_maximum(tmp_path, text, says):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    if says is None:
+        assert clamp_rc.locked_row("clamp_rc_vclamp", limits)["max"] == 1.8
+    else:
+        with pytest.raises(BuildError, match=says):
+            clamp_rc.locked_row("clamp_rc_vclamp", limits)
+
+
+def test_locked_row_stops_on_a_missing_file(tmp_path):
+    with pytest.raises(BuildError):
+        clamp_rc.locked_row("clamp_rc_vclamp", tmp_path / "none.toml")
+
+
+# The figures move the right way with R, on copies of the cell drawn with other resistors
 
 def test_longer_time_constant_raises_powerup_current(work, tmp_path):
-    # at ten times R the RC node lags by about 0.46 V at the end of the ramp, and the inverter turns on
-    folder = variant(tmp_path, 10)
+    # at ten times R the RC node lags far behind VDD at the end of the ramp, and the inverter turns on
+    folder = tmp_path / "r_times_10"
+    clamp_rc.variant(10, folder)
     nominal = bench(work, "clamp_rc_powerup", FAST)
-    longer = bench(work, "clamp_rc_powerup", FAST, schematics=folder)
+    longer = bench(work, "clamp_rc_powerup", FAST, copy=folder)
     assert longer > 10 * nominal
     assert longer > 1.0, "the clamp_rc_powerup row (1 mA) would not see a tenfold R"
 
 
 def test_shorter_time_constant_raises_clamp_voltage(work, tmp_path):
     # at a tenth of R the RC node passes the inverter's switching point within the pulse
-    folder = variant(tmp_path, 0.1)
+    folder = tmp_path / "r_times_0.1"
+    clamp_rc.variant(0.1, folder)
     nominal = bench(work, "clamp_rc_pulse", SLOW)
-    shorter = bench(work, "clamp_rc_pulse", SLOW, schematics=folder)
+    shorter = bench(work, "clamp_rc_pulse", SLOW, copy=folder)
     assert shorter > nominal + 0.5
     assert shorter > 1.8, "the clamp_rc_vclamp row (1.8 V) would not see a tenth of R"
 
 
+def test_variant_is_widened_by_its_rows_growth(tmp_path):
+    spec = clamp_rc.variant(10, tmp_path)
+    base = clamp_rc.load_spec()
+    assert [device.sizes["l"] for device in spec.devices if device.device == "rppd"] == [400.0] * 4
+    # two rows of two sections, each 360 um longer
+    assert spec.sites == base.sites + math.ceil(2 * 360 / rules.load().template["site_width"])
+    assert (tmp_path / "bw_clamp_rc.gds").is_file() and (tmp_path / "bw_clamp_rc.cdl").is_file()
+
+
 # The spec, its CDL and the benches
-
-def test_case_cdl_is_written_from_the_spec():
-    spec = clamp_rc.load_spec()
-    expected = views.cdl(spec, "tests/cases/clamp_rc/bw_clamp_rc.yaml", clamp_rc.CDL_COMMAND)
-    assert (CASES / "bw_clamp_rc.cdl").read_text() == expected
-
 
 def test_kind_places_every_device_and_is_extracted():
     spec = clamp_rc.load_spec()
@@ -184,11 +226,11 @@ def test_powerup_copy_is_the_spec_clamp():
     assert re.search(rf"(?m)^egate {copy[2]} 0 xdut\.{clamp.terminals['g']} 0 1$", deck)
 
 
-def test_benches_are_listed_for_the_test_configuration_only():
+def test_test_configuration_runs_the_library_benches():
     entries = {entry["name"]: entry for entry in tomllib.loads(CONFIG.read_text())["bench"]}
     assert sorted(entries) == sorted(NAMES)
     library = tomllib.loads((ROOT / "signoff" / "bulwarc.toml").read_text())
-    assert not [entry for entry in library.get("bench", []) if entry["name"] in NAMES]
+    assert {entry["name"]: entry for entry in library.get("bench", []) if entry["name"] in NAMES} == entries
 
 
 def test_rows_are_the_locked_ones():

@@ -1,4 +1,5 @@
 import ast
+import dataclasses
 import math
 import os
 import re
@@ -552,3 +553,141 @@ def test_same_esd_cell_twice(tmp_path, esd_cell):
     table = rules.load()
     again = layout.build(spec.load(ROOT / "cells" / "bw_esd_sec.yaml", table), table, run_dir=tmp_path / "magic")
     assert layout.write(esd_cell, tmp_path / "a.gds").read_bytes() == layout.write(again, tmp_path / "b.gds").read_bytes()
+
+
+# the RC clamp
+
+@pytest.fixture(scope="module")
+def clamp_cell(tmp_path_factory):
+    table = rules.load()
+    return layout.build(spec.load(ROOT / "cells" / "bw_clamp_rc.yaml", table), table,
+                        run_dir=tmp_path_factory.mktemp("magic"))
+
+
+def test_clamp_labels_its_inner_nets_on_metal2_without_pins(clamp_cell):
+    found = regions(clamp_cell)
+    texts = [shape.text for shape in clamp_cell.top_cell().shapes(clamp_cell.layer(*layout.LAYERS["Metal2.text"])).each()]
+    assert sorted(text.string for text in texts) == ["gate", "rc"]
+    for text in texts:
+        assert found[layout.LAYERS["Metal2"]].interacting(db.Region(db.Box(text.trans.disp, text.trans.disp).enlarged(1, 1))).count() == 1
+    assert layout.LAYERS["Metal2.pin"] not in found or found[layout.LAYERS["Metal2.pin"]].is_empty()
+
+
+def test_clamp_chain_lies_in_one_extblock(clamp_cell):
+    table = rules.load()
+    found = regions(clamp_cell)
+    block = found[layout.LAYERS["EXTBlock"]].merged()
+    bodies = (found[layout.LAYERS["GatPoly"]] + found[layout.LAYERS["PolyRes"]]).merged().interacting(found[layout.LAYERS["PolyRes"]])
+    assert block.count() == 1 and block.is_box()
+    assert block.bbox() == bodies.bbox().enlarged(table.nm("Rppd.d"), table.nm("Rppd.d"))
+    # the two rows of two sections, their SalBlocks merged row over row
+    assert bodies.count() == 4
+    assert found[layout.LAYERS["SalBlock"]].merged().count() == 2
+
+
+def test_every_clamp_drain_and_the_chain_rise_to_vdd(clamp_cell):
+    table = rules.load()
+    one = spec.load(ROOT / "cells" / "bw_clamp_rc.yaml", table)
+    template = Template(table, one.sites)
+    found = regions(clamp_cell)
+    hole = db.Region(template.ntap().inner)
+    vias = found[layout.LAYERS["Via1"]]
+    clamp = next(device for device in one.devices if device.name == "MCLAMP")
+    drains = (clamp.sizes["nf"] + 1) // 2
+    rail = db.Region(template.rail(template.height))
+    metal1 = found[layout.LAYERS["Metal1"]].merged()
+    supply = metal1.interacting(rail)
+    rising = [bar for bar in found[layout.LAYERS["Metal2"]].merged().each()
+              if not supply.interacting(db.Region(bar) & vias & hole).is_empty()]
+    # one bar a drain and one from the chain's first head, each starting in the ptap ring's hole
+    assert len(rising) == drains + 1
+    low = db.Region(template.ptap().inner)
+    assert all(not (db.Region(bar) & vias & low).is_empty() for bar in rising)
+
+
+def test_clamp_poly_stays_inside_the_rings(clamp_cell):
+    table = rules.load()
+    found = regions(clamp_cell)
+    template = Template(table, spec.load(ROOT / "cells" / "bw_clamp_rc.yaml", table).sites)
+    for ring in (template.ptap(), template.ntap()):
+        walls = db.Region(ring.outer) - db.Region(ring.inner)
+        assert (found[layout.LAYERS["GatPoly"]] & walls).is_empty()
+        assert (found[layout.LAYERS["PolyRes"]] & walls).is_empty()
+
+
+@pytest.mark.parametrize("rule, layers", [
+    ("M2.b", {layout.LAYERS["Metal2"], layout.LAYERS["Via1"]}),
+    ("Rppd.d", {layout.LAYERS["EXTBlock"], layout.LAYERS["PolyRes"]}),
+])
+def test_edited_rule_moves_the_clamp(tmp_path, clamp_cell, rule, layers):
+    # the cell leaves 0.175 um beside the capacitor on 307 sites, so the edit stays under that
+    path = table_copy(tmp_path, lambda data: data["rules"].__setitem__(rule, round(data["rules"][rule] + 0.02, 3)))
+    table = rules.load(path)
+    moved = layout.build(spec.load(ROOT / "cells" / "bw_clamp_rc.yaml", table), table, run_dir=tmp_path / "magic")
+    assert layers <= differing_layers(clamp_cell, moved)
+
+
+def test_clamp_rows_whose_salblocks_part_stop(tmp_path):
+    # at Rppd.d + 0.02 um the SalBlocks of the two rows just touch, one grid step more parts them
+    path = table_copy(tmp_path, lambda data: data["rules"].__setitem__("Rppd.d", round(data["rules"]["Rppd.d"] + 0.025, 3)))
+    table = rules.load(path)
+    with pytest.raises(BuildError, match="the SalBlocks of two rows of resistors do not merge"):
+        layout.build(spec.load(ROOT / "cells" / "bw_clamp_rc.yaml", table), table, run_dir=tmp_path / "magic")
+
+
+def test_clamp_one_site_short_stops(tmp_path):
+    one, table = cell_with("bw_clamp_rc", lambda devices, cell: None)
+    one.sites -= 1
+    with pytest.raises(BuildError, match=r"MCAP beside the rppd chain does not fit: pSD\.d is short by 0\.305 um"):
+        layout.build(one, table, run_dir=tmp_path)
+
+
+def test_clamp_that_butts_its_inverter_stops(tmp_path):
+    def edit(devices, cell):
+        cell.devices[cell.devices.index(devices["MN"])] = dataclasses.replace(devices["MN"], butt=("left",))
+    one, table = cell_with("bw_clamp_rc", edit)
+    with pytest.raises(BuildError, match="butts only MCLAMP's left stripe"):
+        layout.build(one, table, run_dir=tmp_path)
+
+
+def test_clamp_with_an_odd_chain_stops(tmp_path):
+    def edit(devices, cell):
+        devices["R3"].terminals["minus"] = "rc"
+        cell.devices.remove(devices["R4"])
+        cell.nets.remove("r3")
+    one, table = cell_with("bw_clamp_rc", edit)
+    with pytest.raises(BuildError, match="two rows of equal count, not 3 sections"):
+        layout.build(one, table, run_dir=tmp_path)
+
+
+def test_clamp_with_a_second_capacitor_stops(tmp_path):
+    def edit(devices, cell):
+        cell.devices.append(dataclasses.replace(devices["MCAP"], name="MCAP2", terminals=dict(devices["MCAP"].terminals)))
+    one, table = cell_with("bw_clamp_rc", edit)
+    with pytest.raises(BuildError, match="2 devices are an NMOS capacitor from rc to VSS"):
+        layout.build(one, table, run_dir=tmp_path)
+
+
+def test_same_clamp_twice(tmp_path, clamp_cell):
+    table = rules.load()
+    again = layout.build(spec.load(ROOT / "cells" / "bw_clamp_rc.yaml", table), table, run_dir=tmp_path / "magic")
+    assert layout.write(clamp_cell, tmp_path / "a.gds").read_bytes() == layout.write(again, tmp_path / "b.gds").read_bytes()
+
+
+def test_via_column_holds_as_many_vias_as_fit():
+    table = rules.load()
+    drawing = layout.Drawing("column", table, Template(table, 2))
+    reach = table.nm("V1.a") // 2 + table.nm("V1.c1")
+    pitch = table.nm("V1.a") + table.nm("V1.b")
+    assert len(layout.via_column(drawing, 0, 0, 2 * reach)) == 1
+    assert len(layout.via_column(drawing, 0, 0, 2 * reach + pitch - table.grid_nm)) == 1
+    vias = layout.via_column(drawing, 0, 0, 2 * reach + pitch)
+    assert [via.center().y for via in vias] == [reach, reach + pitch]
+
+
+def test_via_column_on_too_little_metal_stops():
+    table = rules.load()
+    drawing = layout.Drawing("column", table, Template(table, 2))
+    reach = table.nm("V1.a") // 2 + table.nm("V1.c1")
+    with pytest.raises(BuildError, match="cannot hold a Via1"):
+        layout.via_column(drawing, 0, 0, 2 * reach - table.grid_nm)

@@ -1,15 +1,15 @@
-# The three bw_clamp_rc benches on the cell's schematic until its layout exists, so that
-# tests/test_clamp_rc.py runs them with --schematic. The CDL is written from the spec by
-# `python3 -m bulwarc.clamp_rc cdl`; a test writes its variants' CDL into a folder of its own
-# and names it with -D schematics=FOLDER.
+# The three bw_clamp_rc benches on the extracted cell, for tests/test_clamp_rc.py. A test that runs a
+# copy of the cell with other resistors (python3 -m bulwarc.clamp_rc variant) points layouts and
+# schematics at the copy's own folder with -D.
 include = "signoff/bulwarc.limits.toml"
 name = "clamp-rc-benches"
 
 [vars]
-schematics = "tests/cases/clamp_rc"
+layouts = "build/gds"
+schematics = "cdl"
 
 [library]
-layout = "build/gds/{cell}.gds"
+layout = "$layouts/{cell}.gds"
 schematic = "$schematics/{cell}.cdl"
 
 [[bench]]
