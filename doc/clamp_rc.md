@@ -2,7 +2,7 @@
 
 bw_clamp_rc guards VDD against VSS. A chain of rppd sections from VDD and a thin-oxide MOS capacitor to VSS form an RC node with a time constant of about 40 ns. The node drives an inverter, and the inverter drives the gate of a 100 um sg13_lv_nmos from VDD to VSS. When a fast event hits an unpowered VDD, the capacitor holds the node at VSS, the inverter pulls the clamp's gate up with VDD and the clamp conducts. A normal power-up is a thousand times slower, so the node follows VDD, the inverter keeps the clamp's gate at VSS and the clamp stays off.
 
-The cell has no layout yet. Its spec is kept under tests/cases/clamp_rc until it is drawn, because `make` builds every spec under cells/, and every bench figure on this page comes from the cell's schematic.
+The cell is drawn on 307 sites (147.36 um by 7.56 um, 1114.04 um2), and every bench figure on this page comes from its extracted netlist.
 
 | Pin | Direction | Use |
 | --- | --- | --- |
@@ -34,13 +34,13 @@ During power-up the supply ramps from 0 V to its corner value in 1 us. The node 
 
 ## Under a pulse
 
-A 50 mA pulse into an unpowered VDD starts with the node at VSS. MP turns on as soon as VDD passes its threshold and raises the clamp's gate with VDD, so VDD settles where the clamp, with its gate at VDD, carries 50 mA. The node charges through the chain meanwhile, and the clamp stays on as long as the node is below the inverter's switching point, which lies about a PMOS threshold below VDD. In one-off runs of the same schematic at the three corners, the node had reached 0.65 to 0.72 V at the end of the 20 ns flat, with the clamp's gate 6 to 21 mV below VDD. VDD peaks near the end of the flat.
+A 50 mA pulse into an unpowered VDD starts with the node at VSS. MP turns on as soon as VDD passes its threshold and raises the clamp's gate with VDD, so VDD settles where the clamp, with its gate at VDD, carries 50 mA. The node charges through the chain meanwhile, and the clamp stays on as long as the node is below the inverter's switching point, which lies about a PMOS threshold below VDD. In one-off runs of the schematic at the three corners, the node had reached 0.65 to 0.72 V at the end of the 20 ns flat, with the clamp's gate 6 to 21 mV below VDD. VDD peaks near the end of the flat.
 
 | Corner | vdd_max_v (V) | Clamp threshold (V) | Drop above threshold (V) | Above threshold, per 50 mA |
 | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | 1.300 | 0.407 | 0.893 | 17.9 ohm |
-| slow_1p08V_125C | 1.507 | 0.393 | 1.114 | 22.3 ohm |
-| fast_1p32V_m40C | 1.198 | 0.397 | 0.801 | 16.0 ohm |
+| typ_1p20V_25C | 1.298 | 0.407 | 0.891 | 17.8 ohm |
+| slow_1p08V_125C | 1.506 | 0.393 | 1.114 | 22.3 ohm |
+| fast_1p32V_m40C | 1.195 | 0.397 | 0.799 | 16.0 ohm |
 
 The peaks are the bench figures of the runs listed under Hand calculations, and the threshold is the hand's (100 nA per square of gate, with gate and drain tied). The row allows 1.8 V, so the slow corner leaves 0.29 V.
 
@@ -65,19 +65,23 @@ The 160 um chain sits between the two failures. At 53 um the node crosses the sw
 
 ## Layout
 
-The cell is one row of the template, and all of MCAP, MN, MCLAMP and the chain lie side by side in the ptap ring's hole. MP alone is in the ntap ring's hole. The device sizes are the ones that Magic's generators accept and our read-back checks (a trial generation through `layout.generate` drew them all).
+The cell is one row of the template. MCLAMP stands at the left wall of the ptap ring with its left source butted into the wall, MN and MCAP follow to its right, and the rppd chain lies at the right wall, folded in two rows. MP alone is in the ntap ring, over MN. The device sizes are the spec's, and Magic's generators drew them all as asked (the read-back compares each one).
 
-| Device | Form | Magic's outline (um) |
+| Part | Place in x (um) | Width (um) |
 | --- | --- | --- |
-| R1 to R4 | straight rppd, bar 0, turned along x | 41.2 by 0.9 each |
-| MCAP | 5 fingers of 1.5 um, gate 5.0 um long | 27.2 by 2.05 |
-| MN | 1 finger of 1.0 um, gate 1.0 um long | 1.7 by 1.55 |
-| MCLAMP | 67 fingers of 1.5 um | 34.5 by 2.05 |
-| MP | 10 fingers of 2.0 um, in the ntap hole | 6.0 by 2.68 |
+| MCLAMP, 67 fingers of 1.5 um | from the ring's inner edge, its left source butted | 34.52 |
+| gap for the clamp's gate strap and the node's via | | 0.32 |
+| MN, 1 finger of 1.0 by 1.0 um | | 1.68 |
+| gap (Act.b) | | 0.21 |
+| MCAP, 5 fingers of 1.5 by 5.0 um | | 27.20 |
+| gap to the chain's implant and what is left | | 0.36 |
+| rppd chain, EXTBlock | up to EXTB.c from the right wall's implant | 82.44 |
 
-The ptap hole leaves room for two rppd bodies above each other. Its EXTBlock may span 1.99 um in y (the hole less EXTB.c and pSD.c1 on both sides), which is 1.63 um of poly after Rppd.d. Two 0.5 um bodies leave 0.63 um between them, and three would leave less than Gat.b. The rules between two bodies and their heads have not been checked, because nothing is drawn yet. With two sections end to end in each row, the chain takes about 83 um of x. Adding 27.2 um for MCAP, 1.7 um for MN, 34.5 um for MCLAMP and about 2 um of spacing gives about 149 um, which is 310 sites (1125 um2). The spec asks for 310 sites, and the layout step sets the final count.
+The chain's four sections are straight rppd from Magic with `bar 0`, turned along x. R1 and R2 lie end to end in the lower row, and R3 and R4 come back in the upper row, so the chain starts at VDD at the lower left of its block, turns at the right end and ends at rc at the upper left, beside MCAP's gates. Neighbours stand twice Rppd.d apart, 0.36 um, end to end and row over row. Their EXTBlocks and implants therefore join in one rectangle of 82.44 by 1.72 um, and the SalBlocks of the two rows merge, because the hole leaves no room for the EXTB.b space that a gap would need. The heads of one net are joined on Metal1, the upper left head runs into the node's strap, and R1's VDD head rises to VDD as the clamp's drains do. At 306 sites the build stops with "MCAP beside the rppd chain does not fit: pSD.d is short by 0.305 um", so 307 is the least count and leaves 0.175 um unused beside MCAP. The chain takes 56% of the width, the clamp 23% and the capacitor 18%.
 
-The power-up bench reads the clamp's gate as `v(xdut.gate)`, so the layout must label the net gate in the top cell. signoff maps inner nets of an extracted netlist to the schematic's names, but under a layout fault it reaches only labelled ones. Labelling rc as well makes the node visible for the same reason. The pulse and leakage benches read VDD only.
+Each of MCLAMP's 34 drain stripes carries a column of three Via1 and a Metal2 bar straight up into the ntap ring's hole. There a column of nine Via1 lands on a Metal1 strap from the ring's lower segment to the VDD rail, so the pulse current never runs along a ring segment. The bars stop inside the hole, because a via on the rail itself would come within V1.b of the same via in the flipped row above. The sources run straight down into VSS, and so do all six stripes of MCAP.
+
+The clamp's gate strap runs out to a Metal2 bar (net gate) that stands M2.b right of the last drain bar, and MN's and MP's drains join that bar on Metal2 straps. A second bar (net rc), M2.b further right, joins the node's Metal1 strap over MN's and MCAP's gates to MP's gates. Both bars cross the inner ring segments, as the logic cells' bars do, and carry the labels gate and rc in the top cell. signoff's extracted netlist names the two nets by these labels, which the power-up bench needs for `v(xdut.gate)`.
 
 ## Benches
 
@@ -91,9 +95,17 @@ The three benches are plain ngspice decks under benches/, each with a title line
 
 Every step is fixed: 10 ns to 100 us in the leakage deck (10011 time points), 10 ps to 60 ns in the pulse deck (6020) and 1 ns to 2 us in the power-up deck (2011). No run is bounded by time.
 
-The power-up row asks for the clamp's current and not the supply's, which also charges the chain, the capacitor and every junction on VDD. An extracted cell has no branch that carries the clamp's drain current alone, so the bench holds a copy of the clamp device. Its gate follows the cell's gate net through a unity-gain source, and its drain is on the bench's VDD, so it carries the clamp's current at the clamp's voltages. The copy is drawn as the layout will draw MCLAMP, 67 one-finger devices with the kit's share of the diffusions of a 67-finger device, and not as the schematic's single 67-finger instance, whose model gives the drain about 25% less charging current. A test holds the copy to the spec's clamp. The figure includes the charging of the copy's own drain, which is a part of the clamp's current. A clamp that stays off draws 0.2 uA, which signoff takes for a missing unit prefix, so the bench lists `i_peak_ma` under `as_printed`.
+The power-up row asks for the clamp's current and not the supply's, which also charges the chain, the capacitor and every junction on VDD. An extracted cell has no branch that carries the clamp's drain current alone, so the bench holds a copy of the clamp device. Its gate follows the cell's gate net through a unity-gain source, and its drain is on the bench's VDD, so it carries the clamp's current at the clamp's voltages. The copy is drawn as the layout draws MCLAMP, 67 one-finger devices with the kit's share of the diffusions of a 67-finger device, and not as the schematic's single 67-finger instance, whose model gives the drain about 25% less charging current. A test holds the copy to the spec's clamp. The figure includes the charging of the copy's own drain, which is a part of the clamp's current. A clamp that stays off draws 0.2 uA, which signoff takes for a missing unit prefix, so the bench lists `i_peak_ma` under `as_printed`.
 
-tests/cases/clamp_rc/benches.toml runs the three benches on the CDL that `python3 -m bulwarc.clamp_rc cdl` writes from the spec (tests/cases/clamp_rc/bw_clamp_rc.cdl), and signoff/bulwarc.toml carries the same entries commented out until the cell is drawn. The pulse deck takes no supply, because VDD is unpowered. signoff stops a deck that never uses `{vdd}` when its row runs at corners of different supplies, unless the row gives the reason, and the locked row clamp_rc_vclamp gives none. `signoff sim` accepts the deck one corner at a time, which is how the figures here were made, but the library run will stop on it until the row carries a reason.
+signoff/bulwarc.toml lists the three benches, and the library run measures the leakage and power-up rows on the extracted cell. The pulse deck takes no supply, because VDD is unpowered, and signoff does not measure a row whose deck never uses `{vdd}` when its corners have different supplies, unless the row gives the reason. The locked row clamp_rc_vclamp gives none, so the library run reports an error on that row alone and goes on with the others:
+
+```
+error clamp_rc_vclamp: the deck of bench clamp_rc_pulse never uses {vdd}, which this row or its corners set (where the circuit has no such supply, say so in the row's reason)
+```
+
+`signoff sim` accepts the deck one corner at a time. test_vclamp_row_holds_at_every_corner in tests/test_clamp_rc.py runs it that way at each locked corner and holds the row's 1.8 V, and signoff/pending names that test beside the row.
+
+tests/cases/clamp_rc/benches.toml carries the same three benches for the tests. Its `layouts` and `schematics` name build/gds and cdl, and a test points both at a folder of its own for a copy of the cell with other resistors, which `python3 -m bulwarc.clamp_rc variant --scale S --out FOLDER` writes (spec, layout and CDL, the copy widened by what the chain's rows grow).
 
 ## Hand calculations
 
@@ -107,30 +119,32 @@ The chain's hand resistance agrees with a lone chain of the same four sections i
 
 The tests compare the clamp voltage as its drop above the threshold, so that the threshold, a quarter to a third of the peak, cannot hide part of an error in the drop. They hold each figure between 0.7 and 1.4 of its hand figure, which a factor of 2 or a figure of the wrong sign leaves. tests/test_clamp_rc.py checks the leakage at the typical corner and 1.32 V and at the fast process, 125 C and 1.32 V, the clamp voltage at the slow corner and power-up at the fast corner.
 
-The leakage bench figures are from `signoff sim tests/cases/clamp_rc/benches.toml clamp_rc_leak --schematic --corner typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C --at vdd=1.2,1.32`, which runs both rows (the corner's own temperature and 125 C), and the hand figures from `python3 -m bulwarc.clamp_rc figures`.
+The leakage bench figures are from `signoff sim tests/cases/clamp_rc/benches.toml clamp_rc_leak -j 4 --corner typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C --at vdd=1.2,1.32` on the extracted cell, which runs both rows (the corner's own temperature and 125 C), and the hand figures from `python3 -m bulwarc.clamp_rc figures`.
 
 | Corner | VDD (V) | i_na, bench (nA) | hand | ratio | i_na at 125 C, bench (nA) | hand | ratio |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | 1.2 | 20.54 | 20.44 | 1.005 | 261.6 | 258.2 | 1.013 |
-| typ_1p20V_25C | 1.32 | 33.63 | 33.58 | 1.002 | 305.1 | 299.5 | 1.019 |
-| slow_1p08V_125C | 1.2 | 39.20 | 39.02 | 1.005 | 39.20 | 39.02 | 1.005 |
-| slow_1p08V_125C | 1.32 | 48.57 | 48.27 | 1.006 | 48.57 | 48.27 | 1.006 |
-| fast_1p32V_m40C | 1.2 | 36.77 | 36.79 | 0.999 | 1153 | 1090 | 1.058 |
-| fast_1p32V_m40C | 1.32 | 62.01 | 62.46 | 0.993 | 1351 | 1248 | 1.083 |
+| typ_1p20V_25C | 1.2 | 20.30 | 20.44 | 0.993 | 261.2 | 258.2 | 1.011 |
+| typ_1p20V_25C | 1.32 | 33.24 | 33.58 | 0.990 | 304.2 | 299.5 | 1.016 |
+| slow_1p08V_125C | 1.2 | 39.07 | 39.02 | 1.001 | 39.07 | 39.02 | 1.001 |
+| slow_1p08V_125C | 1.32 | 48.33 | 48.27 | 1.001 | 48.33 | 48.27 | 1.001 |
+| fast_1p32V_m40C | 1.2 | 36.29 | 36.79 | 0.987 | 1151 | 1090 | 1.055 |
+| fast_1p32V_m40C | 1.32 | 61.23 | 62.46 | 0.980 | 1347 | 1248 | 1.080 |
 
-The pulse figures are from `signoff sim tests/cases/clamp_rc/benches.toml clamp_rc_pulse --schematic --corner CORNER`, once for each corner, and the power-up figures from `signoff sim tests/cases/clamp_rc/benches.toml clamp_rc_powerup --schematic --corner typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C`.
+The pulse figures are from `signoff sim tests/cases/clamp_rc/benches.toml clamp_rc_pulse --corner CORNER`, once for each corner, and the power-up figures from `signoff sim tests/cases/clamp_rc/benches.toml clamp_rc_powerup -j 3 --corner typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C`, both on the extracted cell.
 
 | Corner | Figure | Bench | Hand | Ratio |
 | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | drop above threshold (V) | 0.893 | 0.879 | 1.015 |
-| typ_1p20V_25C | i_peak_ma (uA) | 0.2014 | 0.2047 | 0.984 |
+| typ_1p20V_25C | drop above threshold (V) | 0.891 | 0.879 | 1.014 |
+| typ_1p20V_25C | i_peak_ma (uA) | 0.2023 | 0.2047 | 0.988 |
 | slow_1p08V_125C | drop above threshold (V) | 1.114 | 1.106 | 1.007 |
-| slow_1p08V_125C | i_peak_ma (uA) | 0.1596 | 0.1675 | 0.953 |
-| fast_1p32V_m40C | drop above threshold (V) | 0.801 | 0.778 | 1.030 |
-| fast_1p32V_m40C | i_peak_ma (uA) | 0.2576 | 0.2567 | 1.003 |
+| slow_1p08V_125C | i_peak_ma (uA) | 0.1637 | 0.1675 | 0.977 |
+| fast_1p32V_m40C | drop above threshold (V) | 0.799 | 0.778 | 1.026 |
+| fast_1p32V_m40C | i_peak_ma (uA) | 0.2564 | 0.2567 | 0.999 |
+
+Against the same benches run with `--schematic` before the cell was drawn, the extracted figures differ by at most 1.3%, except power-up at the slow corner, which is 2.6% higher (0.1637 against 0.1596 uA). signoff's pex gives the cell 92 fF of wiring (bw_clamp_rc.wiring_fF) and no wiring resistance.
 
 The hand's clamp voltage takes the gate at VDD, while the bench's gate sags 6 to 21 mV below it at the end of the flat, so the bench's drop is 1% to 3% higher. The largest leakage gap is 8% at the fast process and 125 C. There the capacitor's 200 nA of gate leakage drops 15 mV across the chain, which opens MP a little and lifts the clamp's gate by 1.6 mV, and the hand leaves both out. The power-up hand figure holds only while the inverter stays off. It leaves out the rppd's own capacitance and MP's channel charge as it turns on, about a tenth of the node's capacitance, which does not matter at 30 mV of lag. With the chain ten times longer, where the lag nears MP's threshold, the hand's current is 60 to 4000 times below the bench's.
 
-The tests also check that the figures move the right way with R. A copy of the spec with every rppd section ten times longer raises `i_peak_ma` at the fast corner from 0.26 uA to 2.28 mA (0.013 mA typical, 0.93 mA slow), and one with every section ten times shorter raises `vdd_max_v` at the slow corner from 1.507 V to 3.61 V (3.67 V typical, 3.66 V fast). These are `signoff sim ... --schematic -D schematics=FOLDER` runs on the copies' CDL, written by `python3 -m bulwarc.clamp_rc cdl --spec COPY`.
+The tests also check that the figures move the right way with R, on copies of the cell drawn with other resistors. With every rppd section ten times longer (the copy on 1807 sites), `i_peak_ma` rises from 0.26 uA to 5.99 mA at the fast corner (0.090 mA typical, 2.89 mA slow). With every section ten times shorter, `vdd_max_v` rises from 1.506 V to 3.50 V at the slow corner (3.56 V typical, 3.55 V fast). These are the power-up and pulse runs above with `-D layouts=FOLDER -D schematics=FOLDER` on the copies that `python3 -m bulwarc.clamp_rc variant --scale 10` and `--scale 0.1` wrote. The long copy draws more than twice what the schematic of the same copy drew at the fast corner (2.28 mA). The extracted netlist adds the wiring's capacitance to both inner nets, and we have not separated its parts.
 
 Bench and hand use the same kit models, so they agree on anything the models get wrong. The comparison catches a wrong size, finger count, resistor, wiring, corner or measure in the cell or its benches, not a model error.

@@ -61,9 +61,9 @@ Each kind of cell has one module under bulwarc/kinds, and the build finds it thr
 | fill.py | fill | bw_fill |
 | logic.py | logic, columns straight or crossed (the tie pair is a crossed column) | bw_inv_8, bw_buf_8, bw_tiehilo |
 | esd.py | esd | bw_esd_sec |
-| clamp_rc.py | clamp_rc, with no drawing yet | bw_clamp_rc, whose spec stays under tests/cases/clamp_rc until it is drawn (doc/clamp_rc.md) |
+| clamp_rc.py | clamp_rc | bw_clamp_rc |
 
-The steps that every kind shares are functions of bulwarc/layout.py: the template with its rings and rails (draw_template), the placement of an NMOS in the ptap ring and a PMOS in the ntap ring (place_nmos, place_pmos), butted and shared source stripes (check_joins, butt_bounds, butt_source, share_gap, share_source, described below), the gate tie over the inner ring segment (tie_gates), drain straps (drain_strap), sources to the rails (sources_to_rails), pin bars (pin_bar_width, bar_margin, draw_pin_bar) and the resistor in the ptap ring (place_resistor). Magic's generator options and the CDL form of each kit device stand in the device table of bulwarc/spec.py. A new kind therefore touches its own module, its cell spec and its benches.
+The steps that every kind shares are functions of bulwarc/layout.py: the template with its rings and rails (draw_template), the placement of an NMOS in the ptap ring and a PMOS in the ntap ring (place_nmos, place_pmos), the bounds of a row of devices against its ring's walls (row_bounds), butted and shared source stripes (check_joins, butt_bounds, butt_source, share_gap, share_source, described below), the gate tie over the inner ring segment (tie_gates), drain straps (drain_strap), sources and other stripes to the rails (sources_to_rails, stripes_to_rail), a clamp's drains up to VDD (drains_to_vdd, rise_to_vdd, via_column), pin bars (pin_bar_width, bar_margin, draw_pin_bar) and resistors in the ptap ring, alone or in rows (place_resistor, place_resistors). Magic's generator options and the CDL form of each kit device stand in the device table of bulwarc/spec.py. A new kind therefore touches its own module, its cell spec and its benches.
 
 ## Butted and shared sources
 
@@ -133,6 +133,22 @@ The NMOS row sets the cell's width, so the NMOS butts its right source into the 
 | bw_esd_sec | 39 | rppd 1 by 6 um, sg13_lv_nmos 20 x 1.5 um and sg13_lv_pmos 15 x 2.0 um at 0.13 um | 141.52 um2 |
 
 The area is the figure `bw_esd_sec.area_um2` of `signoff run signoff/bulwarc.toml`. The reasons for the sizes are in the design note of the cell (doc/esd_sec.md).
+
+## The RC clamp
+
+bw_clamp_rc is the widest cell so far. Its ptap ring holds the clamp MCLAMP at the left wall, with its left source butted, then the inverter's NMOS and the MOS capacitor, and at the right wall its four rppd sections in two rows. The inverter's PMOS stands alone in the ntap ring. The design note of the cell (doc/clamp_rc.md) gives the places and the reasons, and this section gives what the generator does that the other kinds do not.
+
+place_resistors sets resistors that lie along x end to end in rows, one row over the other, and moves the block to the left or the right wall of the ptap ring, centred in y like a single resistor. Neighbours stand twice Rppd.d apart, so that their EXTBlocks and implants join in one rectangle and the SalBlocks of two rows merge. Two separate EXTBlocks would have to keep EXTB.b, and two rows with that space do not fit in the hole. The build stops when the SalBlocks of two rows do not touch, which an Rppd.d larger by 0.025 um would cause. The chain is folded after its first half, so the kind takes an even number of sections in two rows of equal length.
+
+drains_to_vdd puts a column of Via1 on every drain stripe of an NMOS whose drains are on VDD, and rise_to_vdd runs a Metal2 bar from there into the ntap ring's hole, where a second column lands on a Metal1 strap from the ring's lower segment to the rail. A via on the rail itself would meet the same via of the flipped row above within V1.b, so the bars stop inside the hole. via_column fits as many Via1 as V1.b allows on a piece of Metal1, each V1.c1 from its ends. bw_clamp_gghv, whose drains are on its VDD as well, can take the same steps.
+
+The gate of the clamp and the RC node run on two Metal2 bars over the inner ring segments to the PMOS, as the columns of a logic cell do, and carry the labels gate and rc on Metal2.text without a pin shape. The LEF takes pins from the spec's ports only, so both bars stand under OBS there.
+
+| Cell | Sites | Devices | Area |
+| --- | --- | --- | --- |
+| bw_clamp_rc | 307 | four rppd 0.5 by 40 um, sg13_lv_nmos 67 x 1.5 um (clamp), 5 x 1.5 by 5.0 um (capacitor) and 1 x 1.0 by 1.0 um, sg13_lv_pmos 10 x 2.0 um | 1114.04 um2 |
+
+The area is the figure `bw_clamp_rc.area_um2` of `signoff run signoff/bulwarc.toml --only drc,lvs,abutment,pex,lef,original,spec,rebuilt,logic,liberty,arcs`, which also passed drc, lvs, pex, lef, abutment and original for the cell. At 306 sites the build stops on pSD.d between the capacitor and the chain's implant.
 
 ## Planted-limit cases
 
