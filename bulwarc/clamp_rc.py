@@ -1,4 +1,5 @@
-"""Hand figures for bw_clamp_rc beside its three benches, from one-finger ngspice runs of its devices."""
+"""Hand figures for bw_clamp_rc beside its three benches, from one-finger ngspice runs of its devices, and copies of
+the cell with other resistors."""
 
 import argparse
 import dataclasses
