@@ -55,6 +55,10 @@ module bw_strip (PAD_IN, CORE_IN, CORE_OUT, PAD_OUT, TIE_HI, TIE_LO);
   bw_inv_8 out_inv_a_7 (.A(CORE_OUT[7]), .Y(out_inverted[7]));
   bw_inv_8 out_inv_b_7 (.A(out_inverted[7]), .Y(PAD_OUT[7]));
 
+  // rail clamps of VDD, one at each end of the 1.2 V rows (block/tapcell.tcl places them)
+  bw_clamp_rc vdd_clamp_0 ();
+  bw_clamp_rc vdd_clamp_1 ();
+
   // constant levels
   bw_tiehilo tie (.HI(TIE_HI), .LO(TIE_LO));
 endmodule

@@ -46,10 +46,11 @@ Every other row is open under the pending key in its last column until the test 
      - The flow's synthesis (read_liberty -lib, synth -run :fine, opt_clean -purge) dropped bw_clamp_rc, which has only supply pins, and bw_antenna, which has one input, from a probe strip.
      - high
      - The flow takes bw_strip.v unchanged as its netlist (SYNTH_NETLIST_FILES).
-     - Covered for seven cells.
-       The flow takes bw_strip.v unchanged, and the strip netlist check in ``make check`` finds all 41 instances of the six first-release cells and bw_antenna in the routed block.
+     - Covered for eight cells.
+       The flow takes bw_strip.v unchanged, and the strip netlist check in ``make check`` finds all 43 instances of the six first-release cells, bw_antenna and bw_clamp_rc in the routed block.
        bw_antenna, which has one input and no output, is among them: the routed strip of the library run holds its eight instances, and signoff's routed use item of bw_antenna passes.
-       The three cells that the strip does not hold yet (bw_clamp_rc, bw_clamp_gghv, bw_railbreak) join it with their own issues.
+       bw_clamp_rc, with supply pins only, is there too (two instances fixed at the row ends).
+       bw_clamp_gghv and bw_railbreak join the strip with its 3.3 V section.
      - ``plan:review:3``
    * - 4
      - create_voltage_domain always leaves a gap (it refuses 0 and leaves one site when asked for 0.005 um), so bw_railbreak can never abut both sections.
@@ -224,9 +225,10 @@ Its numbers are its own, and its probes were not run again here.
        A resistor ten times larger raised the power-up peak to 14 to 51 mA, one ten times smaller raised VDD under the pulse to 3.2 to 3.3 V, and a capacitor in the NWell let VDD reach 10.3 to 11.6 V.
      - high
      - The test expects i_peak_ma to rise with a longer time constant and vdd_max_v with a shorter one, and the capacitor runs from the RC node to VSS in the ptap ring.
-     - Not covered yet.
-       The power-up and pulse benches of bw_clamp_rc with both senses come with the cell.
-     - ``bulwarc:spec:clamp_rc_powerup``, ``bulwarc:spec:clamp_rc_vclamp``
+     - Covered by tests/test_clamp_rc.py on redrawn copies of the cell (``python3 -m bulwarc.clamp_rc variant``): ten times the resistance raises i_peak_ma to 0.090, 2.89 and 5.99 mA (typical, slow, fast), and a tenth of it raises vdd_max_v to 3.56, 3.50 and 3.55 V, against 0.0002 mA and 1.30, 1.51 and 1.20 V for the cell.
+       The capacitor runs from the RC node to VSS in the ptap ring (doc/clamp_rc.md).
+       clamp_rc_powerup passes in the library run, and clamp_rc_vclamp is held by the stand-in test while signoff cannot judge it (its pending row says why).
+     - ``bulwarc:spec:clamp_rc_vclamp``
    * - 18
      - ``make`` writes the datasheets before any signoff run exists on a clean clone, so a page that reads the run's figures cannot be built, and a page that names its own commit is stale at every landing.
      - high

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 import yaml
 
-from bulwarc import ROOT, BuildError, clamp_rc, hand, rules, second
+from bulwarc import ROOT, BuildError, clamp_rc, hand, libfile, rules, second
 from bulwarc.kinds import clamp_rc as clamp_rc_kind
 
 CASES = ROOT / "tests" / "cases" / "clamp_rc"
@@ -463,3 +463,23 @@ def test_corner_for_leakage_moves_supply_and_temperature():
     where = dataclasses.replace(hand.corner(FAST), vdd=1.32, temp=clamp_rc.HOT)
     assert where == hand.corner(FAST, clamp_rc.HOT, 1.32)
     assert where.folder == "fast_1p32V_m40C_125C"
+
+
+# Liberty leakage against the hand figure, at the typical corner's own supply
+
+LIBERTY = ROOT / "build" / "lib" / "bulwarc_typ_1p20V_25C.lib"
+
+
+def liberty_watts(path):
+    library = libfile.read(path, ["bw_clamp_rc"])
+    return library.number(library.cell("bw_clamp_rc"), "cell_leakage_power", f"{library.shown}: bw_clamp_rc") * \
+        library.leakage
+
+
+@pytest.mark.parametrize("fault", [None, "doubled", "halved"])
+def test_liberty_leakage_agrees_with_hand(work, fault):
+    assert LIBERTY.is_file(), f"{LIBERTY} is missing: run make first"
+    stated = liberty_watts(LIBERTY) * {None: 1, "doubled": 2, "halved": 0.5}[fault]
+    where = hand.corner(TYPICAL)
+    watts = hand_leakage(work, TYPICAL).i_na * 1e-9 * where.vdd
+    assert (LOW <= stated / watts <= HIGH) is (fault is None), f"Liberty {stated:.4g} W, hand {watts:.4g} W"

@@ -16,7 +16,7 @@ CASES = Path(__file__).parent / "cases" / "strip"
 CASE = CASES / "strip_case.v"
 CASE_SUPPLIES = CASES / "supplies.csv"
 VARIANTS = CASES / "variants.py"
-CELLS = ("bw_esd_sec", "bw_buf_8", "bw_inv_8", "bw_tiehilo", "bw_antenna", "bw_tap", "bw_fill")
+CELLS = ("bw_esd_sec", "bw_buf_8", "bw_inv_8", "bw_tiehilo", "bw_antenna", "bw_clamp_rc", "bw_tap", "bw_fill")
 
 # terminals as the committed LEFs give them: (use, direction)
 SUPPLY_PINS = {"VDD": ["POWER", "INOUT"], "VSS": ["GROUND", "INOUT"]}

@@ -27,11 +27,11 @@ class Kind:
     lef_class: str = "CORE"
     timing: Timing = None           # None: area and power pins only
     extracted: bool = False         # netlist from signoff extract, for characterisation or benches
-    liberty: str = None             # "load": input capacitance and leakage by state, no arcs
+    liberty: str = None             # "load": input capacitance and leakage by state, no arcs; "leakage": leakage alone
 
 
 # Liberty views besides the timed one (a kind with timing) and the physical one (None)
-LIBERTY_VIEWS = (None, "load")
+LIBERTY_VIEWS = (None, "load", "leakage")
 
 
 def _shown(path):

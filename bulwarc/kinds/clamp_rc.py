@@ -280,4 +280,4 @@ def draw(drawing, spec, generated):
         drawing.add("EXTBlock", block)
 
 
-KIND = Kind("clamp_rc", draw=draw, places=TRANSISTORS + ("rppd",), extracted=True)
+KIND = Kind("clamp_rc", draw=draw, places=TRANSISTORS + ("rppd",), extracted=True, liberty="leakage")

@@ -1,8 +1,8 @@
 # Protection strip
 
-The strip bw_strip is a block of structural Verilog that uses every row cell, placed and routed by OpenROAD through OpenROAD flow scripts. It holds the first-release cells and bw_antenna so far. Eight pad-side inputs each pass a bw_esd_sec and a bw_buf_8 to the core, eight core outputs each pass two bw_inv_8 in series to the pad side, with a bw_antenna on each core-side input net, and one bw_tiehilo gives the constant levels that a pad cell's enables take.
+The strip bw_strip is a block of structural Verilog that uses every row cell, placed and routed by OpenROAD through OpenROAD flow scripts. It holds the first-release cells, bw_antenna and bw_clamp_rc so far. Eight pad-side inputs each pass a bw_esd_sec and a bw_buf_8 to the core, eight core outputs each pass two bw_inv_8 in series to the pad side, with a bw_antenna on each core-side input net, two bw_clamp_rc guard VDD at the two ends of the 1.2 V rows, and one bw_tiehilo gives the constant levels that a pad cell's enables take.
 
-Later work adds the rest of the library: bw_clamp_rc guards VDD, and bw_clamp_gghv guards VDDH in a 3.3 V section of whole row pairs closed by bw_railbreak.
+Later work adds the rest of the library: bw_clamp_gghv guards VDDH in a 3.3 V section of whole row pairs closed by bw_railbreak.
 
 ## Ports and instances
 
@@ -21,6 +21,7 @@ Later work adds the rest of the library: bw_clamp_rc guards VDD, and bw_clamp_gg
 | in_buf_0 to in_buf_7 | bw_buf_8 | 8 |
 | out_inv_a_0 to out_inv_a_7, out_inv_b_0 to out_inv_b_7 | bw_inv_8 | 16 |
 | out_ant_0 to out_ant_7 | bw_antenna | 8 |
+| vdd_clamp_0, vdd_clamp_1 | bw_clamp_rc | 2 |
 | tie | bw_tiehilo | 1 |
 | TAP_* (added by tapcell) | bw_tap | one at each row end |
 | FILLER_* (added by filler placement) | bw_fill | every free site |
@@ -53,10 +54,11 @@ The flow settings are in block/config.mk.
 | DONT_BUFFER_PORTS | 1 | otherwise buffer_ports puts buffers on the ports |
 | PRE_FLOORPLAN_TCL | block/dont_touch.tcl | marks every strip instance dont_touch before the resizer runs |
 | SKIP_REPAIR_TIE_FANOUT | 1 | the tie cell drives ports and must not be cloned |
+| SKIP_ANTENNA_REPAIR, and its PRE_GRT and POST_DRT forms | 1 | the antenna diodes come from bw_strip.v, and a diode that the repair added would be an instance that the strip netlist check refuses |
 | CORE_UTILIZATION, CORE_ASPECT_RATIO | 40, 0.3 | a strip of two row pairs |
 | CORE_MARGIN | 2.4 um | keeps the first row at y = 7.56 um (see Pin access in the routed strip) |
 | IO_CONSTRAINTS | block/io.tcl | pad-side ports on the bottom edge, core-side ports on the top |
-| TAPCELL_TCL | block/tapcell.tcl | bw_tap as the endcap at both ends of every row |
+| TAPCELL_TCL | block/tapcell.tcl | bw_tap as the endcap at both ends of every row, and the two VDD clamps fixed in place |
 | PDN_TCL | block/pdn.tcl | our own grid, with supply pins connected by instance |
 | FILL_CELLS | bw_fill | closes every gap, so the rings run unbroken along each row |
 | OR_SEED | 42 | the detailed router's seed, the only one the flow takes |
@@ -70,6 +72,8 @@ Without the dont_touch hook, remove_buffers in timing-driven global placement re
 
 The floorplan snaps the core's lower edge up to a whole row height, so the 2.4 um margin puts the first row at y = 7.56 um. The rows alternate N and FS from there, as in the access check. tapcell puts a bw_tap at both ends of every row, and filler placement fills the rest with bw_fill.
 
+Each bw_clamp_rc is 307 sites wide, most of a row. block/tapcell.tcl places vdd_clamp_0 just inside the left end tap of the lowest row and vdd_clamp_1 just inside the right end tap of the highest, in the row's own orientation, and marks both FIRM, so global placement works around them. It stops when a clamp does not fit between the end taps of its row. In the run below they stand at x = 3.36 um in the first row and end at x = 185.76 um in the sixth.
+
 The PDN script draws Metal1 followpins of the template's rail width (0.44 um), so the routed rails are the cells' own, and TopMetal1 straps 2.2 um wide, VDD and VSS alternating at a pitch of 30.24 um and reaching the block's edges. The straps are the block's supply pins and meet the followpins through via stacks.
 
 Supply pins are connected by instance, never by the pin name. The script reads block/supplies.csv (a header `instance,VDD,VSS`, then one row per instance with the nets of its VDD and VSS pins) and adds one global connection per pin of each instance listed. It stops when the table names an instance that the block lacks, or the block holds an instance that the table lacks. Taps and fill cells stand in the 1.2 V rows and are connected to VDD and VSS by their name prefixes, TAP_ and FILLER_. The fill cells come after the PDN step, and the flow's last global_connect applies the same rules to them. OpenROAD's global_connect skips instances marked dont_touch, so the script lifts the mark while it connects and sets it again afterwards.
@@ -78,16 +82,16 @@ Supply pins are connected by instance, never by the pin name. The script reads b
 
 | Figure | Value | From |
 | --- | --- | --- |
-| die | 128.985 um by 42.055 um (5424 um2) | the floorplan log of the flow run below |
-| core | 123.84 um by 30.24 um (3745 um2), 4 rows of 258 sites | the same log |
-| instances | 41 of bw_strip.v (five cells), 8 bw_tap, 506 bw_fill | the routed database |
-| cell area without fill | 1909 um2 (1851 um2 of strip cells and 58 um2 of taps) | the final report of the same run |
-| utilisation | 51% of the core | the same report |
+| die | 189.165 um by 60.11 um (11371 um2) | the floorplan log of the flow run below |
+| core | 184.32 um by 45.36 um (8361 um2), 6 rows of 384 sites | the same log |
+| instances | 43 of bw_strip.v (six cells), 12 bw_tap, 1156 bw_fill | the routed database |
+| cell area without fill | 4166 um2 (4079 um2 of strip cells and 87 um2 of taps) | the final report of the same run |
+| utilisation | 50% of the core | the same report |
 | router violations | 0 | the detailed router's report |
 | antenna violations | 0 nets, 0 pins | `python3 -m bulwarc.checks.antennas` on the final database (doc/reports/strip.md) |
-| flow wall time | 33 s on 8 cores with 4 OpenROAD threads | `make -j1 -C $FLOW_HOME DESIGN_CONFIG=$PWD/block/config.mk` from an empty build/strip, timed around the command |
+| flow wall time | 28 s on 8 cores with 4 OpenROAD threads | `make -j1 -C $FLOW_HOME DESIGN_CONFIG=$PWD/block/config.mk` from an empty build/strip, timed around the command |
 
-All figures are from that one run, with OpenROAD 26Q2. A second run from an empty run folder gave the same database checksum after every step and the same final DEF.
+All figures are from that one run, with OpenROAD 26Q2. An earlier strip gave the same database checksum after every step in a second run from an empty run folder, and that was not repeated for this one.
 
 Signoff's routed check was run on that result with a scratch configuration that added the strip as [routed] to the library's configuration (`signoff run CONFIG --only routed`). It passed the block's own items and each built cell's use, and failed, as expected, on the four cells that are not built yet.
 
