@@ -151,6 +151,15 @@ def test_json_key_not_number_stops(kit):
     stops(["M2.d", "Mn_d", "no number"], kit_root=kit)
 
 
+@pytest.mark.parametrize("rule, key", [("TGO.b", "TGO_b"), ("TGO.e", "TGO_e")])
+@pytest.mark.parametrize("steps", [-1, 1])
+def test_changed_oxide_key_stops(kit, rule, key, steps):
+    table_value = TABLE[rule]
+    kit_value = shifted(table_value, steps)
+    edit_json(kit, lambda table: table.__setitem__(key, kit_value))
+    stops([rule, f"table has {table_value}", f"kit has {kit_value}", key], kit_root=kit)
+
+
 def test_all_problems_reported(kit, tmp_path):
     edit_json(kit, lambda table: table.pop("Mn_d"))
     table = edit_table(tmp_path, lambda data: data["rules"].__setitem__(
