@@ -61,6 +61,7 @@ Each kind of cell has one module under bulwarc/kinds, and the build finds it thr
 | fill.py | fill | bw_fill |
 | logic.py | logic, columns straight or crossed (the tie pair is a crossed column) | bw_inv_8, bw_buf_8, bw_tiehilo |
 | esd.py | esd | bw_esd_sec |
+| clamp_gghv.py | clamp_gghv, one grounded-gate sg13_hv_nmos, not drawn yet | bw_clamp_gghv (its spec stands under tests/cases/clamp_gghv until it is drawn) |
 
 The steps that every kind shares are functions of bulwarc/layout.py: the template with its rings and rails (draw_template), the placement of an NMOS in the ptap ring and a PMOS in the ntap ring (place_nmos, place_pmos), the gate tie over the inner ring segment (tie_gates), drain straps (drain_strap), sources to the rails (sources_to_rails), pin bars (pin_bar_width, bar_margin, draw_pin_bar) and the resistor in the ptap ring (place_resistor). Magic's generator options and the CDL form of each kit device stand in the device table of bulwarc/spec.py. A new kind therefore touches its own module, its cell spec and its benches.
 

@@ -30,7 +30,7 @@ devices:
 | Key | Required | Meaning |
 |-----|----------|---------|
 | `cell` | yes | Cell name, equal to the file name without `.yaml` |
-| `kind` | yes | What the generator draws, one of the kinds under bulwarc/kinds: `tap`, `fill`, `logic` or `esd` so far |
+| `kind` | yes | What the generator draws, one of the kinds under bulwarc/kinds: `tap`, `fill`, `logic`, `esd` or `clamp_gghv` so far |
 | `sites` | yes | Width as a positive whole number of 0.48 um sites |
 | `pins` | yes | The cell's pins, each with `name`, `direction` and an optional `use` |
 | `nets` | no | Internal nets, each used by at least one device terminal |
