@@ -127,7 +127,7 @@ def test_band_catches_planted_bench_fault(work, kind, corner_name, temp, fault):
 @pytest.mark.parametrize("corner_name", [
     TYPICAL,
     pytest.param(SLOW, marks=pytest.mark.xfail(strict=True, reason=(
-        "at 125 C and the slow process the drain junction carries about 60% of the pulse, so the junction "
+        "at 125 C and the slow process the drain junction carries 63% of the pulse, so the junction "
         "alone reaches 50 mA at -2.36 V, 1.33 times the bench's drop of 1.77 V and inside the band"))),
     FAST,
 ])
