@@ -202,7 +202,8 @@ def union(parts, layer):
 
 
 def place_nmos(drawing, part, strap_height):
-    """Move an NMOS up into the ptap ring, gate contacts on top."""
+    """Move an NMOS up into the ptap ring, gate contacts on top. A thick-oxide NMOS also keeps its
+    oxide clear of the ring and the cell edges (oxide_bounds) and its gates pSD.j1 from the ring's pSD."""
     template, nm = drawing.template, drawing.rules.nm
     ring = template.ptap()
     inner = ring.inner
@@ -210,20 +211,57 @@ def place_nmos(drawing, part, strap_height):
     hole = inner.enlarged(-nm("pSD.c1"), -nm("pSD.c1"))
     strap = gate_strap(part, "top", strap_height)
     poly, activ, gate, metal = part.box("GatPoly"), part.box("Activ"), part.gates(), part.box("Metal1")
-    dy = shift_within(f"{part.device.name} in the ptap ring", [
+    lower = [
         (poly.bottom, inner.bottom + nm("Gat.d"), "Gat.d"),
         (activ.bottom, inner.bottom + nm("Act.b"), "Act.b"),
         (activ.bottom, hole.bottom + nm("pSD.d"), "pSD.d"),
         (gate.bottom, hole.bottom + nm("pSD.j"), "pSD.j"),
         (metal.bottom, template.rail_width // 2 + nm("M1.b"), "M1.b"),
-    ], [
+    ]
+    upper = [
         (poly.top, inner.top - nm("Gat.d"), "Gat.d"),
         (activ.top, inner.top - nm("Act.b"), "Act.b"),
         (activ.top, hole.top - nm("pSD.d"), "pSD.d"),
         (gate.top, hole.top - nm("pSD.j"), "pSD.j"),
         (strap.top, ring.top - template.contact_metal_half - nm("M1.b"), "M1.b"),
-    ], drawing.rules.grid_nm)
+    ]
+    if thick(part):
+        _, (oxide_lower, oxide_upper) = oxide_bounds(drawing, part, ring)
+        lower += oxide_lower + [(gate.bottom, hole.bottom + nm("pSD.j1"), "pSD.j1")]
+        upper += oxide_upper + [(gate.top, hole.top - nm("pSD.j1"), "pSD.j1")]
+    dy = shift_within(f"{part.device.name} in the ptap ring", lower, upper, drawing.rules.grid_nm)
     part.move(0, dy)
+
+
+# thick oxide
+
+def thick(part):
+    return not part.region("ThickGateOx").is_empty()
+
+
+def check_oxide(drawing, part):
+    """Stop unless the part's ThickGateOx covers its Activ by TGO.a, as Magic draws it. The deck measures
+    TGO.c (around the gates) over Activ only, so it holds wherever TGO.a does."""
+    oxide = part.region("ThickGateOx")
+    if not (part.region("Activ").sized(drawing.rules.nm("TGO.a")) - oxide).is_empty():
+        raise BuildError(f"{drawing.name}: the ThickGateOx of {part.device.name} does not cover its Activ by TGO.a")
+
+
+def oxide_bounds(drawing, part, ring):
+    """Bounds on a thick-oxide part's ThickGateOx, as shift_within takes them: (lower, upper) in x, then
+    (lower, upper) in y, each bound as (edge, limit, rule) along its own axis.
+
+    The oxide keeps TGO.b from the ring's Activ, and half of TGO.e from every cell edge, because the same
+    cell may stand beside it, or across a shared rail in the flipped row, with its own oxide as close."""
+    template, nm = drawing.template, drawing.rules.nm
+    check_oxide(drawing, part)
+    oxide = part.box("ThickGateOx")
+    inner = ring.inner
+    half = snap_up(-(-nm("TGO.e") // 2), drawing.rules.grid_nm)
+    return (([(oxide.left, half, "TGO.e"), (oxide.left, inner.left + nm("TGO.b"), "TGO.b")],
+             [(oxide.right, template.width - half, "TGO.e"), (oxide.right, inner.right - nm("TGO.b"), "TGO.b")]),
+            ([(oxide.bottom, half, "TGO.e"), (oxide.bottom, inner.bottom + nm("TGO.b"), "TGO.b")],
+             [(oxide.top, template.height - half, "TGO.e"), (oxide.top, inner.top - nm("TGO.b"), "TGO.b")]))
 
 
 def place_pmos(drawing, part, strap_height):
@@ -323,6 +361,28 @@ def drain_strap(drawing, nets, part, net, bar, at="middle"):
     drawing.add("Metal2", strap)
     nets.add("Metal2", net, strap)
     return strap
+
+
+def drains_to_top_rail(drawing, nets, part):
+    """An NMOS's drains joined to the VDD rail over the ptap ring's upper segment: a drain strap at the
+    inner end of the stripes, a Metal2 riser from it over each drain, and a Via1 on a Metal1 tab that
+    hangs from the rail, so that no Metal2 reaches past the cell's top edge."""
+    template, nm, grid = drawing.template, drawing.rules.nm, drawing.rules.grid_nm
+    middle = part.box("Activ").center().x
+    strap = drain_strap(drawing, nets, part, "VDD", (middle, middle), "inner")
+    reach = nm("V1.a") // 2 + nm("V1.c1")
+    rail = template.height - template.rail_width // 2
+    y = (rail - reach) // grid * grid
+    for stripe in part.stripes()[1::2]:
+        x = stripe.center().x
+        tab = db.Box(x - reach, y - reach, x + reach, rail)
+        drawing.add("Metal1", tab)
+        nets.add("Metal1", "VDD", tab)
+        drawing.via1(x, y)
+        landing = nm("V1.a") // 2 + nm("M2.c1")
+        riser = db.Box(x - landing, strap.bottom, x + landing, y + landing)
+        drawing.add("Metal2", riser)
+        nets.add("Metal2", "VDD", riser)
 
 
 def sources_to_rails(drawing, nets, nmos, pmos):

@@ -26,6 +26,7 @@ class DeviceKind:
     magic: dict = None              # options of Magic's generator besides the sizes; None: not drawn by Magic
     netlist: tuple = None           # (name prefix, CDL form after the nets); None: no CDL form yet
     joins: bool = False             # takes butt and share, for the outer source stripes
+    apart: bool = False             # CDL lists one instance a finger, with ng=1
 
 
 # Magic's defaults put Via1 and Metal2 on every terminal (viasrc, viadrn, viagate) and may draw a
@@ -63,6 +64,11 @@ RPPD_OPTIONS = {
 
 # CDL in the kit's form: a MOS with its total width and the finger count as ng, an rppd as the kit's subcircuit
 MOS_NETLIST = ("M", "{model} w={width:g}u l={l:g}u ng={nf} m=1")
+
+# sg13_hv_nmos is written one instance a finger (apart), as Magic's extraction lists it. The kit's model
+# gives an instance with ng fingers about the drain junction current of two fingers only, so a simulation
+# of the ng form puts bw_clamp_gghv's reverse figure 0.75 V to 1.15 V lower than the extracted cell's.
+# LVS merges the parallel fingers either way.
 RPPD_NETLIST = ("X", "rppd w={w:g}u l={l:g}u b={b} m=1")
 
 # Device kinds, terminals in the kit's netlist order
@@ -74,7 +80,7 @@ DEVICES = {
     "sg13_lv_pmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a", "nf": 1}, magic=MOS_OPTIONS, netlist=MOS_NETLIST,
                                joins=True),
     "sg13_hv_nmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a3", "nf": 1}, magic=MOS_OPTIONS, netlist=MOS_NETLIST,
-                               joins=True),
+                               joins=True, apart=True),
     "sg13_hv_pmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a4", "nf": 1}, magic=MOS_OPTIONS, netlist=MOS_NETLIST,
                                joins=True),
     "rppd": DeviceKind(("plus", "minus", "bn"), {"w": "Rppd.a", "l": "Rppd.e", "b": 0},

@@ -552,3 +552,109 @@ def test_same_esd_cell_twice(tmp_path, esd_cell):
     table = rules.load()
     again = layout.build(spec.load(ROOT / "cells" / "bw_esd_sec.yaml", table), table, run_dir=tmp_path / "magic")
     assert layout.write(esd_cell, tmp_path / "a.gds").read_bytes() == layout.write(again, tmp_path / "b.gds").read_bytes()
+
+
+# the 3.3 V rail clamp
+
+@pytest.fixture(scope="module")
+def clamp_cell(tmp_path_factory):
+    table = rules.load()
+    return layout.build(spec.load(ROOT / "cells" / "bw_clamp_gghv.yaml", table), table,
+                        run_dir=tmp_path_factory.mktemp("magic"))
+
+
+def oxide_and_outside(built):
+    found = regions(built)
+    oxide = found[layout.LAYERS["ThickGateOx"]].merged()
+    return oxide, found[layout.LAYERS["Activ"]].outside(oxide)
+
+
+def test_clamp_oxide_keeps_tgo_b_from_the_ring_and_half_tgo_e_from_every_edge(clamp_cell):
+    table = rules.load()
+    oxide, outside = oxide_and_outside(clamp_cell)
+    found = regions(clamp_cell)
+    assert oxide.count() == 1
+    assert oxide.separation_check(outside, table.nm("TGO.b"), False, db.Metrics.Euclidian).is_empty()
+    edge = found[layout.LAYERS["prBoundary"]].bbox()
+    box = oxide.bbox()
+    half = table.nm("TGO.e") // 2
+    assert min(box.left - edge.left, edge.right - box.right, box.bottom - edge.bottom, edge.top - box.top) >= half
+    # the rows stacked over VSS bind: the oxide stands exactly half of TGO.e above the cell's lower edge
+    assert box.bottom - edge.bottom == half
+    activ = found[layout.LAYERS["Activ"]] & oxide
+    assert (activ.sized(table.nm("TGO.a")) - oxide).is_empty()
+
+
+def test_clamp_oxide_pair_keeps_tgo_e_side_by_side_and_across_the_rail(clamp_cell):
+    table = rules.load()
+    oxide, _ = oxide_and_outside(clamp_cell)
+    edge = regions(clamp_cell)[layout.LAYERS["prBoundary"]].bbox()
+    beside = oxide.transformed(db.Trans(db.Trans.M90, edge.width(), 0)).moved(edge.width(), 0)
+    below = oxide.transformed(db.Trans(db.Trans.M0, 0, 0))
+    for other in (beside, below, oxide.moved(edge.width(), 0)):
+        assert oxide.separation_check(other, table.nm("TGO.e"), False, db.Metrics.Euclidian).is_empty()
+
+
+def test_clamp_metal2_stays_inside_the_cell(clamp_cell):
+    found = regions(clamp_cell)
+    edge = found[layout.LAYERS["prBoundary"]].bbox()
+    assert (found[layout.LAYERS["Metal2"]] - db.Region(edge)).is_empty()
+    assert not found[layout.LAYERS["Metal2"]].is_empty()
+
+
+def test_clamp_poly_stays_inside_the_ptap_ring(clamp_cell):
+    table = rules.load()
+    template = Template(table, spec.load(ROOT / "cells" / "bw_clamp_gghv.yaml", table).sites)
+    poly = regions(clamp_cell)[layout.LAYERS["GatPoly"]]
+    assert (poly - db.Region(template.ptap().inner)).is_empty()
+
+
+@pytest.mark.parametrize("rule, layers", [
+    ("TGO.b", {layout.LAYERS["ThickGateOx"], layout.LAYERS["GatPoly"]}),
+    ("TGO.e", {layout.LAYERS["ThickGateOx"], layout.LAYERS["GatPoly"]}),
+])
+def test_edited_rule_moves_the_clamp(tmp_path, clamp_cell, rule, layers):
+    # the gate strap leaves the clamp 0.03 um of room in y, so the edit stays under that
+    path = table_copy(tmp_path, lambda data: data["rules"].__setitem__(rule, data["rules"][rule] + 0.02))
+    table = rules.load(path)
+    moved = layout.build(spec.load(ROOT / "cells" / "bw_clamp_gghv.yaml", table), table, run_dir=tmp_path / "magic")
+    assert layers <= differing_layers(clamp_cell, moved)
+
+
+def test_clamp_one_site_short_stops(tmp_path):
+    one, table = cell_with("bw_clamp_gghv", lambda devices, cell: None)
+    one.sites -= 1
+    with pytest.raises(BuildError, match=r"MH in the ptap ring does not fit: TGO\.e is short by 0\.15 um"):
+        layout.build(one, table, run_dir=tmp_path)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda devices, cell: devices["MH"].terminals.__setitem__("g", "VDD"), r"MH\.g must be on VSS"),
+    (lambda devices, cell: devices["MH"].terminals.__setitem__("d", "VSS"), r"MH\.d must be on VDD"),
+    (lambda devices, cell: setattr(devices["MH"], "butt", ("left",)), "cannot butt or share"),
+    (lambda devices, cell: cell.devices.append(devices["MH"]), "draws exactly one sg13_hv_nmos"),
+])
+def test_clamp_with_another_device_or_net_stops(tmp_path, edit, message):
+    one, table = cell_with("bw_clamp_gghv", edit)
+    with pytest.raises(BuildError, match=message):
+        layout.build(one, table, run_dir=tmp_path)
+
+
+def oxide_part(table, margin):
+    """A made-up thick-oxide part: one Activ with one gate, its oxide margin nm around the Activ."""
+    device = spec.Device("MH", "sg13_hv_nmos", {}, {"w": 1.0, "l": 0.45, "nf": 1})
+    activ = db.Box(0, 0, 1130, 1000)
+    return layout.Part(device, {"Activ": db.Region(activ), "GatPoly": db.Region(db.Box(340, -180, 790, 1180)),
+                                "ThickGateOx": db.Region(activ.enlarged(margin, margin))})
+
+
+@pytest.mark.parametrize("short", [0, 5])
+def test_oxide_short_of_tgo_a_stops(short):
+    table = rules.load()
+    drawing = layout.Drawing("case", table, Template(table, 163))
+    part = oxide_part(table, table.nm("TGO.a") - short)
+    if short:
+        with pytest.raises(BuildError, match="does not cover its Activ by TGO.a"):
+            layout.check_oxide(drawing, part)
+    else:
+        layout.check_oxide(drawing, part)

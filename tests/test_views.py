@@ -54,6 +54,27 @@ def test_cdl_of_the_resistor(table):
     assert "XR PAD CORE VSS rppd w=1u l=6u b=0 m=1" in text
 
 
+def test_cdl_of_the_clamp_lists_one_instance_a_finger(table):
+    lines = views.cdl(cell("bw_clamp_gghv", table), "cells/bw_clamp_gghv.yaml").splitlines()
+    fingers = lines[2:-1]
+    assert fingers[0] == "MH_1 VDD VSS VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 m=1"
+    assert fingers[-1] == "MH_92 VDD VSS VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 m=1"
+    assert len(fingers) == 92 and lines[-1] == ".ENDS bw_clamp_gghv"
+
+
+def test_cdl_of_a_one_finger_thick_device_keeps_its_name(table):
+    one = cell("bw_clamp_gghv", table)
+    one.devices[0].sizes["nf"] = 1
+    assert views.device_lines(one.devices[0]) == ["MH VDD VSS VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 m=1"]
+
+
+def test_cdl_of_the_clamp_in_the_ng_form_on_request(table):
+    one = cell("bw_clamp_gghv", table)
+    assert views.device_lines(one.devices[0], apart=False) == ["MH VDD VSS VSS VSS sg13_hv_nmos w=138u l=0.45u ng=92 m=1"]
+    with pytest.raises(BuildError, match="92 fingers is written one line a finger"):
+        views.device_line(one.devices[0])
+
+
 # LEF
 
 def lef_rects(text, start, end):

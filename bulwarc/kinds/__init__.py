@@ -27,6 +27,7 @@ class Kind:
     lef_class: str = "CORE"
     timing: Timing = None           # None: area and power pins only
     extracted: bool = False         # netlist from signoff extract, for characterisation or benches
+    supply: str = ""                # corner parameter that VDD stands at (vddh), in place of the corner's vdd
 
 
 def _shown(path):
