@@ -77,6 +77,7 @@ class Cell:
     area: float                     # um2
     pins: list = field(default_factory=list)
     leakage: dict = field(default_factory=dict)     # when -> watts; "" for a cell with no inputs
+    power: str = "VDD"              # voltage_map name of its VDD pg_pin
 
 
 @dataclass
@@ -87,6 +88,7 @@ class Conditions:
     grid: Grid
     max_transition: float
     max_capacitance: float          # of outputs with no timing; the others stop at their grid's last load
+    supplies: dict = field(default_factory=dict)    # more voltage_map names, in volts (VDDH)
 
 
 def number(value):
@@ -112,8 +114,8 @@ def table(kind, template, slews, loads, values):
     return group
 
 
-def supply_pins():
-    return [Group("pg_pin", ["VDD"], [Attribute("voltage_name", "VDD"), Attribute("pg_type", "primary_power")]),
+def supply_pins(power="VDD"):
+    return [Group("pg_pin", ["VDD"], [Attribute("voltage_name", power), Attribute("pg_type", "primary_power")]),
             Group("pg_pin", ["VSS"], [Attribute("voltage_name", "VSS"), Attribute("pg_type", "primary_ground")])]
 
 
@@ -201,7 +203,9 @@ def cell_group(cell, conditions):
             if when:
                 group.groups.append(Group("leakage_power", [], [Attribute("value", number(watts / LEAKAGE)),
                                                                  Attribute("when", EscapedString(when))]))
-    group.groups += supply_pins()
+    if cell.power != "VDD" and cell.power not in conditions.supplies:
+        raise BuildError(f"{cell.name}: its VDD stands at {cell.power}, which the library's voltage_map lacks")
+    group.groups += supply_pins(cell.power)
     group.groups += [pin_group(pin, conditions) for pin in cell.pins]
     return group
 
@@ -229,6 +233,10 @@ def library(conditions, cells):
         Attribute("voltage_map", ["VDD", number(conditions.vdd)]),
         Attribute("voltage_map", ["VSS", 0]),
     ]
+    for name, volts in conditions.supplies.items():
+        if name in ("VDD", "VSS") or not volts > 0:
+            raise BuildError(f"{conditions.name}: cannot map {name} to {volts!r} V")
+        group.attributes.append(Attribute("voltage_map", [name, number(volts)]))
     group.groups.append(Group("operating_conditions", [conditions.name], [
         Attribute("process", 1),
         Attribute("temperature", number(conditions.temperature)),

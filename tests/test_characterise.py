@@ -77,6 +77,19 @@ def test_locked_corners():
     assert [corner.cap for corner in found] == ["typ", "wcs", "bcs"]
 
 
+def test_locked_corners_carry_the_3v3_supply():
+    assert [corner.param("vddh") for corner in characterise.corners()] == [3.3, 3.0, 3.6]
+    with pytest.raises(BuildError, match="corner typ_1p20V_25C has no parameter vddio"):
+        characterise.corners()[0].param("vddio")
+
+
+@pytest.mark.parametrize("value", ['"3.3"', "-3.3", "0", "true", "nan"])
+def test_garbled_corner_parameter_stops(tmp_path, value):
+    path = tmp_path / "corners.toml"
+    path.write_text((CASES / "corners.toml").read_text().replace("temp = 25\n", f"temp = 25\nparams = {{vddh = {value}}}\n"))
+    stops(["corner[0]", "parameter vddh", "is not a positive number"], characterise.corners, path)
+
+
 def test_corners_with_other_keys():
     # the slow corner names res only, so its cap is typical
     assert characterise.corners(CASES / "corners.toml") == [TYPICAL, dataclasses.replace(SLOW, res="wcs")]
@@ -533,3 +546,16 @@ def test_a_small_esd_grid_into_liberty(tmp_path, monkeypatch):
     limit, worst = libfile.output_slews(library, "bw_esd_sec")["PAD"]
     assert 2.3e-9 < limit < 2.5074e-9
     assert 2.5e-9 < worst <= 2.5074e-9
+
+
+# The 3.3 V clamp's supply
+
+def test_clamp_stands_at_vddh_and_other_cells_at_vdd():
+    clamp, tap = shipped("bw_clamp_gghv"), shipped("bw_tap")
+    typical, slow, fast = characterise.corners()
+    assert characterise.conditions(slow, [clamp, tap]).supplies == {"VDDH": 3.0}
+    assert characterise.conditions(fast, [tap]).supplies == {}
+    assert characterise.physical_view(clamp, ROOT / "lef").power == "VDDH"
+    assert characterise.physical_view(tap, ROOT / "lef").power == "VDD"
+    assert "The VDD pin of bw_clamp_gghv stands at VDDH (3.6 V at this corner)" in \
+        characterise.header(fast, ["bw_clamp_gghv"], raised=[("bw_clamp_gghv", "VDDH")])
