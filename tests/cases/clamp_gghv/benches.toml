@@ -1,6 +1,6 @@
 # The two bw_clamp_gghv benches with only what `signoff sim` needs, on a schematic written by
-# `python3 -m bulwarc.clamp_gghv --schematic FOLDER`, until the cell has a layout. The tests give
-# the folder with -D schematics=FOLDER.
+# `python3 -m bulwarc.clamp_gghv --schematic FOLDER [--ng]`, so that the finger forms can be compared.
+# The folder is given with -D schematics=FOLDER.
 include = "signoff/bulwarc.limits.toml"
 name = "clamp-gghv-benches"
 
