@@ -111,13 +111,15 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# own checks: the routed strip against bw_strip.v, then rings, LU.a distance, contact arrays and pin access on every built cell
+# own checks: the routed strip against bw_strip.v, then rings, LU.a distance, contact arrays and pin access on every built cell,
+# and bw_clamp_gghv's rows, which signoff does not judge (signoff/pending)
 own-checks: views strip
 	$(PYTHON) -m bulwarc.checks.strip $(STRIP_ODB)
 	$(PYTHON) -m bulwarc.checks.rings
 	$(PYTHON) -m bulwarc.checks.latchup
 	$(PYTHON) -m bulwarc.checks.arrays
 	$(PYTHON) -m bulwarc.checks.access
+	$(PYTHON) -m bulwarc.clamp_gghv --rows
 
 # tests first, then our checks and signoff, so that the logs do not interleave
 check: views strip build/python.ok

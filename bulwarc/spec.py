@@ -64,11 +64,6 @@ RPPD_OPTIONS = {
 
 # CDL in the kit's form: a MOS with its total width and the finger count as ng, an rppd as the kit's subcircuit
 MOS_NETLIST = ("M", "{model} w={width:g}u l={l:g}u ng={nf} m=1")
-
-# sg13_hv_nmos is written one instance a finger (apart), as Magic's extraction lists it. The kit's model
-# gives an instance with ng fingers about the drain junction current of two fingers only, so a simulation
-# of the ng form puts bw_clamp_gghv's reverse figure 0.75 V to 1.15 V lower than the extracted cell's.
-# LVS merges the parallel fingers either way.
 RPPD_NETLIST = ("X", "rppd w={w:g}u l={l:g}u b={b} m=1")
 
 # Device kinds, terminals in the kit's netlist order
@@ -79,6 +74,10 @@ DEVICES = {
                                joins=True),
     "sg13_lv_pmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a", "nf": 1}, magic=MOS_OPTIONS, netlist=MOS_NETLIST,
                                joins=True),
+    # sg13_hv_nmos is written one instance a finger (apart), as Magic's extraction lists it. The kit's
+    # model gives an instance with ng fingers about the drain junction current of two fingers only, so a
+    # simulation of the ng form puts bw_clamp_gghv's reverse figure 0.74 V to 1.14 V lower than the
+    # extracted cell's. LVS merges the parallel fingers either way.
     "sg13_hv_nmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a3", "nf": 1}, magic=MOS_OPTIONS, netlist=MOS_NETLIST,
                                joins=True, apart=True),
     "sg13_hv_pmos": DeviceKind(MOS, {"w": "Act.a", "l": "Gat.a4", "nf": 1}, magic=MOS_OPTIONS, netlist=MOS_NETLIST,

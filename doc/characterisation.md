@@ -38,7 +38,7 @@ The input is an ideal PWL source with a straight ramp whose 20% to 80% time is t
 
 We run with `method=gear reltol=1e-3`. ngspice's own step control lets a quick output edge through with errors near 2 ps, which is the whole tolerance of the comparison at light loads, so we also bound the step. It is a twentieth of the input ramp or 2 ps plus 10 ps per pF of load, whichever is smaller, and never under 1 ps or over 10 ps. At the grid points of bw_inv_8 that we compared with runs at a 0.1 ps or 0.2 ps step (fast and slow corners, loads up to 0.86 pF), delays and slews stayed within 0.25 ps of them. The stop time is a whole number of steps, because ngspice otherwise ends some runs on a sliver of a step and aborts with "Timestep too small".
 
-Cells of kind esd with an output function (bw_esd_sec) are characterised as logic cells. A cell with no inputs (bw_tiehilo) has no timing decks. The physical cells (bw_tap, bw_fill, and later bw_railbreak) get only their area and supply pins, and the other kinds stop with a message until they have a characterisation of their own.
+Cells of kind esd with an output function (bw_esd_sec) are characterised as logic cells. A cell with no inputs (bw_tiehilo) has no timing decks. The physical cells (bw_tap, bw_fill, and later bw_railbreak) and bw_clamp_gghv, which has no signal pins, get only their area and supply pins, and the other kinds stop with a message until they have a characterisation of their own. bw_clamp_gghv's kind sets its supply to the corner parameter vddh, so its VDD pin stands on a voltage_map entry of its own, VDDH (3.3, 3.0 and 3.6 V at the three corners), and the header says so. No leakage is written for these cells yet.
 
 ## What is measured
 

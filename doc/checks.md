@@ -10,8 +10,11 @@ The ring and latch-up checks look at a cell alone and in a row pair. The row is 
 | `python3 -m bulwarc.checks.latchup [CELLS]` | every GDS under build/gds | 1 when any cell or the library row fails |
 | `python3 -m bulwarc.checks.arrays [CELLS]` | every GDS under build/gds | 1 when any cell fails |
 | `python3 -m bulwarc.checks.strip ODB` | block/bw_strip.v and block/supplies.csv | 1 on any fault |
+| `python3 -m bulwarc.clamp_gghv --rows` | every row of bw_clamp_gghv at every corner | 1 when a binding row misses or a run cannot be read |
 
 Both print one line per cell and a last line with the library row and the verdict. A missing file, a file that is not GDS, a GDS that does not read, more than one top cell, no prBoundary or no shapes on Activ, pSD or NWell stops the check with exit status 1 and a message on stderr. The ring check also stops when the rule table has no ring_width in its template section.
+
+The rows of bw_clamp_gghv are held by our own check too, because signoff's spec item does not judge them (doc/clamp_gghv.md, Benches). It runs the cell's benches with `signoff sim` on the extracted cell, one corner and temperature at a time, and compares each figure with its row in signoff/bulwarc.limits.toml.
 
 ## Ring continuity
 

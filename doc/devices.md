@@ -54,6 +54,7 @@ Each kind of cell has one module under bulwarc/kinds, and the build finds it thr
 | lef_class | views.lef | the LEF CLASS of the macro |
 | timing | characterise, spec | the load axis and settling of its index; a kind without one gets area and power pins only, and a kind with one needs an output function |
 | extracted | the Makefile, through `python3 -m bulwarc cells` | the cell's netlist comes from `signoff extract`, for characterisation or benches |
+| supply | characterise | the corner parameter that the cell's VDD stands at (vddh for bw_clamp_gghv), which gets a voltage_map entry of its own in the Liberty |
 
 | Module | Kind | Cells |
 | --- | --- | --- |
@@ -61,9 +62,9 @@ Each kind of cell has one module under bulwarc/kinds, and the build finds it thr
 | fill.py | fill | bw_fill |
 | logic.py | logic, columns straight or crossed (the tie pair is a crossed column) | bw_inv_8, bw_buf_8, bw_tiehilo |
 | esd.py | esd | bw_esd_sec |
-| clamp_gghv.py | clamp_gghv, one grounded-gate sg13_hv_nmos, not drawn yet | bw_clamp_gghv (its spec stands under tests/cases/clamp_gghv until it is drawn) |
+| clamp_gghv.py | clamp_gghv, one grounded-gate sg13_hv_nmos whose VDD is the 3.3 V rail | bw_clamp_gghv |
 
-The steps that every kind shares are functions of bulwarc/layout.py: the template with its rings and rails (draw_template), the placement of an NMOS in the ptap ring and a PMOS in the ntap ring (place_nmos, place_pmos), butted and shared source stripes (check_joins, butt_bounds, butt_source, share_gap, share_source, described below), the gate tie over the inner ring segment (tie_gates), drain straps (drain_strap), sources to the rails (sources_to_rails), pin bars (pin_bar_width, bar_margin, draw_pin_bar) and the resistor in the ptap ring (place_resistor). Magic's generator options and the CDL form of each kit device stand in the device table of bulwarc/spec.py. A new kind therefore touches its own module, its cell spec and its benches.
+The steps that every kind shares are functions of bulwarc/layout.py: the template with its rings and rails (draw_template), the placement of an NMOS in the ptap ring and a PMOS in the ntap ring (place_nmos, place_pmos), the bounds on a thick oxide (oxide_bounds, check_oxide, described below), butted and shared source stripes (check_joins, butt_bounds, butt_source, share_gap, share_source, described below), the gate tie over the inner ring segment (tie_gates), drain straps (drain_strap), drains over the ptap ring to the VDD rail (drains_to_top_rail), sources to the rails (sources_to_rails), pin bars (pin_bar_width, bar_margin, draw_pin_bar) and the resistor in the ptap ring (place_resistor). Magic's generator options and the CDL form of each kit device stand in the device table of bulwarc/spec.py. The CDL lists a MOS as one instance with its total width and ng fingers, but sg13_hv_nmos one instance a finger, as Magic's extraction lists it, because the kit's model gives the ng form the drain junction current of about two fingers (doc/clamp_gghv.md, Netlist form). A new kind therefore touches its own module, its cell spec and its benches.
 
 ## Butted and shared sources
 
@@ -133,6 +134,16 @@ The NMOS row sets the cell's width, so the NMOS butts its right source into the 
 | bw_esd_sec | 39 | rppd 1 by 6 um, sg13_lv_nmos 20 x 1.5 um and sg13_lv_pmos 15 x 2.0 um at 0.13 um | 141.52 um2 |
 
 The area is the figure `bw_esd_sec.area_um2` of `signoff run signoff/bulwarc.toml`. The reasons for the sizes are in the design note of the cell (doc/esd_sec.md).
+
+## The 3.3 V rail clamp
+
+bw_clamp_gghv holds one sg13_hv_nmos of 92 fingers in the ptap ring, its gates tied into the ring's upper segment and its sources run into VSS. Magic's generator draws the thick oxide TGO.a around the Activ, and the build stops where it finds less. For a thick-oxide device place_nmos adds three bounds to those of the table above: the ThickGateOx keeps TGO.b from the ring's Activ and half of TGO.e from every cell edge, and the gates keep pSD.j1 from the ring's pSD. Half of TGO.e is what lets abutment pair the cell with itself, side by side and in the row flipped over VSS, and with every thin-oxide cell. The kind centres the device between the walls with the same oxide bounds in x, so its outer sources do not butt. Its drains rise on Metal2 to Metal1 tabs under the VDD rail, and no Metal2 reaches past the cell's edges.
+
+| Cell | Sites | Devices | Area |
+| --- | --- | --- | --- |
+| bw_clamp_gghv | 163 | sg13_hv_nmos 92 x 1.5 um at 0.45 um | 591.49 um2 |
+
+The area is the figure `bw_clamp_gghv.area_um2` of `signoff run signoff/bulwarc.toml`. The design note of the cell (doc/clamp_gghv.md) gives the sizes, the clearances on the layout and the benches.
 
 ## Planted-limit cases
 

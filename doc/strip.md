@@ -128,7 +128,7 @@ So every strip instance's expected supply nets are stated in a table beside bw_s
 | cells in the 3.3 V rows | VDDH | VSS |
 | every other cell | VDD | VSS |
 
-The two slips that the check must catch are bw_clamp_gghv left out of the 3.3 V domain's instance list (so its VDD pin lands on VDD) and bw_clamp_rc listed in it (so its thin-oxide devices see 3.3 V). Neither clamp is built yet, so neither slip has been planted on them. The same fault, a cell that belongs on VDDH with its VDD pin on VDD, is a case of the check's tests, where it reads `hv_tie_0/VDD is on VDD, tests/cases/strip/supplies.csv says VDDH`.
+The two slips that the check must catch are bw_clamp_gghv left out of the 3.3 V domain's instance list (so its VDD pin lands on VDD) and bw_clamp_rc listed in it (so its thin-oxide devices see 3.3 V). Neither clamp is in the strip yet, so neither slip has been planted on them. The same fault, a cell that belongs on VDDH with its VDD pin on VDD, is a case of the check's tests, where it reads `hv_tie_0/VDD is on VDD, tests/cases/strip/supplies.csv says VDDH`.
 
 ## Netlist check
 
