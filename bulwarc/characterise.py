@@ -1,6 +1,7 @@
 """Characterisation: ngspice decks on the extracted netlists, measured into one Liberty file per corner."""
 
 import argparse
+import dataclasses
 import itertools
 import math
 import os
@@ -81,6 +82,13 @@ class Corner:
     temp: float
     res: str = "typ"
     cap: str = "typ"
+    params: tuple = ()              # (name, volts) of the corner's other supplies (vddh)
+
+    def param(self, name):
+        found = dict(self.params)
+        if name not in found:
+            raise BuildError(f"corner {self.name} has no parameter {name}")
+        return found[name]
 
 
 @dataclass(frozen=True)
@@ -145,8 +153,15 @@ def corners(path=LIMITS):
                 raise BuildError(f"{where}: {key} {value!r} is not a number")
         if entry["vdd"] <= 0:
             raise BuildError(f"{where}: vdd {entry['vdd']} is not positive")
+        params = entry.get("params", {})
+        if not isinstance(params, dict):
+            raise BuildError(f"{where}: params is not a table")
+        for key, value in params.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise BuildError(f"{where}: parameter {key} {value!r} is not a positive number")
         found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                            entry.get("res", "typ"), entry.get("cap", "typ")))
+                            entry.get("res", "typ"), entry.get("cap", "typ"),
+                            tuple((key, float(value)) for key, value in params.items())))
     names = [corner.name for corner in found]
     if len(set(names)) != len(names):
         raise BuildError(f"{libfile.shown(path)}: a corner name is repeated")
@@ -687,7 +702,10 @@ def load_plan(spec, corner, runs=RUNS, extracted=EXTRACTED):
         raise BuildError(f"{spec.name}: the {spec.kind} view takes a cell with inputs and no output function")
     base = Path(runs) / spec.name / corner.name
     charges = {name: charge_deck(spec, corner, netlist, order, name, base / f"charge_{name}") for name in inputs(spec)}
-    still = [(state, leakage_deck(spec, corner, netlist, order, state,
+    # a cell whose VDD stands at another supply (bw_clamp_gghv at vddh) leaks at that supply
+    supply = kinds.of(spec).supply
+    powered = dataclasses.replace(corner, vdd=corner.param(supply)) if supply else corner
+    still = [(state, leakage_deck(spec, powered, netlist, order, state,
                                   base / ("leakage_" + "_".join(f"{name}{level}" for name, level in state.items()))))
              for state in states(spec)]
     return Plan(spec, corner, [], {}, still, charges)
@@ -697,6 +715,8 @@ def load_view(plan, results, lef=LEF):
     """The libfile.Cell of a cell with no output: input capacitance and leakage by state, no arcs."""
     spec, corner = plan.spec, plan.corner
     view = libfile.Cell(spec.name, area(spec.name, lef))
+    if kinds.of(spec).supply:
+        view.power = kinds.of(spec).supply.upper()
     # a state with every input at VSS leaves the diode unbiased
     view.leakage = {when(state): leakage(deck, results[deck.folder], unbiased=not any(state.values()))
                     for state, deck in plan.leakage}
@@ -759,13 +779,24 @@ def cell_view(plan, results, lef=LEF):
 
 
 def physical_view(spec, lef=LEF):
-    return libfile.Cell(spec.name, area(spec.name, lef))
+    view = libfile.Cell(spec.name, area(spec.name, lef))
+    supply = kinds.of(spec).supply
+    if supply:
+        view.power = supply.upper()
+    return view
 
 
-def conditions(corner):
+def conditions(corner, cells=()):
+    """The library's conditions at one corner, with a voltage_map entry for each other supply that
+    a cell's VDD stands at (VDDH at the corner's vddh)."""
     grid = INDEXES["logic"].grid
+    supplies = {}
+    for cell in cells:
+        supply = kinds.of(cell).supply
+        if supply:
+            supplies[supply.upper()] = corner.param(supply)
     return libfile.Conditions(f"{LIBRARY}_{corner.name}", corner.vdd, corner.temp, grid,
-                              max_transition=grid.slews[-1], max_capacitance=grid.loads[-1])
+                              max_transition=grid.slews[-1], max_capacitance=grid.loads[-1], supplies=supplies)
 
 
 def model_text(corner, capacitors=(), diodes=()):
@@ -781,7 +812,7 @@ def model_text(corner, capacitors=(), diodes=()):
     return ", ".join(parts[:-1]) + f" and {parts[-1]}"
 
 
-def header(corner, names, capacitors=(), passive=(), unloaded=(), diodes=(), bare=()):
+def header(corner, names, capacitors=(), passive=(), unloaded=(), diodes=(), bare=(), raised=()):
     low, middle, high = (f"{share:.0%}" for share in (SLEW_LOW, DELAY_AT, SLEW_HIGH))
     passive_lines = [f"In {' '.join(passive)} the input charges the load through the cell, so rise_power is the "
                      "energy alone as well."] if passive else []
@@ -789,6 +820,8 @@ def header(corner, names, capacitors=(), passive=(), unloaded=(), diodes=(), bar
                       "charge", "that the models hold with it at VDD less that at VSS, over VDD, from two DC operating points.",
                       ] if unloaded else []
     passive_lines += [f"{' '.join(bare)} has supply pins only, so it gets its leakage and no pin or arc."] if bare else []
+    raised_lines = [f"The VDD pin of {cell} stands at {supply} ({corner.param(supply.lower()):g} V at this corner), "
+                    "and its leakage is taken there." for cell, supply in raised]
     return "\n".join([
         f"{LIBRARY}_{corner.name}: generated by bulwarc (python3 -m bulwarc.characterise); do not edit.",
         f"Cells: {' '.join(names)}.",
@@ -808,6 +841,7 @@ def header(corner, names, capacitors=(), passive=(), unloaded=(), diodes=(), bar
         "An input's max_transition is the input slew, rounded down to 1 ps, at which the first output",
         "transition of its arcs (either edge, any load, linear in slew between index points) reaches the",
         "default_max_transition, or the default_max_transition where none reaches it.",
+        *raised_lines,
     ])
 
 
@@ -848,15 +882,16 @@ def characterise(names=None, corner_names=None, out=LIBS, jobs=None, runs=RUNS, 
                 continue
             one = next(one for one in plans if one.spec is spec and one.corner == corner)
             views.append(cell_view(one, results, lef) if view(spec) == "timed" else load_view(one, results, lef))
-        group = libfile.library(conditions(corner), views)
+        group = libfile.library(conditions(corner, [known[name] for name in names]), views)
         simulated = [one.spec for one in plans if one.corner == corner]
         capacitors = [spec.name for spec in simulated if holds_capacitors(Path(extracted) / f"{spec.name}.spice")]
         passive = [spec.name for spec in simulated if view(spec) == "timed" and not index(spec).supply_charges_load]
         unloaded = [spec.name for spec in simulated if view(spec) == "load"]
         bare = [spec.name for spec in simulated if view(spec) == "leakage"]
         diodes = [spec.name for spec in simulated if holds_diodes(Path(extracted) / f"{spec.name}.spice")]
+        raised = [(one.name, one.power) for one in views if one.power != "VDD"]
         written.append(libfile.write(Path(out) / f"{LIBRARY}_{corner.name}.lib", group,
-                                     header(corner, names, capacitors, passive, unloaded, diodes, bare)))
+                                     header(corner, names, capacitors, passive, unloaded, diodes, bare, raised)))
     return written, len(decks)
 
 

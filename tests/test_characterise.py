@@ -77,6 +77,19 @@ def test_locked_corners():
     assert [corner.cap for corner in found] == ["typ", "wcs", "bcs"]
 
 
+def test_locked_corners_carry_the_3v3_supply():
+    assert [corner.param("vddh") for corner in characterise.corners()] == [3.3, 3.0, 3.6]
+    with pytest.raises(BuildError, match="corner typ_1p20V_25C has no parameter vddio"):
+        characterise.corners()[0].param("vddio")
+
+
+@pytest.mark.parametrize("value", ['"3.3"', "-3.3", "0", "true", "nan"])
+def test_garbled_corner_parameter_stops(tmp_path, value):
+    path = tmp_path / "corners.toml"
+    path.write_text((CASES / "corners.toml").read_text().replace("temp = 25\n", f"temp = 25\nparams = {{vddh = {value}}}\n"))
+    stops(["corner[0]", "parameter vddh", "is not a positive number"], characterise.corners, path)
+
+
 def test_corners_with_other_keys():
     # the slow corner names res only, so its cap is typical
     assert characterise.corners(CASES / "corners.toml") == [TYPICAL, dataclasses.replace(SLOW, res="wcs")]
@@ -665,3 +678,16 @@ def test_antenna_into_liberty(tmp_path):
     assert not cell.get_group("pin", "A").get_groups("timing")
     assert "In bw_antenna no pin is an output, so there are no arcs." in path.read_text()
     assert "and dio_tt (cornerDIO.lib) for bw_antenna." in path.read_text()
+
+
+# The 3.3 V clamp's supply
+
+def test_clamp_stands_at_vddh_and_other_cells_at_vdd():
+    clamp, tap = shipped("bw_clamp_gghv"), shipped("bw_tap")
+    typical, slow, fast = characterise.corners()
+    assert characterise.conditions(slow, [clamp, tap]).supplies == {"VDDH": 3.0}
+    assert characterise.conditions(fast, [tap]).supplies == {}
+    assert characterise.physical_view(clamp, ROOT / "lef").power == "VDDH"
+    assert characterise.physical_view(tap, ROOT / "lef").power == "VDD"
+    assert "The VDD pin of bw_clamp_gghv stands at VDDH (3.6 V at this corner)" in \
+        characterise.header(fast, ["bw_clamp_gghv"], raised=[("bw_clamp_gghv", "VDDH")])

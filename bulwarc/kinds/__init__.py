@@ -28,6 +28,7 @@ class Kind:
     timing: Timing = None           # None: area and power pins only
     extracted: bool = False         # netlist from signoff extract, for characterisation or benches
     liberty: str = None             # "load": input capacitance and leakage by state, no arcs; "leakage": leakage alone
+    supply: str = ""                # corner parameter that VDD stands at (vddh), in place of the corner's vdd
 
 
 # Liberty views besides the timed one (a kind with timing) and the physical one (None)
