@@ -819,7 +819,8 @@ def header(corner, names, capacitors=(), passive=(), unloaded=(), diodes=(), bar
     passive_lines += [f"In {' '.join(unloaded)} no pin is an output, so there are no arcs. Each input's capacitance is the "
                       "charge", "that the models hold with it at VDD less that at VSS, over VDD, from two DC operating points.",
                       ] if unloaded else []
-    passive_lines += [f"{' '.join(bare)} has supply pins only, so it gets its leakage and no pin or arc."] if bare else []
+    passive_lines += [f"{' and '.join(bare)} {'has' if len(bare) == 1 else 'have'} supply pins only, so "
+                      f"{'it gets its' if len(bare) == 1 else 'each gets its'} leakage and no pin or arc."] if bare else []
     raised_lines = [f"The VDD pin of {cell} stands at {supply} ({corner.param(supply.lower()):g} V at this corner), "
                     "and its leakage is taken there." for cell, supply in raised]
     return "\n".join([

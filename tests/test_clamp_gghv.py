@@ -447,3 +447,22 @@ def test_reader_gives_every_value():
 def test_reader_stops(case, bench_name, says):
     with pytest.raises(BuildError, match=says):
         esd.read_log(CASES / case, NAMES[bench_name])
+
+
+# Liberty leakage at the corner's vddh against the hand figure
+
+@pytest.mark.parametrize("fault", [None, "doubled", "halved", "at vdd"])
+def test_liberty_leakage_at_vddh_agrees_with_hand(work, fault):
+    from bulwarc import libfile
+
+    path = ROOT / "build" / "lib" / "bulwarc_slow_1p08V_125C.lib"
+    assert path.is_file(), f"{path} is missing: run make first"
+    library = libfile.read(path, ["bw_clamp_gghv"])
+    stated = library.number(library.cell("bw_clamp_gghv"), "cell_leakage_power", "bw_clamp_gghv") * library.leakage
+    volts = clamp_gghv.vddh(SLOW)
+    found = hand(work, SLOW)
+    if fault == "at vdd":
+        # the figure of a writer that took the corner's vdd (1.08 V) for the clamp's supply
+        found, volts = hand(work, SLOW, supply=1.08), 1.08
+    watts = found.i_na * 1e-9 * volts * {None: 1, "doubled": 2, "halved": 0.5, "at vdd": 1}[fault]
+    assert agrees(stated, watts) is (fault is None), f"Liberty {stated:.4g} W, hand {watts:.4g} W"
