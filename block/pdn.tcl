@@ -33,10 +33,13 @@ proc read_supplies { path } {
 set supplies [read_supplies $supplies_path]
 set block [ord::get_db_block]
 
-# The table and the block must name the same instances, apart from the taps placed so far.
+# The table and the block must name the same instances, apart from the taps placed so far. An instance
+# that an earlier step took out is only reported here, because the strip netlist check fails on every
+# missing instance and a stop here would hide the others.
 foreach instance [dict keys $supplies] {
   if { [$block findInst $instance] eq "NULL" } {
-    error "$supplies_path lists $instance, which is not in the block"
+    puts "pdn.tcl: $supplies_path lists $instance, which is not in the block"
+    dict unset supplies $instance
   }
 }
 foreach inst [$block getInsts] {

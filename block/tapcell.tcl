@@ -7,10 +7,13 @@ set block [ord::get_db_block]
 set rows [lsort -integer -index 0 [lmap row [$block getRows] { list [lindex [$row getOrigin] 1] $row }]]
 set tap [[ord::get_db] findMaster bw_tap]
 
+# A clamp that an earlier step took out of the block is left to the strip netlist check, which reports
+# every missing instance; stopping here would hide the others.
 proc place_clamp { block name row side tap } {
   set inst [$block findInst $name]
   if { $inst eq "NULL" } {
-    error "tapcell.tcl: no instance $name"
+    puts "tapcell.tcl: no instance $name to place"
+    return
   }
   set box [$row getBBox]
   set width [[$inst getMaster] getWidth]

@@ -371,15 +371,18 @@ def drains_to_top_rail(drawing, nets, part):
     middle = part.box("Activ").center().x
     strap = drain_strap(drawing, nets, part, "VDD", (middle, middle), "inner")
     reach = nm("V1.a") // 2 + nm("V1.c1")
+    landing = nm("V1.a") // 2 + nm("M2.c1")
     rail = template.height - template.rail_width // 2
-    y = (rail - reach) // grid * grid
+    # the via and the riser's top keep clear of the power grid's via stack on the rail
+    via_clear, metal_clear = template.rail_clearances()
+    highest = min(rail - reach, template.height - via_clear - nm("V1.a") // 2, template.height - metal_clear - landing)
+    y = highest // grid * grid
     for stripe in part.stripes()[1::2]:
         x = stripe.center().x
         tab = db.Box(x - reach, y - reach, x + reach, rail)
         drawing.add("Metal1", tab)
         nets.add("Metal1", "VDD", tab)
         drawing.via1(x, y)
-        landing = nm("V1.a") // 2 + nm("M2.c1")
         riser = db.Box(x - landing, strap.bottom, x + landing, y + landing)
         drawing.add("Metal2", riser)
         nets.add("Metal2", "VDD", riser)
@@ -431,7 +434,10 @@ def rise_to_vdd(drawing, nets, x, vias):
     strap = db.Box(x - nm("V1.a") // 2 - nm("V1.c1"), ring.bottom, x + nm("V1.a") // 2 + nm("V1.c1"), template.height)
     drawing.add("Metal1", strap)
     nets.add("Metal1", "VDD", strap)
-    landed = via_column(drawing, x, ring.bottom, template.height - template.rail_width // 2)
+    # the top via and the bar over it keep clear of the power grid's via stack on the rail
+    via_clear, metal_clear = template.rail_clearances()
+    highest = min(template.height - via_clear, template.height - metal_clear - nm("M2.c"))
+    landed = via_column(drawing, x, ring.bottom, min(template.height - template.rail_width // 2, highest + nm("V1.c1")))
     side = nm("V1.a") // 2 + nm("M2.c1")
     bar = db.Box(x - side, min(via.bottom for via in vias) - nm("M2.c"),
                  x + side, max(via.top for via in landed) + nm("M2.c"))

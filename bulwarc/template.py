@@ -84,6 +84,13 @@ class Template:
 
     # rails
 
+    def rail_clearances(self):
+        """How far a cell's Via1 and Metal2 keep from a rail's centre line. The power grid drops a via stack
+        on every followpin, with a Via1 of V1.a on the centre line and Metal2 M2.c1 past it, where the
+        cell cannot see it, so the cell keeps V1.b and M2.b from those. Returns (Via1, Metal2) in nm."""
+        nm = self.rules.nm
+        return nm("V1.a") // 2 + nm("V1.b"), nm("V1.a") // 2 + nm("M2.c1") + nm("M2.b")
+
     def rail(self, y):
         return db.Box(0, y - self.rail_width // 2, self.width, y + self.rail_width // 2)
 

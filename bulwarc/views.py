@@ -438,6 +438,8 @@ def template_page(rules):
          "Cnt.a, Cnt.b"),
         ("smallest signal pin", f"Metal1 {given['pin_metal1_height']:g} um tall, or Metal2 {given['pin_metal2_width']:g} um wide",
          "template"),
+        ("Via1 and Metal2 from a rail's centre line", f"{microns(template.rail_clearances()[0])} um and "
+         f"{microns(template.rail_clearances()[1])} um, clear of the power grid's via stack there", "V1.a, V1.b, M2.c1, M2.b"),
         ("NMOS source butted into the ptap wall", f"implant edge {butts[True][0]} um inside the hole, "
          f"contacts {butts[True][1]} um inside the edge", "pSD.c1, pSD.e, Cnt.g1"),
         ("PMOS source butted into the ntap wall", f"implant edge {butts[False][0]} um inside the hole, "

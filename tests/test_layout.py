@@ -832,3 +832,43 @@ def test_oxide_short_of_tgo_a_stops(short):
             layout.check_oxide(drawing, part)
     else:
         layout.check_oxide(drawing, part)
+
+
+# clearance from the power grid's via stacks on the rails
+
+def rail_intrusions(cell, template):
+    """Via1 and Metal2 of a built cell nearer a rail's centre line than the template's clearances."""
+    via_clear, metal_clear = template.rail_clearances()
+    found = []
+    for layer, clear in (("Via1", via_clear), ("Metal2", metal_clear)):
+        for y in (0, template.height):
+            band = db.Region(db.Box(-template.width, y - clear, 2 * template.width, y + clear))
+            found += [(layer, y, polygon.bbox()) for polygon in (cell.layer(layer) & band).each()]
+    return found
+
+
+@pytest.mark.parametrize("name", sorted(path.stem for path in (ROOT / "cells").glob("*.yaml")))
+def test_built_cells_keep_clear_of_the_rail_via_stacks(name):
+    from bulwarc.checks import geometry
+
+    path = geometry.cell_path(name)
+    assert path.is_file(), f"{path} is missing: run make first"
+    table = rules.load()
+    cell = geometry.read(path, name)
+    template = Template(table, cell.boundary.width() // table.tpl_nm("site_width"))
+    assert rail_intrusions(cell, template) == []
+
+
+@pytest.mark.parametrize("layer, offset, found", [("Via1", 0, True), ("Via1", 5, False),
+                                                  ("Metal2", 0, True), ("Metal2", 5, False)])
+def test_rail_clearance_one_grid_step_either_side(layer, offset, found):
+    from bulwarc.checks import geometry
+
+    table = rules.load()
+    template = Template(table, 2)
+    via_clear, metal_clear = template.rail_clearances()
+    clear = via_clear if layer == "Via1" else metal_clear
+    top = template.height - clear + 1 - offset
+    shape = db.Box(100, top - 190, 290, top)
+    cell = geometry.Geometry("case", db.Box(0, 0, template.width, template.height), {layer: db.Region(shape)})
+    assert bool(rail_intrusions(cell, template)) is found

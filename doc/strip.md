@@ -76,7 +76,7 @@ Each bw_clamp_rc is 307 sites wide, most of a row. block/tapcell.tcl places vdd_
 
 The PDN script draws Metal1 followpins of the template's rail width (0.44 um), so the routed rails are the cells' own, and TopMetal1 straps 2.2 um wide, VDD and VSS alternating at a pitch of 30.24 um and reaching the block's edges. The straps are the block's supply pins and meet the followpins through via stacks.
 
-Supply pins are connected by instance, never by the pin name. The script reads block/supplies.csv (a header `instance,VDD,VSS`, then one row per instance with the nets of its VDD and VSS pins) and adds one global connection per pin of each instance listed. It stops when the table names an instance that the block lacks, or the block holds an instance that the table lacks. Taps and fill cells stand in the 1.2 V rows and are connected to VDD and VSS by their name prefixes, TAP_ and FILLER_. The fill cells come after the PDN step, and the flow's last global_connect applies the same rules to them. OpenROAD's global_connect skips instances marked dont_touch, so the script lifts the mark while it connects and sets it again afterwards.
+Supply pins are connected by instance, never by the pin name. The script reads block/supplies.csv (a header `instance,VDD,VSS`, then one row per instance with the nets of its VDD and VSS pins) and adds one global connection per pin of each instance listed. It stops when the block holds an instance that the table lacks. An instance that the table names and the block lacks, because an earlier step took it out, is only reported, and the strip netlist check fails on it with every other missing instance. Without the dont_touch hook, the floorplan's eliminate_dead_logic takes out the two bw_clamp_rc, which drive nothing, and the fault strip_no_dont_touch shows that along with the buffers. Taps and fill cells stand in the 1.2 V rows and are connected to VDD and VSS by their name prefixes, TAP_ and FILLER_. The fill cells come after the PDN step, and the flow's last global_connect applies the same rules to them. OpenROAD's global_connect skips instances marked dont_touch, so the script lifts the mark while it connects and sets it again afterwards.
 
 ## The routed strip
 

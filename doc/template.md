@@ -16,6 +16,7 @@ Heights are in um in cell coordinates, with VSS at y = 0.
 | pSD over the ptap ring | ring grown by 0.03 um, up to y = 3.15 | pSD.c1 |
 | ring contacts | one a site along the segments, 0.34 um or more apart up the walls | Cnt.a, Cnt.b |
 | smallest signal pin | Metal1 0.48 um tall, or Metal2 0.84 um wide | template |
+| Via1 and Metal2 from a rail's centre line | 0.315 um and 0.355 um, clear of the power grid's via stack there | V1.a, V1.b, M2.c1, M2.b |
 | NMOS source butted into the ptap wall | implant edge 0.03 um inside the hole, contacts 0.09 um inside the edge | pSD.c1, pSD.e, Cnt.g1 |
 | PMOS source butted into the ntap wall | implant edge 0.03 um inside the hole, contacts 0.09 um inside the edge | pSD.d1, pSD.f, Cnt.g1 from the wall's contacts, Cnt.g2 |
 
