@@ -58,14 +58,14 @@ class Drawing:
 
 
 def draw_ring(drawing, ring, solid):
-    """Activ, contacts and Metal1 of one guard ring; solid fills the ring's hole with tap."""
+    """Activ, contacts and Metal1 of one guard ring; solid, or a hole under Act.b, fills the ring's hole with tap."""
     template = drawing.template
     activ = db.Region(ring.outer)
-    if not solid:
+    if not solid and template.hollow(ring):
         activ -= db.Region(ring.inner)
     drawing.regions["Activ"] += activ
 
-    columns = template.contact_columns()
+    columns = ring.columns
     for y in (ring.bottom, ring.top):
         for x in columns:
             drawing.contact(x, y)
@@ -80,7 +80,6 @@ def draw_ring(drawing, ring, solid):
 def draw_template(drawing, solid=False):
     """Rails, both rings, NWell, pSD, boundary and the supply labels."""
     template, rules = drawing.template, drawing.rules
-    solid = solid or not template.hollow()
 
     # substrate ring and its implant
     ptap = template.ptap()
@@ -375,7 +374,7 @@ def build(spec, rules, run_dir=None, magic="magic"):
     """The layout of one cell from its spec: the template, then whatever the cell's kind draws inside it.
     Devices come from Magic, run in run_dir."""
     kind = kinds.of(spec)
-    template = Template(rules, spec.sites)
+    template = (kind.template or Template)(rules, spec.sites)
     drawing = Drawing(spec.name, rules, template)
     draw_template(drawing, kind.solid)
     if kind.draw is not None:

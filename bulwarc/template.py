@@ -16,6 +16,7 @@ class Ring:
     inner: db.Box
     bottom: int  # centre line of the lower segment
     top: int  # centre line of the upper segment
+    columns: list  # x of the contacts along the segments, the first and last up the walls
 
 
 class Template:
@@ -56,11 +57,11 @@ class Template:
     def _ring(self, bottom_edge, top_edge):
         outer = db.Box(-self.half_ring, bottom_edge, self.width + self.half_ring, top_edge)
         inner = outer.enlarged(-self.ring_width, -self.ring_width)
-        return Ring(outer, inner, bottom_edge + self.half_ring, top_edge - self.half_ring)
+        return Ring(outer, inner, bottom_edge + self.half_ring, top_edge - self.half_ring, self.contact_columns())
 
-    def hollow(self):
+    def hollow(self, ring):
         """Whether the ring has room for a hole; a one-site cell is solid tap."""
-        return self.width - self.ring_width >= self.rules.nm("Act.b")
+        return not ring.inner.empty() and ring.inner.width() >= self.rules.nm("Act.b")
 
     def nwell(self):
         enclosure = self.rules.nm("NW.e")

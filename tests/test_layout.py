@@ -100,8 +100,9 @@ def test_rings_and_well():
     assert nwell.bottom - ptap.outer.top == table.nm("NW.f")
     assert ntap.outer.bottom - nwell.bottom == table.nm("NW.e")
     assert nwell.top - ntap.outer.top == table.nm("NW.e")
-    assert template.hollow()
-    assert not Template(table, 1).hollow()
+    assert template.hollow(ptap) and template.hollow(ntap)
+    narrow = Template(table, 1)
+    assert not narrow.hollow(narrow.ptap()) and not narrow.hollow(narrow.ntap())
 
 
 def test_wall_contacts_keep_their_spacing():

@@ -27,6 +27,12 @@ class Kind:
     lef_class: str = "CORE"
     timing: Timing = None           # None: area and power pins only
     extracted: bool = False         # netlist from signoff extract, for characterisation or benches
+    template: type = None           # a Template of the kind's own; None takes the row template
+
+    @property
+    def endcap(self):
+        """Whether the kind closes a row end, with its short side to the left as drawn."""
+        return self.lef_class.startswith("ENDCAP")
 
 
 def _shown(path):
