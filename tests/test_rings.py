@@ -319,6 +319,84 @@ def test_notch_deeper_than_the_ring_width_into_solid_tap_passes():
     assert rings.check(solid(right=WIDTH, cut=notch)).passed
 
 
+# an endcap's ntap held back from its short side, as bw_railbreak draws it
+
+SITE = rules.load().tpl_nm("site_width")
+
+
+def held_back(held, side="left", kind="ntap"):
+    """A cell with nothing inside its rings whose ntap (or ptap) ring begins held inside one side."""
+    outer = NTAP if kind == "ntap" else PTAP
+    if side == "left":
+        outer = db.Box(held, outer.bottom, outer.right, outer.top)
+    else:
+        outer = db.Box(outer.left, outer.bottom, WIDTH - held, outer.top)
+    cell = case(nmos=None, pmos=None, **{kind: ring(outer)})
+    if kind == "ntap":
+        cell.regions["NWell"] = db.Region(NWELL) & db.Region(outer.enlarged(240, 240))
+    return cell
+
+
+@pytest.mark.parametrize("held", [GRID, SITE - GRID])
+def test_endcap_ntap_held_back_within_its_outer_site_passes(held):
+    alone, paired = rings.check_cell(held_back(held), endcap=True)
+    assert alone.passed and paired.passed
+
+
+def test_endcap_ntap_held_back_a_whole_site_is_short():
+    alone, paired = rings.check_cell(held_back(SITE), endcap=True)
+    assert [str(finding) for finding in alone.findings] == [f"ntap short of the cell width at ({geometry.um((SITE + WIDTH + 150) / 2)}, 5.655)"]
+    assert [finding.what for finding in paired.findings] == ["short of the cell width"]
+
+
+@pytest.mark.parametrize("side, kind", [("right", "ntap"), ("left", "ptap")])
+def test_endcap_holds_back_only_its_ntap_and_only_on_its_short_side(side, kind):
+    alone, _ = rings.check_cell(held_back(GRID, side, kind), endcap=True)
+    assert [(finding.kind, finding.what) for finding in alone.findings] == [(kind, "short of the cell width")]
+
+
+def test_cell_of_another_kind_may_not_hold_back_its_ntap():
+    alone, paired = rings.check_cell(held_back(GRID), endcap=False)
+    assert [finding.what for finding in alone.findings] == ["short of the cell width"]
+    assert not paired.passed
+
+
+def test_built_railbreak_passes_only_as_an_endcap():
+    cell = geometry.read(geometry.cell_path("bw_railbreak"), "bw_railbreak")
+    alone, paired = rings.check_cell(cell)
+    assert alone.passed and paired.passed
+    alone, _ = rings.check_cell(cell, endcap=False)
+    assert [str(finding) for finding in alone.findings] == ["ntap short of the cell width at (0.735, 5.655)"]
+
+
+def test_endcaps_come_from_the_kind_table():
+    assert rings.endcaps() == {"bw_railbreak"}
+
+
+def test_missing_or_garbled_spec_folder_stops(tmp_path):
+    with pytest.raises(BuildError, match="does not exist"):
+        rings.endcaps(tmp_path / "none")
+    (tmp_path / "bw_cap.yaml").write_text("cell: [bw_cap\n")
+    with pytest.raises(BuildError, match="bw_cap.yaml"):
+        rings.endcaps(tmp_path)
+
+
+@pytest.mark.parametrize("order", [("one", "two"), ("two", "one")])
+def test_library_row_is_closed_by_each_endcap_in_turn(order):
+    cells = [case(name) for name in ("middle", *order)]
+    sequences = rings.library_rows(cells, {"one", "two"})
+    assert len(sequences) == 2
+    for sequence, end in zip(sequences, order):
+        names = [(cell.name, mirrored) for cell, mirrored in sequence]
+        assert names[0] == (end, False) and names[-1] == (end, True)
+        assert {name for name, _ in names[1:-1]} == {"middle"}
+
+
+def test_library_row_without_an_endcap_is_every_cell_in_both_flips():
+    cells = [case("one"), case("two")]
+    assert rings.library_rows(cells, set()) == [geometry.both_flips(cells)]
+
+
 # rows
 
 def test_row_places_mirrored_and_flipped_cells():

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .. import BuildError, rules
+from .. import BuildError, kinds, rules, spec
 from . import geometry
 from .geometry import centre, where
 
@@ -58,6 +58,26 @@ class Zone:
 def ring_width():
     """The template's ring width from the rule table, in nm."""
     return rules.load().tpl_nm("ring_width")
+
+
+@functools.lru_cache(maxsize=None)
+def site_width():
+    return rules.load().tpl_nm("site_width")
+
+
+@functools.lru_cache(maxsize=None)
+def endcaps(folder=spec.CELLS):
+    """Names of the cells whose kind closes a row end, from the specs in folder."""
+    return frozenset(name for name, one in spec.load_all(folder).items() if kinds.of(one).endcap)
+
+
+def held_back(kind, side, gap, short_sides):
+    """Whether a tap that stops gap short of a side is an endcap's ntap held back from its short side.
+
+    The railbreak keeps its ntap ring inside its outer site, away from the domain gap, so only that much is
+    taken, and only for the ntap and only at a side that the caller names as an endcap's short side.
+    """
+    return kind == "ntap" and side in short_sides and gap < site_width()
 
 
 def taps(cell, kind):
@@ -150,7 +170,7 @@ def on_edge(box, frame):
     return db.DPoint(x, y)
 
 
-def check_kind(cell, kind, alone, zone):
+def check_kind(cell, kind, alone, zone, short_sides=()):
     """Findings for one ring. Every gate, diode and resistor must lie inside a hole of the tap without
     touching it. The free space around the zone's inside and around every shape that no hole holds is
     followed out to the frame, and each opening there is one break."""
@@ -163,9 +183,12 @@ def check_kind(cell, kind, alone, zone):
     pieces = list(tap.each())
     if alone and len(pieces) > 1:
         found.append(Finding(kind, f"in {len(pieces)} pieces"))
+    bounds = cell.boundary
     for piece in pieces:
         box = piece.bbox()
-        if box.left > cell.boundary.left or box.right < cell.boundary.right:
+        left = box.left > bounds.left and not held_back(kind, bounds.left, box.left - bounds.left, short_sides)
+        right = box.right < bounds.right and not held_back(kind, bounds.right, bounds.right - box.right, short_sides)
+        if left or right:
             found.append(Finding(kind, "short of the cell width", centre(box)))
 
     # shapes strictly inside a hole; shrinking the holes by 1 nm rejects a shape that touches the ring
@@ -192,8 +215,9 @@ def check_kind(cell, kind, alone, zone):
     return found
 
 
-def check(cell, alone=True, zones_of_cells=None):
-    """One cell alone, or a row with the zones of its cells from row()."""
+def check(cell, alone=True, zones_of_cells=None, short_sides=()):
+    """One cell alone, or a row with the zones of its cells from row(); short_sides are the x of the sides
+    where an endcap's short side stands."""
     cell.require(*LAYERS)
     if zones_of_cells is None:
         if not alone:
@@ -201,14 +225,30 @@ def check(cell, alone=True, zones_of_cells=None):
         zones_of_cells = zones(cell)
     result = Result(cell.name)
     for kind in KINDS:
-        result.findings.extend(check_kind(cell, kind, alone, zones_of_cells[kind]))
+        result.findings.extend(check_kind(cell, kind, alone, zones_of_cells[kind], short_sides))
     return result
 
 
-def check_cell(cell):
-    """The cell alone and in its own row pair in both flips."""
-    paired, placed = row(geometry.both_flips([cell]))
-    return check(cell), check(paired, False, placed)
+def check_cell(cell, endcap=None):
+    """The cell alone and in its own row pair in both flips. An endcap (by default a cell of an endcap kind)
+    stands at both ends of its row instead, short sides out, as tapcell places it."""
+    if endcap is None:
+        endcap = cell.name in endcaps()
+    if not endcap:
+        paired, placed = row(geometry.both_flips([cell]))
+        return check(cell), check(paired, False, placed)
+    paired, placed = row([(cell, False), (cell, True)])
+    ends = (paired.boundary.left, paired.boundary.right)
+    return check(cell, short_sides=(cell.boundary.left,)), check(paired, False, placed, ends)
+
+
+def library_rows(cells, ends):
+    """The library row of every cell in both flips, closed by each endcap in turn, or by none."""
+    middle = geometry.both_flips([cell for cell in cells if cell.name not in ends])
+    closing = [cell for cell in cells if cell.name in ends]
+    if not closing:
+        return [middle]
+    return [[(end, False)] + middle + [(end, True)] for end in closing]
 
 
 def counted(count):
@@ -233,8 +273,12 @@ def run(names, folder=geometry.GDS_DIR, out=print):
         if not (alone.passed and paired.passed):
             failed.append(cell.name)
 
-    library, placed = row(geometry.both_flips(cells), "library row")
-    whole = check(library, False, placed)
+    ends = endcaps()
+    whole = Result("library row")
+    for sequence in library_rows(cells, ends):
+        library, placed = row(sequence, "library row")
+        closed = (library.boundary.left, library.boundary.right) if sequence[0][0].name in ends else ()
+        whole.findings.extend(check(library, False, placed, closed).findings)
     verdict = "pass" if not failed and whole.passed else "FAIL"
     text = f"rings: {len(cells) - len(failed)} of {len(cells)} cells pass, library row {counted(whole.breaks)}"
     if whole.findings:
