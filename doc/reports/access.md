@@ -46,7 +46,7 @@ Each pin's least count is given with the first placement at which it falls, and 
 | bw_tiehilo | HI | Metal2 | 19 | column 2, row 0, FN | 28 |
 | bw_tiehilo | LO | Metal2 | 16 | column 0, row 0, N | 24 |
 
-bw_fill and bw_tap have no signal pins.
+bw_fill, bw_railbreak and bw_tap have no signal pins.
 
 With the core's first row at y = 15.12 um instead, the Metal1 y tracks fall at 0 and 0.24 um. No pin's least count changes then.
 
