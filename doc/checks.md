@@ -1,6 +1,6 @@
 # Own checks
 
-The ring, latch-up and contact array checks read the cell GDS that `make` writes under build/gds, and the access check reads the cell LEF. They judge what the kit deck cannot see on its own, or measure what it measures in a form we can report. Signoff runs the kit deck. Our tests never do, so each check is written to the deck's definitions and held to them by its test cases.
+The ring, latch-up and contact array checks read the cell GDS that `make` writes under build/gds, and the access check reads the cell LEF. They judge what the kit deck cannot see on its own, or measure what it measures in a form we can report. Signoff runs the kit deck. Our tests run it once only, on the railbreak's gap case (doc/devices.md, section The railbreak), so each check is written to the deck's definitions and held to them by its test cases.
 
 The ring and latch-up checks look at a cell alone and in a row pair. The row is built from the cell as drawn twice, then mirrored about its vertical axis, then as drawn again, side by side at the cell width, so every side of the cell meets every other side. A second row is placed above it, mirrored about the shared VDD rail, as the placer flips rows. The library row on the last line of each check does the same with every cell named on the command line.
 
@@ -41,6 +41,8 @@ tests/cases/rings holds such cuts in bw_tap, with the findings they must give, a
 In a row, each cell's frame and zone are found in the cell alone and placed with the cell. The free space is followed out to the edge of all the placed frames together. So a gap between two holes of the same ring, as where two cells' cut walls meet, is no break, and a wall missing in one cell can be closed by its neighbour's wall. The ntap ring's upper wall lies on the wall of the flipped cell above. When both are thinned from their outside, a slit is left between them, and the slit is no zone, because it does not reach further in than the ring width in either cell.
 
 The tap must also be one piece that reaches both side edges of the cell. bw_fill is solid tap with no hole, so its frame holds no free space and it passes as a ring with no interior. In a row the tap may be several pieces (one ptap ring per row, one shared ntap ring), but each must reach both ends of the row.
+
+An endcap is the one exception. Its kind's LEF class begins with ENDCAP (bw_railbreak so far), and the check reads that from the specs under cells/ through the kind table, so a missing or garbled spec stops it. The railbreak holds its ntap ring back from its short side, the left side as drawn, so its ntap may stop short of that side by less than one site. Its ptap, and its ntap on the long side, must reach the edges as in every cell, and an ntap held back by a whole site is reported as `ntap short of the cell width`. An endcap's own row is the cell and its mirror image, long sides together, and in the library row it stands at both ends with its short sides out, as tapcell places it. With more than one endcap the library row is checked once for each.
 
 One limit remains. A notch from outside that goes deeper than the ring width without cutting through is taken for a cut. That can only happen where the tap is wider than a ring, as in bw_fill. tests/test_rings.py keeps this false break as an expected failure.
 

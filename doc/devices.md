@@ -51,9 +51,10 @@ Each kind of cell has one module under bulwarc/kinds, and the build finds it thr
 | draw | layout.build | places and wires the devices inside the template, or nothing for a tap |
 | places | layout.generate | the kit devices that Magic generates for it |
 | solid | layout.draw_template | both rings as solid tap (bw_fill) |
-| lef_class | views.lef | the LEF CLASS of the macro |
+| lef_class | views.lef | the LEF CLASS of the macro; a class beginning with ENDCAP makes the kind an endcap, which the ring check reads |
 | timing | characterise, spec | the load axis and settling of its index; a kind without one gets area and power pins only, and a kind with one needs an output function |
 | extracted | the Makefile, through `python3 -m bulwarc cells` | the cell's netlist comes from `signoff extract`, for characterisation or benches |
+| template | layout.build | a subclass of the row template (bulwarc/template.py) for a kind whose rings or rails differ from it, or none |
 
 | Module | Kind | Cells |
 | --- | --- | --- |
@@ -61,6 +62,7 @@ Each kind of cell has one module under bulwarc/kinds, and the build finds it thr
 | fill.py | fill | bw_fill |
 | logic.py | logic, columns straight or crossed (the tie pair is a crossed column) | bw_inv_8, bw_buf_8, bw_tiehilo |
 | esd.py | esd | bw_esd_sec |
+| railbreak.py | railbreak | bw_railbreak |
 
 The steps that every kind shares are functions of bulwarc/layout.py: the template with its rings and rails (draw_template), the placement of an NMOS in the ptap ring and a PMOS in the ntap ring (place_nmos, place_pmos), the gate tie over the inner ring segment (tie_gates), drain straps (drain_strap), sources to the rails (sources_to_rails), pin bars (pin_bar_width, bar_margin, draw_pin_bar) and the resistor in the ptap ring (place_resistor). Magic's generator options and the CDL form of each kit device stand in the device table of bulwarc/spec.py. A new kind therefore touches its own module, its cell spec and its benches.
 
@@ -105,6 +107,31 @@ The NMOS is placed right of the resistor, pSD.d from the resistor's implant, and
 | bw_esd_sec | 40 | rppd 1 by 6 um, sg13_lv_nmos 20 x 1.5 um and sg13_lv_pmos 15 x 2.0 um at 0.13 um | 145.15 um2 |
 
 The area is the figure `bw_esd_sec.area_um2` of `signoff run signoff/bulwarc.toml`. The reasons for the sizes are in the design note of the cell (doc/esd_sec.md).
+
+## The railbreak
+
+bw_railbreak closes a row at the gap of the 3.3 V domain. Inside a row pair the 1.2 V and 3.3 V sections stand a domain gap apart, because their NWells are on different nets (VDD and VDDH) and must keep NW.b1 (1.8 um). OpenROAD rounds that gap up to whole sites, which gives four sites (1.92 um). Tapcell places a railbreak at every row end that faces the gap, turned so that its short side faces the gap. As drawn, the short side is the left one, so the railbreak at the right end of a row is mirrored. The cell is the library's endcap, with LEF CLASS ENDCAP PRE and `endcap = "bw_railbreak"` in signoff/bulwarc.toml.
+
+The ptap ring, VSS and the right (long) side are the row template's. On the short side the ntap ring, its NWell and the VDD rail are held back, each by a distance taken from the rule table. A row cell can still stand against the short side, with its NWell 0.39 um and its ring walls 0.15 um past the shared edge, and the held-back edges are placed for that case.
+
+| Edge, from the short side | Value | Placed by |
+| --- | --- | --- |
+| ntap ring Activ | 0.36 um | half the ring width plus Act.b, clear of a row cell's ntap wall |
+| NWell | 0.12 um | NW.e around the ntap ring |
+| VDD rail and the ring's Metal1 | 0.38 um | where the ring's Metal1 begins, 0.25 um from a row cell's (M1.b is 0.18 um) |
+| ptap ring, pSD, VSS rail | as in every cell | row template |
+
+The NWell stops inside the 0.39 um that a row cell's NWell reaches, so the two merge. An NWell stopping between 0.39 um and 1.01 um (the reach plus NW.b) would break NW.b against any row cell, and the generator moves it out to 1.01 um should the ring ever push it there. With the kit's values the ring sets the NWell, and neither NW.b1 nor NW.b moves it. Two railbreaks facing each other across the four-site gap have their NWells 2.16 um apart and their VDD Metal1 2.68 um apart.
+
+The held-back ring's hole would be 0.15 um wide, under Act.b, so the ntap is drawn as solid tap, and the ptap ring keeps its hole as in bw_tap. The ntap contacts run up the held-back wall at x = 0.51 um and up the right wall at the cell edge, on the template's contact rows, so they meet the neighbour's contacts where the walls are shared. The site edge at x = 0.48 um would fall within Cnt.b of the held-back wall and gets no contact. On one site the right wall's contacts would overlap the held-back wall's, and the build stops, so the cell takes two sites.
+
+| Cell | Sites | Devices | Area |
+| --- | --- | --- | --- |
+| bw_railbreak | 2 | none | 7.26 um2 |
+
+The area is the figure `bw_railbreak.area_um2` of `signoff run signoff/bulwarc.toml`. Signoff's drc lays every row cell between bw_tap and bw_railbreak at both row ends, short sides out, and its abutment check closes its rows in the same way and leaves the endcap out of the side-by-side pairs. The lef check does not ask the endcap for a VDD rail across its whole width.
+
+tests/test_railbreak.py builds the pair across the gap from the built cell and measures the two spacings above. It also runs the kit's main DRC deck (ihp-sg13g2.drc, flat) once in KLayout's batch mode, over the pair at four sites, a copy whose NWells stand one grid step under NW.b1 (1.795 um) and every row cell with its sides against the short side. Only the copy gets a marker, one NW.b1 between the two NWells. The case lives there because the locked cases configuration (signoff/cases.limits.toml) names no railbreak case.
 
 ## Planted-limit cases
 
