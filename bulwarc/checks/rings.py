@@ -74,8 +74,8 @@ def endcaps(folder=spec.CELLS):
 def held_back(kind, side, gap, short_sides):
     """Whether a tap that stops gap short of a side is an endcap's ntap held back from its short side.
 
-    The railbreak keeps its ntap ring inside its outer site, away from the domain gap, so only that much is
-    taken, and only for the ntap and only at a side that the caller names as an endcap's short side.
+    The railbreak holds its ntap ring back within its outer site, so we take less than a site, for the
+    ntap alone, and only at a side that the caller names as an endcap's short side.
     """
     return kind == "ntap" and side in short_sides and gap < site_width()
 
