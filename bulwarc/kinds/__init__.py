@@ -29,6 +29,12 @@ class Kind:
     extracted: bool = False         # netlist from signoff extract, for characterisation or benches
     liberty: str = None             # "load": input capacitance and leakage by state, no arcs; "leakage": leakage alone
     supply: str = ""                # corner parameter that VDD stands at (vddh), in place of the corner's vdd
+    template: type = None           # a Template of the kind's own; None takes the row template
+
+    @property
+    def endcap(self):
+        """Whether the kind closes a row end, with its short side to the left as drawn."""
+        return self.lef_class.startswith("ENDCAP")
 
 
 # Liberty views besides the timed one (a kind with timing) and the physical one (None)
