@@ -3,14 +3,14 @@
 import argparse
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, BuildError, characterise, esd, libfile, second, views
+from . import ROOT, BuildError, characterise, esd, libfile, views
+from .hand import run_deck
 from . import spec as cell_spec
 
 CELL = "bw_clamp_gghv"
@@ -124,26 +124,11 @@ def finger_deck(device, where, root):
 
 def run_finger(device, where, run_root=RUNS, limits=LIMITS):
     """Off current and the reverse and forward sweeps of one finger, from its own ngspice run."""
-    if shutil.which("ngspice") is None:
-        raise BuildError("ngspice is not installed")
     root = esd.kit_root(limits)
     folder = Path(run_root) / where.folder / f"{device.name}_w{device.sizes['w']:g}_l{device.sizes['l']:g}"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(esd.spiceinit(root))
-    (folder / "deck.sp").write_text(finger_deck(device, where, root))
-    environment = dict(os.environ, PDK=second.kit(limits), OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    output = run_deck(finger_deck(device, where, root), folder, limits)
     log = folder / "deck.log"
-    log.write_text(done.stdout)
-    if done.returncode:
-        raise BuildError(f"{libfile.shown(log)}: ngspice exited with code {done.returncode}")
-    problems = [line for line in done.stdout.splitlines() if re.match(r"(?i)\s*(error|fatal)\b", line)]
-    if problems:
-        raise BuildError(f"{libfile.shown(log)}: ngspice says {problems[0].strip()}")
-    off = esd.read_output(done.stdout, ["off_a"], libfile.shown(log))["off_a"]
+    off = esd.read_output(output, ["off_a"], libfile.shown(log))["off_a"]
     reverse_points = round(REVERSE_END / REVERSE_STEP) + 1
     return FingerRun(device.sizes["w"], off,
                      esd.read_sweep(folder / "channel.dat", reverse_points),
