@@ -2,15 +2,12 @@
 
 import argparse
 import math
-import os
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT, BuildError, characterise, esd, libfile, views
-from .hand import run_deck
+from .hand import run_deck, sim_log
 from . import spec as cell_spec
 
 CELL = "bw_clamp_gghv"
@@ -278,25 +275,11 @@ def rows(limits=LIMITS):
 
 def simulate(bench, corner_name, temp, out, config=CONFIG):
     """(figures, what signoff printed) of one bench at one corner and temperature, on the extracted cell,
-    from a signoff sim run of its own. The configuration's project is the folder above its own."""
-    if shutil.which("signoff") is None:
-        raise BuildError("signoff is not installed")
-    config, out = Path(config).resolve(), Path(out).resolve()
-    project = config.parent.parent
-    command = ["signoff", "sim", str(config.relative_to(project)), bench, "--corner", corner_name,
-               "--at", f"temp={temp:g}", "-j", "1", "--out", os.path.relpath(out, project)]
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run(command, cwd=project, env=environment, stdin=subprocess.DEVNULL, capture_output=True,
-                          text=True)
-    # signoff sim exits 1 when a row misses, as the stretch row clamp_gghv_forward does at every corner
-    if done.returncode not in (0, 1):
-        raise BuildError(f"{' '.join(command)} exited {done.returncode}: {(done.stdout + done.stderr).strip()}")
-    if "Extracted netlists" not in done.stdout:
-        raise BuildError(f"{' '.join(command)} did not run on the extracted cell: {done.stdout.strip()}")
-    logs = sorted(out.rglob("run.log"))
-    if len(logs) != 1:
-        raise BuildError(f"{libfile.shown(out)} holds {len(logs)} run logs, not one")
-    return esd.read_log(logs[0], BENCHES[bench]), done.stdout
+    from a signoff sim run of its own."""
+    log, printed = sim_log(config, bench, corner_name, out, at=[("temp", temp)], project=Path(config).resolve().parent.parent)
+    if "Extracted netlists" not in printed:
+        raise BuildError(f"signoff sim of {bench} at {corner_name} did not run on the extracted cell: {printed.strip()}")
+    return esd.read_log(log, BENCHES[bench]), printed
 
 
 @dataclass(frozen=True)

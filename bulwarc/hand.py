@@ -9,7 +9,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import BuildError, characterise, libfile, second
+from . import ROOT, BuildError, characterise, libfile, second
 from . import spec as cell_spec
 from .kitcheck import pdk_root
 
@@ -211,6 +211,30 @@ def run_deck(text, folder, limits=LIMITS):
     if problems:
         raise BuildError(f"{libfile.shown(log)}: ngspice says {problems[0].strip()}")
     return done.stdout
+
+
+# Bench runs through signoff sim
+
+def sim_log(config, bench, corner_name, out, at=(), defines=(), project=ROOT):
+    """(the run log, what signoff printed) of one bench at one corner, from a signoff sim run into out,
+    started in project. at holds (name, value) pairs of --at, each given alone so that a swept row runs
+    one point; defines holds (name, value) pairs of -D."""
+    if shutil.which("signoff") is None:
+        raise BuildError("signoff is not installed")
+    config, out, project = Path(config).resolve(), Path(out).resolve(), Path(project).resolve()
+    command = ["signoff", "sim", str(config.relative_to(project)), bench, "--corner", corner_name,
+               "-j", "1", "--out", os.path.relpath(out, project)]
+    command += [word for name, value in at for word in ("--at", f"{name}={value:g}")]
+    command += [word for name, value in defines for word in ("-D", f"{name}={value}")]
+    done = subprocess.run(command, cwd=project, env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True)
+    # signoff sim exits 1 when a row misses, which a planted or swept point may do on purpose
+    if done.returncode not in (0, 1):
+        raise BuildError(f"{' '.join(command)} exited {done.returncode}: {(done.stdout + done.stderr).strip()}")
+    logs = sorted(out.rglob("run.log"))
+    if len(logs) != 1:
+        raise BuildError(f"{libfile.shown(out)} holds {len(logs)} run logs, not one: {done.stdout.strip()}")
+    return logs[0], done.stdout
 
 
 # Bench output

@@ -1,13 +1,13 @@
 import functools
 import os
 import re
-import shutil
 import subprocess
 import tomllib
 
 import pytest
 
 from bulwarc import ROOT, BuildError, antenna, esd
+from bulwarc.hand import sim_log
 
 CASES = ROOT / "tests" / "cases" / "antenna"
 CONFIG = CASES / "benches.toml"
@@ -35,20 +35,10 @@ def work(tmp_path_factory):
 
 @functools.cache
 def bench(work, config, corner_name, temp=None, vdd=None):
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not installed")
     where = esd.corner(corner_name, temp, vdd)
     out = work / f"{config.stem}_{corner_name}_{where.vdd:g}V_{where.temp:g}C"
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), "antenna_leak", "--corner", corner_name,
-               "--at", f"vdd={where.vdd:g}", "--at", f"temp={where.temp:g}", "--out", str(out)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    # signoff sim exits 1 when a row misses, as the swapped diode does
-    if done.returncode not in (0, 1):
-        pytest.fail(f"{' '.join(command)} exited {done.returncode}:\n{done.stdout}{done.stderr}")
-    logs = sorted(out.rglob("run.log"))
-    if len(logs) != 1:
-        pytest.fail(f"{out} holds {len(logs)} run logs, not one:\n{done.stdout}{done.stderr}")
-    return esd.read_log(logs[0], ["i_na"])["i_na"]
+    log, _ = sim_log(config, "antenna_leak", corner_name, out, at=[("vdd", where.vdd), ("temp", where.temp)])
+    return esd.read_log(log, ["i_na"])["i_na"]
 
 
 def hand(corner_name, temp=None, vdd=None):

@@ -2,8 +2,6 @@ import dataclasses
 import functools
 import math
 import re
-import shutil
-import subprocess
 import tomllib
 
 import numpy as np
@@ -42,24 +40,13 @@ def work(tmp_path_factory):
 def bench(work, name, corner_name, temp=None, vdd=None, copy=None):
     """One figure of a bench at one point, on the extracted cell, or on a copy's own layout and CDL in the
     folder copy."""
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not installed")
     where = hand.corner(corner_name, temp, vdd)
     out = work / f"{name}_{corner_name}_{where.vdd:g}V_{where.temp:g}C_{copy.name if copy else 'cell'}"
-    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), name, "--corner", corner_name, "--out", str(out)]
     # The leakage rows sweep supply and temperature, so both are given and each run is one point.
-    if name == "clamp_rc_leak":
-        command += ["--at", f"vdd={where.vdd:g}", "--at", f"temp={where.temp:g}"]
-    if copy:
-        command += ["-D", f"layouts={copy}", "-D", f"schematics={copy}"]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    # signoff sim exits 1 when a row misses, as the variants below are meant to
-    if done.returncode not in (0, 1):
-        pytest.fail(f"{' '.join(command)} exited {done.returncode}:\n{done.stdout}{done.stderr}")
-    logs = sorted(out.rglob("run.log"))
-    if len(logs) != 1:
-        pytest.fail(f"{out} holds {len(logs)} run logs, not one:\n{done.stdout}{done.stderr}")
-    return hand.read_log(logs[0], NAMES[name])[NAMES[name][0]]
+    at = [("vdd", where.vdd), ("temp", where.temp)] if name == "clamp_rc_leak" else []
+    defines = [("layouts", copy), ("schematics", copy)] if copy else []
+    log, _ = hand.sim_log(CONFIG, name, corner_name, out, at=at, defines=defines)
+    return hand.read_log(log, NAMES[name])[NAMES[name][0]]
 
 
 @functools.cache

@@ -1,14 +1,13 @@
 import functools
 import os
 import re
-import shutil
 import subprocess
 import tomllib
 
 import pytest
 import yaml
 
-from bulwarc import ROOT, BuildError, esd
+from bulwarc import ROOT, BuildError, esd, hand
 
 CASES = ROOT / "tests" / "cases" / "esd"
 CONFIG = CASES / "benches.toml"
@@ -40,21 +39,11 @@ def work(tmp_path_factory):
 
 @functools.cache
 def bench(work, name, corner_name, temp=None, vdd=None):
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not installed")
     # Supply and temperature are always given, so that the rows' own sweeps run exactly one point.
     where = esd.corner(corner_name, temp, vdd)
     out = work / f"{name}_{corner_name}_{where.vdd:g}V_{where.temp:g}C"
-    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), name, "--corner", corner_name,
-               "--at", f"vdd={where.vdd:g}", "--at", f"temp={where.temp:g}", "--out", str(out)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    # signoff sim exits 1 when a row misses, as the 50 nA row does at 125 C with the fast process.
-    if done.returncode not in (0, 1):
-        pytest.fail(f"{' '.join(command)} exited {done.returncode}:\n{done.stdout}{done.stderr}")
-    logs = sorted(out.rglob("run.log"))
-    if len(logs) != 1:
-        pytest.fail(f"{out} holds {len(logs)} run logs, not one:\n{done.stdout}{done.stderr}")
-    return esd.read_log(logs[0], NAMES[name])
+    log, _ = hand.sim_log(CONFIG, name, corner_name, out, at=[("vdd", where.vdd), ("temp", where.temp)])
+    return esd.read_log(log, NAMES[name])
 
 
 @functools.cache
