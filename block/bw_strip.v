@@ -59,6 +59,10 @@ module bw_strip (PAD_IN, CORE_IN, CORE_OUT, PAD_OUT, TIE_HI, TIE_LO);
   bw_clamp_rc vdd_clamp_0 ();
   bw_clamp_rc vdd_clamp_1 ();
 
+  // rail clamps of VDDH, in the 3.3 V domain (block/domain.tcl)
+  bw_clamp_gghv vddh_clamp_0 ();
+  bw_clamp_gghv vddh_clamp_1 ();
+
   // constant levels
   bw_tiehilo tie (.HI(TIE_HI), .LO(TIE_LO));
 endmodule

@@ -25,11 +25,11 @@ export SKIP_ANTENNA_REPAIR = 1
 export SKIP_ANTENNA_REPAIR_PRE_GRT = 1
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 
-# The floorplan snaps the core up to a whole row height, so a margin above zero and up to 7.56 um puts
-# the first row at y = 7.56 um, where the access check takes it.
-export CORE_UTILIZATION = 40
-export CORE_ASPECT_RATIO = 0.3
-export CORE_MARGIN = 2.4
+# Eight rows of 384 sites, the first at y = 7.56 um, where the access check takes it. The 3.3 V
+# domain's rows are cut into them after initialize_floorplan (block/domain.tcl, block/floorplan.tcl).
+export DIE_AREA = 0 0 189.12 75.6
+export CORE_AREA = 2.4 7.56 186.72 68.04
+export POST_FLOORPLAN_TCL = $(BULWARC_HOME)/block/floorplan.tcl
 export IO_CONSTRAINTS = $(BULWARC_HOME)/block/io.tcl
 export TAPCELL_TCL = $(BULWARC_HOME)/block/tapcell.tcl
 export PDN_TCL = $(BULWARC_HOME)/block/pdn.tcl

@@ -1,55 +1,32 @@
-# bw_strip's power grid, with every supply pin connected by instance as block/supplies.csv states it
+# bw_strip's power grid: followpins and straps for each voltage domain, and every supply pin connected
+# by instance to the nets of the domain that the instance belongs to
 
-set supplies_path [file join [file dirname [file normalize [info script]]] supplies.csv]
+source [file join [file dirname [file normalize [info script]]] domain.tcl]
 
-# taps and fill cells, by name; a pattern must match the whole name
-set physical {(TAP|FILLER)_.*}
-
-# supply table
-proc read_supplies { path } {
-  set file [open $path r]
-  set lines [split [string trim [read $file]] "\n"]
-  close $file
-  if { [string trim [lindex $lines 0]] ne "instance,VDD,VSS" } {
-    error "$path: the first line must be instance,VDD,VSS"
-  }
-  set supplies [dict create]
-  set number 1
-  foreach line [lrange $lines 1 end] {
-    incr number
-    set fields [split [string trim $line] ","]
-    if { [llength $fields] != 3 || [lsearch -exact $fields ""] >= 0 } {
-      error "$path:$number: cannot read '$line'"
-    }
-    lassign $fields instance power ground
-    if { [dict exists $supplies $instance] } {
-      error "$path:$number: $instance is listed twice"
-    }
-    dict set supplies $instance [list $power $ground]
-  }
-  return $supplies
-}
-
-set supplies [read_supplies $supplies_path]
 set block [ord::get_db_block]
-
-# The table and the block must name the same instances, apart from the taps placed so far. An instance
-# that an earlier step took out is only reported here, because the strip netlist check fails on every
-# missing instance and a stop here would hide the others.
-foreach instance [dict keys $supplies] {
-  if { [$block findInst $instance] eq "NULL" } {
-    puts "pdn.tcl: $supplies_path lists $instance, which is not in the block"
-    dict unset supplies $instance
-  }
-}
-foreach inst [$block getInsts] {
-  set name [$inst getName]
-  if { ![dict exists $supplies $name] && ![regexp "^$physical\$" $name] } {
-    error "$name ([[$inst getMaster] getName]) has no row in $supplies_path"
-  }
+set group [$block findGroup $domain_name]
+set region [$block findRegion $domain_name]
+if { $group eq "NULL" || $region eq "NULL" } {
+  error "pdn.tcl: the floorplan made no voltage domain $domain_name"
 }
 
-# supply pins by instance
+# An instance of the domain's group takes the domain's nets. So does a cell that stands inside the
+# domain's region, which at this step can only be a tap, railbreak or fill cell of tapcell.tcl; every
+# other instance takes those of the 1.2 V rows.
+proc inside { inst region } {
+  if { [$inst getPlacementStatus] in {NONE UNPLACED} } {
+    return 0
+  }
+  set box [$inst getBBox]
+  foreach boundary [$region getBoundaries] {
+    if { [$box xMin] >= [$boundary xMin] && [$box xMax] <= [$boundary xMax]
+         && [$box yMin] >= [$boundary yMin] && [$box yMax] <= [$boundary yMax] } {
+      return 1
+    }
+  }
+  return 0
+}
+
 proc exactly { name } {
   return [regsub -all {[][\\.^$*+?(){}|]} $name {\\&}]
 }
@@ -57,33 +34,56 @@ proc exactly { name } {
 # global_connect skips instances marked dont_touch, so the mark is lifted here and put
 # back once the pins are connected.
 set untouched {}
-foreach instance [dict keys $supplies] {
-  set inst [$block findInst $instance]
+foreach inst [$block getInsts] {
   if { [$inst isDoNotTouch] } {
     $inst setDoNotTouch 0
     lappend untouched $inst
   }
 }
 
-foreach {instance nets} $supplies {
-  lassign $nets power ground
-  add_global_connection -net $power -inst_pattern [exactly $instance] -pin_pattern {^VDD$} -power
-  add_global_connection -net $ground -inst_pattern [exactly $instance] -pin_pattern {^VSS$} -ground
+set members 0
+foreach inst [$block getInsts] {
+  if { [$inst getGroup] eq $group || ([$inst getGroup] eq "NULL" && [inside $inst $region]) } {
+    set nets [list $domain_power $domain_ground]
+    incr members
+  } else {
+    set nets {VDD VSS}
+  }
+  set pattern [exactly [$inst getName]]
+  add_global_connection -net [lindex $nets 0] -inst_pattern $pattern -pin_pattern {^VDD$} -power
+  add_global_connection -net [lindex $nets 1] -inst_pattern $pattern -pin_pattern {^VSS$} -ground
 }
+puts "pdn.tcl: $members instances on $domain_power, [expr { [llength [$block getInsts]] - $members }] on VDD"
 
-# Taps and fill cells stand in the 1.2 V rows. Filler placement comes after this script, and the flow's
-# last global_connect applies the same rules to the fill cells.
-add_global_connection -net VDD -inst_pattern $physical -pin_pattern {^VDD$} -power
-add_global_connection -net VSS -inst_pattern $physical -pin_pattern {^VSS$} -ground
+# Filler placement comes after this script and puts bw_fill only in the 1.2 V rows, since tapcell.tcl
+# filled the domain's. The flow's last global_connect connects them by this rule.
+add_global_connection -net VDD -inst_pattern {FILLER_.*} -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -inst_pattern {FILLER_.*} -pin_pattern {^VSS$} -ground
 global_connect
 
 foreach inst $untouched {
   $inst setDoNotTouch 1
 }
 
-# followpins at the template's rail width, TopMetal1 straps as the block's supply pins
+# followpins at the template's rail width in each domain's rows, TopMetal1 straps as the block's
+# supply pins
 set_voltage_domain -name CORE -power VDD -ground VSS
+set_voltage_domain -name $domain_name -region [$region getName] -power $domain_power -ground $domain_ground
+
+set pitch 30.24
+set offset 6.0
 define_pdn_grid -name strip -voltage_domains CORE -pins TopMetal1
 add_pdn_stripe -grid strip -layer Metal1 -width $::env(BULWARC_RAIL_WIDTH) -followpins
-add_pdn_stripe -grid strip -layer TopMetal1 -width 2.2 -pitch 30.24 -offset 6.0 -extend_to_boundary
+add_pdn_stripe -grid strip -layer TopMetal1 -width 2.2 -pitch $pitch -offset $offset -extend_to_boundary
 add_pdn_connect -grid strip -layers {Metal1 TopMetal1}
+
+# The 1.2 V straps stop short of the domain, and a domain strap in one of their columns would face
+# their ends closer than TM1.b (1.64 um). So the domain's straps stand midway between those columns.
+set core_x [ord::dbu_to_microns [[$block getCoreArea] xMin]]
+set domain_x [ord::dbu_to_microns [[lindex [$region getBoundaries] 0] xMin]]
+set column [expr { $pitch / 2 }]
+set domain_offset [expr { fmod(fmod($offset + $column / 2 - ($domain_x - $core_x), $column) + $column, $column) }]
+define_pdn_grid -name domain -voltage_domains $domain_name -pins TopMetal1
+add_pdn_stripe -grid domain -layer Metal1 -width $::env(BULWARC_RAIL_WIDTH) -followpins
+add_pdn_stripe -grid domain -layer TopMetal1 -width 2.2 -pitch $pitch -offset $domain_offset
+add_pdn_connect -grid domain -layers {Metal1 TopMetal1}
