@@ -16,7 +16,8 @@ CASES = Path(__file__).parent / "cases" / "strip"
 CASE = CASES / "strip_case.v"
 CASE_SUPPLIES = CASES / "supplies.csv"
 VARIANTS = CASES / "variants.py"
-CELLS = ("bw_esd_sec", "bw_buf_8", "bw_inv_8", "bw_tiehilo", "bw_antenna", "bw_clamp_rc", "bw_tap", "bw_fill")
+CELLS = ("bw_esd_sec", "bw_buf_8", "bw_inv_8", "bw_tiehilo", "bw_antenna", "bw_clamp_rc", "bw_clamp_gghv", "bw_tap",
+         "bw_railbreak", "bw_fill")
 
 # terminals as the committed LEFs give them: (use, direction)
 SUPPLY_PINS = {"VDD": ["POWER", "INOUT"], "VSS": ["GROUND", "INOUT"]}
@@ -26,16 +27,28 @@ MASTERS = {
     "bw_inv_8": {"A": ["SIGNAL", "INPUT"], "Y": ["SIGNAL", "OUTPUT"], **SUPPLY_PINS},
     "bw_tiehilo": {"HI": ["SIGNAL", "OUTPUT"], "LO": ["SIGNAL", "OUTPUT"], **SUPPLY_PINS},
     "bw_tap": dict(SUPPLY_PINS),
+    "bw_railbreak": dict(SUPPLY_PINS),
     "bw_fill": dict(SUPPLY_PINS),
 }
-PHYSICAL = [["TAP_0", "bw_tap"], ["TAP_1", "bw_tap"], ["FILLER_0", "bw_fill"], ["FILLER_1", "bw_fill"],
-            ["FILLER_2", "bw_fill"]]
+
+# physical cells at their lower left corners in dbu, one row of the 1.2 V rows and a domain HV beside it
+ROW = 7560
+HV_REGION = [10080, ROW, 20160, 2 * ROW]
+WIDTHS = {"bw_tap": 960, "bw_railbreak": 960, "bw_fill": 480}
+PHYSICAL = [["TAP_0", "bw_tap", 0, ROW], ["FILLER_0", "bw_fill", 960, ROW], ["FILLER_1", "bw_fill", 1440, ROW],
+            ["FILLER_2", "bw_fill", 1920, ROW], ["RAILBREAK_0", "bw_railbreak", 10080, ROW],
+            ["TAP_1", "bw_tap", 19200, ROW]]
+HV_CELLS = ("RAILBREAK_0", "TAP_1")
 
 
 @pytest.fixture(scope="module")
 def case():
     netlist = strip.read_netlist(CASE)
     return netlist, strip.read_supplies(CASE_SUPPLIES, netlist)
+
+
+def box_of(master, x, y):
+    return [x, y, x + WIDTHS.get(master, 960), y + ROW]
 
 
 def block_of(netlist, supplies, physical=PHYSICAL):
@@ -45,15 +58,17 @@ def block_of(netlist, supplies, physical=PHYSICAL):
         pins = {pin: None for pin in MASTERS[instance.master]}
         pins.update(instance.pins)
         pins.update(supplies.nets[name])
-        instances[name] = {"master": instance.master, "pins": pins}
-    for name, master in physical:
-        instances[name] = {"master": master, "pins": {"VDD": "VDD", "VSS": "VSS"}}
+        instances[name] = {"master": instance.master, "pins": pins, "box": None}
+    for name, master, x, y in physical:
+        power = "VDDH" if name in HV_CELLS else "VDD"
+        instances[name] = {"master": master, "pins": {"VDD": power, "VSS": "VSS"}, "box": box_of(master, x, y)}
     ports = {port: {"net": port, "direction": direction.upper(), "type": "SIGNAL"}
              for port, direction in netlist.ports.items()}
     for port, kind in (("VDD", "POWER"), ("VSS", "GROUND")):
         ports[port] = {"net": port, "direction": "INOUT", "type": kind}
     masters = {instance["master"]: MASTERS[instance["master"]] for instance in instances.values()}
-    return {"block": netlist.module, "masters": masters, "instances": instances, "ports": ports}
+    return {"block": netlist.module, "masters": masters, "instances": instances, "ports": ports,
+            "domains": {"HV": [HV_REGION]}}
 
 
 def faults_of(netlist, supplies, block):
@@ -143,7 +158,7 @@ def test_supply_table_is_read_by_instance(case):
     _, supplies = case
     assert supplies.pins == ["VDD", "VSS"]
     assert supplies.nets["hv_tie_0"] == {"VDD": "VDDH", "VSS": "VSS"}
-    assert supplies.allowed("VDD") == ["VDD", "VDDH"]
+    assert supplies.domains == {"CORE": {"VDD": "VDD", "VSS": "VSS"}, "HV": {"VDD": "VDDH", "VSS": "VSS"}}
 
 
 def test_supply_table_without_a_comment_line_reads(case):
@@ -158,6 +173,8 @@ def test_supply_table_without_a_comment_line_reads(case):
     ("empty_field", r"empty_field.csv:7: cannot read '' in 'in_buf_1,,VSS'"),
     ("quoted", r"quoted.csv:7: cannot read '\"VDD\"'"),
     ("twice", r"twice.csv:8: instance in_buf_1 is listed twice"),
+    ("domain_twice", r"domain_twice.csv:17: domain HV is listed twice"),
+    ("domain_unnamed", r"domain_unnamed.csv:16: cannot read 'domain:'"),
     ("bad_header", r"bad_header.csv:2: the header must be instance followed by the supply pins"),
     ("repeated_pin", r"repeated_pin.csv:2: the header must be"),
     ("no_pins", r"no_pins.csv:2: the header must be"),
@@ -178,8 +195,8 @@ def test_missing_supply_table_fails(case, tmp_path):
 def test_faultless_block_passes(case):
     result = strip.compare(*case, block_of(*case))
     assert result.faults == []
-    assert result.summary() == ("strip_case: 12 instances of strip_case.v, 2 bw_tap and 3 bw_fill added, "
-                                "supply ports VDD, VSS, 0 faults, pass")
+    assert result.summary() == ("strip_case: 12 instances of strip_case.v, 2 bw_tap, 1 bw_railbreak and 3 bw_fill "
+                                "added, supply ports VDD, VSS, 0 faults, pass")
 
 
 def test_renamed_internal_nets_pass(case):
@@ -304,27 +321,72 @@ def test_supply_pin_in_the_netlist_must_agree_with_the_table(case):
                                                    "tests/cases/strip/supplies.csv says VDD"]
 
 
-def test_supply_pins_of_taps_and_fill_are_held_to_the_table_nets(case):
+def test_supply_pins_of_taps_and_fill_are_held_to_the_nets_of_their_domain(case):
     block = block_of(*case)
-    block["instances"]["TAP_1"]["pins"]["VDD"] = "VDDH"
     block["instances"]["FILLER_2"]["pins"]["VSS"] = "VDD"
     block["instances"]["FILLER_0"]["pins"]["VDD"] = None
+    block["instances"]["TAP_1"]["pins"]["VDD"] = "VDD"
     assert faults_of(*case, block) == [
-        "FILLER_0/VDD is unconnected, tests/cases/strip/supplies.csv puts VDD pins on VDD or VDDH only",
-        "FILLER_2/VSS is on VDD, tests/cases/strip/supplies.csv puts VSS pins on VSS only"]
+        "FILLER_0/VDD is unconnected, tests/cases/strip/supplies.csv puts the cells of domain CORE on VDD",
+        "FILLER_2/VSS is on VDD, tests/cases/strip/supplies.csv puts the cells of domain CORE on VSS",
+        "TAP_1/VDD is on VDD, tests/cases/strip/supplies.csv puts the cells of domain HV on VDDH"]
+
+
+def test_railbreak_on_the_other_rail_fails_in_either_domain(case):
+    block = block_of(*case, physical=PHYSICAL + [["RAILBREAK_1", "bw_railbreak", 8160, ROW]])
+    block["instances"]["RAILBREAK_1"]["pins"]["VDD"] = "VDDH"
+    block["instances"]["RAILBREAK_0"]["pins"]["VDD"] = "VDD"
+    assert faults_of(*case, block) == [
+        "RAILBREAK_0/VDD is on VDD, tests/cases/strip/supplies.csv puts the cells of domain HV on VDDH",
+        "RAILBREAK_1/VDD is on VDDH, tests/cases/strip/supplies.csv puts the cells of domain CORE on VDD"]
+
+
+@pytest.mark.parametrize("x, inside", [(10080, True), (19200, True), (10079, False), (19201, False)])
+def test_cell_one_unit_past_the_domain_edge_stands_across_it(case, x, inside):
+    block = block_of(*case)
+    block["instances"]["TAP_1"]["box"] = box_of("bw_tap", x, ROW)
+    expected = [] if inside else ["TAP_1 (bw_tap) stands across the edge of domain HV"]
+    assert faults_of(*case, block) == expected
+
+
+def test_cell_outside_every_domain_takes_the_core_row(case):
+    block = block_of(*case)
+    block["instances"]["TAP_1"]["box"] = box_of("bw_tap", 20160, ROW)
+    assert faults_of(*case, block) == [
+        "TAP_1/VDD is on VDDH, tests/cases/strip/supplies.csv puts the cells of domain CORE on VDD"]
+
+
+def test_cell_that_is_not_placed_fails(case):
+    block = block_of(*case)
+    block["instances"]["FILLER_1"]["box"] = None
+    assert faults_of(*case, block) == ["FILLER_1 (bw_fill) is not placed, so its domain is unknown"]
+
+
+def test_domain_without_a_row_in_the_table_fails(case):
+    netlist, supplies = case
+    supplies = strip.Supplies(supplies.path, supplies.pins, supplies.nets, {"CORE": supplies.domains["CORE"]})
+    assert faults_of(netlist, supplies, block_of(*case)) == [
+        "domain HV has no row domain:HV in tests/cases/strip/supplies.csv"]
+
+
+def test_table_domain_that_the_block_lacks_fails(case):
+    block = block_of(*case, physical=[cell for cell in PHYSICAL if cell[0] not in HV_CELLS])
+    del block["domains"]["HV"]
+    assert faults_of(*case, block) == ["tests/cases/strip/supplies.csv gives domain HV, which the block does not have"]
 
 
 def test_supply_pin_without_a_column_fails(case):
     netlist, supplies = case
     block = block_of(netlist, supplies)
     supplies = strip.Supplies(supplies.path, ["VDD"], {name: {"VDD": nets["VDD"]}
-                                                      for name, nets in supplies.nets.items()})
+                                                      for name, nets in supplies.nets.items()},
+                              {name: {"VDD": nets["VDD"]} for name, nets in supplies.domains.items()})
     assert faults_of(netlist, supplies, block) == ["supply pin VSS has no column in tests/cases/strip/supplies.csv",
                                                    "added port VSS"]
 
 
 def test_added_physical_cell_of_another_master_is_named(case):
-    block = block_of(*case, physical=PHYSICAL + [["ANTENNA_0", "bw_inv_8"]])
+    block = block_of(*case, physical=PHYSICAL + [["ANTENNA_0", "bw_inv_8", 2400, ROW]])
     block["instances"]["ANTENNA_0"]["pins"].update({"A": None, "Y": None})
     assert faults_of(*case, block) == ["added instance ANTENNA_0 (bw_inv_8)"]
 
@@ -355,6 +417,7 @@ SMALL_VARIANTS = {
     "supply": [["supply", "in_esd_2", "VDD", "VSS"]],
     "hv_supply": [["supply", "hv_tie_0", "VDD", "VDD"]],
     "tap_supply": [["supply", "TAP_1", "VSS", "VDD"]],
+    "fill_in_domain": [["move", "FILLER_2", 12000, ROW]],
 }
 
 SMALL_FAULTS = {
@@ -366,7 +429,8 @@ SMALL_FAULTS = {
                  "in_buf_0/A is on net12, strip_case.v joins it to in_esd_0/CORE (net pad_mid[0])"],
     "supply": ["in_esd_2/VDD is on VSS, tests/cases/strip/supplies.csv says VDD"],
     "hv_supply": ["hv_tie_0/VDD is on VDD, tests/cases/strip/supplies.csv says VDDH"],
-    "tap_supply": ["TAP_1/VSS is on VDD, tests/cases/strip/supplies.csv puts VSS pins on VSS only"],
+    "tap_supply": ["TAP_1/VSS is on VDD, tests/cases/strip/supplies.csv puts the cells of domain HV on VSS"],
+    "fill_in_domain": ["FILLER_2/VDD is on VDD, tests/cases/strip/supplies.csv puts the cells of domain HV on VDDH"],
 }
 
 
@@ -374,9 +438,9 @@ SMALL_FAULTS = {
 def small(case, tmp_path_factory):
     netlist, supplies = case
     table = dict(supplies.nets)
-    table.update({name: {"VDD": "VDD", "VSS": "VSS"} for name, _ in PHYSICAL})
+    table.update({name: supplies.domains["HV" if name in HV_CELLS else "CORE"] for name, *_ in PHYSICAL})
     job = {"source": None, "lefs": lefs(), "netlist": str(CASE), "top": netlist.module, "supplies": table,
-           "added": PHYSICAL, "variants": SMALL_VARIANTS}
+           "added": PHYSICAL, "domains": {"HV": HV_REGION}, "variants": SMALL_VARIANTS}
     return make_variants(tmp_path_factory.mktemp("strip_small"), job)
 
 
@@ -393,8 +457,8 @@ def failed(count):
 def test_small_block_passes(small):
     status, lines, stderr = check(small / "clean.odb")
     assert (status, stderr) == (0, "")
-    assert lines == ["strip_case: 12 instances of strip_case.v, 2 bw_tap and 3 bw_fill added, no supply ports, "
-                     "0 faults, pass"]
+    assert lines == ["strip_case: 12 instances of strip_case.v, 2 bw_tap, 1 bw_railbreak and 3 bw_fill added, "
+                     "no supply ports, 0 faults, pass"]
 
 
 def test_masters_read_by_openroad_are_those_of_the_tests(small):
@@ -485,6 +549,17 @@ def routed(tmp_path_factory):
         "buffered": ["added instance rebuffer12 (bw_buf_8)", f"{first[0]}/{first[1]} is on net_rebuffer12, "],
         "supply": [f"{protection}/VDD is on {other_net}, block/supplies.csv says {supplies.nets[protection]['VDD']}"],
     }
+
+    # a 3.3 V clamp and a tap of the 3.3 V domain each put on VDD
+    high = next(name for name, nets in supplies.nets.items() if nets["VDD"] == "VDDH")
+    routed_block = strip.read_block(routed_odb())
+    tap = next(name for name, found in sorted(routed_block["instances"].items())
+               if found["master"] == "bw_tap" and found["pins"]["VDD"] == "VDDH")
+    variants["high_clamp"] = [["supply", high, "VDD", "VDD"]]
+    variants["high_tap"] = [["supply", tap, "VDD", "VDD"]]
+    expected["high_clamp"] = [f"{high}/VDD is on VDD, block/supplies.csv says VDDH"]
+    expected["high_tap"] = [f"{tap}/VDD is on VDD, block/supplies.csv puts the cells of domain HV on VDDH"]
+
     job = {"source": str(routed_odb()), "variants": variants}
     return make_variants(tmp_path_factory.mktemp("strip_routed"), job), expected
 
@@ -496,7 +571,7 @@ def test_routed_strip_passes(routed):
     assert lines[-1].endswith(", 0 faults, pass")
 
 
-@pytest.mark.parametrize("variant", ["missing", "master", "swapped", "buffered", "supply"])
+@pytest.mark.parametrize("variant", ["missing", "master", "swapped", "buffered", "supply", "high_clamp", "high_tap"])
 def test_routed_strip_variant_fails_and_names_the_instance(routed, variant):
     folder, expected = routed
     status, lines, stderr = check(folder / f"{variant}.odb", strip.NETLIST, strip.SUPPLIES)

@@ -14,10 +14,14 @@ from . import openroad
 
 NETLIST = ROOT / "block" / "bw_strip.v"
 SUPPLIES = ROOT / "block" / "supplies.csv"
-ADDED = ("bw_tap", "bw_fill")
+ADDED = ("bw_tap", "bw_railbreak", "bw_fill")
 SUPPLY_TYPES = ("POWER", "GROUND")
 SCRIPT = Path(__file__).with_name("strip_openroad.py")
 
+# Taps, railbreaks and fill take the nets of the voltage domain they stand in, which the table gives in
+# rows such as domain:HV. Cells outside every domain stand in OpenROAD's core domain.
+DOMAIN = "domain:"
+CORE = "CORE"
 # endpoints named in one fault line before the rest are counted
 LISTED = 4
 
@@ -321,13 +325,11 @@ class Supplies:
     path: Path
     pins: list
     nets: dict
+    domains: dict = field(default_factory=dict)
 
     @property
     def source(self):
         return shown(self.path)
-
-    def allowed(self, pin):
-        return sorted({nets[pin] for nets in self.nets.values()})
 
 
 def read_supplies(path, netlist):
@@ -344,8 +346,9 @@ def read_supplies(path, netlist):
 
     def fields(number, line):
         values = [value.strip() for value in line.split(",")]
-        for value in values:
-            if not SUPPLY_NAME.fullmatch(value):
+        for index, value in enumerate(values):
+            name = value.removeprefix(DOMAIN) if index == 0 else value
+            if not SUPPLY_NAME.fullmatch(name):
                 raise BuildError(f"{shown(path)}:{number}: cannot read {value!r} in {line.strip()!r}")
         return values
 
@@ -356,22 +359,28 @@ def read_supplies(path, netlist):
                          f"as in instance,VDD,VSS, not {line.strip()!r}")
     pins = header[1:]
 
-    nets = {}
+    nets, domains = {}, {}
     for number, line in rows[1:]:
         values = fields(number, line)
         if len(values) != len(header):
             raise BuildError(f"{shown(path)}:{number}: {len(values)} fields where the header has {len(header)}")
-        instance = values[0]
-        if instance in nets:
-            raise BuildError(f"{shown(path)}:{number}: instance {instance} is listed twice")
-        if instance not in netlist.instances:
-            raise BuildError(f"{shown(path)}:{number}: instance {instance} is not in {netlist.source}")
-        nets[instance] = dict(zip(pins, values[1:]))
+        name = values[0]
+        if name.startswith(DOMAIN):
+            domain = name.removeprefix(DOMAIN)
+            if domain in domains:
+                raise BuildError(f"{shown(path)}:{number}: domain {domain} is listed twice")
+            domains[domain] = dict(zip(pins, values[1:]))
+            continue
+        if name in nets:
+            raise BuildError(f"{shown(path)}:{number}: instance {name} is listed twice")
+        if name not in netlist.instances:
+            raise BuildError(f"{shown(path)}:{number}: instance {name} is not in {netlist.source}")
+        nets[name] = dict(zip(pins, values[1:]))
 
     unlisted = [name for name in netlist.instances if name not in nets]
     if unlisted:
         raise BuildError(f"{shown(path)}: no entry for {listing(unlisted)} of {netlist.source}")
-    return Supplies(path, pins, nets)
+    return Supplies(path, pins, nets, domains)
 
 
 # The routed block
@@ -407,7 +416,8 @@ class Result:
         return not self.faults
 
     def summary(self):
-        added = " and ".join(f"{self.added.get(master, 0)} {master}" for master in ADDED)
+        counts = [f"{self.added.get(master, 0)} {master}" for master in ADDED]
+        added = f"{', '.join(counts[:-1])} and {counts[-1]}"
         faults = f"{len(self.faults)} fault" + ("" if len(self.faults) == 1 else "s")
         verdict = "pass" if self.passed else "FAIL"
         supply = f"supply ports {', '.join(self.supply_ports)}" if self.supply_ports else "no supply ports"
@@ -486,7 +496,12 @@ def compare(netlist, supplies, block):
                         and supplies.nets[name].get(pin) not in (None, net):
                     faults.append(f"{source} puts {name}/{pin} on {net}, {table} says {supplies.nets[name][pin]}")
 
-    # taps and fill, and anything else the flow added
+    # taps, railbreaks and fill, and anything else the flow added
+    domains = block.get("domains", {})
+    for domain in supplies.domains:
+        if domain != CORE and domain not in domains:
+            faults.append(f"{table} gives domain {domain}, which the block does not have")
+    unjudged = set()
     for name, found in instances.items():
         if name in netlist.instances:
             continue
@@ -495,16 +510,23 @@ def compare(netlist, supplies, block):
             faults.append(f"added instance {name} ({master})")
             continue
         result.added[master] = result.added.get(master, 0) + 1
+        domain, fault = domain_of(name, found, domains)
+        if fault:
+            faults.append(fault)
+            continue
+        wanted = supplies.domains.get(domain)
+        if wanted is None:
+            unjudged.add(domain)
+            continue
         for pin, (kind, _) in masters[master].items():
             if kind not in SUPPLY_TYPES:
                 continue
             if pin not in supplies.pins:
                 no_column.add(pin)
-                continue
-            allowed = supplies.allowed(pin)
-            if found["pins"].get(pin) not in allowed:
+            elif found["pins"].get(pin) != wanted[pin]:
                 faults.append(f"{name}/{pin} is {placed(found['pins'].get(pin))}, "
-                              f"{table} puts {pin} pins on {' or '.join(allowed)} only")
+                              f"{table} puts the cells of domain {domain} on {wanted[pin]}")
+    faults.extend(f"domain {domain} has no row {DOMAIN}{domain} in {table}" for domain in sorted(unjudged))
     faults.extend(f"supply pin {pin} has no column in {table}" for pin in sorted(no_column))
 
     # ports
@@ -516,7 +538,7 @@ def compare(netlist, supplies, block):
             faults.append(f"port {port} is {found['direction'].lower()}, {source} says {direction}")
 
     # The power grid adds the supply ports, which bw_strip.v leaves out.
-    supply_nets = {net for nets in supplies.nets.values() for net in nets.values()}
+    supply_nets = {net for nets in [*supplies.nets.values(), *supplies.domains.values()] for net in nets.values()}
     for port, found in ports.items():
         if port in netlist.ports:
             continue
@@ -533,6 +555,22 @@ def compare(netlist, supplies, block):
 
     faults.extend(signal_faults(netlist, block, judged))
     return result
+
+
+def domain_of(name, found, domains):
+    """(domain, fault) of a placed cell: the domain whose region holds it whole, or CORE outside them all."""
+    box = found.get("box")
+    if box is None:
+        return None, f"{name} ({found['master']}) is not placed, so its domain is unknown"
+    x0, y0, x1, y1 = box
+    for domain, regions in sorted(domains.items()):
+        for rx0, ry0, rx1, ry1 in regions:
+            if rx0 <= x0 and x1 <= rx1 and ry0 <= y0 and y1 <= ry1:
+                return domain, None
+        for rx0, ry0, rx1, ry1 in regions:
+            if x0 < rx1 and rx0 < x1 and y0 < ry1 and ry0 < y1:
+                return None, f"{name} ({found['master']}) stands across the edge of domain {domain}"
+    return CORE, None
 
 
 def signal_faults(netlist, block, judged):

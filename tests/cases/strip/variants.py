@@ -62,9 +62,16 @@ else:
     design.evalTclString(f"link_design {job['top']}")
     block = design.getBlock()
     database = block.getDataBase()
-    for name, master in job["added"]:
-        if odb.dbInst.create(block, database.findMaster(master), name) is None:
+    for name, master, x, y in job["added"]:
+        added = odb.dbInst.create(block, database.findMaster(master), name)
+        if added is None:
             stop(f"cannot add {name} ({master})")
+        added.setLocation(x, y)
+        added.setPlacementStatus("PLACED")
+    for name, (x0, y0, x1, y1) in job["domains"].items():
+        region = odb.dbRegion.create(block, name)
+        odb.dbBox.create(region, x0, y0, x1, y1)
+        odb.dbGroup.create(region, name).setType("VOLTAGE_DOMAIN")
     for name, pins in job["supplies"].items():
         for pin, net in pins.items():
             iterm = terminal(block, name, pin)
@@ -131,8 +138,12 @@ def move_supply(block, name, pin, net_name):
     connect(terminal(block, name, pin), net)
 
 
+def move(block, name, x, y):
+    instance(block, name).setLocation(x, y)
+
+
 OPERATIONS = {"remove": remove, "master": swap_master, "swap": swap_nets, "buffer": add_buffer,
-              "supply": move_supply}
+              "supply": move_supply, "move": move}
 
 for variant, steps in job["variants"].items():
     database = odb.dbDatabase.create()
