@@ -8,7 +8,8 @@ GDS := $(CELLS:%=build/gds/%.gds)
 TABLE := rules/sg13g2.yaml rules/kit_sources.yaml
 SOURCES := $(wildcard bulwarc/*.py bulwarc/kinds/*.py bulwarc/checks/*.py)
 
-.PHONY: all views strip strip-fault-dont-touch strip-fault-pdn check test own-checks signoff pending commit-views report clean
+.PHONY: all views strip strip-fault-dont-touch strip-fault-pdn strip-fault-clamp-gghv strip-fault-clamp-rc \
+	strip-fault-one-row check test own-checks signoff pending commit-views report clean
 
 all: views strip
 
@@ -80,16 +81,22 @@ build/strip/$(STRIP_RESULTS)/6_final.gds: build/platform.ok $(wildcard block/*)
 
 strip: build/strip/$(STRIP_RESULTS)/6_final.gds
 
-# planted faults of the strip, each in a run folder of its own and never in build/strip
-strip-fault-dont-touch:
+# planted faults of the strip, each from an empty run folder of its own, through the stage where it acts
+define strip_fault
 	$(PYTHON) -m bulwarc.platform
-	rm -rf build/$@
-	$(STRIP_FLOW) WORK_HOME=$(CURDIR)/build/$@ 3_3_place_gp
+	rm -rf build/$(1)
+	$(STRIP_FLOW) WORK_HOME=$(CURDIR)/build/$(1) $(2)
+endef
 
-strip-fault-pdn:
-	$(PYTHON) -m bulwarc.platform
-	rm -rf build/$@
-	$(STRIP_FLOW) WORK_HOME=$(CURDIR)/build/$@ 2_4_floorplan_pdn
+strip-fault-dont-touch:
+	$(call strip_fault,$@,3_3_place_gp)
+
+strip-fault-pdn strip-fault-clamp-gghv strip-fault-clamp-rc:
+	$(call strip_fault,$@,2_4_floorplan_pdn)
+
+# Signoff's routed check reads build/strip, so the one-row domain is built there, in signoff's copy.
+strip-fault-one-row:
+	$(call strip_fault,strip,)
 
 # the kit comparison, rerun after a change that moves the Liberty, then committed
 report: build/lib.ok
