@@ -118,10 +118,11 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# own checks: the routed strip against bw_strip.v and its antenna count, then rings, LU.a distance, contact arrays
+# own checks: the routed strip against bw_strip.v, its floorplan and its antenna count, then rings, LU.a distance, contact arrays
 # and pin access on every built cell, and bw_clamp_gghv's rows, which signoff does not judge (signoff/pending)
 own-checks: views strip
 	$(PYTHON) -m bulwarc.checks.strip $(STRIP_ODB)
+	$(PYTHON) -m bulwarc.checks.floorplan $(STRIP_ODB)
 	$(PYTHON) -m bulwarc.checks.antennas $(STRIP_ODB)
 	$(PYTHON) -m bulwarc.checks.rings
 	$(PYTHON) -m bulwarc.checks.latchup
