@@ -75,15 +75,15 @@ foreach name {vdd_clamp_0 vdd_clamp_1} span [list [lindex $core_spans 0] [lindex
   place $inst $row [expr { $side eq "left" ? $low : $high - $width }] FIRM
 }
 
-# A domain's instances that are not placed yet go side by side from the left end of its lowest row,
-# each into the first row where it fits, and bw_fill takes every site left, so that the placer has
+# A domain's instances that are not placed yet go, in the order of their names, side by side from the
+# left end of its lowest row, each into the first row where it fits, and bw_fill takes every site left, so that the placer has
 # nothing to put there.
 foreach group [$block getGroups] {
   set free [lsearch -all -inline -index 3 -exact $spans $group]
   if { $free eq "" } {
     continue
   }
-  foreach inst [$group getInsts] {
+  foreach inst [lsort -command {apply {{a b} { string compare [$a getName] [$b getName] }}} [$group getInsts]] {
     if { [$inst getPlacementStatus] ni {NONE UNPLACED} } {
       continue
     }
