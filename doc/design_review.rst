@@ -3,12 +3,12 @@ Design review
 
 The plan went through three independent reviews before any code was written, each made by reading the requirements and the plan alone and each looking for one kind of fault (ordinary operation, limits and errors, budgets).
 The reviews worked concrete cases with small probes in OpenROAD, Yosys, ngspice, Magic and KLayout, and the plan was changed for every finding below without easing any requirement.
-The numbers in the table are the reviews' own, as recorded with the plan; none of their probes was run again in this repository.
+The numbers in the table are the reviews' own, as recorded with the plan. Apart from a floorplan trial for finding 4, none of their probes was run again in this repository.
 
 Findings
 --------
 
-Findings 1, 2, 5, 6, 7, 9, 10 and 11 are covered in full so far, and finding 3 in part. The later reviews' findings follow in sections of their own.
+Findings 1 to 7, 9, 10 and 11 are covered in full so far. The later reviews' findings follow in sections of their own.
 Every other row is open under the pending key in its last column until the test or run named for it exists and passes.
 
 .. list-table::
@@ -46,21 +46,23 @@ Every other row is open under the pending key in its last column until the test 
      - The flow's synthesis (read_liberty -lib, synth -run :fine, opt_clean -purge) dropped bw_clamp_rc, which has only supply pins, and bw_antenna, which has one input, from a probe strip.
      - high
      - The flow takes bw_strip.v unchanged as its netlist (SYNTH_NETLIST_FILES).
-     - Covered for eight cells.
-       The flow takes bw_strip.v unchanged, and the strip netlist check in ``make check`` finds all 43 instances of the six first-release cells, bw_antenna and bw_clamp_rc in the routed block.
-       bw_antenna, which has one input and no output, is among them: the routed strip of the library run holds its eight instances, and signoff's routed use item of bw_antenna passes.
-       bw_clamp_rc, with supply pins only, is there too (two instances fixed at the row ends).
-       bw_clamp_gghv and bw_railbreak join the strip with its 3.3 V section.
-     - ``plan:review:3``
+     - Covered by the strip netlist check (bulwarc/checks/strip.py) in ``make check`` and by the routed check of the library run.
+       The flow takes bw_strip.v unchanged, and the check finds all 45 instances of its seven cells in the routed block, among them the eight bw_antenna (one input and no output) and the four clamps (supply pins only: two bw_clamp_rc and two bw_clamp_gghv, fixed in place), beside the 16 bw_tap, 4 bw_railbreak and 1574 bw_fill that the flow and block/tapcell.tcl add.
+       So all ten cells stand in the routed strip, and signoff's routed use item of each of them passes (doc/strip.md, section The routed strip).
+     - none
    * - 4
      - create_voltage_domain always leaves a gap (it refuses 0 and leaves one site when asked for 0.005 um), so bw_railbreak can never abut both sections.
        A one-row section also puts the flipped row above on VDDH through the shared rail, and the platform's followpins with its ^VDD$ pin match short VDDH to VDD.
      - high
      - The 3.3 V domain is made of whole row pairs with a gap of at least NW.b1 (four sites).
        bw_railbreak is the endcap at the gap, and our own PDN script connects supply pins by instance.
-     - Not covered yet.
-       Floorplan row extents, routed DRC (NW.b1) and LVS with VDD kept apart from VDDH, and a one-row domain that must fail LVS.
-     - ``plan:review:4``
+     - Covered by the floorplan check (bulwarc/checks/floorplan.py) with tests/test_floorplan.py, by the routed check of the library run and by the fault strip_domain_one_row.
+       The check reads the rows and domains back from the routed strip: domain HV is one whole row pair, four sites (1.92 um) from the 1.2 V rows beside it, against NW.b1 (1.8 um), and the first row stands N at y = 7.56 um.
+       Its cases fail a domain of one row, one of two rows that share a VSS rail, a pair of unequal spans and a gap of 1.795 um, and pass one of exactly 1.8 um.
+       Routed DRC passes with no violation and routed LVS passes with 298 devices matched and VDD kept apart from VDDH, and the routed use items of bw_clamp_gghv and bw_railbreak pass.
+       The fault strip_domain_one_row builds the strip with a domain of one row and fails routed LVS, which finds VDD and VDDH joined; the strip netlist check passes that strip.
+       A trial here with create_voltage_domain before initialize_floorplan and a gap of 1.8 um left four sites, and also cut the rows under and over the domain, so the floorplan cuts the domain's own rows itself (doc/strip.md, section Floorplan and power grid).
+     - none
    * - 5
      - Asked for an sg13_hv_nmos with l = 0.445 um, Magic warned "Mos length must be >= 0.45 um" and drew a gate of 0.45 by 1.0 um.
        The planted Gat.a3 fault would then pass drc, or the spec validator would stop the build first, which is a crash and not a catch.
@@ -148,10 +150,10 @@ It found one case that holds for the plan as written (the plan, section Protecti
        The opposite slip, bw_clamp_rc in the 3.3 V domain, puts thin-oxide devices on 3.3 V and passes in the same way.
      - A table that the PDN script does not write gives the expected supply nets of every strip instance (block/supplies.csv next to bw_strip.v).
        The strip netlist check compares the routed supply pins with it.
-     - Covered for the cells built so far.
-       The PDN script connects supply pins from block/supplies.csv, and the strip netlist check reads them back from the routed block.
-       The fault strip_pdn_wrong_net puts one VDD pin on VSS in the PDN script and fails the check, and tests/test_strip.py plants a cell that belongs on VDDH with its VDD pin on VDD.
-       The two clamp slips themselves are planted when the clamps exist, and stand in signoff/pending as ``plan:strip:clamp_slips``.
+     - Covered by the strip netlist check and the library run's faults.
+       The PDN script connects each supply pin to the nets of the voltage domain that holds the instance, and block/supplies.csv, which it neither writes nor reads, states the nets of every instance and of the taps, railbreaks and fill in each domain.
+       The fault strip_clamp_gghv_left_out leaves vddh_clamp_1 out of the domain's instance list and fails the check with ``vddh_clamp_1/VDD is on VDD, block/supplies.csv says VDDH``, and strip_clamp_rc_in_domain puts vdd_clamp_0 into it and fails with ``vdd_clamp_0/VDD is on VDDH, block/supplies.csv says VDD``.
+       The fault strip_pdn_wrong_net puts one VDD pin on VSS in the PDN script and fails the check, and tests/test_strip.py moves a bw_clamp_gghv and a tap of the domain to VDD on a copy of the routed strip.
 
 Review of the cases, the secondary ESD cell and the first strip
 ---------------------------------------------------------------
@@ -174,7 +176,7 @@ Its numbers are its own, and its probes were not run again here.
      - high
      - The strip is the routed block of signoff/bulwarc.toml, and the use of each cell that the strip does not hold yet stands in signoff/pending under the cell's own name.
      - Covered by the library run (``signoff run signoff/bulwarc.toml`` in ``make check``).
-       The routed DRC and LVS items and the use of the six built cells pass, and ``bulwarc:routed:bw_antenna`` and its three siblings stand in signoff/pending.
+       The routed DRC and LVS items and the use of all ten cells pass.
      - none
    * - 13
      - The flow's remove_buffers acts in timing-driven global placement, not at floorplan, so a fault build that stops at floorplan while the check reads the clean strip lets the dont_touch fault survive.
@@ -248,7 +250,7 @@ Its numbers are its own, and its probes were not run again here.
      - "41 instances of seven cells" cannot hold: the netlist has five cell types once the antennas join, and counting the flow's taps and fill gives far more than 41.
      - low
      - The strip is described as 41 netlist instances of five cells, plus the flow's taps and fill.
-     - Covered by the strip netlist check in ``make check``, which finds 41 instances of bw_strip.v (five cells) beside 8 bw_tap and 506 bw_fill from the flow, and by doc/strip.md, which counts them that way.
+     - Covered by the strip netlist check in ``make check``, which counts the instances of bw_strip.v apart from the taps, railbreaks and fill that the flow adds (now 45 of seven cells beside 16 bw_tap, 4 bw_railbreak and 1574 bw_fill), and by doc/strip.md, which counts them that way.
      - none
    * - draw
      - The random fault draw on the six built cells (seed 20261220, 40 faults, and seed 20261221, 200 faults) caught every cut ring around a gate and none of the cuts in bw_tap, for example its right wall cut from (0.81, 1.57) to (1.11, 1.865) um and its bottom wall cut from (0.195, -0.15) to (0.71, 0.15) um and from (0.31, -0.15) to (0.415, 0.15) um.

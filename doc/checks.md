@@ -10,6 +10,7 @@ The ring and latch-up checks look at a cell alone and in a row pair. The row is 
 | `python3 -m bulwarc.checks.latchup [CELLS]` | every GDS under build/gds | 1 when any cell or the library row fails |
 | `python3 -m bulwarc.checks.arrays [CELLS]` | every GDS under build/gds | 1 when any cell fails |
 | `python3 -m bulwarc.checks.strip ODB` | block/bw_strip.v and block/supplies.csv | 1 on any fault |
+| `python3 -m bulwarc.checks.floorplan ODB` | NW.b1 of the rule table | 1 on any fault |
 | `python3 -m bulwarc.checks.antennas ODB` | the routed strip's database | 1 on any antenna violation |
 | `python3 -m bulwarc.clamp_gghv --rows` | every row of bw_clamp_gghv at every corner | 1 when a binding row misses or a run cannot be read |
 
@@ -142,10 +143,11 @@ The strip is routed from bw_strip.v as written, but the flow can still rewrite i
 | Item | Passes when | Example of a fault line |
 | --- | --- | --- |
 | instance | every instance of bw_strip.v is in the block with its master | `instance in_buf_0 is missing`, `instance out_inv_a_3 is bw_buf_8, bw_strip.v says bw_inv_8` |
-| added instance | every other instance is a bw_tap or a bw_fill | `added instance rebuffer12 (bw_buf_8)` |
+| added instance | every other instance is a bw_tap, a bw_railbreak or a bw_fill | `added instance rebuffer12 (bw_buf_8)` |
 | signal pin | the pin is on the routed net that stands for its net in bw_strip.v | `in_buf_0/A is on net_rebuffer12, bw_strip.v joins it to in_esd_0/CORE (net in_protected[0])` |
 | supply pin | the pin is on the net that the supply table gives for its instance | `in_esd_2/VDD is on VSS, block/supplies.csv says VDD` |
-| tap or fill supply pin | the pin is on a net that the table gives for that pin | `TAP_1/VSS is on VDD, block/supplies.csv puts VSS pins on VSS only` |
+| tap, railbreak or fill supply pin | the pin is on the net that the table gives the cells of the voltage domain the cell stands in | `TAP_ROW_2_HV_RIGHT/VDD is on VDD, block/supplies.csv puts the cells of domain HV on VDDH` |
+| domain | every voltage domain of the block has a row in the table, every domain row of the table but CORE is a domain of the block, and every tap, railbreak and fill cell is placed, wholly inside one domain or outside them all | `domain HV has no row domain:HV in block/supplies.csv`, `FILL_HV_3 (bw_fill) stands across the edge of domain HV` |
 | port | every port bit is there with its direction, and the only other ports are supply ports named after a net of the table | `port PAD_OUT[3] is missing`, `added port VDD2` |
 
 The flow may rename the nets it touches, so we do not match nets by name. Each net of bw_strip.v is the set of instance pins and ports that it joins, and it stands on the routed net that holds most of them. When the count ties, a routed net of the same name wins, then the port's net, then the driver's. When two nets of bw_strip.v stand on one routed net, the one holding more of it keeps it and the other's pins are reported. A pin that bw_strip.v leaves open may be on a net of its own, but not on one that stands for a net of bw_strip.v. Pins of a missing instance or of one with another master are not judged, since the instance is already reported. For example, with in_buf_0/A and in_buf_1/A swapped the check prints
@@ -153,11 +155,27 @@ The flow may rename the nets it touches, so we do not match nets by name. Each n
     in_buf_1/A is on in_protected[0], bw_strip.v joins it to in_esd_1/CORE (net in_protected[1])
     in_buf_0/A is on in_protected[1], bw_strip.v joins it to in_esd_0/CORE (net in_protected[0])
 
-The netlist reader takes one module with its ports declared in the header or in the body, `wire` declarations with ranges, and instances with named connections to a scalar net, to one bit of a bus, or to nothing. Anything else stops the check with the file and line, including `assign`, positional connections, constants, concatenations, parameters, escaped names, an undeclared net, a whole bus on a pin, a bit outside its bus, a second module and a repeated instance or pin. The supply table starts with the header `instance,VDD,VSS`, and it stops on an instance that bw_strip.v lacks, an instance of bw_strip.v with no row, a row given twice, a row with the wrong number of fields, and a field that is not a plain name.
+The netlist reader takes one module with its ports declared in the header or in the body, `wire` declarations with ranges, and instances with named connections to a scalar net, to one bit of a bus, or to nothing. Anything else stops the check with the file and line, including `assign`, positional connections, constants, concatenations, parameters, escaped names, an undeclared net, a whole bus on a pin, a bit outside its bus, a second module and a repeated instance or pin. The supply table starts with the header `instance,VDD,VSS`, and its rows name an instance of bw_strip.v or, as `domain:HV`, a voltage domain. It stops on an instance that bw_strip.v lacks, an instance of bw_strip.v with no row, an instance or domain given twice, a row with the wrong number of fields, and a field that is not a plain name.
+
+Taps, railbreaks and fill are not in bw_strip.v. The check finds the voltage domain that each one stands in from the placed cell and the domain's region in the odb (a group of type VOLTAGE_DOMAIN or POWER_DOMAIN, with its own region or one of the same name), and holds its supply pins to that domain's row. A cell outside every domain stands in CORE, OpenROAD's name for the rest of the core.
 
 Supply pins are connected by the power grid step, and the fill by the flow's last global connection. The check therefore fails on every supply pin at stages before 2_4_floorplan_pdn and on the fill at 5_3_fillcell, and passes on the clean flow from 2_4_floorplan_pdn on (except 5_3_fillcell) and on 6_final. A planted fault that reads an earlier stage must read one of those stages.
 
-The tests build a small strip with OpenROAD from the committed LEFs and change it with odb's Python API, and make the same changes to a copy of the routed strip: an instance removed, a master swapped, two pins' nets swapped, a buffer added, and a supply pin moved to the other net. The clean copies pass, and each change fails with a line that names the instance.
+The tests build a small strip with OpenROAD from the committed LEFs, with a domain HV around one tap and one railbreak, and change it with odb's Python API, and make the same changes to a copy of the routed strip: an instance removed, a master swapped, two pins' nets swapped, a buffer added, and a supply pin moved to the other net. On the small strip a tap's VSS pin moved to VDD and a fill cell moved into domain HV also fail, and on the routed strip a bw_clamp_gghv and a tap of the domain each moved to VDD. The clean copies pass, and each change fails with a line that names the instance. Cases written in Python cover a cell one database unit past the domain's edge on either side, a railbreak on the other rail in either domain, an unplaced fill cell, a domain without a row and a table domain that the block lacks.
+
+## Strip floorplan
+
+The 3.3 V section must be a voltage domain of whole row pairs, because two flipped rows share one VDD rail, and its rows must stand at least NW.b1 from the 1.2 V rows beside them, because the two sections' NWells are on different nets. `python3 -m bulwarc.checks.floorplan ODB` reads the rows and voltage domains back from a database through OpenROAD's Python interface, from the floorplan stage on, and `make check` runs it on the routed strip.
+
+| Item | Passes when | Example of a fault line |
+| --- | --- | --- |
+| rows of a domain | the domain has a region that holds at least one whole row | `domain HV holds no row` |
+| whole row pairs | the only row across each domain row's VDD rail (the top edge of an N row, the bottom edge of an FS row) is a row of the same domain with the same x span | `row ROW_2_HV of domain HV (N) shares its VDD rail with ROW_3 outside the domain` |
+| gap | every other row at the height of a domain row stands outside the region and at least NW.b1 (from the rule table) from the domain row | `row ROW_3_1 stands 1.795 um from row ROW_3_HV of domain HV, under NW.b1 (1.8 um)` |
+
+The last line gives each domain's rows, its whole pairs and its least gap, for example `bw_strip: domain HV of 2 rows (1 whole pairs), least gap 1.92 um (4 sites), NW.b1 1.8 um, 0 faults, pass`. A missing or unreadable database and a row that stands neither N nor FS stop the check with exit status 1.
+
+The tests build their cases from the row lists under tests/cases/floorplan with OpenROAD on our SITE: the strip's own floorplan, gaps of exactly NW.b1 (1.8 um) and one grid step less (1.795 um), a domain of one row, one of two rows that share a VSS rail, a row pair of unequal spans, a 1.2 V row reaching into the domain, a region with no whole row, a domain without a region, and the least gap read in either order of the rows. They also run the check on the routed strip and hold its first row at y = 7.56 um.
 
 ## Strip antennas
 

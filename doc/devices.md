@@ -180,7 +180,7 @@ The area is the figure `bw_clamp_gghv.area_um2` of `signoff run signoff/bulwarc.
 
 ## The railbreak
 
-bw_railbreak closes a row at the gap of the 3.3 V domain. Inside a row pair the 1.2 V and 3.3 V sections stand a domain gap apart, because their NWells are on different nets (VDD and VDDH) and must keep NW.b1 (1.8 um). OpenROAD rounds that gap up to whole sites, which gives four sites (1.92 um). Tapcell places a railbreak at every row end that faces the gap, turned so that its short side faces the gap. As drawn, the short side is the left one, so the railbreak at the right end of a row is mirrored. The cell is the library's endcap, with LEF CLASS ENDCAP PRE and `endcap = "bw_railbreak"` in signoff/bulwarc.toml.
+bw_railbreak closes a row at the gap of the 3.3 V domain. Inside a row pair the 1.2 V and 3.3 V sections stand a domain gap apart, because their NWells are on different nets (VDD and VDDH) and must keep NW.b1 (1.8 um). The strip's floorplan rounds that gap up to whole sites, which gives four sites (1.92 um), and block/tapcell.tcl places a railbreak at every row end that faces the gap, turned so that its short side faces the gap (doc/strip.md, section Floorplan and power grid). As drawn, the short side is the left one, so the railbreak at the right end of a row is mirrored. The cell is the library's endcap, with LEF CLASS ENDCAP PRE and `endcap = "bw_railbreak"` in signoff/bulwarc.toml.
 
 The ptap ring, VSS and the right (long) side are the row template's. On the short side the ntap ring, its NWell and the VDD rail are held back, each by a distance taken from the rule table. A row cell can still stand against the short side, with its NWell 0.39 um and its ring walls 0.15 um past the shared edge, and the held-back edges are placed for that case.
 

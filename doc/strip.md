@@ -1,8 +1,8 @@
 # Protection strip
 
-The strip bw_strip is a block of structural Verilog that uses every row cell, placed and routed by OpenROAD through OpenROAD flow scripts. It holds the first-release cells, bw_antenna and bw_clamp_rc so far. Eight pad-side inputs each pass a bw_esd_sec and a bw_buf_8 to the core, eight core outputs each pass two bw_inv_8 in series to the pad side, with a bw_antenna on each core-side input net, two bw_clamp_rc guard VDD at the two ends of the 1.2 V rows, and one bw_tiehilo gives the constant levels that a pad cell's enables take.
+The strip bw_strip is a block of structural Verilog that uses every row cell of the library, placed and routed by OpenROAD through OpenROAD flow scripts. Eight pad-side inputs each pass a bw_esd_sec and a bw_buf_8 to the core, eight core outputs each pass two bw_inv_8 in series to the pad side, with a bw_antenna on each core-side input net, and one bw_tiehilo gives the constant levels that a pad cell's enables take. Two bw_clamp_rc guard VDD at the two ends of the 1.2 V rows.
 
-Later work adds the rest of the library: bw_clamp_gghv guards VDDH in a 3.3 V section of whole row pairs closed by bw_railbreak.
+Two bw_clamp_gghv guard VDDH in the 3.3 V section, a voltage domain of one whole row pair at the right end of the strip. Its rows share their VDD rail, VDDH, only with each other and meet the 1.2 V rows at VSS rails. Inside the row pair the two sections stand four sites apart, and bw_railbreak closes every row end that faces that gap.
 
 ## Ports and instances
 
@@ -14,6 +14,7 @@ Later work adds the rest of the library: bw_clamp_gghv guards VDDH in a 3.3 V se
 | PAD_OUT[7:0] | output | bottom | |
 | TIE_HI, TIE_LO | output | top | HI and LO of the instance tie (bw_tiehilo) |
 | VDD, VSS | supply | TopMetal1 straps | |
+| VDDH | supply | TopMetal1 straps over the 3.3 V section | |
 
 | Instances | Cell | Count |
 | --- | --- | --- |
@@ -22,11 +23,14 @@ Later work adds the rest of the library: bw_clamp_gghv guards VDDH in a 3.3 V se
 | out_inv_a_0 to out_inv_a_7, out_inv_b_0 to out_inv_b_7 | bw_inv_8 | 16 |
 | out_ant_0 to out_ant_7 | bw_antenna | 8 |
 | vdd_clamp_0, vdd_clamp_1 | bw_clamp_rc | 2 |
+| vddh_clamp_0, vddh_clamp_1 | bw_clamp_gghv | 2 |
 | tie | bw_tiehilo | 1 |
-| TAP_* (added by tapcell) | bw_tap | one at each row end |
-| FILLER_* (added by filler placement) | bw_fill | every free site |
+| TAP_ROW_* (added by block/tapcell.tcl) | bw_tap | one at each row end on the core's edge |
+| RAILBREAK_ROW_* (added by block/tapcell.tcl) | bw_railbreak | one at each row end that faces the gap of the 3.3 V section |
+| FILL_HV_* (added by block/tapcell.tcl) | bw_fill | every free site of the 3.3 V section |
+| FILLER_* (added by filler placement) | bw_fill | every free site of the 1.2 V rows |
 
-The netlist is block/bw_strip.v, and block/supplies.csv gives the supply net of each of its instances (see Supply nets below).
+The netlist is block/bw_strip.v, and block/supplies.csv gives the supply nets of each of its instances and of the cells in each voltage domain (see Supply nets below).
 
 ## Building the strip
 
@@ -41,6 +45,7 @@ The overlay is written at run time by `python3 -m bulwarc.platform` into build/p
 | cell layouts for the GDS merge | build/gds |
 | Liberty | the committed lib/bulwarc_*.lib, so that the strip need not wait for characterisation |
 | site name and rail width | the template section of the rule table |
+| the least gap between the two sections (BULWARC_DOMAIN_GAP) | NW.b1 of the rule table |
 | tie cell and buffer of the flow | bw_tiehilo (HI, LO) and bw_buf_8 (A, X) |
 
 The kit's standard cells are not read at all, so the block can only be made of our cells.
@@ -53,54 +58,59 @@ The flow settings are in block/config.mk.
 | DONT_USE_CELLS | bw_esd_sec bw_tiehilo | OpenSTA takes bw_esd_sec for a buffer (CORE = PAD) |
 | DONT_BUFFER_PORTS | 1 | otherwise buffer_ports puts buffers on the ports |
 | PRE_FLOORPLAN_TCL | block/dont_touch.tcl | marks every strip instance dont_touch before the resizer runs |
+| POST_FLOORPLAN_TCL | block/floorplan.tcl | cuts the 3.3 V section's rows and makes its voltage domain |
 | SKIP_REPAIR_TIE_FANOUT | 1 | the tie cell drives ports and must not be cloned |
 | SKIP_ANTENNA_REPAIR, and its PRE_GRT and POST_DRT forms | 1 | the antenna diodes come from bw_strip.v, and a diode that the repair added would be an instance that the strip netlist check refuses |
-| CORE_UTILIZATION, CORE_ASPECT_RATIO | 40, 0.3 | a strip of two row pairs |
-| CORE_MARGIN | 2.4 um | keeps the first row at y = 7.56 um (see Pin access in the routed strip) |
+| DIE_AREA | 0 0 189.12 75.6 | the core with 2.4 um beside it and one row height below and above |
+| CORE_AREA | 2.4 7.56 186.72 68.04 | eight rows of 384 sites, the first at y = 7.56 um (see Pin access in the routed strip) |
 | IO_CONSTRAINTS | block/io.tcl | pad-side ports on the bottom edge, core-side ports on the top |
-| TAPCELL_TCL | block/tapcell.tcl | bw_tap as the endcap at both ends of every row, and the two VDD clamps fixed in place |
-| PDN_TCL | block/pdn.tcl | our own grid, with supply pins connected by instance |
-| FILL_CELLS | bw_fill | closes every gap, so the rings run unbroken along each row |
+| TAPCELL_TCL | block/tapcell.tcl | bw_tap and bw_railbreak at the row ends, the four clamps fixed in place, the 3.3 V section filled |
+| PDN_TCL | block/pdn.tcl | our own grid for each voltage domain, with supply pins connected by instance |
+| FILL_CELLS | bw_fill | closes every gap of the 1.2 V rows, so the rings run unbroken along each row |
 | OR_SEED | 42 | the detailed router's seed, the only one the flow takes |
 | NUM_CORES | half of `nproc`, at least 1 | OpenROAD's threads, leaving cores to the other jobs of `make` |
 
 block/bw_strip.sdc times the strip against a virtual clock of 5 ns with 1 ns of input and output delay. The strip has no clock, and its timing is not judged.
 
-Without the dont_touch hook, remove_buffers in timing-driven global placement removes all eight bw_esd_sec and all eight bw_buf_8 (the planted fault strip_no_dont_touch shows this in every run). In the same build the floorplan and PDN steps removed nothing, so a check of that fault must read the database from global placement or later.
+Without the dont_touch hook, remove_buffers in timing-driven global placement removes all eight bw_esd_sec and all eight bw_buf_8 (the planted fault strip_no_dont_touch shows this in every run), and the floorplan's eliminate_dead_logic takes out the four clamps, which drive nothing. A check of that fault must therefore read the database from global placement or later.
 
 ## Floorplan and power grid
 
-The floorplan snaps the core's lower edge up to a whole row height, so the 2.4 um margin puts the first row at y = 7.56 um. The rows alternate N and FS from there, as in the access check. tapcell puts a bw_tap at both ends of every row, and filler placement fills the rest with bw_fill.
+The die and core are fixed, and the core holds eight rows of 384 sites from y = 7.56 um, alternating N and FS as in the access check. The 3.3 V section is defined in block/domain.tcl, which names the domain (HV), its nets (VDDH and VSS), its rows (2 and 3, counted from the bottom, so the second row pair), its width (170 sites at the core's right edge) and its instances (vddh_clamp_0 and vddh_clamp_1).
 
-Each bw_clamp_rc is 307 sites wide, most of a row. block/tapcell.tcl places vdd_clamp_0 just inside the left end tap of the lowest row and vdd_clamp_1 just inside the right end tap of the highest, in the row's own orientation, and marks both FIRM, so global placement works around them. It stops when a clamp does not fit between the end taps of its row. In the run below they stand at x = 3.36 um in the first row and end at x = 185.76 um in the sixth.
+block/floorplan.tcl runs after initialize_floorplan. It cuts each of the domain's rows into a 1.2 V row of 210 sites from the core's left edge (ROW_2_1, ROW_3_1) and a domain row of 170 sites (ROW_2_HV, ROW_3_HV), with a gap between them of NW.b1 rounded up to whole sites, which is 4 sites (1.92 um). The NWells of the two sections are on different nets, so they must keep NW.b1 apart. It then makes the voltage domain with create_voltage_domain over the two domain rows and adds the domain's instances to its group.
 
-The PDN script draws Metal1 followpins of the template's rail width (0.44 um), so the routed rails are the cells' own, and TopMetal1 straps 2.2 um wide, VDD and VSS alternating at a pitch of 30.24 um and reaching the block's edges. The straps are the block's supply pins and meet the followpins through via stacks.
+OpenROAD can cut a domain's rows itself when the domain exists before initialize_floorplan, but it keeps its gap (`-gap`, six row heights by default) above and below the domain as well. A trial with a gap of 1.8 um and this domain left rows 1 and 4 with only their left 210 sites, so the rows under and over the domain lost 174 sites each. The floorplan therefore cuts only the domain's own rows. Global placement builds a placer for each group of a region and diverges at its first step on a group with nothing to move, which ours is once tapcell.tcl has fixed every cell of the domain (RePlAce diverged at initial iteration, in a trial run). So floorplan.tcl takes the group off its region, and tapcell.tcl and the PDN script find the region by the domain's name.
 
-Supply pins are connected by instance, never by the pin name. The script reads block/supplies.csv (a header `instance,VDD,VSS`, then one row per instance with the nets of its VDD and VSS pins) and adds one global connection per pin of each instance listed. It stops when the block holds an instance that the table lacks. An instance that the table names and the block lacks, because an earlier step took it out, is only reported, and the strip netlist check fails on it with every other missing instance. Without the dont_touch hook, the floorplan's eliminate_dead_logic takes out the two bw_clamp_rc, which drive nothing, and the fault strip_no_dont_touch shows that along with the buffers. Taps and fill cells stand in the 1.2 V rows and are connected to VDD and VSS by their name prefixes, TAP_ and FILLER_. The fill cells come after the PDN step, and the flow's last global_connect applies the same rules to them. OpenROAD's global_connect skips instances marked dont_touch, so the script lifts the mark while it connects and sets it again afterwards.
+block/tapcell.tcl closes every row. A row end on the core's edge gets a bw_tap, and a row end that faces the domain gap gets a bw_railbreak, turned as the taps are, so that at a row's right end it stands mirrored with its short side towards the gap. The two VDD clamps (307 sites each) stand inside the end cells at the left end of the lowest 1.2 V row and at the right end of the highest, and the domain's instances side by side from the left end of the domain's lowest row, each in the first row where it fits. All four are FIRM, and the script stops when one does not fit. bw_fill then takes every site of the domain that is left, so the placer has nothing to put there. In the run below vdd_clamp_0 stands at x = 3.36 um in ROW_0, vdd_clamp_1 ends at x = 185.76 um in ROW_7, and vddh_clamp_0 and vddh_clamp_1 stand at x = 106.08 um, just inside the railbreaks, in ROW_2_HV and ROW_3_HV, with three fill cells after each. Filler placement fills the free sites of the 1.2 V rows later in the flow.
+
+Supply pins are connected by instance, never by the pin name, which both sections share. An instance of the domain's group takes the domain's nets, and so does a tap, railbreak or fill cell that stands inside the domain's region. Every other instance, and the fill that filler placement adds later, is connected to VDD and VSS. The PDN script adds one global connection per pin and instance, and the flow's last global_connect applies the rule for the names FILLER_* to the later fill. OpenROAD's global_connect skips instances marked dont_touch, so the script lifts the mark while it connects and sets it again afterwards. The script does not read block/supplies.csv, which states what the nets must be (see Supply nets).
+
+Each voltage domain gets its own grid. The Metal1 followpins have the template's rail width (0.44 um), so the routed rails are the cells' own. The 1.2 V rows' followpins are VDD and VSS, and those of the domain rows are VDDH and VSS, so the VDD followpin of the domain's row pair runs only over the 1.2 V rows and stops at the gap. TopMetal1 straps 2.2 um wide, power and ground alternating at a pitch of 30.24 um, are the block's supply pins and meet the followpins through via stacks. The 1.2 V straps reach the block's edges but stop 1.64 um short of the domain, where pdngen cuts them. The domain's straps (three VDDH and three VSS) span the domain's rows and stand midway between the columns of the 1.2 V straps, since a domain strap in one of those columns would face a cut strap's end closer than TM1.b (1.64 um). A first run with the domain's straps 2.88 um beside those columns gave 12 TM1.b markers in routed DRC.
 
 ## The routed strip
 
 | Figure | Value | From |
 | --- | --- | --- |
-| die | 189.165 um by 60.11 um (11371 um2) | the floorplan log of the flow run below |
-| core | 184.32 um by 45.36 um (8361 um2), 6 rows of 384 sites | the same log |
-| instances | 43 of bw_strip.v (six cells), 12 bw_tap, 1156 bw_fill | the routed database |
-| cell area without fill | 4166 um2 (4079 um2 of strip cells and 87 um2 of taps) | the final report of the same run |
-| utilisation | 50% of the core | the same report |
+| die | 189.12 um by 75.6 um (14297 um2) | the floorplan log of the flow run below |
+| core | 184.32 um by 60.48 um (11148 um2), 8 rows of 384 sites, rows 2 and 3 cut into 210 sites of 1.2 V row and 170 sites of the 3.3 V section | the same log and the routed database |
+| gap between the sections | 4 sites (1.92 um), against NW.b1 (1.8 um) | `python3 -m bulwarc.checks.floorplan` on the final database |
+| instances | 45 of bw_strip.v (seven cells), 16 bw_tap, 4 bw_railbreak, 1574 bw_fill (6 of them in the 3.3 V section) | the routed database |
+| cell area without fill | 5407 um2 (5262 um2 of strip cells, 116 um2 of taps and 29 um2 of railbreaks) | the final report of the same run |
+| utilisation | 49% of the core | the same report |
 | router violations | 0 | the detailed router's report |
 | antenna violations | 0 nets, 0 pins | `python3 -m bulwarc.checks.antennas` on the final database (doc/reports/strip.md) |
-| flow wall time | 28 s on 8 cores with 4 OpenROAD threads | `make -j1 -C $FLOW_HOME DESIGN_CONFIG=$PWD/block/config.mk` from an empty build/strip, timed around the command |
+| flow wall time | 56 s on 8 cores with 4 OpenROAD threads, while other jobs kept the load average near 10 | `make -j1 -C $FLOW_HOME DESIGN_CONFIG=$PWD/block/config.mk` from an empty build/strip, timed around the command |
 
-All figures are from that one run, with OpenROAD 26Q2. An earlier strip gave the same database checksum after every step in a second run from an empty run folder, and that was not repeated for this one.
+All figures are from that one run, with OpenROAD 26Q2. A second run from an empty run folder gave the same database checksum after every step. An earlier run of the same strip, with the domain's instances placed in the group's order, took 48 s.
 
-Signoff's routed check was run on that result with a scratch configuration that added the strip as [routed] to the library's configuration (`signoff run CONFIG --only routed`). It passed the block's own items and each built cell's use, and failed, as expected, on the four cells that are not built yet.
+Signoff's routed check was run on that result (`signoff run signoff/bulwarc.toml --only routed`).
 
 | Item | Result |
 | --- | --- |
 | drc/KLayout | pass, no violation |
-| lvs | pass, 90 devices match |
-| uses/bw_buf_8, uses/bw_esd_sec, uses/bw_fill, uses/bw_inv_8, uses/bw_tap, uses/bw_tiehilo | pass, as now drawn |
-| bw_antenna, bw_clamp_gghv, bw_clamp_rc, bw_railbreak | error, no layout under build/gds |
+| lvs | pass, 298 devices match, with VDD and VDDH apart |
+| uses/bw_antenna, uses/bw_buf_8, uses/bw_clamp_gghv, uses/bw_clamp_rc, uses/bw_esd_sec, uses/bw_fill, uses/bw_inv_8, uses/bw_railbreak, uses/bw_tap, uses/bw_tiehilo | pass, as now drawn |
 
 The check does not judge the block's timing, antennas or density.
 
@@ -119,32 +129,42 @@ Columns count from the die origin and rows from the core's first row, as in the 
 
 At all four pins OpenROAD's points were exactly the points of its own grid that lie inside the pin, with no point missing and none extra. Its grid is the Metal2 x tracks and the Metal3 y tracks (0.48 um apart), while ours is the Metal2 x and y tracks (0.42 um apart) with the whole Via1 landing inside the pin, so the counts differ by definition. At the PAD pin OpenROAD also keeps the nine points on the track at x = 0.12 um, the pin's left edge, where no landing fits inside the pin. Every pin has far more than two points in both counts.
 
-This comparison was run once, with two scripts that read the routed database and our enumeration, and neither script is kept in the repository. The access check's own OpenROAD comparison, which runs in every test run, is the one that gates.
+This comparison was run once, on the strip of six rows that came before the 3.3 V section, with two scripts that read the routed database and our enumeration, and neither script is kept in the repository. The floorplan still puts the rows at the same heights and orientations, and the comparison was not repeated on the strip of eight rows. The access check's own OpenROAD comparison, which runs in every test run, is the one that gates.
 
 ## Supply nets
 
-The clamps and the physical cells have supply pins only, and our PDN script connects supply pins by instance, so the strip netlist alone cannot show which rail a clamp sits on. A clamp in the wrong domain would pass routed LVS (its reference is the routed netlist), the strip netlist check (the instance and master are present) and the cell's own benches (they simulate the cell alone).
+The clamps and the physical cells have supply pins only, and our PDN script connects supply pins by instance, so the strip netlist alone cannot show which rail a cell sits on. A clamp in the wrong domain would pass the strip netlist's own comparison (the instance and master are present) and the cell's own benches (they simulate the cell alone). Routed LVS takes its reference from the routed netlist, so it sees a wrong domain only where the wrong net also touches the other section's rails.
 
-So every strip instance's expected supply nets are stated in a table beside bw_strip.v that the PDN script does not write, and the strip netlist check compares each routed supply pin with it.
+So the expected supply nets are stated in block/supplies.csv, a table beside bw_strip.v that the PDN script neither writes nor reads, and the strip netlist check compares each routed supply pin with it. The table starts with the header `instance,VDD,VSS` and has one row per instance of bw_strip.v. Rows of the form `domain:HV,VDDH,VSS` give the nets of the taps, railbreaks and fill cells in each voltage domain, and `domain:CORE` those of the cells outside every domain.
 
-| Instance kind | VDD pin on | VSS pin on |
+| Cells | VDD pin on | VSS pin on |
 | --- | --- | --- |
-| bw_clamp_gghv | VDDH | VSS |
-| bw_clamp_rc | VDD | VSS |
-| cells in the 3.3 V rows | VDDH | VSS |
-| every other cell | VDD | VSS |
+| vddh_clamp_0, vddh_clamp_1 (bw_clamp_gghv) | VDDH | VSS |
+| vdd_clamp_0, vdd_clamp_1 (bw_clamp_rc) | VDD | VSS |
+| every other instance of bw_strip.v | VDD | VSS |
+| taps, railbreaks and fill in domain HV | VDDH | VSS |
+| taps, railbreaks and fill in the 1.2 V rows (domain:CORE) | VDD | VSS |
 
-The two slips that the check must catch are bw_clamp_gghv left out of the 3.3 V domain's instance list (so its VDD pin lands on VDD) and bw_clamp_rc listed in it (so its thin-oxide devices see 3.3 V). Neither clamp is in the strip yet, so neither slip has been planted on them. The same fault, a cell that belongs on VDDH with its VDD pin on VDD, is a case of the check's tests, where it reads `hv_tie_0/VDD is on VDD, tests/cases/strip/supplies.csv says VDDH`.
+The two slips that the check must catch are bw_clamp_gghv left out of the 3.3 V domain's instance list, so that its VDD pin lands on VDD, and bw_clamp_rc put into it, so that its thin-oxide devices see 3.3 V. Both are planted faults (below). The domain's taps and fill are held in the check's tests, on a small block and on a copy of the routed strip, where a tap of the domain moved to VDD reads `TAP_ROW_2_HV_RIGHT/VDD is on VDD, block/supplies.csv puts the cells of domain HV on VDDH`.
+
+A domain that is not a whole row pair cannot be seen in the table. Its floorplan fails the floorplan check (Own checks, section Strip floorplan), and in the routed strip LVS finds VDD and VDDH joined (the fault strip_domain_one_row below).
 
 ## Netlist check
 
-The routed strip is held to bw_strip.v and to the supply table block/supplies.csv by our strip netlist check (Own checks, section Strip netlist), which `make check` runs on the final database. The table has one row per instance of bw_strip.v, under the header `instance,VDD,VSS`, and gives the net of each supply pin. The PDN script connects supply pins from the same table, and the check reads the pins back from the routed block. Taps and fill cells are not listed, and their supply pins must be on a net that the table gives for that pin.
+The routed strip is held to bw_strip.v and to the supply table block/supplies.csv by our strip netlist check (Own checks, section Strip netlist), and its rows to whole row pairs and NW.b1 by the floorplan check (Own checks, section Strip floorplan). `make check` runs both on the final database.
 
 ## Planted faults
 
-Each fault is built from an empty run folder of its own, never in build/strip, and the strip netlist check reads the database named here. Signoff also runs each fault's command on a clean copy of the project, where the check must pass, so the command runs the flow itself (`make strip-fault-pdn && python3 -m bulwarc.checks.strip ...`) rather than leaving it to a separate build step.
+Each fault is built from an empty run folder of its own, through the stage where it acts. The strip netlist check reads the database named here. Signoff also runs each fault's command on a clean copy of the project, where the check must pass, so the command runs the flow itself (`make strip-fault-pdn && python3 -m bulwarc.checks.strip ...`) rather than leaving it to a separate build step. The one-row domain is judged by signoff's routed check, which reads build/strip, so its build (`make strip-fault-one-row`) runs the whole flow from an empty build/strip in signoff's copy of the project.
 
-| Fault | Patch | Build | Database read | Seen in the build |
+| Fault | Patch | Build | Caught by | Seen |
 | --- | --- | --- | --- | --- |
-| dont_touch hook dropped | tests/faults/strip_no_dont_touch.patch | `make strip-fault-dont-touch`, through global placement | build/strip-fault-dont-touch/results/ihp-sg13g2/bw_strip/base/3_3_place_gp.odb | remove_buffers removed 16 buffers, all the bw_esd_sec and bw_buf_8 instances |
-| one VDD pin on the wrong net | tests/faults/strip_pdn_wrong_net.patch | `make strip-fault-pdn`, through the PDN step | build/strip-fault-pdn/results/ihp-sg13g2/bw_strip/base/2_4_floorplan_pdn.odb | in_buf_5/VDD on VSS |
+| dont_touch hook dropped | tests/faults/strip_no_dont_touch.patch | `make strip-fault-dont-touch`, through global placement | strip netlist check on build/strip-fault-dont-touch/results/ihp-sg13g2/bw_strip/base/3_3_place_gp.odb | 20 instances missing: remove_buffers removed all 16 bw_esd_sec and bw_buf_8, and eliminate_dead_logic the 4 clamps |
+| one VDD pin on the wrong net | tests/faults/strip_pdn_wrong_net.patch | `make strip-fault-pdn`, through the PDN step | strip netlist check on build/strip-fault-pdn/results/ihp-sg13g2/bw_strip/base/2_4_floorplan_pdn.odb | `in_buf_5/VDD is on VSS, block/supplies.csv says VDD` |
+| bw_clamp_gghv left out of the domain's instance list | tests/faults/strip_clamp_gghv_left_out.patch | `make strip-fault-clamp-gghv`, through the PDN step | strip netlist check on build/strip-fault-clamp-gghv/results/ihp-sg13g2/bw_strip/base/2_4_floorplan_pdn.odb | `vddh_clamp_1/VDD is on VDD, block/supplies.csv says VDDH` |
+| bw_clamp_rc put into the domain's instance list | tests/faults/strip_clamp_rc_in_domain.patch | `make strip-fault-clamp-rc`, through the PDN step | strip netlist check on build/strip-fault-clamp-rc/results/ihp-sg13g2/bw_strip/base/2_4_floorplan_pdn.odb | `vdd_clamp_0/VDD is on VDDH, block/supplies.csv says VDD` |
+| a domain of one row (row 2, 340 sites wide so that both clamps fit) | tests/faults/strip_domain_one_row.patch | `make strip-fault-one-row`, the whole flow | routed:lvs | `64 nets in the layout, 65 in the schematic; in the layout, port vdd also has 1 sg13_hv_nmos source/drain; unmatched nets of the schematic: vddh` |
+
+The quoted lines are those of the library run (`signoff run signoff/bulwarc.toml --only routed,faults`), where all five faults were caught. The counts of the dont_touch fault are from a run of its build by hand.
+
+With the domain of one row, in a run of the fault by hand, the strip netlist check passed the final database, because every pin was on the net that the table gives it. pdngen warned that it created no shapes for VDDH (PDN-0213), and the block had no VDDH port. Routed DRC failed as well, with 2 CntB.a1 and 4 CntB.b2 markers at y = 30.24 um, x = 21.11 and 24.02 um, on either side of the domain's gap in row 2.
