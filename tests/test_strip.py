@@ -64,7 +64,7 @@ def block_of(netlist, supplies, physical=PHYSICAL):
         instances[name] = {"master": master, "pins": {"VDD": power, "VSS": "VSS"}, "box": box_of(master, x, y)}
     ports = {port: {"net": port, "direction": direction.upper(), "type": "SIGNAL"}
              for port, direction in netlist.ports.items()}
-    for port, kind in (("VDD", "POWER"), ("VSS", "GROUND")):
+    for port, kind in (("VDD", "POWER"), ("VDDH", "POWER"), ("VSS", "GROUND")):
         ports[port] = {"net": port, "direction": "INOUT", "type": kind}
     masters = {instance["master"]: MASTERS[instance["master"]] for instance in instances.values()}
     return {"block": netlist.module, "masters": masters, "instances": instances, "ports": ports,
@@ -196,7 +196,7 @@ def test_faultless_block_passes(case):
     result = strip.compare(*case, block_of(*case))
     assert result.faults == []
     assert result.summary() == ("strip_case: 12 instances of strip_case.v, 2 bw_tap, 1 bw_railbreak and 3 bw_fill "
-                                "added, supply ports VDD, VSS, 0 faults, pass")
+                                "added, supply ports VDD, VDDH, VSS, 0 faults, pass")
 
 
 def test_renamed_internal_nets_pass(case):
@@ -222,7 +222,14 @@ def test_supply_port_on_another_net_is_added(case):
     block = block_of(*case)
     block["ports"]["VDD"]["net"] = "VDDH"
     block["ports"]["VDD2"] = {"net": "VDD2", "direction": "INOUT", "type": "POWER"}
-    assert faults_of(*case, block) == ["added port VDD", "added port VDD2"]
+    assert faults_of(*case, block) == ["added port VDD", "added port VDD2", "supply net VDD of tests/cases/strip/supplies.csv has no port"]
+
+
+@pytest.mark.parametrize("port", ["VDDH", "VSS"])
+def test_supply_net_without_a_port_fails(case, port):
+    block = block_of(*case)
+    del block["ports"][port]
+    assert faults_of(*case, block) == [f"supply net {port} of tests/cases/strip/supplies.csv has no port"]
 
 
 def test_other_block_name_fails(case):
@@ -458,7 +465,7 @@ def test_small_block_passes(small):
     status, lines, stderr = check(small / "clean.odb")
     assert (status, stderr) == (0, "")
     assert lines == ["strip_case: 12 instances of strip_case.v, 2 bw_tap, 1 bw_railbreak and 3 bw_fill added, "
-                     "no supply ports, 0 faults, pass"]
+                     "supply ports VDD, VDDH, VSS, 0 faults, pass"]
 
 
 def test_masters_read_by_openroad_are_those_of_the_tests(small):

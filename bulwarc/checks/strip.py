@@ -546,6 +546,8 @@ def compare(netlist, supplies, block):
             result.supply_ports.append(port)
         else:
             faults.append(f"added port {port}")
+    # every supply net of the table reaches the block's edge, or the macro cannot be fed
+    faults.extend(f"supply net {net} of {table} has no port" for net in sorted(supply_nets - set(result.supply_ports)))
 
     # pins that the master lacks
     for name, terminals in judged.items():

@@ -33,11 +33,15 @@ def terminal(block, name, pin):
 
 
 def supply_net(block, name, kind):
+    """A supply net with its port, as the power grid leaves one on the block's edge."""
     net = block.findNet(name)
     if net is None:
         net = odb.dbNet.create(block, name)
         net.setSigType(kind)
         net.setSpecial()
+        port = odb.dbBTerm.create(net, name)
+        port.setSigType(kind)
+        port.setIoType("INOUT")
     return net
 
 

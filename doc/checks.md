@@ -148,7 +148,7 @@ The strip is routed from bw_strip.v as written, but the flow can still rewrite i
 | supply pin | the pin is on the net that the supply table gives for its instance | `in_esd_2/VDD is on VSS, block/supplies.csv says VDD` |
 | tap, railbreak or fill supply pin | the pin is on the net that the table gives the cells of the voltage domain the cell stands in | `TAP_ROW_2_HV_RIGHT/VDD is on VDD, block/supplies.csv puts the cells of domain HV on VDDH` |
 | domain | every voltage domain of the block has a row in the table, every domain row of the table but CORE is a domain of the block, and every tap, railbreak and fill cell is placed, wholly inside one domain or outside them all | `domain HV has no row domain:HV in block/supplies.csv`, `FILL_HV_3 (bw_fill) stands across the edge of domain HV` |
-| port | every port bit is there with its direction, and the only other ports are supply ports named after a net of the table | `port PAD_OUT[3] is missing`, `added port VDD2` |
+| port | every port bit is there with its direction, the only other ports are supply ports named after a net of the table, and every supply net of the table has its port | `port PAD_OUT[3] is missing`, `added port VDD2`, `supply net VDDH of block/supplies.csv has no port` |
 
 The flow may rename the nets it touches, so we do not match nets by name. Each net of bw_strip.v is the set of instance pins and ports that it joins, and it stands on the routed net that holds most of them. When the count ties, a routed net of the same name wins, then the port's net, then the driver's. When two nets of bw_strip.v stand on one routed net, the one holding more of it keeps it and the other's pins are reported. A pin that bw_strip.v leaves open may be on a net of its own, but not on one that stands for a net of bw_strip.v. Pins of a missing instance or of one with another master are not judged, since the instance is already reported. For example, with in_buf_0/A and in_buf_1/A swapped the check prints
 
