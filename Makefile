@@ -8,9 +8,9 @@ GDS := $(CELLS:%=build/gds/%.gds)
 TABLE := rules/sg13g2.yaml rules/kit_sources.yaml
 SOURCES := $(wildcard bulwarc/*.py bulwarc/kinds/*.py bulwarc/checks/*.py)
 
-.PHONY: all views strip strip-fault-dont-touch strip-fault-pdn check test own-checks signoff pending commit-views report clean
+.PHONY: all views kitbench strip strip-fault-dont-touch strip-fault-pdn check test own-checks signoff pending commit-views report clean
 
-all: views strip
+all: views strip kitbench
 
 # Python packages
 build/python.ok: pyproject.toml
@@ -91,8 +91,21 @@ strip-fault-pdn:
 	rm -rf build/$@
 	$(STRIP_FLOW) WORK_HOME=$(CURDIR)/build/$@ 2_4_floorplan_pdn
 
+# the kit's cells of the kit comparison, extracted from the kit's own layout and characterised on our bench
+# into build/kitbench. Each waits for our own step of the same kind, so that two signoff runs or two
+# characterisations never share the cores.
+build/kitcells.ok: signoff/kitcells.toml | build/extracted.ok
+	signoff extract signoff/kitcells.toml
+	@touch $@
+
+build/kitbench.ok: build/kitcells.ok $(SOURCES) signoff/bulwarc.limits.toml | build/lib.ok
+	$(PYTHON) -m bulwarc.kitbench
+	@touch $@
+
+kitbench: build/kitbench.ok
+
 # the kit comparison, rerun after a change that moves the Liberty, then committed
-report: build/lib.ok
+report: build/lib.ok build/kitbench.ok
 	$(PYTHON) -m bulwarc.kitcompare --out doc/reports/kit-comparison.md \
 		--run "make report at commit $$(git rev-parse --short HEAD), Liberty from make"
 
@@ -123,7 +136,7 @@ own-checks: views strip
 	$(PYTHON) -m bulwarc.clamp_gghv --rows
 
 # tests first, then our checks and signoff, so that the logs do not interleave
-check: views strip build/python.ok
+check: views strip kitbench build/python.ok
 	$(MAKE) test
 	$(MAKE) own-checks
 	$(MAKE) signoff
