@@ -115,7 +115,7 @@ def test_kit_cell_missing_from_the_liberty_stops():
 
 
 def test_area_from_the_kit_lef():
-    kit = libfile.read(kitcompare.kit_default(), ["sg13g2_inv_8"])
+    kit = libfile.read(pdk_root() / str(kitcompare.KIT_LIBERTY).format(corner="typ_1p20V_25C"), ["sg13g2_inv_8"])
     assert characterise.area("sg13g2_inv_8", pdk_root() / kitbench.KIT_LEF) == pytest.approx(
         kit.number(kit.cell("sg13g2_inv_8"), "area", "kit"))
 
@@ -125,6 +125,12 @@ def test_area_from_the_kit_lef():
 def test_kitcells_config_lists_the_compared_cells():
     config = tomllib.loads(kitbench.CONFIG.read_text())
     assert config["library"]["cells"] == [kit for kit, _ in kitbench.cells()]
+
+
+def test_bench_liberty_is_where_the_report_reads_it():
+    for corner in characterise.corners():
+        assert str(kitcompare.BENCH).replace("{corner}", corner.name) == \
+            str(kitbench.OUT / f"{kitbench.LIBRARY}_{corner.name}.lib")
 
 
 def test_built_kit_netlists_match_the_kit_schematic():
