@@ -199,9 +199,8 @@ def agrees(liberty, second, low, high):
     return low <= liberty / second <= high
 
 
-# Bounds, Liberty over the second simulation. On the Liberty of `make kitbench` the ratios were 1.009 and 1.007
-# for the delays (rise, fall), 1.012 and 1.014 for the slews, 0.966 for capacitance, 0.933 and 0.980 for leakage
-# (!A, A) and 1.127 for energy. The extracted netlist holds wiring capacitors that the schematic lacks, and the
+# Bounds, Liberty over the second simulation, with the ratios on the Liberty of make report at commit 6101fe3
+# in doc/characterisation.md. The extracted netlist holds wiring capacitors that the schematic lacks, and the
 # schematic's devices keep the model's pre-layout allowance. Each pair's rise and fall figures are more than
 # 15% apart, and the two leakage states a factor of 2, so a swap cannot pass.
 BOUNDS = {"cell_rise": (0.95, 1.05), "cell_fall": (0.95, 1.05),

@@ -7,11 +7,11 @@ bulwarc generates guard-ringed protection and rail cells for the IHP SG13G2 kit.
 On a fresh machine of the project's kind, from this folder:
 
 ```
-make          # builds the library (rule check, layouts, CDL, LEF, Liberty, Verilog) and the strip
+make          # builds the library (rule check, layouts, CDL, LEF, Liberty, Verilog), the strip and the kit's cells on our bench
 make check    # runs the tests and signoff on what make built
 ```
 
-`make` installs the Python packages it imports (klayout, PyYAML, liberty-parser, numpy, pytest) with pip when they are missing. It runs as many jobs as `nproc` gives, and the characterisation shares its ngspice runs over the same number of cores. After a change that moves a committed view, `make commit-views` copies the views just built over the committed ones, and `make report` writes the kit comparison under doc/reports, which a test holds to the Liberty just built.
+`make` installs the Python packages it imports (klayout, PyYAML, liberty-parser, numpy, pytest) with pip when they are missing. It runs as many jobs as `nproc` gives, and the characterisation shares its ngspice runs over the same number of cores. After a change that moves a committed view, `make commit-views` copies the views just built over the committed ones, and `make report` writes the kit comparison under doc/reports, which a test holds to the Liberty just built. The comparison also sets our Liberty against the kit's own cells as our characteriser sees them, which `make` extracts with signoff/kitcells.toml and characterises into build/kitbench (doc/characterisation.md). Those files are never committed.
 
 Liberty is written through liberty-parser's data model, which the project imports for that and for reading Liberty back in its tests and reports.
 

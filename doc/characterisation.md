@@ -101,22 +101,49 @@ The second way never simulates the whole cell. Each transistor of the spec is ru
 
 Each device is run as the extraction lists it, one finger per instance with `pre_layout=0`, because the extracted wiring capacitors already hold the kit's pre-layout allowance. Drain and source geometry follows the kit's multi-finger rule. The comparison stops with an error when two states or two edges are too close for their bound to catch a swap. Only the typical corner is compared, and only bw_inv_8 and bw_buf_8. The tie cell's cross-coupled pair has no static solution in this form, and its single leakage state has nothing to swap with.
 
-`python3 -m bulwarc.second` prints the table below after `make`. These figures are from that command on the Liberty of the same `make` as the kit comparison report.
+`python3 -m bulwarc.second` prints the table below after `make`, with the rise and fall capacitances and the bounds as well. These figures are from that command on the Liberty of `make report` at commit 6101fe3, the run of the kit comparison report.
 
 | Cell | Figure | Hand | Liberty |
 | --- | --- | --- | --- |
-| bw_inv_8 | capacitance A | 24.35 fF | 24.25 fF |
+| bw_inv_8 | capacitance A | 24.72 fF | 24.62 fF |
 | bw_inv_8 | leakage !A&Y | 341.3 pW | 341.3 pW |
 | bw_inv_8 | leakage A&!Y | 606.5 pW | 606.5 pW |
-| bw_inv_8 | energy A to Y, rise plus fall | 28.62 fJ | 20.33 fJ |
-| bw_inv_8 | energy A to Y, rise less fall | 35.09 fJ | 34.76 fJ |
-| bw_buf_8 | capacitance A | 10.04 fF | 10.03 fF |
+| bw_inv_8 | energy A to Y, rise plus fall | 28.71 fJ | 20.18 fJ |
+| bw_inv_8 | energy A to Y, rise less fall | 35.7 fJ | 35.36 fJ |
+| bw_buf_8 | capacitance A | 10.96 fF | 10.96 fF |
 | bw_buf_8 | leakage !A&!X | 727.9 pW | 727.9 pW |
 | bw_buf_8 | leakage A&X | 571.9 pW | 571.9 pW |
-| bw_buf_8 | energy A to X, rise plus fall | 75.23 fJ | 65.46 fJ |
-| bw_buf_8 | energy A to X, rise less fall | -14.06 fJ | -14.02 fJ |
+| bw_buf_8 | energy A to X, rise plus fall | 76.48 fJ | 66.4 fJ |
+| bw_buf_8 | energy A to X, rise less fall | -15.46 fJ | -15.4 fJ |
 
 The fall energy of bw_inv_8 is negative at a fast edge. As A rises, the PMOS channel charge and the A-to-VDD wiring give charge back to VDD.
+
+## The kit's cells on our bench
+
+The kit comparison (doc/reports/kit-comparison.md) gives every ratio by two methods. Against the kit's own Liberty, a ratio holds the difference between the kit's characterisation and ours as well as that between the cells. To take the first out, we run this characteriser on the kit's cells of the comparison (sg13g2_inv_8, sg13g2_buf_8, sg13g2_tiehi, sg13g2_tielo and sg13g2_antennanp) with the same decks, index, thresholds and corners as our own cells, and the report sets our Liberty against that one too.
+
+```
+signoff extract signoff/kitcells.toml
+python3 -m bulwarc.kitbench --jobs 4
+```
+
+The netlists come from `signoff extract`, as ours do. signoff/kitcells.toml gives the kit's library GDS and CDL under $PDK_ROOT as layout and schematic, and the extraction needed nothing more. signoff takes each cell out of the library GDS by its name, Netgen matched all five uniquely, and the netlists are written beside ours in build/extracted. Each kit cell is characterised as the kind of our cell that it stands beside (logic, or antenna for sg13g2_antennanp), with its pins and functions from the kit's typical Liberty and its area from the kit's LEF. The Liberty files go to `build/kitbench/kitbench_CORNER.lib` and the decks under `build/kitbench/decks/`. Nothing of them is committed, and they never enter lib/.
+
+Before a deck is written, each extracted netlist is held to the kit's CDL. It must have the same ports, every line must be a kit transistor, an antenna diode or a capacitor, and each device model at each length must add up to the schematic's total width within 1%. A missing netlist, an unknown line or a lost finger stops the run.
+
+`make` runs both steps (build/kitcells.ok and build/kitbench.ok) after our own extraction and Liberty, so that two characterisations never share the cores, and `make report` reads the result. The extraction takes about 2 s. The characterisation is 321 decks, which took 1 min 7 s at `--jobs 4` and 4 min 23 s of processor time (`python3 -m bulwarc.kitbench --jobs 4`, with other jobs on the machine). We have not run it on eight free cores, where that processor time would be about 35 s.
+
+tests/test_kitbench.py holds the typical Liberty of sg13g2_inv_8 to a second simulation of the kit's schematic netlist (libs.ref/sg13g2_stdcell/spice) at the comparison point of the report, 18.6 ps and 187.2 fF. Its deck, tests/cases/kitbench/inv_8_schematic.sp, is written apart from the characteriser, with a pulse source, a fixed step of 0.2 ps and static copies of the cell for leakage. The schematic has no wiring capacitors and keeps the model's pre-layout allowance, so the bounds leave room for that.
+
+| Figure | Allowed, Liberty over second simulation | Ratio on the Liberty of `make report` at commit 6101fe3 |
+| --- | --- | --- |
+| delay, output rising and falling | 0.95 to 1.05 | 1.009 and 1.006 |
+| slew, output rising and falling | 0.95 to 1.05 | 1.012 and 1.014 |
+| input capacitance | 0.9 to 1.1 | 0.966 |
+| leakage, !A and A | 0.9 to 1.1 | 0.933 and 0.980 |
+| internal energy, rise plus fall | 0.8 to 1.4 | 1.127 |
+
+The rise and fall figures of each pair differ by more than 15%, and the two leakage states by a factor of 2, so a swap cannot pass.
 
 ## Runs on this machine
 
@@ -125,5 +152,6 @@ The fall energy of bw_inv_8 is negative at a fast edge. As A rises, the PMOS cha
 | bw_tap, bw_fill, bw_tiehilo, bw_inv_8, bw_buf_8 at three corners | 309 | 8 | 36 to 41 s |
 | the same | 309 | 2 | 2 min 11 s |
 | the five cells and bw_esd_sec at three corners | 462 | 8 | 1 min 10 s, with other jobs on the machine |
+| the kit's five cells of the kit comparison at three corners | 321 | 4 | 1 min 7 s, with other jobs on the machine |
 
-The two runs wrote byte-identical Liberty files, since every deck is the same text and ngspice runs on one thread. `make check` runs `signoff run signoff/bulwarc.toml`, whose liberty and arcs checks judge these files at the three corners.
+The first two runs wrote byte-identical Liberty files, since every deck is the same text and ngspice runs on one thread. `make check` runs `signoff run signoff/bulwarc.toml`, whose liberty and arcs checks judge our files at the three corners. signoff never judges the kit cells' files, which is why they have the second simulation above.
