@@ -12,6 +12,7 @@ from pathlib import Path
 
 from . import ROOT, BuildError, characterise, esd, libfile, second, views
 from . import spec as cell_spec
+from .hand import write_values
 
 CELL = "bw_clamp_gghv"
 SPEC = ROOT / "cells" / f"{CELL}.yaml"
@@ -326,6 +327,11 @@ class Verdict:
         return self.row.meets(self.value)
 
     @property
+    def where(self):
+        """The run's place as signoff's spec/values.csv writes it: the corner, and a temperature the row sets."""
+        return self.corner if self.row.temp is None else f"{self.corner} temp={self.temp:g}"
+
+    @property
     def line(self):
         kind = "stretch row" if self.row.stretch else "row"
         state = "met" if self.met else "missed"
@@ -375,10 +381,14 @@ def table(chosen, spec=None, run_root=RUNS, limits=LIMITS, counts=()):
 
 
 def held(corner_names=None, benches=None, run_root=SIMS):
-    """Print a line for every row at every corner and a last line; True when every binding row is met."""
+    """Print a line for every row at every corner and a last line; True when every binding row is met.
+    Every figure also goes into run_root/values.csv, from which the datasheet's figure table takes them."""
     verdicts = check(corner_names, benches, run_root)
+    table = write_values(Path(run_root) / "values.csv",
+                         [(verdict.row.name, verdict.where, verdict.value, verdict.row.unit) for verdict in verdicts])
     for verdict in verdicts:
         print(verdict.line)
+    print(f"wrote {libfile.shown(table)}")
     binding = [verdict for verdict in verdicts if not verdict.row.stretch]
     met = sum(verdict.met for verdict in binding)
     print(f"{CELL}: {met} of {len(binding)} binding rows met on the extracted cell")

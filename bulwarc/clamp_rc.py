@@ -23,6 +23,8 @@ CELL = "bw_clamp_rc"
 SPEC = ROOT / "cells" / f"{CELL}.yaml"
 VARIANT_COMMAND = "python3 -m bulwarc.clamp_rc variant"
 RUNS = ROOT / "build" / "clamp_rc"
+# figures of the rows that the tests hold in place of signoff, for the datasheet
+ROWS = RUNS / "rows" / "values.csv"
 
 # the locked rows
 PULSE = 0.05

@@ -259,3 +259,26 @@ def read_log(path, names):
     if not path.is_file():
         raise BuildError(f"{libfile.shown(path)}: the bench log does not exist")
     return read_output(path.read_text(errors="replace"), names, libfile.shown(path))
+
+
+# Tables of bench figures
+
+VALUES_HEADER = ("row", "where", "value", "unit", "netlist")
+
+
+def write_values(path, figures):
+    """Write (row, where, value, unit) of runs on the extracted cell in the form of signoff's spec/values.csv,
+    with the seven digits that ngspice prints."""
+    lines = [",".join(VALUES_HEADER)]
+    for row, where, value, unit in figures:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BuildError(f"row {row} at {where}: {value!r} is not a figure")
+        if any("," in field or "\n" in field for field in (row, where, unit)):
+            raise BuildError(f"row {row} at {where}: a field holds a comma or a line break")
+        lines.append(f"{row},{where},{value:.7g},{unit},layout")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    written = path.with_name(path.name + ".tmp")
+    written.write_text("\n".join(lines) + "\n")
+    written.replace(path)
+    return path

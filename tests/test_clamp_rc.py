@@ -124,6 +124,8 @@ def test_vclamp_row_holds_at_every_corner(work):
     row = clamp_rc.locked_row("clamp_rc_vclamp")
     names = [where.name for where in hand.corners()]
     figures = {name: bench(work, "clamp_rc_pulse", name) for name in names}
+    # The datasheet's figure table takes the row's figures from here, since the library run has none.
+    hand.write_values(clamp_rc.ROWS, [(row["name"], name, figures[name], row["unit"]) for name in names])
     assert clamp_rc.over_limit(row, figures, names) == [], figures
 
 

@@ -94,7 +94,7 @@ The pulse bench places two clamps, one for each pulse, so that neither starts fr
 
 Both benches are [[bench]] entries of signoff/bulwarc.toml, but signoff's spec item does not judge their rows. For each row it reports `the deck of bench clamp_gghv_leak never uses {vdd}, which this row or its corners set (where the circuit has no such supply, say so in the row's reason)`, because the locked rows give no reason, and it leaves the stretch row unmeasured. The run goes on, and these rows stand in signoff/pending. `signoff sim` runs the benches when it is given one corner at a time.
 
-The own check `python3 -m bulwarc.clamp_gghv --rows` stands in for the spec item. It reads every row of bw_clamp_gghv from signoff/bulwarc.limits.toml, runs each bench with `signoff sim signoff/bulwarc.toml BENCH --corner C --at temp=T` on the extracted cell, once for each corner and temperature (the hot row's 125 C with each corner's process), and holds every figure to its row. It prints a line for each row and corner, such as `row clamp_gghv_reverse met at slow_1p08V_125C and 125 C: -1.785 V (at least -2 V)`, and exits with 1 when a binding row misses or a run cannot be read. tests/test_clamp_gghv.py runs it over every binding row and corner, and holds it to cases just past each limit.
+The own check `python3 -m bulwarc.clamp_gghv --rows` stands in for the spec item. It reads every row of bw_clamp_gghv from signoff/bulwarc.limits.toml, runs each bench with `signoff sim signoff/bulwarc.toml BENCH --corner C --at temp=T` on the extracted cell, once for each corner and temperature (the hot row's 125 C with each corner's process), and holds every figure to its row. It prints a line for each row and corner, such as `row clamp_gghv_reverse met at slow_1p08V_125C and 125 C: -1.785 V (at least -2 V)`, and exits with 1 when a binding row misses or a run cannot be read. It also writes every figure to build/clamp_gghv/rows/values.csv in the form of signoff's spec/values.csv, and the datasheet's figure table takes the cell's bench figures from there. tests/test_clamp_gghv.py runs it over every binding row and corner, and holds it to cases just past each limit.
 
 ## Hand calculations
 

@@ -103,7 +103,7 @@ signoff/bulwarc.toml lists the three benches, and the library run measures the l
 error clamp_rc_vclamp: the deck of bench clamp_rc_pulse never uses {vdd}, which this row or its corners set (where the circuit has no such supply, say so in the row's reason)
 ```
 
-`signoff sim` accepts the deck one corner at a time. test_vclamp_row_holds_at_every_corner in tests/test_clamp_rc.py runs it that way at each locked corner and holds the row's 1.8 V, and signoff/pending names that test beside the row.
+`signoff sim` accepts the deck one corner at a time. test_vclamp_row_holds_at_every_corner in tests/test_clamp_rc.py runs it that way at each locked corner and holds the row's 1.8 V, and signoff/pending names that test beside the row. The test writes the three figures to build/clamp_rc/rows/values.csv in the form of signoff's spec/values.csv, and the datasheet's figure table takes the row from there.
 
 tests/cases/clamp_rc/benches.toml carries the same three benches for the tests. Its `layouts` and `schematics` name build/gds and cdl, and a test points both at a folder of its own for a copy of the cell with other resistors, which `python3 -m bulwarc.clamp_rc variant --scale S --out FOLDER` writes (spec, layout and CDL, the copy widened by what the chain's rows grow).
 
