@@ -8,9 +8,10 @@ GDS := $(CELLS:%=build/gds/%.gds)
 TABLE := rules/sg13g2.yaml rules/kit_sources.yaml
 SOURCES := $(wildcard bulwarc/*.py bulwarc/kinds/*.py bulwarc/checks/*.py)
 
-.PHONY: all views strip strip-fault-dont-touch strip-fault-pdn check test own-checks signoff pending commit-views report clean
+.PHONY: all views strip datasheets strip-fault-dont-touch strip-fault-pdn check test own-checks signoff pending commit-views
+.PHONY: commit-figures report clean
 
-all: views strip
+all: views strip datasheets
 
 # Python packages
 build/python.ok: pyproject.toml
@@ -91,20 +92,42 @@ strip-fault-pdn:
 	rm -rf build/$@
 	$(STRIP_FLOW) WORK_HOME=$(CURDIR)/build/$@ 2_4_floorplan_pdn
 
+HAND := build/hand/figures.csv
+
+# hand figures beside every bench row, from the hand modules without the cells' netlists
+$(HAND): signoff/bulwarc.limits.toml $(wildcard cells/*.yaml) $(SOURCES) build/python.ok
+	$(PYTHON) -m bulwarc.datasheets hand
+
+# one page a cell with its layout picture, and the index, from the committed views, reports and figure table
+build/datasheets.ok: $(HAND) build/views.ok doc/datasheets/figures.csv doc/reports/access.md signoff/bulwarc.toml \
+		$(wildcard lib/*.lib lef/*.lef) $(TABLE)
+	$(PYTHON) -m bulwarc.datasheets pages
+	@touch $@
+
+datasheets: build/datasheets.ok
+
 # the kit comparison, rerun after a change that moves the Liberty, then committed
 report: build/lib.ok
 	$(PYTHON) -m bulwarc.kitcompare --out doc/reports/kit-comparison.md \
 		--run "make report at commit $$(git rev-parse --short HEAD), Liberty from make"
 
+# the pages read the committed views, so they are built and copied again once the views are in place
 commit-views: views
 	$(PYTHON) -m bulwarc commit-views
+	$(MAKE) datasheets
+	$(PYTHON) -m bulwarc commit-views
+
+# the bench figures of the last library run, once their moves are understood; then make and make commit-views
+commit-figures:
+	cp build/figures.csv doc/datasheets/figures.csv
 
 test: build/python.ok
 	$(PYTHON) -m pytest -q tests
 
-# the library with its strip, and the planted-limit cases, each whole
+# the library with its strip, and the planted-limit cases, each whole. The bench figures of the library run are
+# compared with the committed table right after it, even when the run fails.
 signoff: views strip
-	signoff run signoff/bulwarc.toml
+	signoff run signoff/bulwarc.toml; status=$$?; $(PYTHON) -m bulwarc.datasheets figures || status=1; exit $$status
 	signoff run signoff/cases.toml
 
 pending:
@@ -123,7 +146,7 @@ own-checks: views strip
 	$(PYTHON) -m bulwarc.clamp_gghv --rows
 
 # tests first, then our checks and signoff, so that the logs do not interleave
-check: views strip build/python.ok
+check: views strip datasheets build/python.ok
 	$(MAKE) test
 	$(MAKE) own-checks
 	$(MAKE) signoff

@@ -8,7 +8,7 @@ from . import ROOT, BuildError, kinds, kitcheck, layout, rules, spec, views
 
 BUILD = ROOT / "build"
 COMMITTED = {"lef": ROOT / "lef", "cdl": ROOT / "cdl", "doc": ROOT / "doc", "lib": ROOT / "lib",
-             "verilog": ROOT / "verilog"}
+             "verilog": ROOT / "verilog", "datasheets": ROOT / "doc" / "datasheets"}
 
 
 def chosen(names):

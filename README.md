@@ -11,13 +11,15 @@ make          # builds the library (rule check, layouts, CDL, LEF, Liberty, Veri
 make check    # runs the tests and signoff on what make built
 ```
 
-`make` installs the Python packages it imports (klayout, PyYAML, liberty-parser, numpy, pytest) with pip when they are missing. It runs as many jobs as `nproc` gives, and the characterisation shares its ngspice runs over the same number of cores. After a change that moves a committed view, `make commit-views` copies the views just built over the committed ones, and `make report` writes the kit comparison under doc/reports, which a test holds to the Liberty just built.
+`make` installs the Python packages it imports (klayout, PyYAML, liberty-parser, numpy, pytest) with pip when they are missing. It runs as many jobs as `nproc` gives, and the characterisation shares its ngspice runs over the same number of cores. After a change that moves a committed view, `make commit-views` copies the views just built over the committed ones, together with the datasheets, and `make report` writes the kit comparison under doc/reports, which a test holds to the Liberty just built.
+
+`make` also writes a one-page datasheet of every cell under build/datasheets, with a picture of its layout, and `make commit-views` commits them to doc/datasheets. The bench figures on the pages come from doc/datasheets/figures.csv, which `make check` writes again after the library run and compares with the committed table (doc/checks.md, Datasheet figures). When a figure has moved for a known reason, `make commit-figures` takes the new table, and `make` and `make commit-views` bring the pages after it. The index page, doc/datasheets/README.md, says where each kind of figure comes from.
 
 Liberty is written through liberty-parser's data model, which the project imports for that and for reading Liberty back in its tests and reports.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed with the machine and is not part of this repository. `make check` runs our own checks (doc/checks.md), then `signoff run signoff/bulwarc.toml` on the library and `signoff run signoff/cases.toml` on the planted-limit cases, each whole. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items listed in signoff/pending, which `make check` prints at its end and which lists every cell, row and fault of the specification that is not built yet.
+The project needs the `signoff` command, which is installed with the machine and is not part of this repository. `make check` runs our own checks (doc/checks.md), then `signoff run signoff/bulwarc.toml` on the library, the comparison of its bench figures with doc/datasheets/figures.csv, and `signoff run signoff/cases.toml` on the planted-limit cases, each whole. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items listed in signoff/pending, which `make check` prints at its end and which lists every cell, row and fault of the specification that is not built yet.
 
 The files under signoff/ ending in `.limits.toml` are locked copies of the specification and are never edited here.
 
@@ -32,7 +34,7 @@ The files under signoff/ ending in `.limits.toml` are locked copies of the speci
 | benches/ | ngspice benches of the protection cells, which signoff runs at every corner |
 | block/ | the protection strip bw_strip: its netlist, supply table and OpenROAD flow configuration (doc/strip.md) |
 | signoff/ | sign-off configurations and the pending list |
-| doc/ | design notes (devices.md for device generation and logic cell layout, characterisation.md for Liberty, esd_sec.md and antenna.md for those cells), the generated template page, reports and the design review |
+| doc/ | design notes (devices.md for device generation and logic cell layout, characterisation.md for Liberty, esd_sec.md and antenna.md for those cells), the generated template page, the generated datasheets under doc/datasheets, reports and the design review |
 | tests/ | pytest; tests/cases holds inputs written here (the case cell specs under tests/cases/cells), tests/faults the planted faults |
 
 ## Tools

@@ -12,6 +12,7 @@ The ring and latch-up checks look at a cell alone and in a row pair. The row is 
 | `python3 -m bulwarc.checks.strip ODB` | block/bw_strip.v and block/supplies.csv | 1 on any fault |
 | `python3 -m bulwarc.checks.antennas ODB` | the routed strip's database | 1 on any antenna violation |
 | `python3 -m bulwarc.clamp_gghv --rows` | every row of bw_clamp_gghv at every corner | 1 when a binding row misses or a run cannot be read |
+| `python3 -m bulwarc.datasheets figures` | the library run's spec/values.csv, the stand-ins' tables and doc/datasheets/figures.csv | 1 when a figure moved, or a table is missing, garbled or stale |
 
 Both print one line per cell and a last line with the library row and the verdict. A missing file, a file that is not GDS, a GDS that does not read, more than one top cell, no prBoundary or no shapes on Activ, pSD or NWell stops the check with exit status 1 and a message on stderr. The ring check also stops when the rule table has no ring_width in its template section.
 
@@ -164,6 +165,24 @@ The tests build a small strip with OpenROAD from the committed LEFs and change i
 `python3 -m bulwarc.checks.antennas ODB` runs OpenROAD's own check_antennas on the routed strip's final database, in a run folder of its own under build/antennas. The antenna rules come from the kit's technology LEF, which the database holds, and the gate and diffusion areas from our cell LEFs (ANTENNAGATEAREA and ANTENNADIFFAREA, see doc/devices.md). The check reads the two counts that check_antennas logs (ANT-0002 for nets, ANT-0001 for pins) and writes build/reports/strip.md with them, the die and core sizes and the instances of each master. `make check` runs it after the strip netlist check, and signoff's rebuilt check holds the committed copy under doc/reports to it.
 
 It exits with 1 when either count is above zero. A missing database, an openroad run that fails, a log with no count, a count given twice and any ANT line it cannot read stop it with exit status 1, so a run that did not happen is never read as zero.
+
+## Datasheet figures
+
+The datasheets under doc/datasheets are written by `make`, which runs before any signoff run exists, so their bench figures come from a committed table, doc/datasheets/figures.csv. Right after `signoff run signoff/bulwarc.toml`, `make check` runs `python3 -m bulwarc.datasheets figures`, which writes the table again as build/figures.csv and compares the two. Every row of signoff/bulwarc.limits.toml must have exactly one figure at every corner and every setting of its `at`, written as signoff writes the place (for example `typ_1p20V_25C temp=125 vdd=1.2`).
+
+| Source | Rows | Table read |
+| --- | --- | --- |
+| signoff run signoff/bulwarc.toml | every row that the library run measures | build/signoff/bulwarc/spec/values.csv |
+| tests/test_clamp_rc.py (test_vclamp_row_holds_at_every_corner) | clamp_rc_vclamp | build/clamp_rc/rows/values.csv |
+| python3 -m bulwarc.clamp_gghv --rows | the five rows of bw_clamp_gghv | build/clamp_gghv/rows/values.csv |
+
+The stand-ins' tables have the form of signoff's spec/values.csv, and `make check` runs the tests and own checks that write them before signoff. A stand-in's table that is older than its cell's layout or one of its cell's decks is stale and stops the check, and so do a missing table, a line that does not read, a value that is no number, a unit other than the row's, a netlist other than the extracted one, a place that the row does not measure, and a figure given twice or missing. The bench steps are fixed, so a figure of the same layout repeats exactly and the values are compared as numbers. Each difference is one line. tests/test_datasheets.py changes the first figure of a copy of the table in its last digit, and the check then prints
+
+    figure esd_sec_leak at typ_1p20V_25C vdd=1.2 moved from 1.10175 to 1.10174 nA
+
+and a figure found in one table only is named as well. The check exits with 1 on any difference. The values are compared after the run even when the run fails, so that the log says both.
+
+The pages themselves, and their PNG pictures, are held by the [[rebuilt]] entries of signoff/bulwarc.toml for doc/datasheets, which compare them byte for byte with the ones under build/datasheets. KLayout draws the same bytes from the same layout, and tests/test_datasheets.py draws bw_inv_8 twice and against the committed picture. A page stops its build when the cell has no layout, no Liberty entry at some corner, no LEF, no access count for a signal pin, or, for a kind that is held to benches, no bench or hand figure at some place of its rows.
 
 ## Planted-limit cases
 
