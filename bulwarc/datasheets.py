@@ -928,8 +928,9 @@ def index(sources):
               "typical leakage for a cell with neither.", "",
               "## Where the figures come from", "",
               "Liberty figures (delay, transition, leakage and pin capacitance) are read from the committed Liberty "
-              "under lib/, and layers, access counts and kit ratios from the committed LEF, the Pin access report "
-              "and bulwarc.kitcompare. Signoff's rebuilt check holds each of these to what `make` builds.", "",
+              "under lib/, layers and access counts from the committed LEF and the Pin access report, and kit "
+              "ratios from bulwarc.kitcompare on the committed typical Liberty. Signoff's rebuilt check holds the "
+              "Liberty, the LEF and the access report to what `make` builds.", "",
               "Bench figures come from doc/datasheets/figures.csv. After `signoff run signoff/bulwarc.toml`, "
               "`make check` writes the table again from the run's spec/values.csv (build/figures.csv) and fails "
               "on any figure that moved, naming it. Rows that the library run does not measure take their figures "

@@ -21,7 +21,7 @@ Area is the typical Liberty's. The main figure is the worst delay at the kit com
 
 ## Where the figures come from
 
-Liberty figures (delay, transition, leakage and pin capacitance) are read from the committed Liberty under lib/, and layers, access counts and kit ratios from the committed LEF, the Pin access report and bulwarc.kitcompare. Signoff's rebuilt check holds each of these to what `make` builds.
+Liberty figures (delay, transition, leakage and pin capacitance) are read from the committed Liberty under lib/, layers and access counts from the committed LEF and the Pin access report, and kit ratios from bulwarc.kitcompare on the committed typical Liberty. Signoff's rebuilt check holds the Liberty, the LEF and the access report to what `make` builds.
 
 Bench figures come from doc/datasheets/figures.csv. After `signoff run signoff/bulwarc.toml`, `make check` writes the table again from the run's spec/values.csv (build/figures.csv) and fails on any figure that moved, naming it. Rows that the library run does not measure take their figures from the table of the check that stands in for them, as signoff/pending says, and the page names that source. The bench steps are fixed, so the figures repeat exactly from run to run.
 
