@@ -564,7 +564,8 @@ def load_sources(cells_folder=cell_spec.CELLS, limits=LIMITS, lib=LIB, lef=LEF, 
 # Figures of one cell
 
 def shown(value):
-    return f"{value:.4g}"
+    """Four significant digits, written out in full up to a million (24370 rather than 2.437e+04)."""
+    return f"{float(f'{value:.4g}'):g}"
 
 
 def text(value):

@@ -50,7 +50,7 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states at t
 
 | Figure | typ_1p20V_25C (pW) | slow_1p08V_125C (pW) | fast_1p32V_m40C (pW) |
 | --- | --- | --- | --- |
-| cell_leakage_power | 2.437e+04 | 3.528e+04 | 8.082e+04 |
+| cell_leakage_power | 24370 | 35280 | 80820 |
 
 ### clamp_rc_leak
 
