@@ -117,9 +117,10 @@ HAND := build/hand/figures.csv
 $(HAND): signoff/bulwarc.limits.toml $(wildcard cells/*.yaml) $(SOURCES) build/python.ok
 	$(PYTHON) -m bulwarc.datasheets hand
 
-# one page a cell with its layout picture, and the index, from the committed views, reports and figure table
-build/datasheets.ok: $(HAND) build/views.ok doc/datasheets/figures.csv doc/reports/access.md signoff/bulwarc.toml \
-		$(wildcard lib/*.lib lef/*.lef) $(TABLE)
+# one page a cell with its layout picture, and the index, from the committed views, reports and figure table,
+# and the kit comparison on our bench
+build/datasheets.ok: $(HAND) build/views.ok build/kitbench.ok doc/datasheets/figures.csv doc/reports/access.md \
+		signoff/bulwarc.toml $(wildcard lib/*.lib lef/*.lef) $(TABLE)
 	$(PYTHON) -m bulwarc.datasheets pages
 	@touch $@
 

@@ -536,7 +536,7 @@ def liberty_path(corner, folder=LIB):
 
 
 def load_sources(cells_folder=cell_spec.CELLS, limits=LIMITS, lib=LIB, lef=LEF, gds=GDS, access=ACCESS,
-                 figures=FIGURES, hand_table=HAND, config=CONFIG, kit=None):
+                 figures=FIGURES, hand_table=HAND, config=CONFIG, kit=None, bench=None):
     table = rule_table.load()
     specs = cell_spec.load_all(cells_folder, table)
     corners = [corner.name for corner in characterise.corners(limits)]
@@ -549,16 +549,19 @@ def load_sources(cells_folder=cell_spec.CELLS, limits=LIMITS, lib=LIB, lef=LEF, 
 
     typical = libraries[corners[0]]
     pairs = [(ours, theirs) for ours, theirs in kitcompare.PAIRS if ours in specs]
+    kit_cells = [one for _, names in pairs for one in names]
     ours = libfile.read(typical.path, [ours for ours, _ in pairs])
-    theirs = libfile.read(kit or kitcompare.kit_default(), [one for _, names in pairs for one in names])
-    compared = {cell: (names, found) for cell, names, found in kitcompare.compare(ours, theirs)}
+    theirs = libfile.read(kit or kitcompare.kit_default(), kit_cells)
+    bench = libfile.read(bench or kitcompare.corner_path(kitcompare.BENCH, corners[0]), kit_cells)
+    compared = {cell: (names, found)
+                for cell, names, found in kitcompare.compare(kitcompare.Libraries(corners[0], ours, theirs, bench))}
 
     return Sources(specs, spec_rows(limits), corners, libraries, lefs, read_access(access),
                    {figure.key: figure for figure in read_figures(figures)},
                    {figure.key: figure for figure in read_figures(hand_table)},
                    bench_decks(config), compared, table.template, Path(gds),
                    {"figures": libfile.shown(figures), "liberty": libfile.shown(lib), "access": libfile.shown(access),
-                    "kit": libfile.shown(ours.path) + " and " + libfile.shown(theirs.path)})
+                    "kit": libfile.shown(ours.path) + ", " + libfile.shown(theirs.path) + " and " + libfile.shown(bench.path)})
 
 
 # Figures of one cell
@@ -874,13 +877,16 @@ def kit_section(spec, sources):
     if spec.name not in sources.kit:
         return lines + ["The kit comparison pairs no kit cell with this one.", ""]
     names, figures = sources.kit[spec.name]
-    rows = [(figure.name, figure.unit, shown(figure.ours * figure.factor), shown(figure.kit * figure.factor),
-             f"{figure.ratio:.3f}") for figure in figures]
+    rows = [(figure.name, figure.unit, shown(figure.ours * figure.factor), shown(figure.bench * figure.factor),
+             f"{figure.bench_ratio:.3f}", f"{figure.ratio:.3f}") for figure in figures]
     against = " plus ".join(names)
-    lines += [f"Against {against} in the kit's typical Liberty, from bulwarc.kitcompare on "
-              f"{sources.names.get('kit', 'the typical Liberty')}. A ratio above 1 means that our cell is larger, "
-              "slower or spends more. The Kit comparison report under doc/reports gives the method.", ""]
-    return lines + table_lines(("Figure", "Unit", spec.name, against, "Ratio"), rows) + [""]
+    lines += [f"Against {against} at the typical corner, from bulwarc.kitcompare on {sources.names.get('kit', 'the typical Liberty')}. "
+              "The main ratio is on our own bench: our characteriser ran on the kit cell's extracted netlist as on ours. "
+              "The last column sets our Liberty against the kit's own Liberty, which comes from another method. "
+              "A ratio above 1 means that our cell is larger, slower or spends more. The Kit comparison report under "
+              "doc/reports gives both methods.", ""]
+    return lines + table_lines(("Figure", "Unit", spec.name, f"{against}, our bench", "Ratio, our bench",
+                                "Ratio, kit's Liberty"), rows) + [""]
 
 
 def page(spec, sources):

@@ -93,10 +93,10 @@ The values are the rule table's template (rules/sg13g2.yaml), which the Row temp
 
 ## Kit comparison
 
-Against sg13g2_antennanp in the kit's typical Liberty, from bulwarc.kitcompare on lib/bulwarc_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib. A ratio above 1 means that our cell is larger, slower or spends more. The Kit comparison report under doc/reports gives the method.
+Against sg13g2_antennanp at the typical corner, from bulwarc.kitcompare on lib/bulwarc_typ_1p20V_25C.lib, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and build/kitbench/kitbench_typ_1p20V_25C.lib. The main ratio is on our own bench: our characteriser ran on the kit cell's extracted netlist as on ours. The last column sets our Liberty against the kit's own Liberty, which comes from another method. A ratio above 1 means that our cell is larger, slower or spends more. The Kit comparison report under doc/reports gives both methods.
 
-| Figure | Unit | bw_antenna | sg13g2_antennanp | Ratio |
-| --- | --- | --- | --- | --- |
-| area | um² | 14.52 | 5.443 | 2.667 |
-| input capacitance (A) | fF | 2.303 | 1.08 | 2.132 |
-| leakage (cell_leakage_power) | pW | 53.14 | 4.32 | 12.302 |
+| Figure | Unit | bw_antenna | sg13g2_antennanp, our bench | Ratio, our bench | Ratio, kit's Liberty |
+| --- | --- | --- | --- | --- | --- |
+| area | um² | 14.52 | 5.443 | 2.667 | 2.667 |
+| input capacitance (A) | fF | 2.303 | 1.997 | 1.154 | 2.132 |
+| leakage (cell_leakage_power) | pW | 53.14 | 55.3 | 0.961 | 12.302 |

@@ -77,16 +77,16 @@ The values are the rule table's template (rules/sg13g2.yaml), which the Row temp
 
 ## Kit comparison
 
-Against sg13g2_buf_8 in the kit's typical Liberty, from bulwarc.kitcompare on lib/bulwarc_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib. A ratio above 1 means that our cell is larger, slower or spends more. The Kit comparison report under doc/reports gives the method.
+Against sg13g2_buf_8 at the typical corner, from bulwarc.kitcompare on lib/bulwarc_typ_1p20V_25C.lib, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and build/kitbench/kitbench_typ_1p20V_25C.lib. The main ratio is on our own bench: our characteriser ran on the kit cell's extracted netlist as on ours. The last column sets our Liberty against the kit's own Liberty, which comes from another method. A ratio above 1 means that our cell is larger, slower or spends more. The Kit comparison report under doc/reports gives both methods.
 
-| Figure | Unit | bw_buf_8 | sg13g2_buf_8 | Ratio |
-| --- | --- | --- | --- | --- |
-| area | um² | 29.03 | 23.59 | 1.231 |
-| input capacitance (A) | fF | 10.96 | 8.566 | 1.279 |
-| delay, output rising (A to X) | ps | 117.1 | 128.7 | 0.910 |
-| delay, output falling (A to X) | ps | 112.7 | 128.6 | 0.877 |
-| output slew, rising (A to X) | ps | 104.6 | 104.5 | 1.000 |
-| output slew, falling (A to X) | ps | 76.51 | 84.23 | 0.908 |
-| leakage (cell_leakage_power) | pW | 649.9 | 692.7 | 0.938 |
-| internal energy, rise plus fall | fJ | 73.44 | 81.1 | 0.905 |
-| switching energy, with the load's C V² | fJ | 343 | 350.7 | 0.978 |
+| Figure | Unit | bw_buf_8 | sg13g2_buf_8, our bench | Ratio, our bench | Ratio, kit's Liberty |
+| --- | --- | --- | --- | --- | --- |
+| area | um² | 29.03 | 23.59 | 1.231 | 1.231 |
+| input capacitance (A) | fF | 10.96 | 9.181 | 1.193 | 1.279 |
+| delay, output rising (A to X) | ps | 117.1 | 116.1 | 1.009 | 0.910 |
+| delay, output falling (A to X) | ps | 112.7 | 114.3 | 0.986 | 0.877 |
+| output slew, rising (A to X) | ps | 104.6 | 102.7 | 1.018 | 1.000 |
+| output slew, falling (A to X) | ps | 76.51 | 81.09 | 0.944 | 0.908 |
+| leakage (cell_leakage_power) | pW | 649.9 | 638 | 1.019 | 0.938 |
+| internal energy, rise plus fall | fJ | 73.44 | 71.58 | 1.026 | 0.905 |
+| switching energy, with the load's C V² | fJ | 343 | 341.2 | 1.005 | 0.978 |

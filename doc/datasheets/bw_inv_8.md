@@ -75,16 +75,16 @@ The values are the rule table's template (rules/sg13g2.yaml), which the Row temp
 
 ## Kit comparison
 
-Against sg13g2_inv_8 in the kit's typical Liberty, from bulwarc.kitcompare on lib/bulwarc_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib. A ratio above 1 means that our cell is larger, slower or spends more. The Kit comparison report under doc/reports gives the method.
+Against sg13g2_inv_8 at the typical corner, from bulwarc.kitcompare on lib/bulwarc_typ_1p20V_25C.lib, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and build/kitbench/kitbench_typ_1p20V_25C.lib. The main ratio is on our own bench: our characteriser ran on the kit cell's extracted netlist as on ours. The last column sets our Liberty against the kit's own Liberty, which comes from another method. A ratio above 1 means that our cell is larger, slower or spends more. The Kit comparison report under doc/reports gives both methods.
 
-| Figure | Unit | bw_inv_8 | sg13g2_inv_8 | Ratio |
-| --- | --- | --- | --- | --- |
-| area | um² | 21.77 | 18.14 | 1.200 |
-| input capacitance (A) | fF | 24.62 | 22.45 | 1.097 |
-| delay, output rising (A to Y) | ps | 82.1 | 84.63 | 0.970 |
-| delay, output falling (A to Y) | ps | 63.49 | 72.31 | 0.878 |
-| output slew, rising (A to Y) | ps | 101.4 | 100.3 | 1.011 |
-| output slew, falling (A to Y) | ps | 69.2 | 75.24 | 0.920 |
-| leakage (cell_leakage_power) | pW | 473.9 | 503.8 | 0.941 |
-| internal energy, rise plus fall | fJ | 27.24 | 28.48 | 0.957 |
-| switching energy, with the load's C V² | fJ | 296.8 | 298 | 0.996 |
+| Figure | Unit | bw_inv_8 | sg13g2_inv_8, our bench | Ratio, our bench | Ratio, kit's Liberty |
+| --- | --- | --- | --- | --- | --- |
+| area | um² | 21.77 | 18.14 | 1.200 | 1.200 |
+| input capacitance (A) | fF | 24.62 | 23.72 | 1.038 | 1.097 |
+| delay, output rising (A to Y) | ps | 82.1 | 80.91 | 1.015 | 0.970 |
+| delay, output falling (A to Y) | ps | 63.49 | 66.86 | 0.950 | 0.878 |
+| output slew, rising (A to Y) | ps | 101.4 | 99.4 | 1.020 | 1.011 |
+| output slew, falling (A to Y) | ps | 69.2 | 73.83 | 0.937 | 0.920 |
+| leakage (cell_leakage_power) | pW | 473.9 | 464 | 1.021 | 0.941 |
+| internal energy, rise plus fall | fJ | 27.24 | 26.5 | 1.028 | 0.957 |
+| switching energy, with the load's C V² | fJ | 296.8 | 296.1 | 1.002 | 0.996 |

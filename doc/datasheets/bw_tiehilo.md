@@ -66,9 +66,9 @@ The values are the rule table's template (rules/sg13g2.yaml), which the Row temp
 
 ## Kit comparison
 
-Against sg13g2_tiehi plus sg13g2_tielo in the kit's typical Liberty, from bulwarc.kitcompare on lib/bulwarc_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib. A ratio above 1 means that our cell is larger, slower or spends more. The Kit comparison report under doc/reports gives the method.
+Against sg13g2_tiehi plus sg13g2_tielo at the typical corner, from bulwarc.kitcompare on lib/bulwarc_typ_1p20V_25C.lib, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and build/kitbench/kitbench_typ_1p20V_25C.lib. The main ratio is on our own bench: our characteriser ran on the kit cell's extracted netlist as on ours. The last column sets our Liberty against the kit's own Liberty, which comes from another method. A ratio above 1 means that our cell is larger, slower or spends more. The Kit comparison report under doc/reports gives both methods.
 
-| Figure | Unit | bw_tiehilo | sg13g2_tiehi plus sg13g2_tielo | Ratio |
-| --- | --- | --- | --- | --- |
-| area | um² | 21.77 | 14.52 | 1.500 |
-| leakage (cell_leakage_power) | pW | 48.54 | 115.9 | 0.419 |
+| Figure | Unit | bw_tiehilo | sg13g2_tiehi plus sg13g2_tielo, our bench | Ratio, our bench | Ratio, kit's Liberty |
+| --- | --- | --- | --- | --- | --- |
+| area | um² | 21.77 | 14.52 | 1.500 | 1.500 |
+| leakage (cell_leakage_power) | pW | 48.54 | 107.5 | 0.452 | 0.419 |
