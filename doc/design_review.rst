@@ -8,7 +8,7 @@ The numbers in the table are the reviews' own, as recorded with the plan. Apart 
 Findings
 --------
 
-Findings 1 to 7, 9, 10 and 11 are covered in full so far. The later reviews' findings follow in sections of their own.
+Findings 1 to 7 and 9 to 11 are covered in full, and finding 8 by our own row check while signoff cannot judge its row. The later reviews' findings follow in sections of their own.
 Every other row is open under the pending key in its last column until the test or run named for it exists and passes.
 
 .. list-table::
@@ -99,9 +99,12 @@ Every other row is open under the pending key in its last column until the test 
      - medium
      - The width comes from one-finger runs in the drawn form (110 to 400 um, budgeted at about 130 sites).
        The hand calculation is reverse-mode MOS current plus junction current.
-     - Not covered yet.
-       clamp_gghv_pulse at the slow corner on the extracted cell, and a 20 um case that must fail it.
-     - ``plan:review:8``
+     - Covered by the own row check of bw_clamp_gghv (``python3 -m bulwarc.clamp_gghv --rows`` in ``make check``) and tests/test_clamp_gghv.py.
+       The cell holds 92 fingers of 1.5 um (138 um), and on the extracted cell clamp_gghv_pulse gives -1.704, -1.785 and -1.601 V (typical, slow, fast) against hand figures of reverse-mode channel plus junction current within 1%.
+       A diode-only hand figure misses by more than the band at the typical and fast corners, and at the slow corner it lands inside it, which stays a listed miss of the tests.
+       The fault clamp_gghv_narrow (20 um) is caught in the library run: VDD falls to -6.665 V at the slow corner.
+       signoff itself cannot judge the row yet (its pending row gives the reason).
+     - ``bulwarc:spec:clamp_gghv_reverse``
    * - 9
      - The locked ESD pulse rows load CORE with a bw_buf_8 input, and the plan built bw_buf_8 only in step 5.
      - medium
@@ -235,17 +238,18 @@ Its numbers are its own, and its probes were not run again here.
      - ``make`` writes the datasheets before any signoff run exists on a clean clone, so a page that reads the run's figures cannot be built, and a page that names its own commit is stale at every landing.
      - high
      - Bench figures go through a committed table that ``make check`` rewrites after the signoff run and compares, and the run is named by its configuration.
-     - Not covered yet.
-       The datasheets and their figure table come after the ten cells.
-     - ``plan:datasheet:*``
+     - Covered by ``make check``: after ``signoff run signoff/bulwarc.toml`` it writes the figure table again from signoff's spec/values.csv and the stand-ins' tables, compares it with doc/datasheets/figures.csv and names each figure that moved.
+       tests/test_datasheets.py plants a figure changed in its last digit and a missing row, and both fail.
+       The pages name no commit, and signoff's rebuilt check holds the committed pages and pictures to the ones ``make`` just wrote.
+     - none
    * - 19
      - Thick oxide drawn TGO.b (0.27 um) from a ring that starts 0.15 um past the cell edge is 0.42 um from the edge, so two abutted bw_clamp_gghv leave 0.84 um between oxides, under TGO.e (0.86 um), and the maximal deck gave one TGO.e marker on such a pair.
        Neither rule was in the rule table.
      - medium
      - TGO.b and TGO.e join the rule table with their kit sources, and the oxide keeps TGO.b from every Activ outside it and half of TGO.e from the cell edge.
-     - Not covered yet.
-       Abutment of bw_clamp_gghv with itself and with the thin-oxide cells comes with the cell.
-     - ``bulwarc:abutment:bw_clamp_gghv``
+     - Covered by the library run: signoff's abutment pairs bw_clamp_gghv with itself and with every thin-oxide cell in every flip (105 junctions), and its drc passes.
+       The kit check holds TGO.b and TGO.e to the kit's JSON rule table, and tests/test_layout.py measures the oxide's clearances on the built cell.
+     - none
    * - 20
      - "41 instances of seven cells" cannot hold: the netlist has five cell types once the antennas join, and counting the flow's taps and fill gives far more than 41.
      - low
