@@ -6,6 +6,8 @@ export DESIGN_NAME = bw_strip
 export PLATFORM = ihp-sg13g2
 export PLATFORM_DIR = $(BULWARC_HOME)/build/platform
 export WORK_HOME ?= $(BULWARC_HOME)/build/strip
+# domain, port and supply tables, which a strip from a pad list has in its own run folder
+export BULWARC_TABLES = $(BULWARC_HOME)/block
 
 # netlist read as written, with no synthesis
 export VERILOG_FILES = $(BULWARC_HOME)/block/bw_strip.v
@@ -39,5 +41,5 @@ export PLACE_DENSITY = 0.60
 export FILL_CELLS = bw_fill
 export OR_SEED = 42
 
-# Half the cores, at least one, because make runs the characterisation beside the flow.
-export NUM_CORES := $(shell cores=$$(nproc); echo $$(( cores > 1 ? cores / 2 : 1 )))
+# Half the cores or of make's JOBS, at least one, because make runs the characterisation beside the flow.
+export NUM_CORES := $(shell cores=$${JOBS:-$$(nproc)}; echo $$(( cores > 1 ? cores / 2 : 1 )))

@@ -1,6 +1,6 @@
 # The 3.3 V section's rows and voltage domain, cut into the rows that initialize_floorplan made
 
-source [file join [file dirname [file normalize [info script]]] domain.tcl]
+source [file join $::env(BULWARC_TABLES) domain.tcl]
 
 set block [ord::get_db_block]
 set core [$block getCoreArea]

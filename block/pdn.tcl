@@ -1,7 +1,7 @@
 # bw_strip's power grid: followpins and straps for each voltage domain, and every supply pin connected
 # by instance to the nets of the domain that the instance belongs to
 
-source [file join [file dirname [file normalize [info script]]] domain.tcl]
+source [file join $::env(BULWARC_TABLES) domain.tcl]
 
 set block [ord::get_db_block]
 set group [$block findGroup $domain_name]

@@ -1,10 +1,11 @@
-"""Command line: python3 -m bulwarc rules check | cells | build | views | commit-views."""
+"""Command line: python3 -m bulwarc rules check | cells | build | views | commit-views | strip."""
 
 import argparse
 import shutil
 import sys
 
-from . import ROOT, BuildError, kinds, kitcheck, layout, rules, spec, views
+from . import ROOT, BuildError, kinds, kitcheck, layout, padlist, rules, spec, views
+from .libfile import shown
 
 BUILD = ROOT / "build"
 COMMITTED = {"lef": ROOT / "lef", "cdl": ROOT / "cdl", "doc": ROOT / "doc", "lib": ROOT / "lib",
@@ -62,6 +63,11 @@ def commit_views(args):
             print(f"copied {path.relative_to(ROOT)} to {(target / path.name).relative_to(ROOT)}")
 
 
+def strip(args):
+    for path in padlist.write(args.padlist, args.out):
+        print(f"wrote {shown(path)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bulwarc")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -77,6 +83,11 @@ def main(argv=None):
         command = commands.add_parser(name, help=text)
         command.add_argument("cells", nargs="*")
         command.set_defaults(run=run)
+
+    one = commands.add_parser("strip", help="write a strip's netlist, tables and flow configuration from its pad list")
+    one.add_argument("padlist", help="the pad list (CSV with the header kind,pad,core)")
+    one.add_argument("--out", help="run folder (default build/strips/NAME, NAME the pad list's file name)")
+    one.set_defaults(run=strip)
 
     args = parser.parse_args(argv)
     try:
