@@ -1,17 +1,20 @@
 # bulwarc: `make` builds the library, `make check` runs the tests and signoff.
 
 PYTHON ?= python3
-MAKEFLAGS += -j$(shell nproc) --no-print-directory
+# make's jobs, the ngspice workers of each characterisation and, halved, the strip flow's OpenROAD threads
+JOBS ?= $(shell nproc)
+export JOBS
+MAKEFLAGS += -j$(JOBS) --no-print-directory
 
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.yaml))))
 GDS := $(CELLS:%=build/gds/%.gds)
 TABLE := rules/sg13g2.yaml rules/kit_sources.yaml
 SOURCES := $(wildcard bulwarc/*.py bulwarc/kinds/*.py bulwarc/checks/*.py)
 
-.PHONY: all views kitbench strip datasheets strip-fault-dont-touch strip-fault-pdn strip-fault-clamp-gghv \
+.PHONY: all views kitbench bw-strip strip strip-check datasheets strip-fault-dont-touch strip-fault-pdn strip-fault-clamp-gghv \
 	strip-fault-clamp-rc strip-fault-one-row check test own-checks signoff pending commit-views commit-figures report clean
 
-all: views strip kitbench datasheets
+all: views bw-strip kitbench datasheets
 
 # Python packages
 build/python.ok: pyproject.toml
@@ -50,7 +53,7 @@ build/extracted.ok: build/views.ok $(EXTRACTED:%=cdl/%.cdl)
 
 # Liberty at every corner, then Verilog with delays from the typical one
 build/lib.ok: build/extracted.ok
-	$(PYTHON) -m bulwarc.characterise $(CELLS)
+	$(PYTHON) -m bulwarc.characterise --jobs $(JOBS) $(CELLS)
 	@touch $@
 
 build/verilog.ok: build/lib.ok
@@ -79,7 +82,34 @@ build/strip/$(STRIP_RESULTS)/6_final.gds: build/platform.ok $(wildcard block/*)
 	rm -rf build/strip
 	$(STRIP_FLOW)
 
-strip: build/strip/$(STRIP_RESULTS)/6_final.gds
+bw-strip: build/strip/$(STRIP_RESULTS)/6_final.gds
+
+# A strip from a pad list (make strip STRIP=FILE) is written and built in build/strips/NAME, NAME the
+# file's name, from an empty folder every time. Without STRIP, make strip builds bw_strip.
+ifeq ($(STRIP),)
+strip: bw-strip
+
+strip-check: bw-strip build/python.ok
+	$(PYTHON) -m bulwarc.checks.strip $(STRIP_ODB)
+	$(PYTHON) -m bulwarc.checks.floorplan $(STRIP_ODB)
+	$(PYTHON) -m bulwarc.checks.antennas $(STRIP_ODB)
+else
+STRIP_NAME := $(basename $(notdir $(STRIP)))
+STRIP_RUN := build/strips/$(STRIP_NAME)
+STRIP_FINAL := $(STRIP_RUN)/results/ihp-sg13g2/$(STRIP_NAME)/base/6_final.odb
+
+strip: build/platform.ok
+	rm -rf $(STRIP_RUN)
+	$(PYTHON) -m bulwarc strip $(STRIP) --out $(STRIP_RUN)
+	$(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/$(STRIP_RUN)/config.mk
+
+# the strip netlist check, the floorplan check and the antenna count on the strip that make strip built
+strip-check: build/python.ok
+	$(PYTHON) -m bulwarc.checks.strip $(STRIP_FINAL) --netlist $(STRIP_RUN)/$(STRIP_NAME).v \
+		--supplies $(STRIP_RUN)/supplies.csv
+	$(PYTHON) -m bulwarc.checks.floorplan $(STRIP_FINAL)
+	$(PYTHON) -m bulwarc.checks.antennas $(STRIP_FINAL) --report $(STRIP_RUN)/report.md
+endif
 
 # planted faults of the strip, each from an empty run folder of its own, through the stage where it acts
 define strip_fault
@@ -106,7 +136,7 @@ build/kitcells.ok: signoff/kitcells.toml | build/extracted.ok
 	@touch $@
 
 build/kitbench.ok: build/kitcells.ok $(SOURCES) signoff/bulwarc.limits.toml | build/lib.ok
-	$(PYTHON) -m bulwarc.kitbench
+	$(PYTHON) -m bulwarc.kitbench --jobs $(JOBS)
 	@touch $@
 
 kitbench: build/kitbench.ok
@@ -115,7 +145,7 @@ HAND := build/hand/figures.csv
 
 # hand figures beside every bench row, from the hand modules without the cells' netlists
 $(HAND): signoff/bulwarc.limits.toml $(wildcard cells/*.yaml) $(SOURCES) build/python.ok
-	$(PYTHON) -m bulwarc.datasheets hand
+	$(PYTHON) -m bulwarc.datasheets hand --jobs $(JOBS)
 
 # one page a cell with its layout picture, and the index, from the committed views, reports and figure table,
 # and the kit comparison on our bench
@@ -146,7 +176,7 @@ test: build/python.ok
 
 # the library with its strip, and the planted-limit cases, each whole. The bench figures of the library run are
 # compared with the committed table right after it, even when the run fails.
-signoff: views strip
+signoff: views bw-strip
 	signoff run signoff/bulwarc.toml; status=$$?; $(PYTHON) -m bulwarc.datasheets figures || status=1; exit $$status
 	signoff run signoff/cases.toml
 
@@ -156,7 +186,7 @@ pending:
 
 # own checks: the routed strip against bw_strip.v, its floorplan and its antenna count, then rings, LU.a distance, contact arrays
 # and pin access on every built cell, and bw_clamp_gghv's rows, which signoff does not judge (signoff/pending)
-own-checks: views strip
+own-checks: views bw-strip
 	$(PYTHON) -m bulwarc.checks.strip $(STRIP_ODB)
 	$(PYTHON) -m bulwarc.checks.floorplan $(STRIP_ODB)
 	$(PYTHON) -m bulwarc.checks.antennas $(STRIP_ODB)
@@ -167,7 +197,7 @@ own-checks: views strip
 	$(PYTHON) -m bulwarc.clamp_gghv --rows
 
 # tests first, then our checks and signoff, so that the logs do not interleave
-check: views strip kitbench datasheets build/python.ok
+check: views bw-strip kitbench datasheets build/python.ok
 	$(MAKE) test
 	$(MAKE) own-checks
 	$(MAKE) signoff

@@ -9,7 +9,7 @@ import re
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -605,11 +605,26 @@ def run(deck, kit_root):
     return output, errors
 
 
-def run_all(decks, jobs):
-    """{folder: measures} of every deck, with jobs ngspice processes at a time."""
+def run_all(decks, jobs, groups=None, out=sys.stdout):
+    """{folder: measures} of every deck, with jobs ngspice processes at a time.
+
+    groups names each deck's cell and corner, and a line is printed as the last deck of each is done."""
     kit_root = pdk_root()
+    groups = groups or [None] * len(decks)
+    left = {}
+    for group in groups:
+        left[group] = left.get(group, 0) + 1
+    outputs = [None] * len(decks)
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        outputs = list(pool.map(run, decks, itertools.repeat(kit_root)))
+        pending = {pool.submit(run, deck, kit_root): index for index, deck in enumerate(decks)}
+        done = 0
+        for future in as_completed(pending):
+            index = pending[future]
+            outputs[index] = future.result()
+            done += 1
+            left[groups[index]] -= 1
+            if groups[index] is not None and not left[groups[index]]:
+                print(f"{groups[index]}: {done} of {len(decks)} decks done", file=out, flush=True)
     results = {}
     for deck, output in zip(decks, outputs):
         results[deck.folder] = measures(deck, *output)
@@ -882,9 +897,12 @@ def libraries(specs, chosen, out=LIBS, jobs=None, runs=RUNS, extracted=EXTRACTED
             plans += [plan(spec, corner, runs, extracted) for corner in chosen]
         elif view(spec) in ("load", "leakage"):
             plans += [load_plan(spec, corner, runs, extracted) for corner in chosen]
-    decks = [deck for one in plans
-             for deck in [*one.timing.values(), *one.charges.values(), *(deck for _, deck in one.leakage)]]
-    results = run_all(decks, jobs or len(os.sched_getaffinity(0)))
+    decks, groups = [], []
+    for one in plans:
+        mine = [*one.timing.values(), *one.charges.values(), *(deck for _, deck in one.leakage)]
+        decks += mine
+        groups += [f"{one.spec.name} at {one.corner.name}"] * len(mine)
+    results = run_all(decks, jobs or len(os.sched_getaffinity(0)), groups)
 
     written = []
     for corner in chosen:
