@@ -11,11 +11,38 @@ make          # builds the library (rule check, layouts, CDL, LEF, Liberty, Veri
 make check    # runs the tests and signoff on what make built
 ```
 
-`make` installs the Python packages it imports (klayout, PyYAML, liberty-parser, numpy, pytest) with pip when they are missing. It runs as many jobs as `nproc` gives, and the characterisation shares its ngspice runs over the same number of cores. After a change that moves a committed view, `make commit-views` copies the views just built over the committed ones, together with the datasheets, and `make report` writes the kit comparison under doc/reports, which a test holds to the Liberty just built. The comparison also sets our Liberty against the kit's own cells as our characteriser sees them, which `make` extracts with signoff/kitcells.toml and characterises into build/kitbench (doc/characterisation.md). Those files are never committed.
+`make` installs the Python packages it imports (klayout, PyYAML, liberty-parser, numpy, pytest) with pip when they are missing. It runs as many jobs as `nproc` gives, or as `make JOBS=N` asks for. The characterisation runs the same number of ngspice processes and prints a line as it finishes each cell at each corner (`bw_inv_8 at typ_1p20V_25C: 52 of 204 decks done`, from a run of bw_inv_8 and bw_buf_8 at two corners), and the strip flow takes half that number of OpenROAD threads, at least one. After a change that moves a committed view, `make commit-views` copies the views just built over the committed ones, together with the datasheets, and `make report` writes the kit comparison under doc/reports, which a test holds to the Liberty just built. The comparison also sets our Liberty against the kit's own cells as our characteriser sees them, which `make` extracts with signoff/kitcells.toml and characterises into build/kitbench (doc/characterisation.md). Those files are never committed.
 
 `make` also writes a one-page datasheet of every cell under build/datasheets, with a picture of its layout, and `make commit-views` commits them to doc/datasheets. The bench figures on the pages come from doc/datasheets/figures.csv, which `make check` writes again after the library run and compares with the committed table (doc/checks.md, Datasheet figures). When a figure has moved for a known reason, `make commit-figures` takes the new table, and `make` and `make commit-views` bring the pages after it. The index page, doc/datasheets/README.md, says where each kind of figure comes from.
 
 Liberty is written through liberty-parser's data model, which the project imports for that and for reading Liberty back in its tests and reports.
+
+## A strip of your own
+
+A strip for a design's own pads is described by a pad list, one line per channel (doc/strip.md, Strips from a pad list). The strip of three inputs and five outputs in tests/cases/padlist/strip_3in_5out.csv reads as follows.
+
+```
+kind,pad,core
+input,pad_clk,clk
+input,pad_rst_n,rst_n
+input,pad_uart_rx,uart_rx
+output,pad_uart_tx,uart_tx
+output,pad_led[0],led[0]
+output,pad_led[1],led[1]
+output,pad_led[2],led[2]
+output,pad_led[3],led[3]
+clamp_hv,,
+clamp_hv,,
+```
+
+After `make` has built the library once, two commands build and check it in build/strips/strip_3in_5out.
+
+```
+make strip STRIP=tests/cases/padlist/strip_3in_5out.csv
+make strip-check STRIP=tests/cases/padlist/strip_3in_5out.csv
+```
+
+The first writes the netlist, supply table, domain and port tables and flow configuration (`python3 -m bulwarc strip FILE` alone does only that) and runs the flow from an empty run folder. It took 49 s and gave a die of 189.12 um by 60.48 um. The second runs the strip netlist check, the floorplan check and the antenna count on the routed database, and each printed pass.
 
 ## Sign-off
 

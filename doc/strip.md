@@ -30,7 +30,7 @@ Two bw_clamp_gghv guard VDDH in the 3.3 V section, a voltage domain of one whole
 | FILL_HV_* (added by block/tapcell.tcl) | bw_fill | every free site of the 3.3 V section |
 | FILLER_* (added by filler placement) | bw_fill | every free site of the 1.2 V rows |
 
-The netlist is block/bw_strip.v, and block/supplies.csv gives the supply nets of each of its instances and of the cells in each voltage domain (see Supply nets below).
+The netlist is block/bw_strip.v, and block/supplies.csv gives the supply nets of each of its instances and of the cells in each voltage domain (see Supply nets below). Both are written from the strip's pad list block/bw_strip.csv, together with the domain table block/domain.tcl and the port table block/ports.tcl (see Strips from a pad list below).
 
 ## Building the strip
 
@@ -63,16 +63,58 @@ The flow settings are in block/config.mk.
 | SKIP_ANTENNA_REPAIR, and its PRE_GRT and POST_DRT forms | 1 | the antenna diodes come from bw_strip.v, and a diode that the repair added would be an instance that the strip netlist check refuses |
 | DIE_AREA | 0 0 189.12 75.6 | the core with 2.4 um beside it and one row height below and above |
 | CORE_AREA | 2.4 7.56 186.72 68.04 | eight rows of 384 sites, the first at y = 7.56 um (see Pin access in the routed strip) |
-| IO_CONSTRAINTS | block/io.tcl | pad-side ports on the bottom edge, core-side ports on the top |
+| IO_CONSTRAINTS | block/io.tcl | pad-side ports on the bottom edge, core-side ports on the top, as block/ports.tcl lists them |
 | TAPCELL_TCL | block/tapcell.tcl | bw_tap and bw_railbreak at the row ends, the four clamps fixed in place, the 3.3 V section filled |
 | PDN_TCL | block/pdn.tcl | our own grid for each voltage domain, with supply pins connected by instance |
 | FILL_CELLS | bw_fill | closes every gap of the 1.2 V rows, so the rings run unbroken along each row |
 | OR_SEED | 42 | the detailed router's seed, the only one the flow takes |
-| NUM_CORES | half of `nproc`, at least 1 | OpenROAD's threads, leaving cores to the other jobs of `make` |
+| NUM_CORES | half of `make`'s JOBS (`nproc` unless given), at least 1 | OpenROAD's threads, leaving cores to the other jobs of `make` |
+| BULWARC_TABLES | block | the folder whose domain.tcl and ports.tcl the scripts read |
 
 block/bw_strip.sdc times the strip against a virtual clock of 5 ns with 1 ns of input and output delay. The strip has no clock, and its timing is not judged.
 
 Without the dont_touch hook, remove_buffers in timing-driven global placement removes all eight bw_esd_sec and all eight bw_buf_8 (the planted fault strip_no_dont_touch shows this in every run), and the floorplan's eliminate_dead_logic takes out the four clamps, which drive nothing. A check of that fault must therefore read the database from global placement or later.
+
+## Strips from a pad list
+
+Every design has its own pads, so every design needs its own strip. A strip is described by a pad list, a CSV file with the header `kind,pad,core` and one line per channel. Blank lines and lines that start with `#` are skipped, and the strip takes its module name from the file's name (strip_3in_5out.csv makes the module strip_3in_5out).
+
+| Kind | pad | core | Instances |
+| --- | --- | --- | --- |
+| input | pad-side input port | core-side output port | in_esd_i (bw_esd_sec), then in_buf_i (bw_buf_8) |
+| output | pad-side output port | core-side input port | out_ant_i (bw_antenna), out_inv_a_i and out_inv_b_i (bw_inv_8) |
+| tie_hi, tie_lo | empty | core-side output port | HI or LO of the one bw_tiehilo, tie |
+| clamp_hv | empty | empty | vddh_clamp_i (bw_clamp_gghv) in the 3.3 V section |
+
+A port is a name (`pad_clk`) or one bit of a bus (`pad_led[0]`). The bits of a bus must run without a hole and keep one role, and every port is named once. Each strip also gets the two bw_clamp_rc, vdd_clamp_0 and vdd_clamp_1. A pad list needs at least one input or output and between one and four clamp_hv lines, because the floorplan scripts always make the 3.3 V section. The reader stops at the first fault and names the line, for example `tests/cases/padlist/repeated_port.csv:5: port PAD_A is named again, first on line 2`.
+
+`python3 -m bulwarc strip FILE` writes the strip's files into build/strips/NAME, or into the folder given with `--out`. The folder build/strip belongs to bw_strip and is refused.
+
+| File | Contents |
+| --- | --- |
+| NAME.v | the netlist, ports in the order input pads, input cores, output cores, output pads, ties |
+| supplies.csv | the supply table (Supply nets below) |
+| domain.tcl | the 3.3 V section, always rows 2 and 3 |
+| ports.tcl | the ports of the pad side (bottom edge) and of the core side (top edge) |
+| NAME.sdc | the virtual clock of bw_strip.sdc |
+| config.mk | the flow configuration, with bw_strip's settings, its own die and core, and BULWARC_TABLES set to the run folder |
+
+The scripts under block/ are shared by every strip, and they read domain.tcl and ports.tcl from the folder in BULWARC_TABLES. The flow's own results land in the same run folder. The core is always 384 sites wide. The domain is as wide as the most bw_clamp_gghv in one of its two rows, plus its railbreak, its tap and three sites of fill (170 sites for one clamp a row). The generator takes the fewest row pairs, at least three, for which the 1.2 V cells cover at most 45 % of the free sites of the 1.2 V rows. For block/bw_strip.csv this gives eight rows and a domain of 170 sites, which are exactly the die, core and domain of block/config.mk and block/domain.tcl, and a test holds them together. The same test writes bw_strip.v, supplies.csv, domain.tcl and ports.tcl from block/bw_strip.csv and compares them with the committed files, so block/config.mk is the only table of bw_strip still written by hand. Lines 3 to 12 of domain.tcl keep their places because the planted faults patch them.
+
+`make strip STRIP=FILE` empties build/strips/NAME, writes the files and runs the flow there. `make strip-check STRIP=FILE` then runs the strip netlist check, the floorplan check and the antenna count on its final database and writes the strip report into the run folder. Without STRIP both targets work on bw_strip in build/strip.
+
+The strip of three inputs and five outputs in tests/cases/padlist/strip_3in_5out.csv came out as follows.
+
+| Figure | Value |
+| --- | --- |
+| die | 189.12 um by 60.48 um |
+| core | 184.32 um by 45.36 um, 6 rows of 384 sites |
+| instances | 25 of strip_3in_5out.v, 12 bw_tap, 4 bw_railbreak, 1103 bw_fill |
+| utilisation | 52% of the core (the flow's final report) |
+| strip netlist, floorplan and antenna checks | pass, 0 net and 0 pin antenna violations |
+| wall time of `make strip STRIP=tests/cases/padlist/strip_3in_5out.csv` | 49 s on 8 cores with 4 OpenROAD threads, with the library already built and no other job of ours running |
+
+The figures are from `make strip` and `make strip-check` with that pad list, and two runs from an empty folder gave the same database checksum after every step. The tests build the same strip once per session in a temporary folder and run the strip netlist and floorplan checks on it.
 
 ## Floorplan and power grid
 
@@ -87,6 +129,10 @@ block/tapcell.tcl closes every row. A row end on the core's edge gets a bw_tap, 
 Supply pins are connected by instance, never by the pin name, which both sections share. An instance of the domain's group takes the domain's nets, and so does a tap, railbreak or fill cell that stands inside the domain's region. Every other instance, and the fill that filler placement adds later, is connected to VDD and VSS. The PDN script adds one global connection per pin and instance, and the flow's last global_connect applies the rule for the names FILLER_* to the later fill. OpenROAD's global_connect skips instances marked dont_touch, so the script lifts the mark while it connects and sets it again afterwards. The script does not read block/supplies.csv, which states what the nets must be (see Supply nets).
 
 Each voltage domain gets its own grid. The Metal1 followpins have the template's rail width (0.44 um), so the routed rails are the cells' own. The 1.2 V rows' followpins are VDD and VSS, and those of the domain rows are VDDH and VSS, so the VDD followpin of the domain's row pair runs only over the 1.2 V rows and stops at the gap. TopMetal1 straps 2.2 um wide, power and ground alternating at a pitch of 30.24 um, are the block's supply pins and meet the followpins through via stacks. The 1.2 V straps reach the block's edges but stop 1.64 um short of the domain, where pdngen cuts them. The domain's straps (three VDDH and three VSS) span the domain's rows and stand midway between the columns of the 1.2 V straps, since a domain strap in one of those columns would face a cut strap's end closer than TM1.b (1.64 um). A first run with the domain's straps 2.88 um beside those columns gave 12 TM1.b markers in routed DRC.
+
+## Rows of the kit's cells
+
+Our cells stand only in rows of bw_site, 7.56 um high, with VSS at the bottom edge and VDD at the top edge of an N row. They cannot share a row grid with the kit's standard cells, whose CoreSite is 3.78 um high with VDD at the top edge of an N row. Kit rows flip in turn, so their rails change net every 3.78 um and every 7.56 um the same net comes back. A pair of kit rows beside one of our rows therefore puts a VSS rail at the height where our cell has VDD (or VDD where it has VSS), whichever way the kit rows start, and the Metal1 rails of the two would short at the row's end. A block that needs both kinds of cell must keep them in separate row areas with their own rails. We have not tried such a block in the flow, so this follows from the geometry of the two LEFs alone.
 
 ## The routed strip
 
