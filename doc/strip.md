@@ -99,7 +99,7 @@ A port is a name (`pad_clk`) or one bit of a bus (`pad_led[0]`). The bits of a b
 | NAME.sdc | the virtual clock of bw_strip.sdc |
 | config.mk | the flow configuration, with bw_strip's settings, its own die and core, and BULWARC_TABLES set to the run folder |
 
-The scripts under block/ are shared by every strip, and they read domain.tcl and ports.tcl from the folder in BULWARC_TABLES. The flow's own results land in the same run folder. The core is always 384 sites wide. The domain is as wide as the most bw_clamp_gghv in one of its two rows, plus its railbreak, its tap and three sites of fill (170 sites for one clamp a row). The generator takes the fewest row pairs, at least three, for which the 1.2 V cells cover at most 45 % of the free sites of the 1.2 V rows. For block/bw_strip.csv this gives eight rows and a domain of 170 sites, which are exactly the die, core and domain of block/config.mk and block/domain.tcl, and a test holds them together. The same test writes bw_strip.v, supplies.csv, domain.tcl and ports.tcl from block/bw_strip.csv and compares them with the committed files, so block/config.mk is the only table of bw_strip still written by hand. Lines 3 to 12 of domain.tcl keep their places because the planted faults patch them.
+The scripts under block/ are shared by every strip, and they read domain.tcl and ports.tcl from the folder in BULWARC_TABLES. The flow's own results land in the same run folder. The core is always 384 sites wide. The domain is as wide as the most bw_clamp_gghv in one of its two rows, plus its railbreak, its tap and three sites of fill (170 sites for one clamp a row). The generator takes the fewest row pairs, at least three, for which the 1.2 V cells cover at most 45 % of the free sites of the 1.2 V rows. For block/bw_strip.csv this gives eight rows and a domain of 170 sites, which are exactly the die, core and domain of block/config.mk and block/domain.tcl, and a test holds them together. The same test writes bw_strip.v, supplies.csv, domain.tcl and ports.tcl from block/bw_strip.csv and compares them with the committed files, so block/config.mk is the only table of bw_strip still written by hand. After bw_strip's files were first written this way, a run of `make` from an empty build/strip gave the same database checksum as before at every step from the floorplan on, and only the copy of the netlist that stands for synthesis (1_2_yosys) differed, by its comment lines. Lines 3 to 12 of domain.tcl keep their places because the planted faults patch them.
 
 `make strip STRIP=FILE` empties build/strips/NAME, writes the files and runs the flow there. `make strip-check STRIP=FILE` then runs the strip netlist check, the floorplan check and the antenna count on its final database and writes the strip report into the run folder. Without STRIP both targets work on bw_strip in build/strip.
 
