@@ -99,7 +99,7 @@ A port is a name (`pad_clk`) or one bit of a bus (`pad_led[0]`). The bits of a b
 | NAME.sdc | the virtual clock of bw_strip.sdc |
 | config.mk | the flow configuration, with bw_strip's settings, its own die and core, and BULWARC_TABLES set to the run folder |
 
-The scripts under block/ are shared by every strip, and they read domain.tcl and ports.tcl from the folder in BULWARC_TABLES. The flow's own results land in the same run folder. The core is always 384 sites wide. The domain is as wide as the most bw_clamp_gghv in one of its two rows, plus its railbreak, its tap and three sites of fill (170 sites for one clamp a row). The generator takes the fewest row pairs, at least three, for which the 1.2 V cells cover at most 45 % of the free sites of the 1.2 V rows. For block/bw_strip.csv this gives eight rows and a domain of 170 sites, which are exactly the die, core and domain of block/config.mk and block/domain.tcl, and a test holds them together. The same test writes bw_strip.v, supplies.csv, domain.tcl and ports.tcl from block/bw_strip.csv and compares them with the committed files, so block/config.mk is the only table of bw_strip still written by hand. After bw_strip's files were first written this way, a run of `make` from an empty build/strip gave the same database checksum as before at every step from the floorplan on, and only the copy of the netlist that stands for synthesis (1_2_yosys) differed, by its comment lines. Lines 3 to 12 of domain.tcl keep their places because the planted faults patch them.
+The scripts under block/ are shared by every strip, and they read domain.tcl and ports.tcl from the folder in BULWARC_TABLES. The flow's own results land in the same run folder. The core is always 384 sites wide. The domain is as wide as the most bw_clamp_gghv in one of its two rows, plus its railbreak, its tap and three sites of fill (170 sites for one clamp a row). The generator takes the fewest row pairs, at least three, for which the 1.2 V cells cover at most 45 % of the free sites of the 1.2 V rows. For block/bw_strip.csv this gives eight rows and a domain of 170 sites, which are exactly the die, core and domain of block/config.mk and block/domain.tcl, and a test holds them together. The same test writes bw_strip.v, supplies.csv, domain.tcl and ports.tcl from block/bw_strip.csv and compares them with the committed files, so block/config.mk is the only table of bw_strip that is not generated. After bw_strip's files were first written this way, a run of `make` from an empty build/strip gave the same database checksum as before at every step from the floorplan on, and only the copy of the netlist that stands for synthesis (1_2_yosys) differed, by its comment lines. Lines 3 to 12 of domain.tcl keep their places because the planted faults patch them.
 
 `make strip STRIP=FILE` empties build/strips/NAME, writes the files and runs the flow there. `make strip-check STRIP=FILE` then runs the strip netlist check, the floorplan check and the antenna count on its final database and writes the strip report into the run folder. Without STRIP both targets work on bw_strip in build/strip.
 
@@ -211,6 +211,6 @@ Each fault is built from an empty run folder of its own, through the stage where
 | bw_clamp_rc put into the domain's instance list | tests/faults/strip_clamp_rc_in_domain.patch | `make strip-fault-clamp-rc`, through the PDN step | strip netlist check on build/strip-fault-clamp-rc/results/ihp-sg13g2/bw_strip/base/2_4_floorplan_pdn.odb | `vdd_clamp_0/VDD is on VDDH, block/supplies.csv says VDD` |
 | a domain of one row (row 2, 340 sites wide so that both clamps fit) | tests/faults/strip_domain_one_row.patch | `make strip-fault-one-row`, the whole flow | routed:lvs | `64 nets in the layout, 65 in the schematic; in the layout, port vdd also has 1 sg13_hv_nmos source/drain; unmatched nets of the schematic: vddh` |
 
-The quoted lines are those of the library run (`signoff run signoff/bulwarc.toml --only routed,faults`), where all five faults were caught. The counts of the dont_touch fault are from a run of its build by hand.
+The quoted lines are those of the library run (`signoff run signoff/bulwarc.toml --only routed,faults`), where all five faults were caught. The counts of the dont_touch fault are from a run of its build outside signoff.
 
-With the domain of one row, in a run of the fault by hand, the strip netlist check passed the final database, because every pin was on the net that the table gives it. pdngen warned that it created no shapes for VDDH (PDN-0213), and the block had no VDDH port. Routed DRC failed as well, with 2 CntB.a1 and 4 CntB.b2 markers at y = 30.24 um, x = 21.11 and 24.02 um, on either side of the domain's gap in row 2.
+With the domain of one row, in a run of the fault's build outside signoff, the strip netlist check of that time passed the final database, because every pin was on the net that the table gives it. The check now also holds every supply net of the table to a port of the block, which that block lacks, and the fault was not run outside signoff again since. pdngen warned that it created no shapes for VDDH (PDN-0213), and the block had no VDDH port. Routed DRC failed as well, with 2 CntB.a1 and 4 CntB.b2 markers at y = 30.24 um, x = 21.11 and 24.02 um, on either side of the domain's gap in row 2.
