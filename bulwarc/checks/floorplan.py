@@ -1,15 +1,12 @@
 """Strip floorplan: every voltage domain of whole row pairs, at least NW.b1 from the rows beside it."""
 
 import argparse
-import json
 import sys
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import BuildError
 from .. import rules as rule_table
-from ..libfile import shown
 from . import openroad
 
 SCRIPT = Path(__file__).with_name("floorplan_openroad.py")
@@ -21,21 +18,7 @@ OPENROAD_ORIENT = {"R0": "N", "MX": "FS"}
 
 def read_floorplan(odb):
     """{"block", "dbu", "rows", "domains"} of the odb, read by OpenROAD."""
-    odb = Path(odb)
-    if not odb.exists():
-        raise BuildError(f"{shown(odb)}: no such file")
-    if not odb.is_file():
-        raise BuildError(f"{shown(odb)}: not a file")
-    with tempfile.TemporaryDirectory(prefix="bulwarc-floorplan-") as folder:
-        folder = Path(folder)
-        job = {"odb": str(odb.resolve()), "result": str(folder / "floorplan.json")}
-        done = openroad.run_script(SCRIPT, job, folder, "BULWARC_FLOORPLAN_JOB", "the floorplan cannot be read")
-        result = folder / "floorplan.json"
-        if done.returncode != 0 or not result.is_file():
-            printed = (done.stdout + done.stderr).split("Stack trace:")[0].strip()
-            raise BuildError(f"{shown(odb)}: OpenROAD could not read it (exit {done.returncode}); it printed:\n"
-                             f"{printed}")
-        return json.loads(result.read_text())
+    return openroad.read_database(SCRIPT, odb, "BULWARC_FLOORPLAN_JOB", "the floorplan cannot be read")
 
 
 @dataclass

@@ -3,9 +3,11 @@
 import json
 import os
 import subprocess
+import tempfile
 from pathlib import Path
 
 from .. import BuildError
+from ..libfile import shown
 
 
 def run_script(script, job, folder, variable, purpose):
@@ -21,3 +23,22 @@ def run_script(script, job, folder, variable, purpose):
                               env={**os.environ, variable: str(folder / "job.json")})
     except FileNotFoundError:
         raise BuildError(f"openroad is not installed, so {purpose}") from None
+
+
+def read_database(script, odb, variable, purpose):
+    """The JSON that script writes about one database, from a run in a folder of its own. A missing
+    database, a failed run or no result stops, with what OpenROAD printed."""
+    odb = Path(odb)
+    if not odb.exists():
+        raise BuildError(f"{shown(odb)}: no such file")
+    if not odb.is_file():
+        raise BuildError(f"{shown(odb)}: not a file")
+    with tempfile.TemporaryDirectory(prefix="bulwarc-openroad-") as folder:
+        folder = Path(folder)
+        result = folder / "result.json"
+        done = run_script(script, {"odb": str(odb.resolve()), "result": str(result)}, folder, variable, purpose)
+        if done.returncode != 0 or not result.is_file():
+            printed = (done.stdout + done.stderr).split("Stack trace:")[0].strip()
+            raise BuildError(f"{shown(odb)}: OpenROAD could not read it (exit {done.returncode}); it printed:\n"
+                             f"{printed}")
+        return json.loads(result.read_text())

@@ -1,10 +1,8 @@
 """Strip netlist: the routed bw_strip held to bw_strip.v and the supply table."""
 
 import argparse
-import json
 import re
 import sys
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -387,18 +385,7 @@ def read_supplies(path, netlist):
 
 def read_block(odb):
     """{"block", "masters", "instances", "ports"} of the odb, read by OpenROAD."""
-    odb = Path(odb)
-    missing(odb)
-    with tempfile.TemporaryDirectory(prefix="bulwarc-strip-") as folder:
-        folder = Path(folder)
-        job = {"odb": str(odb.resolve()), "result": str(folder / "block.json")}
-        done = openroad.run_script(SCRIPT, job, folder, "BULWARC_STRIP_JOB", "the routed block cannot be read")
-        result = folder / "block.json"
-        if done.returncode != 0 or not result.is_file():
-            printed = (done.stdout + done.stderr).split("Stack trace:")[0].strip()
-            raise BuildError(f"{shown(odb)}: OpenROAD could not read it (exit {done.returncode}); it printed:\n"
-                             f"{printed}")
-        return json.loads(result.read_text())
+    return openroad.read_database(SCRIPT, odb, "BULWARC_STRIP_JOB", "the routed block cannot be read")
 
 
 # Comparison
