@@ -770,6 +770,8 @@ def function_section(spec, sources, rows):
         if not all(function for _, function in outputs):
             raise BuildError(f"{library.shown}: an output of {spec.name} has no function")
         lines += [f"The Liberty gives {', '.join(f'{name} = {function}' for name, function in outputs)}.", ""]
+    if spec.usage:
+        lines += [spec.usage, ""]
     if rows:
         benches = []
         for name in dict.fromkeys(row.bench for row in rows):

@@ -186,6 +186,7 @@ class Spec:
     pins: list
     nets: list
     devices: list
+    usage: str = ""                 # how the outputs may be loaded, for the datasheet's Function
 
     def pin(self, name):
         for pin in self.pins:
@@ -289,7 +290,7 @@ def _check(path, data, check):
     for key in TOP_KEYS:
         if key not in data:
             check.fail(key, "missing")
-    check.unknown_keys(None, data, TOP_KEYS + ("nets",))
+    check.unknown_keys(None, data, TOP_KEYS + ("nets", "usage"))
 
     name = check.name("cell", data["cell"], "cell")
     if name != path.stem:
@@ -435,7 +436,12 @@ def _check(path, data, check):
         if net not in used:
             check.fail(f"nets[{index}]", f"{net} is on no device terminal")
 
-    return Spec(path, name, kind, sites, pins, nets, devices)
+    usage = data.get("usage", "")
+    if not isinstance(usage, str) or ("usage" in data and not usage.strip()):
+        check.fail("usage", f"{usage!r} is not a text")
+    usage = " ".join(usage.split())
+
+    return Spec(path, name, kind, sites, pins, nets, devices, usage)
 
 
 def load_all(folder=CELLS, rules=None):

@@ -89,6 +89,18 @@ def test_physical_cells_need_no_bench(sources):
     assert "has no output and no bench" in datasheets.page(sources.specs["bw_tap"], sources)
 
 
+def test_usage_of_the_spec_follows_the_liberty_function(sources):
+    spec = dataclasses.replace(sources.specs["bw_inv_8"], usage="Y is meant for gate inputs.")
+    section = datasheets.page(spec, sources).split("\n## Function\n", 1)[1].split("\n## ", 1)[0]
+    assert section.strip() == "The Liberty gives Y = !A.\n\nY is meant for gate inputs."
+
+
+def test_tie_page_names_the_loads_and_the_state_that_fails():
+    section = (PAGES / "bw_tiehilo.md").read_text().split("\n## Function\n", 1)[1].split("\n## ", 1)[0]
+    assert "gate inputs" in section and "max_capacitance is a load to VSS" in section
+    assert "from LO to VDD and from HI to VSS" in section and "fails" in section
+
+
 # Figures on the committed pages equal their sources to the printed digits
 
 def test_delay_on_the_page_is_the_liberty_entry():

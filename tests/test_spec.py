@@ -206,6 +206,21 @@ def test_nets_may_be_left_out(tmp_path):
     assert spec.load(write(tmp_path, data), RULES).nets == []
 
 
+def test_usage_is_one_line_of_text(tmp_path):
+    data = base()
+    data["usage"] = "For gate inputs\n  and loads to VSS."
+    assert spec.load(write(tmp_path, data), RULES).usage == "For gate inputs and loads to VSS."
+    del data["usage"]
+    assert spec.load(write(tmp_path, data), RULES).usage == ""
+
+
+@pytest.mark.parametrize("value", [None, "", "  ", 2, ["text"]])
+def test_bad_usage(tmp_path, value):
+    data = base()
+    data["usage"] = value
+    fails(tmp_path, data, "usage", "is not a text")
+
+
 def test_unknown_top_key(tmp_path):
     data = base()
     data["sitse"] = 2

@@ -30,11 +30,12 @@ devices:
 | Key | Required | Meaning |
 |-----|----------|---------|
 | `cell` | yes | Cell name, equal to the file name without `.yaml` |
-| `kind` | yes | What the generator draws, one of the kinds under bulwarc/kinds: `tap`, `fill`, `logic`, `esd`, `antenna`, `clamp_rc` or `clamp_gghv` so far |
+| `kind` | yes | What the generator draws, one of the kinds under bulwarc/kinds: `tap`, `fill`, `logic`, `esd`, `antenna`, `clamp_rc`, `clamp_gghv` or `railbreak` |
 | `sites` | yes | Width as a positive whole number of 0.48 um sites |
 | `pins` | yes | The cell's pins, each with `name`, `direction` and an optional `use` |
 | `nets` | no | Internal nets, each used by at least one device terminal |
 | `devices` | yes | The devices, possibly an empty list |
+| `usage` | no | How the outputs may be loaded, as text for the Function section of the datasheet |
 
 A pin's `direction` is `input`, `output` or `inout`, and its `use` is `signal` (the default), `analog`, `clock`, `power` or `ground`. Every cell must have a `VDD` pin with use `power` and a `VSS` pin with use `ground`. Pin and net names share one namespace, so an internal net cannot carry the name of a pin.
 

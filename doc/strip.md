@@ -12,7 +12,7 @@ Two bw_clamp_gghv guard VDDH in the 3.3 V section, a voltage domain of one whole
 | CORE_IN[7:0] | output | top (core side) | |
 | CORE_OUT[7:0] | input | top | out_inv_a_i, then out_inv_b_i (both bw_inv_8), to PAD_OUT[i], with the diode out_ant_i (bw_antenna) on the net |
 | PAD_OUT[7:0] | output | bottom | |
-| TIE_HI, TIE_LO | output | top | HI and LO of the instance tie (bw_tiehilo) |
+| TIE_HI, TIE_LO | output | top | HI and LO of the instance tie (bw_tiehilo), for gate inputs such as the pad cells' enables (bw_tiehilo datasheet, Function) |
 | VDD, VSS | supply | TopMetal1 straps | |
 | VDDH | supply | TopMetal1 straps over the 3.3 V section | |
 

@@ -32,6 +32,8 @@ Layers are the LEF's (lef/bw_tiehilo.lef). Supplies and capacitances are from th
 
 The Liberty gives HI = 1, LO = 0.
 
+HI and LO are meant for gate inputs of CMOS cells, such as a pad cell's enables, and for wiring and loads to VSS. The Liberty's max_capacitance is a load to VSS. The two devices also hold a second state, HI low and LO high, in which both are off. A load that couples LO to VDD while HI is coupled to VSS (capacitors from LO to VDD and from HI to VSS) fails, because the cell can power up in that state and stay there until leakage frees it.
+
 ## Figures
 
 Delay, transition and leakage are read from the Liberty of each corner (lib/bulwarc_CORNER.lib).
