@@ -437,7 +437,7 @@ def _check(path, data, check):
             check.fail(f"nets[{index}]", f"{net} is on no device terminal")
 
     usage = data.get("usage", "")
-    if not isinstance(usage, str) or ("usage" in data and not usage.strip()):
+    if "usage" in data and (not isinstance(usage, str) or not usage.strip()):
         check.fail("usage", f"{usage!r} is not a text")
     usage = " ".join(usage.split())
 
