@@ -184,15 +184,18 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# own checks: the routed strip against bw_strip.v, its floorplan and its antenna count, then rings, LU.a distance, contact arrays
-# and pin access on every built cell, and bw_clamp_gghv's rows, which signoff does not judge (signoff/pending)
+# own checks: the routed strip against bw_strip.v, its floorplan, its antenna count and its wide-line space, then rings,
+# LU.a distance, contact arrays, wide-line space in every abutted pair and pin access on every built cell, and
+# bw_clamp_gghv's rows, which signoff does not judge (signoff/pending)
 own-checks: views bw-strip
 	$(PYTHON) -m bulwarc.checks.strip $(STRIP_ODB)
 	$(PYTHON) -m bulwarc.checks.floorplan $(STRIP_ODB)
 	$(PYTHON) -m bulwarc.checks.antennas $(STRIP_ODB)
+	$(PYTHON) -m bulwarc.checks.widespace --routed build/strip/$(STRIP_RESULTS)/6_final.gds
 	$(PYTHON) -m bulwarc.checks.rings
 	$(PYTHON) -m bulwarc.checks.latchup
 	$(PYTHON) -m bulwarc.checks.arrays
+	$(PYTHON) -m bulwarc.checks.widespace
 	$(PYTHON) -m bulwarc.checks.access
 	$(PYTHON) -m bulwarc.clamp_gghv --rows
 

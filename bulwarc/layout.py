@@ -74,6 +74,13 @@ def draw_ring(drawing, ring, solid):
         for y in template.contact_rows(ring.bottom, ring.top)[1:-1]:
             drawing.contact(x, y)
         drawing.contact_line((x, ring.bottom), (x, ring.top))
+
+    # A wall joins an abutting cell's wall, which can be a wide line, so a Metal1 gap beside it must meet
+    # M1.e. A gap narrower than that has room for nothing and is filled.
+    half = template.contact_metal_half
+    gap = columns[-1] - columns[0] - 2 * half
+    if 0 < gap < drawing.rules.nm("M1.e"):
+        drawing.add("Metal1", db.Box(columns[0] - half, ring.bottom - half, columns[-1] + half, ring.top + half))
     return activ
 
 

@@ -311,3 +311,52 @@ Its numbers are its own, and its probes were not run again here.
        The work item expected the 0.01 um edit to stop bw_buf_8, which has 0.035 um of slack as drawn, and that case stays in the tests as a listed miss.
      - none
 
+
+Fifth review: wide-line space beside abutted ring walls
+--------------------------------------------------------
+
+This review read the issue that reported M1.e at (102.47, 31.85) in bw_strip and the plan that answers it: the ring drawer fills a Metal1 gap between a ring's walls that is under M1.e, and a new own check measures M1.e and Mn.e with notches on every cell, every abutted pair and the routed strip.
+It probed the plan with klayout.db on the built cells and strip and with the kit's metal tables in run_drc.py, and compared a draft of the check with its own version of the rule.
+Its numbers are its own. The deck cases of findings 25 and 26 were run again here, with the results in doc/checks.md, section Wide-line space.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 33 7 23 24 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+     - Pending key
+   * - 25
+     - The plan said that the kit deck cannot see across a notch inside one merged shape.
+       The deck flags a U of a 0.31 um and a 0.16 um arm 0.21 um apart when a 0.3 um bar joins them, so the plan's reason was wrong.
+     - medium
+     - The documents say what the deck was seen to do. It flags a gap between two shapes and a notch closed by a narrow bar. It passes a notch whose wide part reaches across the closed end, as the 0.44 um rail does across the railbreak's gap.
+     - Covered by the deck runs in doc/checks.md (the U with a 0.3 um bar is flagged, the same with a 0.5 um bar passes) and by tests/test_widespace.py, where our check fails both.
+     - none
+   * - 26
+     - Two lines 0.21 um apart over 3 um, one wide, pass the deck and the check when recesses of 0.05 by 0.18 um break the narrow line's facing edge into runs under 1 um.
+     - low
+     - None in the design. No cell or routed strip of ours has such a shape.
+     - tests/test_widespace.py keeps the case as a listed miss, and doc/checks.md names it.
+     - none
+   * - 27
+     - The power grid's followpins run over the railbreak's held-back 0.38 um to the cell edge, so the two VDD rails across the domain gap stand 1.92 um apart in the routed strip, not the 2.68 um that the railbreak section gave.
+     - low
+     - The railbreak section of doc/devices.md gives both figures. The followpin forms no notch, and a row cell against the short side still keeps 0.25 um.
+     - The routed run of the check in ``make check`` holds the followpins' ends to M1.e on the strip. The corrected figure is the review's, read off the strip of this change.
+     - none
+   * - 28
+     - A slot cut into a wide line fails our check and passes the deck, because M1.e's words say space of lines where M1.b's say space or notch.
+     - low
+     - Counting notches is our reading, and doc/checks.md says so.
+     - tests/test_widespace.py (notch cases).
+     - none
+   * - 29
+     - Signoff's routed drc keeps the deck's blind spot, so the strip's wide-line space is held only by our own check in ``make check``, and the planted fault covers the cells alone.
+     - low
+     - doc/checks.md says which runs hold the rule.
+     - ``python3 -m bulwarc.checks.widespace --routed`` on the strip in ``make check``, and tests/test_widespace.py on a routed layout that fails and one that passes.
+     - none

@@ -62,6 +62,19 @@ def test_edited_rule_moves_tap(tmp_path, rule, layers):
         kitcheck.check(table=path)
 
 
+# a gap between a ring's walls under M1.e is filled; bw_fill's is exactly M1.e
+
+def ring_metal_holes(built_layout):
+    metal = regions(built_layout)[layout.LAYERS["Metal1"]].merged()
+    return sum(polygon.holes() for polygon in metal.each())
+
+
+@pytest.mark.parametrize("m1_e, holes", [(0.22, 2), (0.225, 0)])
+def test_gap_between_walls_under_m1_e_is_filled(tmp_path, m1_e, holes):
+    path = table_copy(tmp_path, lambda data: data["rules"].__setitem__("M1.e", m1_e))
+    assert ring_metal_holes(build("bw_fill", rules.load(path))) == holes
+
+
 def test_edited_template_moves_fill(tmp_path):
     path = table_copy(tmp_path, lambda data: data["template"].__setitem__("nwell_bottom", 3.78))
     changed = differing_layers(build("bw_fill", rules.load()), build("bw_fill", rules.load(path)))

@@ -113,10 +113,19 @@ def test_short_side_of_the_built_cell():
     assert 0 <= nwell.left <= reach
     assert ntap(cell).bbox().left >= HALF_RING + NM("Act.b")
     assert ntap(cell).bbox().left - nwell.left == NM("NW.e")
-    assert vdd_metal(cell).bbox().left >= Template(TABLE, 1).contact_metal_half + NM("M1.b")
+    assert vdd_metal(cell).bbox().left >= Template(TABLE, 1).contact_metal_half + NM("M1.e")
     # the long side is the row template's
     assert nwell.right == cell.boundary.right + reach
     assert ntap(cell).bbox().right == cell.boundary.right + HALF_RING
+
+
+def test_ntap_metal1_has_no_gap_between_its_walls():
+    # the right wall joins a neighbour's, which can be a wide line, so a gap under M1.e there is filled
+    cell = built("bw_railbreak")
+    upper = cell.layer("Metal1") & db.Region(db.Box(cell.boundary.left - SITE, TABLE.tpl_nm("nwell_bottom"),
+                                                    cell.boundary.right + SITE, TABLE.tpl_nm("row_height")))
+    assert upper.count() == 1
+    assert sum(polygon.holes() for polygon in upper.each()) == 0
 
 
 def test_pair_across_the_domain_gap_keeps_nw_b1_and_vdd_apart():
@@ -159,13 +168,13 @@ def test_nwell_past_a_row_cells_reach_keeps_nw_b_from_it(tmp_path, extra):
     assert Railbreak(table, 4).nwell().left == reach + table.nm("NW.b")
 
 
-@pytest.mark.parametrize("act_b, ok", [(0.14, True), (0.135, False)])
-def test_vdd_rail_keeps_m1_b_from_a_neighbours_ring(tmp_path, act_b, ok):
+@pytest.mark.parametrize("act_b, ok", [(0.18, True), (0.175, False)])
+def test_vdd_rail_keeps_m1_e_from_a_neighbours_ring(tmp_path, act_b, ok):
     table = edited(tmp_path, {"Act.b": act_b})
     if ok:
-        assert Railbreak(table, 2).rail(TABLE.tpl_nm("row_height")).left == Template(table, 1).contact_metal_half + table.nm("M1.b")
+        assert Railbreak(table, 2).rail(TABLE.tpl_nm("row_height")).left == Template(table, 1).contact_metal_half + table.nm("M1.e")
     else:
-        with pytest.raises(BuildError, match="M1.b"):
+        with pytest.raises(BuildError, match="M1.e"):
             Railbreak(table, 2)
 
 

@@ -47,10 +47,11 @@ class Railbreak(Template):
         if ring.columns[-1] != self.width:
             raise BuildError(f"a railbreak of {self.sites} sites has no room for the ntap ring's right wall contacts "
                              f"Cnt.b clear of its held-back left wall at x = {to_um(ring.columns[0])} um")
-        neighbour = self.contact_metal_half + self.rules.nm("M1.b")
+        # the neighbour's wall Metal1 can be part of a wide line, so M1.e and not M1.b holds here
+        neighbour = self.contact_metal_half + self.rules.nm("M1.e")
         if self.rail(self.height).left < neighbour:
-            raise BuildError(f"the railbreak's VDD rail would begin within M1.b of a neighbour's ring Metal1, "
-                             f"at x = {to_um(self.rail(self.height).left)} um")
+            raise BuildError(f"the railbreak's VDD rail and ring Metal1 would begin within M1.e of a neighbour's "
+                             f"ring Metal1, at x = {to_um(self.rail(self.height).left)} um")
 
 
 KIND = Kind("railbreak", lef_class="ENDCAP PRE", template=Railbreak)

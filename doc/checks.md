@@ -1,6 +1,6 @@
 # Own checks
 
-The ring, latch-up and contact array checks read the cell GDS that `make` writes under build/gds, and the access check reads the cell LEF. They judge what the kit deck cannot see on its own, or measure what it measures in a form we can report. Signoff runs the kit deck. Our tests run it once only, on the railbreak's gap case (doc/devices.md, section The railbreak), so each check is written to the deck's definitions and held to them by its test cases.
+The ring, latch-up, contact array and wide-line space checks read the cell GDS that `make` writes under build/gds, and the access check reads the cell LEF. They judge what the kit deck cannot see on its own, or measure what it measures in a form we can report. Signoff runs the kit deck. Our tests run it once only, on the railbreak's gap case (doc/devices.md, section The railbreak), so each check is written to the deck's definitions and held to them by its test cases.
 
 The ring and latch-up checks look at a cell alone and in a row pair. The row is built from the cell as drawn twice, then mirrored about its vertical axis, then as drawn again, side by side at the cell width, so every side of the cell meets every other side. A second row is placed above it, mirrored about the shared VDD rail, as the placer flips rows. The library row on the last line of each check does the same with every cell named on the command line.
 
@@ -9,6 +9,8 @@ The ring and latch-up checks look at a cell alone and in a row pair. The row is 
 | `python3 -m bulwarc.checks.rings [CELLS]` | every GDS under build/gds | 1 when any cell or the library row fails |
 | `python3 -m bulwarc.checks.latchup [CELLS]` | every GDS under build/gds | 1 when any cell or the library row fails |
 | `python3 -m bulwarc.checks.arrays [CELLS]` | every GDS under build/gds | 1 when any cell fails |
+| `python3 -m bulwarc.checks.widespace [CELLS]` | every GDS under build/gds, alone and in every abutted pair | 1 when any cell or pair fails |
+| `python3 -m bulwarc.checks.widespace --routed GDS` | none, a routed layout such as the strip's 6_final.gds | 1 on any violation |
 | `python3 -m bulwarc.checks.strip ODB` | block/bw_strip.v and block/supplies.csv | 1 on any fault |
 | `python3 -m bulwarc.checks.floorplan ODB` | NW.b1 of the rule table | 1 on any fault |
 | `python3 -m bulwarc.checks.antennas ODB` | the routed strip's database | 1 on any antenna violation |
@@ -100,6 +102,39 @@ The cases below, with 0.16 um contacts, were run once through the kit's maximal 
 | 5 by 5 at 0.195 um, top row shifted by 5 nm | pass | fail |
 | 5 by 5 at 0.19 um, top row shifted by 0.16 um | fail | pass |
 | 5 by 5 at 0.195 um, top row shifted by 0.16 um | pass | pass |
+
+## Wide-line space (M1.e, Mn.e)
+
+M1.e asks for 0.22 um of space beside a Metal1 line wider than 0.3 um where the two run side by side for more than 1 um. Mn.e asks for 0.24 um beside a line wider than 0.39 um on Metal2 to Metal5, with the same run. The kit deck measures both as a separation between the metal and its wide part (the metal opened by half the width). It flags a gap between two shapes and a notch whose two sides are joined by a narrow bar, but it passed every notch we tried whose wide part reaches across the notch's closed end to the other side. Cells abut by merging their ring walls, so a gap beside a wall in one cell becomes such a notch when the neighbour's wall is wide (as the walls of bw_inv_8 and bw_buf_8 are where their sources butt) and a rail closes its end. Signoff's drc, abutment and routed checks run that deck and pass it, and signoff has no check of ours on the routed strip, so `make check` runs this one.
+
+The widespace check works on the merged metal, where KLayout's space check sees notches as well as gaps between shapes. It counts every notch beside a wide line, including a slot cut into a wide line, which M1.e's words (space of lines) leave open and M1.b's (space or notch) do not. That reading is ours. It finds the wide part as the deck does, so a line of exactly 0.3 um is not wide. Two facing edges closer than the rule, with a projection of more than the run onto each other, break the rule when one of them lies on the wide part over more than the run. The values come from the rule table (M1.e and M2.e with their width and run entries, which the build compares with the kit's JSON table), and Metal3 to Metal5 take M2.e's values as the kit's Mn.e.
+
+Without `--routed` the check takes each named cell alone, and then every ordered pair of a named cell and a built cell side by side, each as drawn and mirrored about its vertical axis. Each pair gets a second row above it, turned over about the shared VDD rail as the placer flips rows, so the ten cells give 400 pairs. With `--routed` it checks a placed and routed layout on every metal that it has, Metal1 and Metal2 at least, and `make check` runs it on the strip's final GDS. A passing run prints only its last line. A failing cell or pair gets a line with each violation, its space, the length of the wide line that faces the gap and the place halfway across the gap. In a pair, x counts from the left cell's left edge and y from the lower row's VSS rail. For example the planted fault tests/faults/railbreak_metal_gap.patch, which leaves the railbreak's ntap walls 0.19 um apart, gives
+
+    bw_inv_8 | bw_railbreak mirrored: FAIL: M1.e 0.19 um over 2.78 um at (3.105, 5.95); M1.e 0.19 um over 2.78 um at (3.105, 9.17)
+
+A missing file, a file that is not GDS, no prBoundary, no Metal1 (or no Metal2 on a routed layout) and an unknown cell name stop the check with exit status 1.
+
+The cases below were run once through the kit's metal1 and metaln tables (run_drc.py of the kit, KLayout 0.30.8) outside the tests, and that run is not repeated in CI. Lines are 0.2 um wide and wide lines 3 um long unless the case says otherwise.
+
+| Case | Kit deck | Our check |
+| --- | --- | --- |
+| Metal1, two lines, 0.31 um wide line, 0.215 um space, 1.5 um run | M1.e | fail |
+| the same at 0.22 um space, or over a 1.0 um run, or with a 0.30 um wide line | pass | pass |
+| the same over a 1.005 um run, or with a 0.305 um wide line | M1.e | fail |
+| Metal1, one shape with a notch, 0.4 um wide line on a 0.5 um foot that runs under both sides, 0.215 um space, 1.5 um run | pass | fail |
+| the same notch at 0.22 um space, or over a 1.0 um run | pass | pass |
+| Metal1, a 0.31 um and a 0.16 um arm 0.21 um apart over 3 um, joined by a 0.3 um bar | M1.e | fail |
+| the same arms joined by a 0.5 um bar | pass | fail |
+| the same joined by a 0.5 um bar under the wide arm and a 0.3 um bar across | M1.e | fail |
+| Metal1, two lines 0.21 um apart over 3 um, the 0.31 um wide one straight and the 0.21 um one with two recesses of 0.05 by 0.18 um | pass | pass |
+| Metal2, two lines, 0.4 um wide line, 0.235 um space | M2.e | fail |
+| the same at 0.24 um space, or with a 0.39 um wide line | pass | pass |
+| Metal2, one shape with a notch, 0.4 um wide line, 0.235 um space | pass | fail |
+
+The case with recesses is a miss of ours and of the deck. The recesses break the facing edge into runs of at most 0.92 um, so no edge pair runs more than 1 um, although the two lines stand 0.21 um apart over 3 um. tests/test_widespace.py keeps it as a listed miss. No cell and no routed strip of ours has such a shape.
+
+On the routed strip of commit dac1685 the kit's whole deck (run_drc.py with every table but density) gave no marker, and our check gave one, `M1.e 0.19 um over 2.78 um at (102.465, 31.85)`, between out_inv_a_0 (bw_inv_8) and the mirrored railbreak beside it, before the railbreak's gap was filled (doc/devices.md, section The railbreak).
 
 ## Pin access
 

@@ -188,12 +188,12 @@ The ptap ring, VSS and the right (long) side are the row template's. On the shor
 | --- | --- | --- |
 | ntap ring Activ | 0.36 um | half the ring width plus Act.b, clear of a row cell's ntap wall |
 | NWell | 0.12 um | NW.e around the ntap ring |
-| VDD rail and the ring's Metal1 | 0.38 um | where the ring's Metal1 begins, 0.25 um from a row cell's (M1.b is 0.18 um) |
+| VDD rail and the ring's Metal1 | 0.38 um | where the ring's Metal1 begins, 0.25 um from a row cell's, which can be a wide line (M1.e is 0.22 um) |
 | ptap ring, pSD, VSS rail | as in every cell | row template |
 
-The NWell stops inside the 0.39 um that a row cell's NWell reaches, so the two merge. An NWell stopping between 0.39 um and 1.01 um (the reach plus NW.b) would break NW.b against any row cell, and the generator moves it out to 1.01 um should the ring ever push it there. With the kit's values the ring sets the NWell, and neither NW.b1 nor NW.b moves it. Two railbreaks facing each other across the four-site gap have their NWells 2.16 um apart and their VDD Metal1 2.68 um apart.
+The NWell stops inside the 0.39 um that a row cell's NWell reaches, so the two merge. An NWell stopping between 0.39 um and 1.01 um (the reach plus NW.b) would break NW.b against any row cell, and the generator moves it out to 1.01 um should the ring ever push it there. With the kit's values the ring sets the NWell, and neither NW.b1 nor NW.b moves it. Two railbreaks facing each other across the four-site gap have their NWells 2.16 um apart and their VDD Metal1 2.68 um apart. In the routed strip the power grid's Metal1 followpins run on over the held-back 0.38 um to the cell edges, so there the two rails stand the gap itself (1.92 um) apart.
 
-The held-back ring's hole would be 0.15 um wide, under Act.b, so the ntap is drawn as solid tap, and the ptap ring keeps its hole as in bw_tap. The ntap contacts run up the held-back wall at x = 0.51 um and up the right wall at the cell edge, on the template's contact rows, so they meet the neighbour's contacts where the walls are shared. The site edge at x = 0.48 um would fall within Cnt.b of the held-back wall and gets no contact. On one site the right wall's contacts would overlap the held-back wall's, and the build stops, so the cell takes two sites.
+The held-back ring's hole would be 0.15 um wide, under Act.b, so the ntap is drawn as solid tap, and the ptap ring keeps its hole as in bw_tap. The ntap contacts run up the held-back wall at x = 0.51 um and up the right wall at the cell edge, on the template's contact rows, so they meet the neighbour's contacts where the walls are shared. The site edge at x = 0.48 um would fall within Cnt.b of the held-back wall and gets no contact. On one site the right wall's contacts would overlap the held-back wall's, and the build stops, so the cell takes two sites. The Metal1 over the two ntap walls would leave a gap of 0.19 um between them. That meets M1.b in the cell alone, but the right wall joins a neighbour's wall, and the walls of bw_inv_8 and bw_buf_8 are wide lines where their sources butt, so the gap would break M1.e (0.22 um over more than 1 um). The ring drawer fills any gap between a ring's walls that is under M1.e, which makes the ntap's Metal1 one solid piece here, and no other cell has such a gap.
 
 | Cell | Sites | Devices | Area |
 | --- | --- | --- | --- |
