@@ -1,10 +1,7 @@
 import dataclasses
-import os
-import shutil
-import subprocess
-import sys
 
 import klayout.db as db
+import planted
 import pytest
 
 from bulwarc import ROOT, BuildError, rules
@@ -549,36 +546,16 @@ def test_built_cells_pass_alone_and_in_rows():
 
 # the planted fault, on copies of the project
 
-def project_copy(folder):
-    listed = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"], cwd=ROOT,
-                            check=True, capture_output=True).stdout.decode().split("\0")
-    for name in filter(None, listed):
-        source = ROOT / name
-        if source.is_file():
-            target = folder / name
-            target.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(source, target)
-    return folder
-
-
 def build_and_check(folder):
-    # a make above pytest would hand its jobserver down through these
-    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    subprocess.run(["make", "build/gds/bw_inv_8.gds"], cwd=folder, check=True, capture_output=True, env=environment)
-    return subprocess.run([sys.executable, "-m", "bulwarc.checks.rings", "bw_inv_8"], cwd=folder,
-                          capture_output=True, text=True, env=environment)
+    return planted.build_and_check(folder, ["build/gds/bw_inv_8.gds"], "bulwarc.checks.rings", "bw_inv_8")
 
 
 def test_planted_ring_segment_fault_is_caught(tmp_path):
-    patched = project_copy(tmp_path / "patched")
-    patch = (ROOT / "tests" / "faults" / "ring_segment.patch").read_text()
-    assert patch.startswith("Deliberate test bug")
-    subprocess.run(["patch", "-p1"], cwd=patched, input=patch, text=True, check=True, capture_output=True)
-    caught = build_and_check(patched)
+    caught = build_and_check(planted.patched_copy(tmp_path / "patched", "ring_segment.patch"))
     assert caught.returncode == 1
     assert "ring break" in caught.stdout
 
-    clean = build_and_check(project_copy(tmp_path / "clean"))
+    clean = build_and_check(planted.project_copy(tmp_path / "clean"))
     assert clean.returncode == 0, clean.stdout + clean.stderr
     assert "ring break" not in clean.stdout
 

@@ -1,9 +1,5 @@
-import os
-import shutil
-import subprocess
-import sys
-
 import klayout.db as db
+import planted
 import pytest
 
 from bulwarc import ROOT, BuildError, rules
@@ -203,36 +199,16 @@ def test_routed_strip_passes():
 
 # the planted fault, on copies of the project
 
-def project_copy(folder):
-    listed = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"], cwd=ROOT,
-                            check=True, capture_output=True).stdout.decode().split("\0")
-    for name in filter(None, listed):
-        source = ROOT / name
-        if source.is_file():
-            target = folder / name
-            target.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(source, target)
-    return folder
-
-
 def build_and_check(folder):
-    # a make above pytest would hand its jobserver down through these
-    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    subprocess.run(["make", "build/gds/bw_railbreak.gds", "build/gds/bw_inv_8.gds"], cwd=folder, check=True,
-                   capture_output=True, env=environment)
-    return subprocess.run([sys.executable, "-m", "bulwarc.checks.widespace", "bw_railbreak"], cwd=folder,
-                          capture_output=True, text=True, env=environment)
+    return planted.build_and_check(folder, ["build/gds/bw_railbreak.gds", "build/gds/bw_inv_8.gds"],
+                                   "bulwarc.checks.widespace", "bw_railbreak")
 
 
 def test_planted_railbreak_metal_gap_is_caught(tmp_path):
-    patched = project_copy(tmp_path / "patched")
-    patch = (ROOT / "tests" / "faults" / "railbreak_metal_gap.patch").read_text()
-    assert patch.startswith("Deliberate test bug")
-    subprocess.run(["patch", "-p1"], cwd=patched, input=patch, text=True, check=True, capture_output=True)
-    caught = build_and_check(patched)
+    caught = build_and_check(planted.patched_copy(tmp_path / "patched", "railbreak_metal_gap.patch"))
     assert caught.returncode == 1
     assert "bw_inv_8 | bw_railbreak mirrored: FAIL: M1.e 0.19 um over 2.78 um" in caught.stdout
 
-    clean = build_and_check(project_copy(tmp_path / "clean"))
+    clean = build_and_check(planted.project_copy(tmp_path / "clean"))
     assert clean.returncode == 0, clean.stdout + clean.stderr
     assert "FAIL" not in clean.stdout
