@@ -71,10 +71,9 @@ def facing(part, other):
     high = min(max(position(part.p1), position(part.p2)), length)
     middle = (low + high) / 2
     on_other = db.DPoint(other.p1.x + along[0] * middle, other.p1.y + along[1] * middle)
+    # cut_point meets the lines through both edges, so the foot may lie past part's ends
     across = db.DEdge(part.p1.x, part.p1.y, part.p2.x, part.p2.y)
-    foot = across.extend(length).cut_point(db.DEdge(on_other, on_other + db.DVector(-along[1], along[0])))
-    if foot is None:
-        foot = on_other
+    foot = across.cut_point(db.DEdge(on_other, on_other + db.DVector(-along[1], along[0]))) or on_other
     return high - low, db.DPoint((on_other.x + foot.x) / 2, (on_other.y + foot.y) / 2)
 
 
