@@ -37,7 +37,7 @@ def notch(width, space, run, arm=200, bottom=2000):
 
 
 def found(shapes, layer="Metal1"):
-    result = widespace.check_layout(case(shapes, layer), "case", widespace.table_rules())
+    result = widespace.check_layout(case(shapes, layer), widespace.table_rules())
     return result.violations
 
 
@@ -94,7 +94,7 @@ def test_run_broken_by_recesses():
     recesses = db.Region(db.Box(1520, 2900, 1570, 3080)) + db.Region(db.Box(1520, 3900, 1570, 4080))
     cell = case(shapes)
     cell.regions["Metal1"] = (cell.regions["Metal1"] - recesses).merged()
-    assert widespace.check_layout(cell, "case", widespace.table_rules()).violations
+    assert widespace.check_layout(cell, widespace.table_rules()).violations
 
 
 def test_place_is_halfway_across_the_gap_along_the_wide_part():
@@ -136,7 +136,7 @@ def test_cell_without_metal1_stops():
     cell = case([])
     del cell.regions["Metal1"]
     with pytest.raises(BuildError, match="Metal1"):
-        widespace.check_layout(cell, "case", widespace.table_rules())
+        widespace.check_layout(cell, widespace.table_rules())
 
 
 def test_routed_layout_without_metal2_stops(tmp_path):

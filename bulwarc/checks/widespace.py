@@ -97,9 +97,9 @@ def check(region, rule):
     return sorted(found, key=lambda violation: (violation.place.y, violation.place.x))
 
 
-def check_layout(layout, name, rule_list, required=("Metal1",)):
+def check_layout(layout, rule_list, required=("Metal1",)):
     layout.require(*required)
-    result = Result(name)
+    result = Result(layout.name)
     for rule in rule_list:
         result.violations += check(layout.layer(rule.layer), rule)
     return result
@@ -123,6 +123,12 @@ def pairs(named, cells):
             yield (left, mirrored_left), (right, mirrored_right)
 
 
+def described(rule_list):
+    upper = rule_list[1]
+    return (f"{rule_list[0]}, {upper.name} to {rule_list[-1].name} {um(upper.space)} um beside lines "
+            f"wider than {um(upper.width)} um")
+
+
 def line(result):
     if result.passed:
         return f"{result.name}: pass"
@@ -142,7 +148,7 @@ def run(names, folder=geometry.GDS_DIR, out=print):
     failed = set()
     for cell in cells:
         if cell.name in named:
-            result = check_layout(cell, cell.name, rule_list)
+            result = check_layout(cell, rule_list)
             if not result.passed:
                 out(line(result))
                 failed.add(cell.name)
@@ -151,15 +157,14 @@ def run(names, folder=geometry.GDS_DIR, out=print):
     for left, right in pairs(named, cells):
         count += 1
         row, _ = geometry.row([left, right], f"{flip_name(*left)} | {flip_name(*right)}")
-        result = check_layout(row, row.name, rule_list)
+        result = check_layout(row, rule_list)
         if not result.passed:
             out(line(result))
             failed.update(name for name in (left[0].name, right[0].name) if name in named)
 
     verdict = "FAIL" if failed else "pass"
     out(f"widespace: {len(named) - len(failed)} of {len(named)} cells pass alone and in {count} abutted pairs, "
-        f"{rule_list[0]}, {rule_list[1].name} to {rule_list[-1].name} {um(rule_list[1].space)} um beside lines "
-        f"wider than {um(rule_list[1].width)} um, {verdict}")
+        f"{described(rule_list)}, {verdict}")
     return not failed
 
 
@@ -167,12 +172,9 @@ def run_routed(path, out=print):
     """A placed and routed layout, on every metal that it has, Metal1 and Metal2 at least."""
     rule_list = table_rules()
     layout = geometry.read(path)
-    result = check_layout(layout, layout.name, rule_list, required=("Metal1", "Metal2"))
-    found = len(result.violations)
-    out(line(result) if found else f"{layout.name}: {found} places beside a wide line under its rule")
-    out(f"widespace: {Path(path).name}, {rule_list[0]}, {rule_list[1].name} to {rule_list[-1].name} "
-        f"{um(rule_list[1].space)} um beside lines wider than {um(rule_list[1].width)} um, "
-        f"{'pass' if result.passed else 'FAIL'}")
+    result = check_layout(layout, rule_list, required=("Metal1", "Metal2"))
+    out(line(result))
+    out(f"widespace: {Path(path).name}, {described(rule_list)}, {'pass' if result.passed else 'FAIL'}")
     return result.passed
 
 

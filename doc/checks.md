@@ -109,7 +109,7 @@ M1.e asks for 0.22 um of space beside a Metal1 line wider than 0.3 um where the 
 
 The widespace check works on the merged metal, where KLayout's space check sees notches as well as gaps between shapes. It counts every notch beside a wide line, including a slot cut into a wide line, which M1.e's words (space of lines) leave open and M1.b's (space or notch) do not. That reading is ours. It finds the wide part as the deck does, so a line of exactly 0.3 um is not wide. Two facing edges closer than the rule, with a projection of more than the run onto each other, break the rule when one of them lies on the wide part over more than the run. The values come from the rule table (M1.e and M2.e with their width and run entries, which the build compares with the kit's JSON table), and Metal3 to Metal5 take M2.e's values as the kit's Mn.e.
 
-Without `--routed` the check takes each named cell alone, and then every ordered pair of a named cell and a built cell side by side, each as drawn and mirrored about its vertical axis. Each pair gets a second row above it, turned over about the shared VDD rail as the placer flips rows, so the ten cells give 400 pairs. With `--routed` it checks a placed and routed layout on every metal that it has, Metal1 and Metal2 at least, and `make check` runs it on the strip's final GDS. A passing run prints only its last line. A failing cell or pair gets a line with each violation, its space, the length of the wide line that faces the gap and the place halfway across the gap. In a pair, x counts from the left cell's left edge and y from the lower row's VSS rail. For example the planted fault tests/faults/railbreak_metal_gap.patch, which leaves the railbreak's ntap walls 0.19 um apart, gives
+Without `--routed` the check takes each named cell alone, and then every ordered pair of a named cell and a built cell side by side, each as drawn and mirrored about its vertical axis. Each pair gets a second row above it, turned over about the shared VDD rail as the placer flips rows, so the ten cells give 400 pairs. With `--routed` it checks a placed and routed layout on every metal that it has, Metal1 and Metal2 at least, and `make check` runs it on the strip's final GDS. A passing run on the cells prints only its last line, and one on a routed layout a line `bw_strip: pass` before it. A failing cell or pair gets a line with each violation, its space, the length of the wide line that faces the gap and the place halfway across the gap. In a pair, x counts from the left cell's left edge and y from the lower row's VSS rail. For example the planted fault tests/faults/railbreak_metal_gap.patch, which leaves the railbreak's ntap walls 0.19 um apart, gives
 
     bw_inv_8 | bw_railbreak mirrored: FAIL: M1.e 0.19 um over 2.78 um at (3.105, 5.95); M1.e 0.19 um over 2.78 um at (3.105, 9.17)
 
